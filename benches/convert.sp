@@ -1,0 +1,131 @@
+* sar_adc convert: the whole converter on transistors with its controller acting through d_cosim
+* Twelve DC inputs at code centres over +-0.9 V (never on a code edge), then eight samples of a -1 dBFS sine at
+* fs/8. The inputs come through 10 kOhm with 5 ns edges; CLK is 2.4 MHz with 5 ns edges. The post script
+* (model.codes) fits the endpoint line, the aperture delay of the sine samples, and prints the figures and the
+* codes against ideal. Power: VDDA, VREF and VCM over eighteen whole conversions, VCM as VCM x mean |I|.
+
+.include ../circuits/sar_core.sp
+.include ctrl_cosim.inc
+
+.param tclk = {1/2.4e6}
+.param tconv = {12*tclk}
+.param ts0 = {5*tclk}              $ first sampling instant: reset releases at 3 periods, then R and S
+.param tchg = {ts0 + 6*tclk}       $ each DC step lands 6 periods after a sampling instant, far from the next
+.param vd0 = -0.897460938          $ code 52
++ vd1 = 0.899414062                $ code 972
++ vd2 = -0.733398438               $ code 136
++ vd3 = 0.750976562                $ code 896
++ vd4 = -0.563476562               $ code 223
++ vd5 = 0.584960938                $ code 811
++ vd6 = -0.397460938               $ code 308
++ vd7 = 0.415039062                $ code 724
++ vd8 = -0.231445312               $ code 393
++ vd9 = 0.249023438                $ code 639
++ vd10 = -0.061523438              $ code 480
++ vd11 = 0.081054688               $ code 553
+.param samp = 0.891251             $ -1 dBFS of the 1.0 V differential peak
+.param fsin = 25k                  $ fs / 8
+.param tsine = {tchg + 11*tconv}   $ the DC steps end and the sine starts at phase 0 (0.39 rad before sample 12)
+.csparam sine_amp = {samp}
+.csparam sine_freq = {fsin}
+.csparam sine_t0 = {tsine}
+.csparam tclk_s = {tclk}
+
+xcore vinp vinn vref vcm rst smp ckc up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp vdda 0 sar_core
+* The controller's input flop is the comparator's load (the d_cosim bridge itself draws nothing).
+xload cmpq cmpqn clk cmp rst_n vddd 0 sg13g2_dfrbp_1
+
+* Supplies: analog (counted), digital (the controller and its flop, not counted), references from the bench.
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vvref vref 0 {vref}
+vvcm vcm 0 {vcm}
+
+* Inputs: VCM +- (DC staircase + sine) / 2 through 10 kOhm each.
+vinb inb 0 {vcm}
+vdcp dcp inb pwl(0 {vd0/2}
++ {tchg} {vd0/2} {tchg+5n} {vd1/2}   {tchg+tconv} {vd1/2} {tchg+tconv+5n} {vd2/2}
++ {tchg+2*tconv} {vd2/2} {tchg+2*tconv+5n} {vd3/2}   {tchg+3*tconv} {vd3/2} {tchg+3*tconv+5n} {vd4/2}
++ {tchg+4*tconv} {vd4/2} {tchg+4*tconv+5n} {vd5/2}   {tchg+5*tconv} {vd5/2} {tchg+5*tconv+5n} {vd6/2}
++ {tchg+6*tconv} {vd6/2} {tchg+6*tconv+5n} {vd7/2}   {tchg+7*tconv} {vd7/2} {tchg+7*tconv+5n} {vd8/2}
++ {tchg+8*tconv} {vd8/2} {tchg+8*tconv+5n} {vd9/2}   {tchg+9*tconv} {vd9/2} {tchg+9*tconv+5n} {vd10/2}
++ {tchg+10*tconv} {vd10/2} {tchg+10*tconv+5n} {vd11/2} {tsine} {vd11/2} {tsine+5n} 0)
+vdcn dcn inb pwl(0 {-vd0/2}
++ {tchg} {-vd0/2} {tchg+5n} {-vd1/2}   {tchg+tconv} {-vd1/2} {tchg+tconv+5n} {-vd2/2}
++ {tchg+2*tconv} {-vd2/2} {tchg+2*tconv+5n} {-vd3/2}   {tchg+3*tconv} {-vd3/2} {tchg+3*tconv+5n} {-vd4/2}
++ {tchg+4*tconv} {-vd4/2} {tchg+4*tconv+5n} {-vd5/2}   {tchg+5*tconv} {-vd5/2} {tchg+5*tconv+5n} {-vd6/2}
++ {tchg+6*tconv} {-vd6/2} {tchg+6*tconv+5n} {-vd7/2}   {tchg+7*tconv} {-vd7/2} {tchg+7*tconv+5n} {-vd8/2}
++ {tchg+8*tconv} {-vd8/2} {tchg+8*tconv+5n} {-vd9/2}   {tchg+9*tconv} {-vd9/2} {tchg+9*tconv+5n} {-vd10/2}
++ {tchg+10*tconv} {-vd10/2} {tchg+10*tconv+5n} {-vd11/2} {tsine} {-vd11/2} {tsine+5n} 0)
+vsinp inp_src dcp sin(0 {samp/2} {fsin} {tsine})
+vsinn inn_src dcn sin(0 {-samp/2} {fsin} {tsine})
+rinp inp_src vinp 10k
+rinn inn_src vinn 10k
+
+* Clock and reset from the bench, through 50 Ohm with 5 ns edges; TEST low.
+vclk clk_src 0 pulse(0 {vdd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
+rclk clk_src clk 50
+vrstn rstn_src 0 pwl(0 0 {1.25*tclk} 0 {1.25*tclk+5n} {vdd})
+rrstn rstn_src rst_n 50
+vtest test_src 0 0
+rtest test_src test 50
+
+.tran 0.5n {ts0 + 19*tconv + 11*tclk}
+
+.control
+save v(smp) v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(inp_src) v(inn_src) v(vdda) v(vref) v(vcm) i(vdda) i(vvref) i(vvcm)
+run
+let half = vecmax(v(vdda))/2
+echo "n_dc = 12"
+echo "n_sine = 8"
+echo "sine_amp = $&sine_amp"
+echo "sine_freq = $&sine_freq"
+echo "sine_t0 = $&sine_t0"
+let k = 0
+while k < 20
+  let kk = k + 1
+  meas tran tsmp when v(smp)=$&half fall=$&kk
+  meas tran teoc when v(eoc)=$&half rise=$&kk
+  let lag = (teoc - tsmp)/tclk_s
+  if abs(lag - 10) > 0.1
+    echo "error: conversion $&k ends $&lag periods after its sampling instant, not 10"
+  end
+  let tread = teoc + tclk_s/2
+  let code = 0
+  let bit = 9
+  while bit >= 0
+    meas tran dbit find v(dout$&bit) at=$&tread
+    if dbit > half
+      let code = code + 2^bit
+    end
+    let bit = bit - 1
+  end
+  meas tran vin_k find v(inp_src,inn_src) at=$&tsmp
+  echo "tsmp_$&k = $&tsmp"
+  echo "code_$&k = $&code"
+  if k < 12
+    echo "dc_vin_$&k = $&vin_k"
+  end
+  let k = k + 1
+end
+* Power over eighteen whole conversions (sampling instant 1 to sampling instant 19).
+meas tran tp0 when v(smp)=$&half fall=2
+meas tran tp1 when v(smp)=$&half fall=20
+meas tran idda avg i(vdda) from=$&tp0 to=$&tp1
+meas tran iref avg i(vvref) from=$&tp0 to=$&tp1
+let icm_abs = abs(i(vvcm))
+meas tran icm avg icm_abs from=$&tp0 to=$&tp1
+let vdda_v = vecmax(v(vdda))
+let vref_v = vecmax(v(vref))
+let vcm_v = vecmax(v(vcm))
+let p_vdda = -vdda_v*idda*1e6
+let p_vref = -vref_v*iref*1e6
+let p_vcm = vcm_v*icm*1e6
+echo "power_vdda_uw = $&p_vdda"
+echo "power_vref_uw = $&p_vref"
+echo "power_vcm_uw = $&p_vcm"
+let power = p_vdda + p_vref + p_vcm
+echo "power_uw = $&power"
+.endc
+.end

@@ -1,0 +1,244 @@
+"""Test-mode offset: the production tester's search, run on the whole core, against the direct comparator bench.
+
+Two decks draw one mismatch sample (signoff's header carries the seed):
+  core deck    sar_core (sar_comp its first instance) + sar_ctrl through d_cosim, TEST held high. Once test mode
+               is on, each clock period holds one DC input step and gives one decision on TOUT. A coarse staircase
+               of 1 mV steps over +-20 mV, then a fine one of 0.05 mV steps over the coarse bracket; the offset
+               extractor reads the two streams together.
+  direct deck  the comp_offset bench (sar_comp its first instance), its bisection to 0.05 mV.
+Each deck prints the threshold-voltage draw of the comparator's devices; the bench fails if they differ, since
+the two offsets would then be of two different comparators.
+    offset_diff_mv = |offset_testmode_mv - offset_direct_mv|
+
+With --sweep START:STOP:STEP, or TESTMODE_SWEEP set so (as `make testmode VIN=-20m:20m:1m` does), it runs one staircase over that range instead
+of the search and prints the offset at its transition.
+"""
+
+import argparse
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .offset import ExtractError, transition
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD_S = 1 / 2.4e6
+LEAD_PERIODS = 15          # reset (3) and the first, normal conversion (12): test mode starts at the second R
+COARSE_MV = (-20.0, 20.0, 1.0)
+FINE_STEP_MV = 0.05
+MAX_PERIODS = 100          # full-core periods a deck may take
+# Devices of sar_comp whose threshold draw both decks print (paths inside sar_comp).
+DRAWN = ("xv.xm1", "xv.xm2")
+
+
+class BenchError(RuntimeError):
+    """A deck failed, or its output could not be read."""
+
+
+def parse_range(text):
+    """'-20m:20m:1m' (volts, SPICE suffixes allowed) -> (start_mV, stop_mV, step_mV)."""
+    parts = text.split(":")
+    if len(parts) != 3:
+        raise ValueError(f"a range is START:STOP:STEP, got {text!r}")
+    scale = {"m": 1e-3, "u": 1e-6, "": 1.0}
+    values = []
+    for part in parts:
+        match = re.fullmatch(r"\s*([-+]?\d*\.?\d+(?:e[-+]?\d+)?)\s*(m|u|)\s*(?:v)?\s*", part, re.I)
+        if not match:
+            raise ValueError(f"not a voltage: {part!r}")
+        values.append(float(match[1]) * scale[match[2].lower()] * 1e3)
+    start, stop, step = values
+    if step <= 0 or stop <= start:
+        raise ValueError(f"a range needs START < STOP and STEP > 0, got {text!r}")
+    return start, stop, step
+
+
+def staircase(start_mv, stop_mv, step_mv):
+    count = int(round((stop_mv - start_mv) / step_mv)) + 1
+    return start_mv + step_mv * np.arange(count)
+
+
+def stimulus_pwl(levels_mv, sign, vcm_name="vcm"):
+    """PWL points of one input (sign +1 for VINP, -1 for VINN): VCM +- level/2, each level from the start of its
+    test-mode period (10 ns after the falling edge, 5 ns edges); the first level is held through the lead-in."""
+    points = [("0", f"{{{vcm_name}{sign * levels_mv[0] / 2e3:+.8f}}}")]
+    for p, level in enumerate(levels_mv):
+        if p == 0:
+            continue
+        t = (LEAD_PERIODS + p) * PERIOD_S + 10e-9
+        previous = f"{{{vcm_name}{sign * levels_mv[p - 1] / 2e3:+.8f}}}"
+        points += [(f"{t:.10g}", previous), (f"{t + 5e-9:.10g}", f"{{{vcm_name}{sign * level / 2e3:+.8f}}}")]
+    return " ".join(f"{t} {v}" for t, v in points)
+
+
+def read_times(levels_mv):
+    """When TOUT shows the decision on each level: half a period after the falling edge that captured it."""
+    return [(LEAD_PERIODS + p + 1.5) * PERIOD_S for p in range(len(levels_mv))]
+
+
+def core_deck(levels_mv, header, netlist):
+    periods = LEAD_PERIODS + len(levels_mv) + 2
+    if len(levels_mv) + LEAD_PERIODS > MAX_PERIODS:
+        raise ValueError(f"{len(levels_mv)} steps and {LEAD_PERIODS} lead-in periods exceed {MAX_PERIODS} periods")
+    reads = "\n".join(
+        f"meas tran tout_{p} find v(tout) at={t:.10g}\necho \"decision_{p} = $&tout_{p}\"" for p, t in enumerate(read_times(levels_mv)))
+    draws = "\n".join(f"print @n.xcore.xcomp.{path}.nsg13_lv_nmos[delvto]" for path in DRAWN)
+    return f"""* sar_adc test mode: one DC input step a period, TEST high
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/circuits/sar_core.sp"
+xcore vinp vinn vref vcm rst smp ckc up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp vdda 0 sar_core
+.include "{ROOT}/benches/ctrl_cosim.inc"
+xload cmpq cmpqn clk cmp rst_n vddd 0 sg13g2_dfrbp_1
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+vref vref 0 {{vref}}
+vcm vcm 0 {{vcm}}
+vinp_src inp_src 0 pwl({stimulus_pwl(levels_mv, +1)})
+vinn_src inn_src 0 pwl({stimulus_pwl(levels_mv, -1)})
+rinp inp_src vinp 10k
+rinn inn_src vinn 10k
+vclk clk_src 0 pulse(0 {{vdd}} {PERIOD_S / 2:.10g} 5n 5n {PERIOD_S / 2 - 5e-9:.10g} {PERIOD_S:.10g})
+rclk clk_src clk 50
+vrstn rstn_src 0 pwl(0 0 {1.25 * PERIOD_S:.10g} 0 {1.25 * PERIOD_S + 5e-9:.10g} {{vdd}})
+rrstn rstn_src rst_n 50
+vtest test_src 0 {{vdd}}
+rtest test_src test 50
+.tran 0.5n {periods * PERIOD_S:.10g}
+.control
+save v(tout) v(ckc) v(vdda)
+run
+{draws}
+{reads}
+.endc
+.end
+"""
+
+
+def direct_deck(header, netlist):
+    """The comp_offset bench with signoff's header and cells, its title line replaced."""
+    body = (ROOT / "benches" / "comp_offset.sp").read_text().split("\n", 1)[1]
+    body = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), body)
+    instance = re.search(r"(?im)^(x\S+)\s.*\bsar_comp\s*$", body)
+    if not instance:
+        raise BenchError("benches/comp_offset.sp instantiates no sar_comp")
+    draws = "\n".join(f"print @n.{instance[1].lower()}.{path}.nsg13_lv_nmos[delvto]" for path in DRAWN)
+    body = re.sub(r"(?im)^\.endc\b", draws + "\n.endc", body, count=1)
+    return f"* sar_adc direct comparator offset\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
+
+
+_VALUE = re.compile(r"^\s*([@\w.\[\]]+)\s*=\s*(\S+)", re.M)
+
+
+def run_deck(text, name, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = re.search(r"(?im)^.*\b(error|fatal|timestep too small|failed)\b.*$", text)
+    if code != 0 or bad:
+        raise BenchError(f"{name} deck failed ({bad[0].strip() if bad else f'exit {code}'}); see {log}")
+    return text
+
+
+def decisions(log, count):
+    values = {key.lower(): value for key, value in _VALUE.findall(log)}
+    found = []
+    for p in range(count):
+        raw = values.get(f"decision_{p}")
+        if raw is None:
+            raise BenchError(f"the core deck printed no decision_{p}")
+        level = float(raw)
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise BenchError(f"TOUT at step {p} is {level:.3f} V, no logic level")
+        found.append(int(level > vdd / 2))
+    return found
+
+
+def draws(log):
+    """The printed delvto draws, in order."""
+    found = [float(value) for key, value in _VALUE.findall(log) if key.lower().endswith("[delvto]")]
+    if len(found) != len(DRAWN):
+        raise BenchError(f"expected {len(DRAWN)} device draws, read {len(found)}")
+    return found
+
+
+def direct_offset(log):
+    values = {key.lower(): value for key, value in _VALUE.findall(log)}
+    if "offset_mv" not in values:
+        raise BenchError("the direct deck printed no offset_mv")
+    return float(values["offset_mv"])
+
+
+@dataclasses.dataclass
+class Stream:
+    levels: list
+    decisions: list
+
+
+def search(header, netlist, folder):
+    coarse = list(staircase(*COARSE_MV))
+    log = run_deck(core_deck(coarse, header, netlist), "core_coarse", folder)
+    stream = Stream(coarse, decisions(log, len(coarse)))
+    drawn = draws(log)
+    bracket = transition(stream.levels, stream.decisions)
+    fine = list(staircase(bracket.below, bracket.above, FINE_STEP_MV))
+    log = run_deck(core_deck(fine, header, netlist), "core_fine", folder)
+    if draws(log) != drawn:
+        raise BenchError("the coarse and fine core decks drew different mismatch")
+    stream.levels += fine
+    stream.decisions += decisions(log, len(fine))
+    return stream, drawn
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--sweep", help="START:STOP:STEP in volts (e.g. -20m:20m:1m): one staircase, no search")
+    args = parser.parse_args(argv)
+    sweep = args.sweep or os.environ.get("TESTMODE_SWEEP")   # make testmode passes the range here
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"error: testmode: {missing.args[0]} is not set (run it as a signoff bench)", file=sys.stderr)
+        return 2
+    try:
+        if sweep:
+            levels = list(staircase(*parse_range(sweep)))
+            log = run_deck(core_deck(levels, header, netlist), "core_sweep", folder)
+            stream = Stream(levels, decisions(log, len(levels)))
+            (folder / "sweep.txt").write_text("".join(f"{v:+.4f} {d}\n" for v, d in zip(stream.levels, stream.decisions)))
+            found = transition(stream.levels, stream.decisions)
+            for v, d in zip(stream.levels, stream.decisions):
+                print(f"# vin {v:+9.4f} mV  tout {d}")
+            print(f"offset_sweep_mv = {found.offset:.4f}")
+            return 0
+        stream, drawn_core = search(header, netlist, folder)
+        found = transition(stream.levels, stream.decisions)
+        direct_log = run_deck(direct_deck(header, netlist), "direct", folder)
+        drawn_direct = draws(direct_log)
+        for path, a, b in zip(DRAWN, drawn_core, drawn_direct):
+            print(f"# draw of sar_comp {path} delvto: core deck {a:+.6e} V, direct deck {b:+.6e} V")
+        if not np.allclose(drawn_core, drawn_direct, rtol=1e-9, atol=0):
+            print("error: testmode: the core and direct decks drew different comparator mismatch", file=sys.stderr)
+            return 3
+        direct = direct_offset(direct_log)
+    except (BenchError, ExtractError, ValueError) as error:
+        print(f"error: testmode: {error}", file=sys.stderr)
+        return 2
+    print(f"offset_testmode_mv = {found.offset:.4f}")
+    print(f"offset_direct_mv = {direct:.4f}")
+    print(f"offset_diff_mv = {abs(found.offset - direct):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

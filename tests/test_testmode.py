@@ -1,0 +1,57 @@
+"""Known answers for the test-mode bench's own parts (model.testmode): ranges, staircases, log reading."""
+
+import pytest
+
+from model import testmode
+from model.testmode import BenchError, decisions, draws, parse_range, staircase, stimulus_pwl
+
+
+def test_parse_range_reads_spice_suffixes_and_signs():
+    assert parse_range("-20m:20m:1m") == pytest.approx((-20.0, 20.0, 1.0))
+    assert parse_range("0.5m:2.5m:100u") == pytest.approx((0.5, 2.5, 0.1))
+
+
+@pytest.mark.parametrize("bad", ["-20m:20m", "20m:-20m:1m", "-20m:20m:0", "a:b:c", "-20m:20m:-1m"])
+def test_parse_range_rejects_garbage(bad):
+    with pytest.raises(ValueError):
+        parse_range(bad)
+
+
+def test_staircase_counts_both_ends():
+    steps = staircase(-20, 20, 1)
+    assert len(steps) == 41 and steps[0] == -20 and steps[-1] == 20
+    assert len(staircase(2.0, 3.0, 0.05)) == 21
+
+
+def test_stimulus_splits_the_level_with_opposite_signs():
+    p, n = stimulus_pwl([-2.0, 4.0], +1), stimulus_pwl([-2.0, 4.0], -1)
+    assert p.startswith("0 {vcm-0.00100000}") and n.startswith("0 {vcm+0.00100000}")
+    assert p.endswith("{vcm+0.00200000}") and n.endswith("{vcm-0.00200000}")
+
+
+def test_steps_change_after_the_lead_in_and_are_read_a_period_later():
+    t_change = float(stimulus_pwl([0.0, 1.0], +1).split()[2])
+    t_read = testmode.read_times([0.0, 1.0])
+    assert t_change == pytest.approx((testmode.LEAD_PERIODS + 1) * testmode.PERIOD_S + 10e-9)
+    assert t_read[1] - t_change == pytest.approx(1.5 * testmode.PERIOD_S - 10e-9)
+
+
+def test_a_deck_longer_than_the_period_budget_is_refused():
+    with pytest.raises(ValueError):
+        testmode.core_deck([0.0] * 90, "h", "n")
+
+
+def test_decisions_are_read_as_logic_levels(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert decisions("decision_0 = 0.001\ndecision_1 = 1.19\n", 2) == [0, 1]
+    with pytest.raises(BenchError):
+        decisions("decision_0 = 0.6\n", 1)          # no logic level
+    with pytest.raises(BenchError):
+        decisions("decision_0 = 0\n", 2)            # one missing
+
+
+def test_draws_need_every_device():
+    log = "@n.xcore.xcomp.xv.xm1.nsg13_lv_nmos[delvto] = -1.5e-03\n@n.xcore.xcomp.xv.xm2.nsg13_lv_nmos[delvto] = 2e-3\n"
+    assert draws(log) == [-1.5e-3, 2e-3]
+    with pytest.raises(BenchError):
+        draws(log.split("\n")[0])

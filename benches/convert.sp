@@ -32,17 +32,22 @@
 .csparam tclk_s = {tclk}
 
 xcore vinp vinn vref vcm rst smp ckc up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp vdda 0 sar_core
-* The controller's input flop is the comparator's load (the d_cosim bridge itself draws nothing).
-xload cmpq cmpqn clk cmp rst_n vddd 0 sg13g2_dfrbp_1
+* The comparator's load is the controller's CMP pin: the input buffer that the place-and-route flow puts on
+* each port (a kit buf_1, 2.3 fF of gate, more than the 1.5 fF of a flop's D). The d_cosim bridge itself draws
+* nothing.
+xload cmpb cmp vddd 0 sg13g2_buf_1
 
 * Supplies: analog (counted), digital (the controller and its flop, not counted), references from the bench.
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vvref vref 0 {vref}
-vvcm vcm 0 {vcm}
+* All rise from 0 over the first 100 ns (power-up under reset), so the operating point is the trivial one and
+* every latch starts from a defined state; the first conversion starts 2 us later.
+.param tup = 100n
+vdda vdda 0 pwl(0 0 {tup} {vdd})
+vddd vddd 0 pwl(0 0 {tup} {vdd})
+vvref vref 0 pwl(0 0 {tup} {vref})
+vvcm vcm 0 pwl(0 0 {tup} {vcm})
 
 * Inputs: VCM +- (DC staircase + sine) / 2 through 10 kOhm each.
-vinb inb 0 {vcm}
+vinb inb 0 pwl(0 0 {tup} {vcm})
 vdcp dcp inb pwl(0 {vd0/2}
 + {tchg} {vd0/2} {tchg+5n} {vd1/2}   {tchg+tconv} {vd1/2} {tchg+tconv+5n} {vd2/2}
 + {tchg+2*tconv} {vd2/2} {tchg+2*tconv+5n} {vd3/2}   {tchg+3*tconv} {vd3/2} {tchg+3*tconv+5n} {vd4/2}
@@ -70,13 +75,15 @@ rrstn rstn_src rst_n 50
 vtest test_src 0 0
 rtest test_src test 50
 
-.tran 0.5n {ts0 + 19*tconv + 11*tclk}
+* Steps of at most 50 ns in the quiet halves; the edges set their own steps.
+.tran 5n {ts0 + 19*tconv + 11*tclk} 0 50n
 
 .control
 save v(smp) v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(inp_src) v(inn_src) v(vdda) v(vref) v(vcm) i(vdda) i(vvref) i(vvcm)
 run
 let half = vecmax(v(vdda))/2
+let vin_diff = v(inp_src) - v(inn_src)
 echo "n_dc = 12"
 echo "n_sine = 8"
 echo "sine_amp = $&sine_amp"
@@ -101,7 +108,7 @@ while k < 20
     end
     let bit = bit - 1
   end
-  meas tran vin_k find v(inp_src,inn_src) at=$&tsmp
+  meas tran vin_k find vin_diff at=$&tsmp
   echo "tsmp_$&k = $&tsmp"
   echo "code_$&k = $&code"
   if k < 12

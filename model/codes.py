@@ -161,6 +161,9 @@ def read_values(text):
 
 def record_from_log(text):
     """The Record that the convert deck printed: dc_vin_K, code_K, tsmp_K for each conversion K, and the sine."""
+    complaint = re.search(r"(?m)^error: .*$", text)
+    if complaint:
+        raise AnalysisError(f"the convert deck reported: {complaint[0]}")
     values = read_values(text)
     try:
         n_dc, n_sine = int(values["n_dc"]), int(values["n_sine"])

@@ -33,7 +33,7 @@ COARSE_MV = (-20.0, 20.0, 1.0)
 FINE_STEP_MV = 0.05
 MAX_PERIODS = 100          # full-core periods a deck may take
 # Devices of sar_comp whose threshold draw both decks print (paths inside sar_comp).
-DRAWN = ("xv.xm1", "xv.xm2")
+DRAWN = ("x1.xmip", "x1.xmin")
 
 
 class BenchError(RuntimeError):
@@ -81,6 +81,18 @@ def read_times(levels_mv):
     return [(LEAD_PERIODS + p + 1.5) * PERIOD_S for p in range(len(levels_mv))]
 
 
+def controller():
+    """benches/ctrl_cosim.inc with the project's root written in, since ngspice expands no $ROOT."""
+    path = ROOT / "benches" / "ctrl_cosim.inc"
+    text = path.read_text()
+    if "$ROOT" not in text:
+        raise BenchError(f"{path} names no $ROOT/build/rtl/sar_ctrl.vvp")
+    image = ROOT / "build" / "rtl" / "sar_ctrl.vvp"
+    if not image.is_file():
+        raise BenchError(f"{image} is missing: run make rtl")
+    return text.replace("$ROOT", str(ROOT))
+
+
 def core_deck(levels_mv, header, netlist):
     periods = LEAD_PERIODS + len(levels_mv) + 2
     if len(levels_mv) + LEAD_PERIODS > MAX_PERIODS:
@@ -93,12 +105,12 @@ def core_deck(levels_mv, header, netlist):
 .include "{netlist}"
 .include "{ROOT}/circuits/sar_core.sp"
 xcore vinp vinn vref vcm rst smp ckc up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp vdda 0 sar_core
-.include "{ROOT}/benches/ctrl_cosim.inc"
-xload cmpq cmpqn clk cmp rst_n vddd 0 sg13g2_dfrbp_1
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vdd}}
-vref vref 0 {{vref}}
-vcm vcm 0 {{vcm}}
+{controller()}
+xload cmpb cmp vddd 0 sg13g2_buf_1
+vdda vdda 0 pwl(0 0 100n {{vdd}})
+vddd vddd 0 pwl(0 0 100n {{vdd}})
+vref vref 0 pwl(0 0 100n {{vref}})
+vcm vcm 0 pwl(0 0 100n {{vcm}})
 vinp_src inp_src 0 pwl({stimulus_pwl(levels_mv, +1)})
 vinn_src inn_src 0 pwl({stimulus_pwl(levels_mv, -1)})
 rinp inp_src vinp 10k
@@ -109,7 +121,7 @@ vrstn rstn_src 0 pwl(0 0 {1.25 * PERIOD_S:.10g} 0 {1.25 * PERIOD_S + 5e-9:.10g} 
 rrstn rstn_src rst_n 50
 vtest test_src 0 {{vdd}}
 rtest test_src test 50
-.tran 0.5n {periods * PERIOD_S:.10g}
+.tran 5n {periods * PERIOD_S:.10g} 0 50n
 .control
 save v(tout) v(ckc) v(vdda)
 run

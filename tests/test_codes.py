@@ -110,6 +110,7 @@ def test_reads_the_deck_log():
     LOG.replace("code_1 = 768", "code_1 = banana"),     # garbled
     LOG.replace("code_1 = 768", "code_1 = 2000"),       # no code
     LOG.replace("dc_vin_1 = 0.5", "dc_vin_1 = -0.5"),   # no span to fit
+    LOG + "error: conversion 1 ends 11 periods after its sampling instant, not 10\n",  # the deck's own check
     "",
 ])
 def test_missing_or_garbled_log_fails(broken):

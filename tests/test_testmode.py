@@ -51,7 +51,21 @@ def test_decisions_are_read_as_logic_levels(monkeypatch):
 
 
 def test_draws_need_every_device():
-    log = "@n.xcore.xcomp.xv.xm1.nsg13_lv_nmos[delvto] = -1.5e-03\n@n.xcore.xcomp.xv.xm2.nsg13_lv_nmos[delvto] = 2e-3\n"
+    log = "@n.xcore.xcomp.x1.xmip.nsg13_lv_nmos[delvto] = -1.5e-03\n@n.xcore.xcomp.x1.xmin.nsg13_lv_nmos[delvto] = 2e-3\n"
     assert draws(log) == [-1.5e-3, 2e-3]
     with pytest.raises(BenchError):
         draws(log.split("\n")[0])
+
+
+def test_controller_lines_name_the_built_image_and_fail_without_it(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "ctrl_cosim.inc").write_text('sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]\n')
+    monkeypatch.setattr(testmode, "ROOT", tmp_path)
+    with pytest.raises(testmode.BenchError):
+        testmode.controller()                      # not built: must fail, not run a deck without its controller
+    (tmp_path / "build" / "rtl").mkdir(parents=True)
+    (tmp_path / "build" / "rtl" / "sar_ctrl.vvp").write_text("image")
+    assert testmode.controller() == f'sim_args=["{tmp_path}/build/rtl/sar_ctrl.vvp"]\n'
+    (tmp_path / "benches" / "ctrl_cosim.inc").write_text('sim_args=["build/rtl/sar_ctrl.vvp"]\n')
+    with pytest.raises(testmode.BenchError):
+        testmode.controller()                      # no root to write in: garbled include

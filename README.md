@@ -1,0 +1,77 @@
+# sar_adc: 10-bit, 200 kS/s SAR ADC with a time-domain comparator, IHP SG13G2
+
+Hard IP for a multichannel EEG/MEG recording chip: a fully differential successive-approximation ADC with
+top-plate sampling through CMOS transmission gates, a Vcm-based binary capacitor DAC of 512 units a side, and a
+time-domain comparator (a voltage-controlled delay converter whose branch delays are set by the DAC outputs,
+followed by an arbiter latch that holds its decision). A SystemVerilog controller on sg13g2_stdcell runs the
+12-clock conversion (reset, sample, ten bit cycles at 2.4 MHz) and has a comparator test mode for the
+production tester. Supply 1.08 to 1.32 V, 0 to 70 C; VREF = 1.0 V and VCM = 0.5 V come from outside; full scale
+is 2.0 Vpp differential (1 LSB = 1.953 mV); the analog and reference power budget is 4 uW.
+
+```
+            +---------------- sar_core (transistors, VDDA) -----------------+
+VINP -10k-> | sar_sw P --TOPP--+-- sar_cdac P (HI=UP, LO=DN)                 |
+VINN -10k-> | sar_sw N --TOPN--+-- sar_cdac N (HI=DN, LO=UP)                 |
+VREF, VCM ->|                  +-- sar_comp: sar_vcdc -> sar_arbiter --> CMP |--+
+            +----^-----^-----------^------------^---------------------------+  |
+                 RST   SMP         CKC          UP[8:0] DN[8:0]                |
+            +----+-----+-----------+------------+----------- sar_ctrl (RTL) --+<-+
+CLK, RST_N, TEST --->  12-cycle sequencer, SAR register, test mode --> DOUT[9:0], EOC, TOUT
+```
+
+## Results
+
+Every figure below is from the **schematic** (hand-written SPICE with estimated wire loads; no block is drawn
+yet) with the controller's RTL acting through d_cosim where the whole core runs. Each names the run that made it;
+`signoff sim signoff/sar_adc.toml BENCH` runs a bench at the three corners (tt 1.2 V 27 C; ss_cold ss 1.08 V 0 C,
+wcs passives; ff_hot ff 1.32 V 70 C, bcs passives). The model rows are not built yet (see signoff/pending).
+
+| Row (specification) | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| DC codes: worst distance from the endpoint-fit line | +-3 LSB | 0.48 | 0.80 | 0.68 | `signoff sim ... convert` |
+| Codes, typical: 12 DC and 8 sine samples (aperture 17.5 ns fitted) | 3 LSB | 0.54 | | | `signoff sim ... convert` |
+| Power, VDDA + VREF + VCM at 200 kS/s | 4 uW | 0.65 (0.51 + 0.10 + 0.04) | 0.51 | 1.17 | `signoff sim ... convert` |
+| Gain error of the endpoint fit (reported) | | +3.26 % | +3.04 % | +3.70 % | `signoff sim ... convert` |
+| Offset of the endpoint fit (reported) | | -0.016 LSB | -0.015 LSB | -0.018 LSB | `signoff sim ... convert` |
+| Comparator decision at +-1 mV, held to the next evaluation | correct | correct | correct | correct | `signoff sim ... comp_decide` |
+| Comparator output valid after the clock edge | 150 ns | 7.6 ns | 10.0 ns | 6.4 ns | `signoff sim ... comp_decide` |
+| Comparator offset sigma, 30 fixed-seed samples | 5 mV | 3.36 mV | | | `signoff sim ... comp_offset --corner tt` |
+| Test-mode offset against the direct bench | 1 mV | 0.039, 0.064 mV (2 samples) | | | `signoff sim ... testmode --corner tt --samples 2` |
+| Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.20 mV | 0.18 mV | 0.24 mV | `signoff sim ... comp_noise` |
+| Controller bench: failures, distinct codes checked | 0, >= 1024 | 0, 1024 | | | `make logic_bench` (RTL, no corners) |
+| DAC bit-step ratios, worst C_i/C_0 against 2^i (project row) | 0.1 % | 0.0001 % | 0.0003 % | 0.0005 % | `signoff sim ... dac_bitstep` |
+| DAC settling 180 ns after the MSB step (project row) | 0.25 LSB | | 0.002 LSB | | `signoff sim ... dac_settle` |
+| Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | `signoff sim ... comp_decide` |
+| SNDR, model agreement, DNL/INL (model) | 56 dB, 1 LSB | not built yet | | | |
+
+The comparator's decision and delay rows ask for the extracted comparator; its layout is not drawn yet, so they
+are met on the schematic only.
+
+Wall times on this machine (one ngspice thread a run, the three corners in parallel): convert about 24 minutes,
+testmode about 9 minutes a sample, the block benches seconds to a minute.
+
+## On a fresh machine
+
+    bash .ci/run          # installs what the checks use, builds the controller, runs the check below
+    make check            # python3 -m pytest -q tests, then signoff run signoff/sar_adc.toml
+
+`signoff` (the project's sign-off tool) is required, as are ngspice with its XSPICE code models, Icarus Verilog
+and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is the verdict: only **SIGNOFF PASS** is
+signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which
+CI prints; the IP is not signed off while that list holds a row.
+
+Other targets: `make typ` (the whole converter at typical, codes against ideal), `make corners`,
+`make testmode VIN=-20m:20m:1m` (test-mode sweep of one mismatch sample, offset at TOUT's transition),
+`make test` (the Python tests), `make logic_bench` (the controller's self-checking bench).
+
+## Layout of the project
+
+| Folder | What |
+|---|---|
+| circuits/ | hand-written SPICE, one block a file: sar_sw, sar_cdac, sar_vcdc, sar_arbiter, sar_comp, sar_core |
+| rtl/ | sar_ctrl (SystemVerilog), its d_cosim wrapper, the build rules |
+| benches/ | ngspice decks and the logic bench |
+| model/ | Python: conversion analysis, offset extractor, test-mode bench |
+| signoff/ | sign-off configuration, the equal copy of the locked limits, the list of open items |
+| docs/ | review table, design notes |
+| tests/ | pytest tests; tests/cases/ holds test inputs written here |

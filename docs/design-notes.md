@@ -1,0 +1,74 @@
+# Design notes
+
+Each design failure met while building the IP: what failed, its cause, its fix. Figures name the run that
+showed them; all are schematic unless marked otherwise.
+
+
+## Whole-converter transient: no operating point with the supplies on
+
+*Failed:* the first convert deck, with VDDA, VREF and VCM fixed from t = 0, could not find an
+operating point; ngspice fell back to a transient operating point and left the arbiter's hold latch and
+the controller's clock gate in arbitrary states.
+*Cause:* not isolated further; the deck holds bistable latches (the arbiter, the controller's kit clock
+gate) and top plates that float whenever no switch is on, none of which has one DC solution.
+*Fix:* every supply and reference of the convert and test-mode decks ramps from 0 over 100 ns under
+reset, so the operating point is the trivial all-zero one and every latch starts from a defined state;
+the first conversion starts 2 us later.
+
+## Whole-converter transient: far too slow for CI
+
+*Failed:* a trial of 4.2 us of the convert deck (reset and the start of one conversion) took 96 s at
+tt (`signoff sim` on a scratch copy of the deck, `rusage all`): 4411 time points, 15558 iterations,
+84 s of it in device evaluation (about 5 ms an iteration for some 400 PSP devices). Twenty conversions
+would have taken over 40 minutes.
+*Cause:* three things: the deck's 5 ns print step was also its largest step (ngspice takes TSTEP as
+the step limit), so the quiet halves of each period cost about 80 points each; the comparator's load
+was a whole kit flop whose internal nodes switch on every clock edge (30 % of the points); and each
+clock edge costs about 100 to 200 points for the switching drivers and the regenerating comparator.
+*Fix:* `.tran 5n ... 0 50n` (steps of up to 50 ns where nothing moves; the edges set their own), and
+the comparator's load is now the controller's CMP pin as it will be built, the input buffer that the
+place-and-route flow puts on the port (a kit buf_1, 2.3 fF of gate, more than a flop's D). The same
+4.2 us took 54 s; the whole deck takes about 23 minutes at tt. KLU (`option klu`) was tried and was
+slower; reltol 1e-3 halved the time but was not taken, since the floating top plates keep charge only
+to the solver's tolerance.
+
+## convert: the input at each sampling instant was not read
+
+*Failed:* the first whole convert run at tt converted all twenty inputs but printed no dc_vin_K.
+*Cause:* ngspice's `meas ... find` does not take a differential expression v(a,b).
+*Fix:* the deck forms `vin_diff = v(inp_src) - v(inn_src)` after the run and measures that; the
+conversion analysis now also fails on any `error:` line that the deck prints itself.
+
+## comp_decide: a settled CMP at -0.8 uV read as a failed measure
+
+*Failed:* on a scratch copy of the arbiter, comp_decide printed no figures: the bench took a CMP
+level below 0 V as the sign of a measure that found nothing.
+*Cause:* a settled low output sits a few uV below 0 V.
+*Fix:* a measure that found nothing is marked -99 V, well outside any level.
+
+## comp_decide: 'timestep too small' at the last time point at ss_cold and ff_hot
+
+*Failed:* the runs with a precharge skew stopped at their final time point (1.36 us, then 1.37 us)
+with 'timestep too small' on the flop's supply branch, at ss_cold and ff_hot only.
+*Cause:* a long quiet step before the final time point, which ngspice then cut to nothing.
+*Fix:* steps of at most 2 ns (`tran 0.02n 1370n 0 2n`); all three runs pass at all three corners.
+
+## Test-mode bench: the controller and the kit cells were missing from its decks
+
+*Failed:* the test-mode command bench's core deck named `$ROOT/build/rtl/sar_ctrl.vvp`, which ngspice
+does not expand, and its direct deck (the comp_offset bench) found no sg13g2_inv_1 or sg13g2_dfrbp_1.
+*Cause:* signoff writes the project's root into plain decks only; a command bench's netlist holds only
+the cells that its `cell` key lists.
+*Fix:* the bench writes the root into its copy of the controller's lines and fails if the compiled
+controller is missing; the bench lists the kit cells that its decks use.
+
+## Arbiter: the mutex can grant the loser in precharge (a case of the second review)
+
+*Failed:* on a scratch copy of sar_arbiter with the grant gates tied high instead of to the clock,
+comp_decide at tt with a precharge skew of either sign (a bench current that holds one VCDC output high
+for 5 ns after each clock fall) gave `correct_skew = 0`: CMP flipped just after the capture edge.
+*Cause:* in precharge the two requests fall in an order set by mismatch; when the winner's falls first
+the bare mutex grants the loser, and the grant resets the hold latch.
+*Fix:* the grants reach the hold latch through NAND gates with the comparator's buffered clock, which
+close before either request can fall. The product circuit gives `correct_skew = 1` at tt, ss_cold and
+ff_hot (`signoff sim signoff/sar_adc.toml comp_decide`, schematic); the row comp_hold_skew keeps it.

@@ -2,7 +2,8 @@
 #   make rtl        the controller's compiled simulation (build/rtl/), from source
 #   make typ        convert at the typical corner: the codes against ideal and the figures
 #   make corners    convert at every corner
-#   make testmode   VIN=START:STOP:STEP sweeps the DC input in test mode and prints the offset (one mismatch sample)
+#   make testmode   VIN=START:STOP:STEP sweeps the DC input in test mode and prints the offset of each of SAMPLES
+#                   fixed-seed mismatch samples (signoff draws 2 or more; 0 is the circuit without mismatch)
 #   make test       the Python tests (model and measurements)
 #   make check      the README's check: pytest, then the whole sign-off run
 SHELL := /bin/bash
@@ -10,7 +11,7 @@ SHELL := /bin/bash
 CONFIG := signoff/sar_adc.toml
 CORNERS := tt ss_cold ff_hot
 VIN ?= -20m:20m:1m
-SAMPLE ?= 1
+SAMPLES ?= 2
 
 include rtl/rtl.mk
 
@@ -25,9 +26,14 @@ corners: rtl
 	  grep '^#' build/signoff/sar_adc.sim.convert/spec/convert/$$corner/post.log; \
 	done
 
+# A sweep prints offset_sweep_mv, not the row's offset_diff_mv, so signoff sim reports the row unmeasured and exits
+# 1; the loop below fails instead when a sample's log holds no offset.
 testmode: rtl
-	TESTMODE_SWEEP='$(VIN)' signoff sim $(CONFIG) testmode --corner tt --samples $(SAMPLE)
-	@cat build/signoff/sar_adc.sim.testmode/spec/testmode/*/command.log | grep -E '^(#|offset)'
+	-TESTMODE_SWEEP='$(VIN)' signoff sim $(CONFIG) testmode --corner tt --samples $(SAMPLES)
+	@for log in build/signoff/sar_adc.sim.testmode/spec/testmode/*/command.log; do \
+	  echo "== $$log"; grep -E '^(#|offset)' $$log; \
+	  grep -q '^offset_sweep_mv = ' $$log || { echo "error: no offset in $$log" >&2; exit 1; }; \
+	done
 
 test:
 	python3 -m pytest -q tests

@@ -93,10 +93,12 @@ def controller():
     return text.replace("$ROOT", str(ROOT))
 
 
-def core_deck(levels_mv, header, netlist):
+def core_deck(levels_mv, header, netlist, max_periods=MAX_PERIODS):
+    """The core deck of one staircase. The search's decks keep to MAX_PERIODS; the tester's full sweep
+    (max_periods=None) may run longer."""
     periods = LEAD_PERIODS + len(levels_mv) + 2
-    if len(levels_mv) + LEAD_PERIODS > MAX_PERIODS:
-        raise ValueError(f"{len(levels_mv)} steps and {LEAD_PERIODS} lead-in periods exceed {MAX_PERIODS} periods")
+    if max_periods is not None and periods > max_periods:
+        raise ValueError(f"{len(levels_mv)} steps, {LEAD_PERIODS} lead-in and 2 closing periods exceed {max_periods} periods")
     reads = "\n".join(
         f"meas tran tout_{p} find v(tout) at={t:.10g}\necho \"decision_{p} = $&tout_{p}\"" for p, t in enumerate(read_times(levels_mv)))
     draws = "\n".join(f"print @n.xcore.xcomp.{path}.nsg13_lv_nmos[delvto]" for path in DRAWN)
@@ -225,7 +227,7 @@ def main(argv=None):
     try:
         if sweep:
             levels = list(staircase(*parse_range(sweep)))
-            log = run_deck(core_deck(levels, header, netlist), "core_sweep", folder)
+            log = run_deck(core_deck(levels, header, netlist, max_periods=None), "core_sweep", folder)
             stream = Stream(levels, decisions(log, len(levels)))
             (folder / "sweep.txt").write_text("".join(f"{v:+.4f} {d}\n" for v, d in zip(stream.levels, stream.decisions)))
             found = transition(stream.levels, stream.decisions)

@@ -36,9 +36,20 @@ def test_steps_change_after_the_lead_in_and_are_read_a_period_later():
     assert t_read[1] - t_change == pytest.approx(1.5 * testmode.PERIOD_S - 10e-9)
 
 
-def test_a_deck_longer_than_the_period_budget_is_refused():
+def test_a_deck_longer_than_the_period_budget_is_refused(monkeypatch):
+    monkeypatch.setattr(testmode, "controller", lambda: "* controller")
     with pytest.raises(ValueError):
         testmode.core_deck([0.0] * 90, "h", "n")
+    # 15 lead-in + 83 steps + 2 closing periods is exactly 100; one step more is refused
+    assert ".tran 5n" in testmode.core_deck([0.0] * 83, "h", "n")
+    with pytest.raises(ValueError):
+        testmode.core_deck([0.0] * 84, "h", "n")
+
+
+def test_the_full_sweep_may_run_past_the_search_budget(monkeypatch):
+    monkeypatch.setattr(testmode, "controller", lambda: "* controller")
+    deck = testmode.core_deck(list(testmode.staircase(-20.0, 20.0, 0.1)), "h", "n", max_periods=None)
+    assert "decision_400 = " in deck
 
 
 def test_decisions_are_read_as_logic_levels(monkeypatch):

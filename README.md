@@ -61,7 +61,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the list of ope
 CI prints; the IP is not signed off while that list holds a row.
 
 Other targets: `make typ` (the whole converter at typical, codes against ideal), `make corners`,
-`make testmode VIN=-20m:20m:1m` (test-mode sweep of one mismatch sample, offset at TOUT's transition),
+`make testmode VIN=-20m:20m:1m` (test-mode sweep of two fixed-seed mismatch samples, the offset at TOUT's transition for each),
 `make test` (the Python tests), `make logic_bench` (the controller's self-checking bench).
 
 ## Layout of the project

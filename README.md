@@ -36,7 +36,7 @@ wcs passives; ff_hot ff 1.32 V 70 C, bcs passives). The model rows are not built
 | Comparator decision at +-1 mV, held to the next evaluation | correct | correct | correct | correct | `signoff sim ... comp_decide` |
 | Comparator output valid after the clock edge | 150 ns | 7.6 ns | 10.0 ns | 6.4 ns | `signoff sim ... comp_decide` |
 | Comparator offset sigma, 30 fixed-seed samples | 5 mV | 3.36 mV | | | `signoff sim ... comp_offset --corner tt` |
-| Test-mode offset against the direct bench | 1 mV | 0.039, 0.064 mV (2 samples) | | | `signoff sim ... testmode --corner tt --samples 2` |
+| Test-mode offset against the direct bench | 1 mV | 0.24 mV, worst of the row's 3 samples; 0.039 and 0.064 mV with `--samples 2` | | | `signoff run signoff/sar_adc.toml` (CI); `signoff sim ... testmode --corner tt --samples 2` |
 | Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.20 mV | 0.18 mV | 0.24 mV | `signoff sim ... comp_noise` |
 | Controller bench: failures, distinct codes checked | 0, >= 1024 | 0, 1024 | | | `make logic_bench` (RTL, no corners) |
 | DAC bit-step ratios, worst C_i/C_0 against 2^i (project row) | 0.1 % | 0.0001 % | 0.0003 % | 0.0005 % | `signoff sim ... dac_bitstep` |
@@ -48,7 +48,9 @@ The comparator's decision and delay rows ask for the extracted comparator; its l
 are met on the schematic only.
 
 Wall times on this machine (one ngspice thread a run, the three corners in parallel): convert about 24 minutes,
-testmode about 9 minutes a sample, the block benches seconds to a minute.
+testmode about 9 minutes a sample, the block benches seconds to a minute; the whole CI (`bash .ci/run` on a clean
+clone, 8 cores) took 23 min 42 s and ended SIGNOFF OPEN with 13 of 19 specification items passed and the other six
+on the open list.
 
 ## On a fresh machine
 

@@ -28,7 +28,8 @@ xff fq fqn ckf cmp vddl vddl 0 sg13g2_dfrbp_1
 
 .control
 * vectors live in the plot of the analysis that made them, so the search keeps its state in
-* shell variables across the resets
+* shell variables across the resets; -99 V marks a measure that found nothing (a settled CMP
+* may sit a few uV below 0 V)
 save v(cmp)
 let vh = 0.5*vddc
 set failed = 0
@@ -36,16 +37,16 @@ set failed = 0
 alterparam dv = -25m
 reset
 tran 0.05n 172n
-let c = -1
+let c = -99
 meas tran c find v(cmp) at=171n
-if c < 0 or c > vh
+if c < -9 or c > vh
   echo comp_offset: CMP is not 0 at -25 mV (or its measure failed), no figure
   set failed = 1
 end
 alterparam dv = 25m
 reset
 tran 0.05n 172n
-let c = -1
+let c = -99
 meas tran c find v(cmp) at=171n
 if c < vh
   echo comp_offset: CMP is not 1 at +25 mV (or its measure failed), no figure
@@ -60,9 +61,9 @@ repeat 10
     alterparam dv = $mids
     reset
     tran 0.05n 172n
-    let c = -1
+    let c = -99
     meas tran c find v(cmp) at=171n
-    if c < 0
+    if c < -9
       echo comp_offset: a CMP measure failed at $mids V
       set failed = 1
     end

@@ -164,13 +164,13 @@ def run_deck(text, name, folder):
 
 def decisions(log, count):
     values = {key.lower(): value for key, value in _VALUE.findall(log)}
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     found = []
     for p in range(count):
         raw = values.get(f"decision_{p}")
         if raw is None:
             raise BenchError(f"the core deck printed no decision_{p}")
         level = float(raw)
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
         if 0.2 * vdd < level < 0.8 * vdd:
             raise BenchError(f"TOUT at step {p} is {level:.3f} V, no logic level")
         found.append(int(level > vdd / 2))

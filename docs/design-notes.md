@@ -44,7 +44,9 @@ conversion analysis now also fails on any `error:` line that the deck prints its
 *Failed:* on a scratch copy of the arbiter, comp_decide printed no figures: the bench took a CMP
 level below 0 V as the sign of a measure that found nothing.
 *Cause:* a settled low output sits a few uV below 0 V.
-*Fix:* a measure that found nothing is marked -99 V, well outside any level.
+*Fix:* a measure that found nothing is marked -99 V, well outside any level. comp_offset (also the test-mode
+bench's direct deck) used the same -1 V mark and now uses -99 V too; no run of it had failed, and its 30 samples
+give the same sigma, 3.36 mV (`signoff sim signoff/sar_adc.toml comp_offset --corner tt`).
 
 ## comp_decide: 'timestep too small' at the last time point at ss_cold and ff_hot
 

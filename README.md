@@ -49,7 +49,7 @@ are met on the schematic only.
 
 Wall times on this machine (one ngspice thread a run, the three corners in parallel): convert about 24 minutes,
 testmode about 9 minutes a sample, the block benches seconds to a minute; the whole CI (`bash .ci/run` on a clean
-clone, 8 cores) took 23 min 42 s and ended SIGNOFF OPEN with 13 of 19 specification items passed and the other six
+clone, 8 cores) took 21 min 46 s on its last run (23 min 42 s on the one before) and ended SIGNOFF OPEN with 13 of 19 specification items passed and the other six
 on the open list.
 
 ## On a fresh machine

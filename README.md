@@ -75,5 +75,5 @@ Other targets: `make typ` (the whole converter at typical, codes against ideal),
 | benches/ | ngspice decks and the logic bench |
 | model/ | Python: conversion analysis, offset extractor, test-mode bench |
 | signoff/ | sign-off configuration, the equal copy of the locked limits, the list of open items |
-| docs/ | review table, design notes |
+| doc/ | review table, design notes, the model's description |
 | tests/ | pytest tests; tests/cases/ holds test inputs written here |

@@ -1,48 +1,153 @@
-Design review: cases from a second reading of the plan
-======================================================
+Design review
+=============
 
-Cases found by reading the plan and the specification after the first design review. Each entry says
-what the case is, the shortest run that shows it (where one exists yet), and where it stands. The
-project's review table (docs/review.md, as C1 and C2) carries the same cases beside R1 to R9.
+Every finding of the reviews of the sar_adc IP, in one table: the reviews of the plan (R1 to R9), the
+second reading of the plan (C1, C2) and the review of the first circuit (D1 to D5). Severity is
+*critical* where a locked row fails without the fix, *major* where a budget or a project row fails,
+and *minor* where only the record is wrong. Each result names its run and whether it comes from the
+model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 C), ss_cold (ss,
+1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 70 C, bcs passives).
 
-C1. The SNDR model cannot see an odd-order bow of the sampled voltage
----------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 24 6 20 14 14
 
-*Case.* The plan's sample-and-hold deck reads the held voltage at -0.9, 0 and +0.9 V only and hands
-the model a gain and an offset. An odd bow k (x - x^3), x = Vin / 0.9 V, from the sampling switch's
-charge injection or from the input pair's voltage-dependent gate capacitance, is zero at all three
-points. A bow of 1 LSB peak makes a third harmonic of about 0.65 LSB (0.9 mV rms); added to the
-0.78 mV noise budget it brings SNDR at -1 dBFS to about 54.5 dB, below 56 dB, while the model,
-seeing only gain and offset, still prints about 58 dB. The DC-code row (3 LSB) and the model's
-agreement row (1 LSB) both let such a bow through.
-
-*Rule for the model (not built yet).* The sample-and-hold deck reads the held differential voltage
-at -0.9, -0.6, -0.3, 0, +0.3, +0.6 and +0.9 V, and also the DAC steps that bring each back to
-balance; the model takes a fitted odd-and-even curve (at least to third order) of held voltage
-against input, not only a gain and an offset, and applies it to every sample of its sine. The rule
-stands in the model's description (docs/model.md).
-
-*Status.* Not built yet: the model and its sample-and-hold deck are a later part. The case stands in
-the list of open items under its own key until the model is built with the fitted curve.
-
-C2. In precharge the mutex can grant the losing side and overwrite the held decision
-------------------------------------------------------------------------------------
-
-*Case.* Both VCDC outputs rise in every evaluation, the loser later. When the clock falls and both
-branches precharge, the order in which the two outputs fall is set by device mismatch. If the
-winner's output falls first, a bare mutex sees only the loser's request and grants it; a grant that
-passes the metastability filter resets the hold latch, so CMP flips just after the capture edge and
-stays wrong until the next evaluation. A matched comparator, where the winning side tends to
-precharge last, hides the case.
-
-*Run that shows it.* comp_decide at tt, with a bench current that holds one VCDC output high for
-5 ns after each clock fall (skew of about 3 ns of either sign), on a scratch copy of sar_arbiter
-whose grant gates are tied high instead of to the clock: ``correct_skew = 0`` (CMP flips after
-capture in both skew runs), while ``correct = 1`` without skew.
-
-*Fix.* sar_arbiter gates both grants into the hold latch with the comparator's buffered clock
-(SB = NAND(G1, CK), RB = NAND(G2, CK)): the gates close one gate delay after the clock falls, and a
-late grant can appear only after a branch node has risen and its output inverter has switched. The
-same run on the product circuit gives ``correct_skew = 1`` with ``correct = 1``
-(``signoff sim signoff/sar_adc.toml comp_decide --corner tt``, schematic). The check stays as the
-project's row comp_hold_skew (``comp_decide.correct_skew`` at least 1, every corner).
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Result now
+   * - R1
+     - Single-plate bit capacitors are not binary
+     - The kit's 40 aF/um perimeter term makes one plate of 256 unit areas weigh 236 units: codes
+       255, 511 and 767 go missing, INL 2.1 LSB, ideal-comparator SNDR 54.5 dB.
+     - critical
+     - Every bit is 2^i separate unit instances, a binary tree of subcircuits.
+     - ``dac_bitstep`` at every corner, project row dac_ratio (0.1 %); the model at tt without
+       noise or mismatch (60.5 dB, DNL below 0.1 LSB).
+     - RESULT_R1
+   * - R2
+     - The comparator could not hold its decision
+     - Both VCDC outputs rise in every evaluation; a NOR latch or a bare mutex loses the decision at
+       the capture edge.
+     - critical
+     - sar_arbiter is a mutex with a metastability filter whose grants set and reset a hold latch.
+     - ``comp_decide`` (-1, +1, -1 mV, each after the opposite decision, judged at CK fall plus
+       the flop's hold and before the next rise); the planted fault fault_cmp_from_grant.
+     - RESULT_R2
+   * - R3
+     - Sine samples judged without the input network's delay
+     - At fs/8 the 10 kOhm network's 15 to 50 ns lag is 1 to 3.6 LSB at the zero crossing.
+     - major
+     - code_err_lsb judges the sine samples against the source delayed by one fitted aperture delay.
+     - tests/test_codes.py: ideal codes behind a 35 ns RC give under 0.5 LSB; a doubled or
+       sign-swapped delay fails.
+     - RESULT_R3
+   * - R4
+     - The VCM switches are speed-critical
+     - The MSB step's charge returns through the VCM gates of bits 0..7, which have 0.5 to 0.58 V
+       of drive at ss_cold.
+     - critical
+     - VCM gates sized by bit weight.
+     - ``dac_settle`` at ss_cold, project row dac_settling (0.25 LSB); the same bench at the
+       crossings.
+     - RESULT_R4
+   * - R5
+     - The model missed the sampling switch's gain
+     - Signal-dependent channel charge of the TG gives 1 to 2 LSB at +-0.9 V, hidden by the
+       endpoint fit but not by the model's agreement.
+     - major
+     - The model takes the sampling transfer from a sample-and-hold deck at the corner.
+     - ``agreement`` at every corner.
+     - RESULT_R5
+   * - R6
+     - The test-mode sweep broke CI's time
+     - 401 full-core periods a sample, three samples: hours of CPU.
+     - major
+     - ``testmode`` searches to 0.05 mV in at most 100 full-core periods a deck; the full sweep is
+       ``make testmode``.
+     - Each bench's wall time from the sign-off logs; the whole CI under 30 minutes on 8 cores.
+     - RESULT_R6
+   * - R7
+     - TEST changed mid-conversion corrupts codes
+     - An asynchronous TEST edge can start a conversion without its sample.
+     - major
+     - TEST passes a two-flop synchroniser and takes effect only at the start of R.
+     - ``logic_bench`` toggles TEST at each of the 12 phases both ways; ``logic_reset`` with TEST
+       high and low.
+     - RESULT_R7
+   * - R8
+     - The top-plate budget contradicted the offset budget
+     - The input pair's gate alone is 2 to 5 % of the array, against a 3 % budget.
+     - minor
+     - Top-plate budget 6 %: the gain still spans +-0.94 V.
+     - ``convert`` prints gain_err_pct at every corner; no DC code at the set's ends clips.
+     - RESULT_R8
+   * - R9
+     - Two budget sums were wrong
+     - The power parts summed to 2.2 uW, not 2.5; a 0.8 mV noise total gives 57.9 dB, not 58.
+     - minor
+     - Power budget 2.2 uW with 1.8 uW of reserve; DAC mismatch noise 0.3 mV for a 0.78 mV total.
+     - The model prints each noise term beside sndr_db.
+     - RESULT_R9
+   * - C1
+     - The SNDR model cannot see an odd-order bow of the sampled voltage
+     - A bow k (x - x^3) is zero at -0.9, 0 and +0.9 V; 1 LSB of it takes SNDR from about 58 to
+       54.5 dB while a gain-and-offset model still prints 58 dB.
+     - major
+     - The sample-and-hold deck reads seven levels and the balancing DAC steps; the model applies
+       a fitted curve of at least third order (doc/model.md).
+     - The model's test with a planted bow; the model's sample-and-hold deck.
+     - RESULT_C1
+   * - C2
+     - In precharge the mutex can grant the losing side and overwrite the held decision
+     - When the winner's request falls first, the bare mutex grants the loser and CMP flips after
+       the capture edge.
+     - critical
+     - The grants reach the hold latch through NAND gates with the comparator's buffered clock.
+     - ``comp_decide`` with a precharge skew of each sign, project row comp_hold_skew.
+     - RESULT_C2
+   * - D1
+     - The extracted comparator has almost no room for uneven branch load
+     - RESULT_D1_CASE
+     - critical
+     - RESULT_D1_FIX
+     - ``comp_decide`` at +-0.5 mV as well as +-1 mV (project row comp_decision_half) and the
+       systematic offset (``comp_offset`` without mismatch, project row comp_systematic_offset,
+       0.5 mV) on the extracted comparator at every corner; ``comp_balance`` prints C(XP) - C(XN).
+     - RESULT_D1
+   * - D2
+     - Two benches stop working on the flat extraction
+     - comp_noise instantiated sar_vcdc and sar_arbiter, which the flat extraction does not hold;
+       testmode printed draws by a device path that no longer exists.
+     - critical
+     - comp_noise builds its noise instance from sar_comp and holds the branch nodes by net name;
+       testmode finds the input pair in the netlist by its connections.
+     - ``comp_noise`` at every corner and ``testmode`` (3 samples at tt) on the extracted comparator.
+     - RESULT_D2
+   * - D3
+     - Sampling settles about twice as slowly as budgeted near 0.55 V at ss_cold
+     - Both TG devices are below threshold near 0.55 V at ss_cold: -0.72 mV unsettled a side,
+       +-0.37 LSB differential; the reset gate leaves 0.2 LSB of memory.
+     - major
+     - RESULT_D3_FIX
+     - ``sample`` (one side, real array and comparator load, 10 kOhm source, inputs through the
+       weak-gate region) at every corner and at the crossings: project rows sample_settle
+       (0.25 LSB), sample_memory (0.1 LSB), sample_droop (0.25 LSB); ``convert`` again.
+     - RESULT_D3
+   * - D4
+     - dac_settle reported half the error
+     - One side's error was divided by the differential LSB.
+     - minor
+     - Divided by the single-ended LSB (0.977 mV).
+     - ``dac_settle`` at ss_cold: the figure doubles.
+     - RESULT_D4
+   * - D5
+     - Two review tables
+     - The review table and the second reading's cases stood in two files.
+     - minor
+     - One table, this one.
+     - Reading this file.
+     - fixed: this table holds R1 to R9, C1, C2 and D1 to D5.

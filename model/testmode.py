@@ -6,8 +6,9 @@ Two decks draw one mismatch sample (signoff's header carries the seed):
                of 1 mV steps over +-20 mV, then a fine one of 0.05 mV steps over the coarse bracket; the offset
                extractor reads the two streams together.
   direct deck  the comp_offset bench (sar_comp its first instance), its bisection to 0.05 mV.
-Each deck prints the threshold-voltage draw of the comparator's devices; the bench fails if they differ, since
-the two offsets would then be of two different comparators.
+Each deck prints the threshold-voltage draw of every device of the comparator's input pair; the bench fails if
+they differ, since the two offsets would then be of two different comparators. The pair is found in the sign-off
+netlist by its connections, so that a flat extraction, whose devices are renumbered, serves as the schematic does.
     offset_diff_mv = |offset_testmode_mv - offset_direct_mv|
 
 With --sweep START:STOP:STEP, or TESTMODE_SWEEP set so (as `make testmode VIN=-20m:20m:1m` does), it runs one staircase over that range instead
@@ -24,6 +25,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import BRANCH_NETS, COMPARATOR, INPUT_PORTS
+from .netlist import NetlistError, find_net, flatten, read
 from .offset import ExtractError, transition
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,8 +35,6 @@ LEAD_PERIODS = 15          # reset (3) and the first, normal conversion (12): te
 COARSE_MV = (-20.0, 20.0, 1.0)
 FINE_STEP_MV = 0.05
 MAX_PERIODS = 100          # full-core periods a deck may take
-# Devices of sar_comp whose threshold draw both decks print (paths inside sar_comp).
-DRAWN = ("x1.xmip", "x1.xmin")
 
 
 class BenchError(RuntimeError):
@@ -93,7 +94,34 @@ def controller():
     return text.replace("$ROOT", str(ROOT))
 
 
-def core_deck(levels_mv, header, netlist, max_periods=MAX_PERIODS):
+def input_pair(netlist):
+    """Instance paths inside sar_comp of its input devices: each sg13_lv_nmos, at any depth, whose gate is INP or
+    INN and one of whose diffusions is a VCDC branch node (an extraction may list drain and source either way).
+    INP's devices come first; each side needs one or more."""
+    library = read(netlist)
+    leaves = flatten(library, COMPARATOR)
+    ports = library[COMPARATOR].ports
+    branches = [find_net(leaves, path) for path in BRANCH_NETS]
+    if None in branches:
+        raise NetlistError(f"{COMPARATOR} has no branch node {BRANCH_NETS[branches.index(None)]}")
+    found = []
+    for port in INPUT_PORTS:
+        if port not in ports:
+            raise NetlistError(f"{COMPARATOR} has no port {port}")
+        side = [leaf.path for leaf in leaves
+                if leaf.model == "sg13_lv_nmos" and len(leaf.nodes) == 4 and leaf.nodes[1] == port
+                and {leaf.nodes[0], leaf.nodes[2]} & set(branches)]
+        if not side:
+            raise NetlistError(f"no sg13_lv_nmos of {COMPARATOR} has its gate on {port} and a diffusion on a branch node")
+        found += side
+    return found
+
+
+def draw_probe(instance, device):
+    return f"@n.{instance}.{device}.nsg13_lv_nmos[delvto]"
+
+
+def core_deck(levels_mv, header, netlist, pair, max_periods=MAX_PERIODS):
     """The core deck of one staircase. The search's decks keep to MAX_PERIODS; the tester's full sweep
     (max_periods=None) may run longer."""
     periods = LEAD_PERIODS + len(levels_mv) + 2
@@ -101,7 +129,7 @@ def core_deck(levels_mv, header, netlist, max_periods=MAX_PERIODS):
         raise ValueError(f"{len(levels_mv)} steps, {LEAD_PERIODS} lead-in and 2 closing periods exceed {max_periods} periods")
     reads = "\n".join(
         f"meas tran tout_{p} find v(tout) at={t:.10g}\necho \"decision_{p} = $&tout_{p}\"" for p, t in enumerate(read_times(levels_mv)))
-    draws = "\n".join(f"print @n.xcore.xcomp.{path}.nsg13_lv_nmos[delvto]" for path in DRAWN)
+    draws = "\n".join(f"print {draw_probe('xcore.xcomp', device)}" for device in pair)
     return f"""* sar_adc test mode: one DC input step a period, TEST high
 .include "{header}"
 .include "{netlist}"
@@ -134,14 +162,14 @@ run
 """
 
 
-def direct_deck(header, netlist):
+def direct_deck(header, netlist, pair):
     """The comp_offset bench with signoff's header and cells, its title line replaced."""
     body = (ROOT / "benches" / "comp_offset.sp").read_text().split("\n", 1)[1]
     body = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), body)
     instance = re.search(r"(?im)^(x\S+)\s.*\bsar_comp\s*$", body)
     if not instance:
         raise BenchError("benches/comp_offset.sp instantiates no sar_comp")
-    draws = "\n".join(f"print @n.{instance[1].lower()}.{path}.nsg13_lv_nmos[delvto]" for path in DRAWN)
+    draws = "\n".join(f"print {draw_probe(instance[1].lower(), device)}" for device in pair)
     body = re.sub(r"(?im)^\.endc\b", draws + "\n.endc", body, count=1)
     return f"* sar_adc direct comparator offset\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
 
@@ -177,11 +205,11 @@ def decisions(log, count):
     return found
 
 
-def draws(log):
+def draws(log, count):
     """The printed delvto draws, in order."""
     found = [float(value) for key, value in _VALUE.findall(log) if key.lower().endswith("[delvto]")]
-    if len(found) != len(DRAWN):
-        raise BenchError(f"expected {len(DRAWN)} device draws, read {len(found)}")
+    if len(found) != count:
+        raise BenchError(f"expected {count} device draws, read {len(found)}")
     return found
 
 
@@ -198,15 +226,15 @@ class Stream:
     decisions: list
 
 
-def search(header, netlist, folder):
+def search(header, netlist, pair, folder):
     coarse = list(staircase(*COARSE_MV))
-    log = run_deck(core_deck(coarse, header, netlist), "core_coarse", folder)
+    log = run_deck(core_deck(coarse, header, netlist, pair), "core_coarse", folder)
     stream = Stream(coarse, decisions(log, len(coarse)))
-    drawn = draws(log)
+    drawn = draws(log, len(pair))
     bracket = transition(stream.levels, stream.decisions)
     fine = list(staircase(bracket.below, bracket.above, FINE_STEP_MV))
-    log = run_deck(core_deck(fine, header, netlist), "core_fine", folder)
-    if draws(log) != drawn:
+    log = run_deck(core_deck(fine, header, netlist, pair), "core_fine", folder)
+    if draws(log, len(pair)) != drawn:
         raise BenchError("the coarse and fine core decks drew different mismatch")
     stream.levels += fine
     stream.decisions += decisions(log, len(fine))
@@ -225,9 +253,12 @@ def main(argv=None):
         print(f"error: testmode: {missing.args[0]} is not set (run it as a signoff bench)", file=sys.stderr)
         return 2
     try:
+        pair = input_pair(netlist)
+        for device in pair:
+            print(f"# input device of {COMPARATOR}: {device}")
         if sweep:
             levels = list(staircase(*parse_range(sweep)))
-            log = run_deck(core_deck(levels, header, netlist, max_periods=None), "core_sweep", folder)
+            log = run_deck(core_deck(levels, header, netlist, pair, max_periods=None), "core_sweep", folder)
             stream = Stream(levels, decisions(log, len(levels)))
             (folder / "sweep.txt").write_text("".join(f"{v:+.4f} {d}\n" for v, d in zip(stream.levels, stream.decisions)))
             found = transition(stream.levels, stream.decisions)
@@ -235,17 +266,17 @@ def main(argv=None):
                 print(f"# vin {v:+9.4f} mV  tout {d}")
             print(f"offset_sweep_mv = {found.offset:.4f}")
             return 0
-        stream, drawn_core = search(header, netlist, folder)
+        stream, drawn_core = search(header, netlist, pair, folder)
         found = transition(stream.levels, stream.decisions)
-        direct_log = run_deck(direct_deck(header, netlist), "direct", folder)
-        drawn_direct = draws(direct_log)
-        for path, a, b in zip(DRAWN, drawn_core, drawn_direct):
-            print(f"# draw of sar_comp {path} delvto: core deck {a:+.6e} V, direct deck {b:+.6e} V")
+        direct_log = run_deck(direct_deck(header, netlist, pair), "direct", folder)
+        drawn_direct = draws(direct_log, len(pair))
+        for device, a, b in zip(pair, drawn_core, drawn_direct):
+            print(f"# draw of {COMPARATOR} {device} delvto: core deck {a:+.6e} V, direct deck {b:+.6e} V")
         if not np.allclose(drawn_core, drawn_direct, rtol=1e-9, atol=0):
             print("error: testmode: the core and direct decks drew different comparator mismatch", file=sys.stderr)
             return 3
         direct = direct_offset(direct_log)
-    except (BenchError, ExtractError, ValueError) as error:
+    except (BenchError, ExtractError, NetlistError, ValueError) as error:
         print(f"error: testmode: {error}", file=sys.stderr)
         return 2
     print(f"offset_testmode_mv = {found.offset:.4f}")

@@ -1,9 +1,14 @@
-"""Known answers for the test-mode bench's own parts (model.testmode): ranges, staircases, log reading."""
+"""Known answers for the test-mode bench's own parts (model.testmode): ranges, staircases, the input pair, log reading."""
+
+from pathlib import Path
 
 import pytest
 
 from model import testmode
+from model.netlist import NetlistError
 from model.testmode import BenchError, decisions, draws, parse_range, staircase, stimulus_pwl
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_parse_range_reads_spice_suffixes_and_signs():
@@ -39,17 +44,50 @@ def test_steps_change_after_the_lead_in_and_are_read_a_period_later():
 def test_a_deck_longer_than_the_period_budget_is_refused(monkeypatch):
     monkeypatch.setattr(testmode, "controller", lambda: "* controller")
     with pytest.raises(ValueError):
-        testmode.core_deck([0.0] * 90, "h", "n")
+        testmode.core_deck([0.0] * 90, "h", "n", ["x1.xmip"])
     # 15 lead-in + 83 steps + 2 closing periods is exactly 100; one step more is refused
-    assert ".tran 5n" in testmode.core_deck([0.0] * 83, "h", "n")
+    assert ".tran 5n" in testmode.core_deck([0.0] * 83, "h", "n", ["x1.xmip"])
     with pytest.raises(ValueError):
-        testmode.core_deck([0.0] * 84, "h", "n")
+        testmode.core_deck([0.0] * 84, "h", "n", ["x1.xmip"])
 
 
 def test_the_full_sweep_may_run_past_the_search_budget(monkeypatch):
     monkeypatch.setattr(testmode, "controller", lambda: "* controller")
-    deck = testmode.core_deck(list(testmode.staircase(-20.0, 20.0, 0.1)), "h", "n", max_periods=None)
+    deck = testmode.core_deck(list(testmode.staircase(-20.0, 20.0, 0.1)), "h", "n", ["x1.xmip"], max_periods=None)
     assert "decision_400 = " in deck
+
+
+def test_input_pair_of_a_hierarchy_is_found_at_depth():
+    assert testmode.input_pair(CASES / "comp_hierarchy.sp") == ["x1.xpair.xa", "x1.xpair.xb"]
+
+
+def test_input_pair_of_an_extraction_is_every_device_of_the_quad():
+    # dummies (gate on VSS) and the cross-coupled pair are left out; x7 and x9 list their source first
+    assert testmode.input_pair(CASES / "comp_extracted.sp") == ["x3", "x7", "x1", "x9"]
+
+
+@pytest.mark.parametrize("case", ["comp_missing.sp", "comp_garbled.sp", "comp_no_pair.sp"])
+def test_input_pair_fails_without_a_readable_pair(case):
+    with pytest.raises(NetlistError):
+        testmode.input_pair(CASES / case)
+
+
+def test_input_pair_needs_both_sides(tmp_path):
+    text = (CASES / "comp_extracted.sp").read_text()
+    one_sided = "\n".join(line for line in text.splitlines() if not (line.startswith("X") and " INN " in line))
+    (tmp_path / "n").write_text(one_sided)
+    with pytest.raises(NetlistError, match="inn"):
+        testmode.input_pair(tmp_path / "n")
+
+
+def test_both_decks_print_each_device_of_the_pair(monkeypatch):
+    monkeypatch.setattr(testmode, "controller", lambda: "* controller")
+    pair = testmode.input_pair(CASES / "comp_extracted.sp")
+    core = testmode.core_deck([0.0], "h", "n", pair)
+    direct = testmode.direct_deck("h", "n", pair)
+    for device in pair:
+        assert f"print @n.xcore.xcomp.{device}.nsg13_lv_nmos[delvto]" in core
+        assert f"print @n.xdut.{device}.nsg13_lv_nmos[delvto]" in direct
 
 
 def test_decisions_are_read_as_logic_levels(monkeypatch):
@@ -63,9 +101,11 @@ def test_decisions_are_read_as_logic_levels(monkeypatch):
 
 def test_draws_need_every_device():
     log = "@n.xcore.xcomp.x1.xmip.nsg13_lv_nmos[delvto] = -1.5e-03\n@n.xcore.xcomp.x1.xmin.nsg13_lv_nmos[delvto] = 2e-3\n"
-    assert draws(log) == [-1.5e-3, 2e-3]
+    assert draws(log, 2) == [-1.5e-3, 2e-3]
     with pytest.raises(BenchError):
-        draws(log.split("\n")[0])
+        draws(log.split("\n")[0], 2)
+    with pytest.raises(BenchError):
+        draws(log, 4)
 
 
 def test_controller_lines_name_the_built_image_and_fail_without_it(tmp_path, monkeypatch):

@@ -6,11 +6,11 @@ dac_settle: sar_cdac MSB step with the top plate floating, settling error 180 ns
 *   C  VCM -> VSS  (LO8 rises)     D  VSS -> VCM  (LO8 falls)
 * Each case: top-plate voltage 180 ns after the input's 50% crossing, against its final value taken
 * 990 ns after the edge, just before the next case starts. err_lsb is the worst |difference| over the
-* four cases in LSB (2.0 V / 1024). A failed measurement prints no figure.
+* four cases in LSB. A failed measurement prints no figure.
 
-.param lsb = {2.0/1024}
 .csparam vhalf = {vdd/2}
-.csparam lsbv = {2.0/1024}
+* One side's top plate moves half of each differential step: its LSB is 1.0 V / 1024, not 2.0 V / 1024.
+.csparam lsbv = {1.0/1024}
 vdd  vdd  0 {vdd}
 vref vref 0 {vref}
 vcm  vcm  0 {vcm}

@@ -8,6 +8,7 @@ comp_decide: sar_comp decisions at -1, +1, -1 mV, each after the opposite one, w
 * correct: for every evaluation, CMP is right at CK fall + the flop's hold time and still right
 *   1 ns before the next CK rise (a 1 is above 0.8 VDD, a 0 below 0.2 VDD).
 * t_valid_ns: CK 50% to CMP's last 50% crossing before CK fall + hold, worst of the evaluations.
+* correct_half: the same check at -0.5, +0.5, -0.5 mV, each after the opposite decision.
 * correct_skew: the same check with a deliberate precharge skew of either sign: a bench current
 *   pulse (iskp or iskn, 200 uA for 5 ns from each CK fall) holds one VCDC output high, so in every
 *   other evaluation the winning branch's output falls before the losing one's.
@@ -65,8 +66,9 @@ let want[1] = 1
 let want[2] = 0
 let failed = 0
 let correct_skew = 1
+let correct_half = -1
 let run = 0
-while run < 3
+while run < 4
   if run = 1
     alterparam iskp = 200u
     alterparam iskn = 0
@@ -75,6 +77,13 @@ while run < 3
   if run = 2
     alterparam iskp = 0
     alterparam iskn = 200u
+    reset
+  end
+  if run = 3
+    alterparam iskn = 0
+    alterparam dv0 = -0.5m
+    alterparam dv1 = 0.5m
+    alterparam dv2 = -0.5m
     reset
   end
   * steps of at most 2 ns: with long quiet steps the skewed runs at ss_cold and ff_hot stopped on
@@ -144,7 +153,11 @@ while run < 3
     meas tran iav avg i(vdd) from=$&ta to=$&tb
     let pw = -iav*vddc*1e6
     set power_s = "$&pw"
-  else
+  end
+  if run = 3
+    let correct_half = ok
+  end
+  if run = 1 or run = 2
     * the skew must really invert the fall order: time from AP's fall to AN's, first precharge
     let tfp = -1
     let tfn = -1
@@ -162,12 +175,17 @@ while run < 3
   end
   let run = run + 1
 end
+if correct_half < 0
+  echo comp_decide: the half-millivolt run was not judged
+  let failed = 1
+end
 if failed = 1
   echo comp_decide: a measure failed, no figures
 else
   echo "correct = $correct_s"
   echo "t_valid_ns = $tvalid_s"
   echo "correct_skew = $&correct_skew"
+  echo "correct_half = $&correct_half"
   echo "power_uw = $power_s"
 end
 .endc

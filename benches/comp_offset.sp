@@ -6,7 +6,7 @@ comp_offset: input offset of one mismatch sample of sar_comp, by bisection to 0.
 * by alterparam and reset, which keeps the sample's mismatch.
 * Search: CMP must be 0 at dv = -25 mV and 1 at +25 mV (else the run fails), then 10 halvings
 * give 50 mV / 1024 = 0.049 mV; offset_mv is the middle of the last interval: the differential
-* input at which the decision turns from 0 to 1.
+* input at which the decision turns from 0 to 1. offset_abs_mv is its magnitude.
 .param dv = 0
 .csparam vddc = {vdd}
 xdut inp inn ck cmp vdda 0 sar_comp
@@ -76,7 +76,9 @@ repeat 10
 end
 if $failed = 0
   let off = ($lo + $hi)/2*1e3
+  let off_abs = abs(off)
   echo "offset_mv = $&off"
+  echo "offset_abs_mv = $&off_abs"
 end
 .endc
 .end

@@ -162,6 +162,17 @@ run
 """
 
 
+def inner_nets(body, instance, leaves):
+    """v(instance.x2.ql) in the netlist's own form: signoff writes a flat extraction's x2_ql into plain decks,
+    never into a command bench's, so the bench does it here. A path that names no net of sar_comp fails."""
+    def mapped(match):
+        net = find_net(leaves, match[2])
+        if net is None:
+            raise BenchError(f"v({instance}.{match[2]}) names no net of {COMPARATOR}")
+        return f"{match[1]}{instance}.{net}"
+    return re.sub(rf"(\bv\(\s*){re.escape(instance)}\.([\w.]+)", mapped, body, flags=re.I)
+
+
 def direct_deck(header, netlist, pair):
     """The comp_offset bench with signoff's header and cells, its title line replaced."""
     body = (ROOT / "benches" / "comp_offset.sp").read_text().split("\n", 1)[1]
@@ -169,6 +180,7 @@ def direct_deck(header, netlist, pair):
     instance = re.search(r"(?im)^(x\S+)\s.*\bsar_comp\s*$", body)
     if not instance:
         raise BenchError("benches/comp_offset.sp instantiates no sar_comp")
+    body = inner_nets(body, instance[1].lower(), flatten(read(netlist), COMPARATOR))
     draws = "\n".join(f"print {draw_probe(instance[1].lower(), device)}" for device in pair)
     body = re.sub(r"(?im)^\.endc\b", draws + "\n.endc", body, count=1)
     return f"* sar_adc direct comparator offset\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"

@@ -26,7 +26,7 @@ def test_hierarchy_is_flattened_with_ngspice_paths_and_nets():
     assert pair.nodes == ("x1.xp", "inp", "x1.s", "vss")
     assert pair.element.param("ng") == "2"          # from its continuation line
     assert leaves["x1.xpair.xb"].nodes[:2] == ("x1.xn", "inn")
-    assert leaves["x2.xq"].nodes == ("cmp", "ap", "vss", "vss")
+    assert leaves["x2.xq"].nodes == ("cmp", "x2.qlb", "vss", "vss")
     assert leaves["x1.cw_xn"].nodes == ("vss", "x1.xn")
     assert leaves["x1.cw_xn"].element.value == "1.5f"
     assert "xck" in leaves and "x1" not in leaves
@@ -108,7 +108,7 @@ def test_an_include_is_read_from_the_including_file_folder(tmp_path):
     (tmp_path / "extracted").mkdir()
     (tmp_path / "extracted" / "sar_comp.spice").write_text((CASES / "comp_extracted.sp").read_text())
     library = read(tmp_path / "cells" / "top.spice")
-    assert len(flatten(library, "sar_comp")) == 19
+    assert len(flatten(library, "sar_comp")) == 22
 
 
 def test_an_include_that_cant_be_followed_fails(tmp_path):

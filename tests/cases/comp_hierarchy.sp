@@ -22,7 +22,9 @@ XMONN OUTN XN VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 .ends sar_vcdc
 
 .subckt sar_arbiter A B CK Q VDD VSS
-XQ Q A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XL1 QL A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XL2 QLB B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XQ Q QLB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 cw_q Q VSS 2f
 .ends sar_arbiter
 

@@ -8,6 +8,7 @@ from model import balance
 from model.netlist import NetlistError
 
 CASES = Path(__file__).parent / "cases"
+TYPICAL = str(CASES / "header_typ.spice")
 MIM_3X3_FF = 1.5 * 9 + 0.040 * 12         # 13.98 fF
 MIM_5X5_FF = 1.5 * 25 + 0.040 * 20        # 38.30 fF
 
@@ -33,7 +34,7 @@ def test_the_difference_keeps_its_sign_both_ways(tmp_path, capsys):
     printed = {}
     for name, text in cases.items():
         (tmp_path / name).write_text(text)
-        assert balance.main([str(tmp_path / name)]) == 0
+        assert balance.main([str(tmp_path / name), "--header", TYPICAL]) == 0
         printed[name] = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["xp_more"]["c_xp_minus_xn_ff"]) == pytest.approx(2.0)
     assert float(printed["xn_more"]["c_xp_minus_xn_ff"]) == pytest.approx(-2.0)
@@ -62,11 +63,12 @@ def test_unreadable_or_missing_branches_fail(tmp_path, body):
     (tmp_path / "n").write_text(comp(body))
     with pytest.raises(NetlistError):
         balance.branch_capacitance(tmp_path / "n")
-    assert balance.main([str(tmp_path / "n")]) != 0
+    assert balance.main([str(tmp_path / "n"), "--header", TYPICAL]) != 0
 
 
 def test_missing_netlist_cell_or_text_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("SIGNOFF_HEADER", TYPICAL)
     assert balance.main([]) != 0
     assert balance.main([str(tmp_path / "none.spice")]) != 0
     (tmp_path / "other").write_text(".subckt sar_sw A\nc0 A 0 1f\n.ends\n")
@@ -75,3 +77,30 @@ def test_missing_netlist_cell_or_text_fails(tmp_path, monkeypatch):
     assert balance.main([str(CASES / "comp_missing.sp")]) != 0
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "comp_extracted.sp"))
     assert balance.main([]) == 0
+
+
+def test_mim_takes_the_corner_that_the_header_loads(capsys):
+    assert balance.mim_area_capacitance(CASES / "header_wcs.spice") == pytest.approx(1.65e-15)
+    assert balance.mim_area_capacitance(TYPICAL) == pytest.approx(1.5e-15)
+    assert balance.main([str(CASES / "comp_extracted.sp"), "--header", str(CASES / "header_wcs.spice")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    mim_wcs_ff = 1.1 * 1.5 * 25 + 0.040 * 20          # the perimeter term has no corner
+    assert float(printed["c_xp_ff"]) == pytest.approx(mim_wcs_ff + 1.2 + 0.1, abs=1e-4)
+    assert float(printed["c_xn_ff"]) == pytest.approx(mim_wcs_ff + 0.75 + 0.1 + 0.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("header", [
+    "* no capacitor corner\n.lib cornerMOSlv.lib mos_tt\n",
+    ".lib cornerCAP.lib cap_bcs\n",                        # no such section
+    ".lib cornerCAP.lib cap_stat\n",                       # a value that is no number
+    ".lib missing/cornerCAP.lib cap_typ\n",
+])
+def test_a_header_without_a_readable_capacitor_corner_fails(tmp_path, monkeypatch, header):
+    (tmp_path / "cornerCAP.lib").write_text((CASES / "cornerCAP.lib").read_text())
+    (tmp_path / "header.spice").write_text(header)
+    with pytest.raises(NetlistError):
+        balance.mim_area_capacitance(tmp_path / "header.spice")
+    assert balance.main([str(CASES / "comp_extracted.sp"), "--header", str(tmp_path / "header.spice")]) != 0
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert balance.main([str(CASES / "comp_extracted.sp")]) != 0
+    assert balance.main([str(CASES / "comp_extracted.sp"), "--header", str(tmp_path / "none.spice")]) != 0

@@ -1,0 +1,15 @@
+* corner sections as the kit writes them, for the branch-capacitance bench's tests
+
+.LIB cap_typ
+.param cap_carea = 1.5E-15
+.param cap_cpara  = 1.0
+.ENDL cap_typ
+
+.LIB cap_wcs
+.param cap_carea = 1.1*1.5E-15
+.param cap_cpara  = 1.1
+.ENDL cap_wcs
+
+.LIB cap_stat
+.param cap_carea = mc_cap_carea
+.ENDL cap_stat

@@ -1,0 +1,2 @@
+* tt
+.lib cornerCAP.lib cap_typ

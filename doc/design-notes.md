@@ -74,3 +74,53 @@ the bare mutex grants the loser, and the grant resets the hold latch.
 *Fix:* the grants reach the hold latch through NAND gates with the comparator's buffered clock, which
 close before either request can fall. The product circuit gives `correct_skew = 1` at tt, ss_cold and
 ff_hot (`signoff sim signoff/sar_adc.toml comp_decide`, schematic); the row comp_hold_skew keeps it.
+
+## comp_noise: no noise instance on a flat comparator netlist
+
+*Failed:* comp_noise on a scratch copy whose sar_comp was a flat netlist in the extraction's form (nets such
+as x1_XP, devices renumbered, given to signoff by the cell's `netlist` key) stopped with
+'unknown subckt ... sar_vcdc' (`signoff sim signoff/sar_adc.toml comp_noise --corner tt` on that copy).
+*Cause:* the noise instance was a sar_vcdc and a sar_arbiter of its own, and a flat extraction holds neither.
+*Fix:* the noise instance is a sar_comp with CK held high through its own input inverters, and its branch
+nodes are held by inductors that name them by net (xdut.x1.xp, which signoff writes as xdut.x1_xp for a flat
+netlist). The deck checks both nodes at VDD/2 within 5 mV at the operating point and exits 1 otherwise: with
+the hold on a wrong name (xdut.x1.xpp) XP sat at 0.17 V and the run gave no figure. The figure is unchanged:
+0.2046, 0.1794 and 0.2367 mV at tt, ss_cold and ff_hot on the schematic, and the same to 0.1% on the flat copy.
+
+## Test-mode bench: the direct deck's latch .ic on a flat comparator
+
+*Failed:* the test-mode bench on the flat scratch copy (`signoff sim signoff/sar_adc.toml testmode --corner tt
+--samples 2`) found the input devices, ran both core decks, and then stopped in the direct deck with
+'.ic syntax error' on `.ic v(xdut.x2.ql)=0`.
+*Cause:* signoff writes a flat netlist's names (x2_ql) into plain decks only. The bench copies the comp_offset
+deck into a deck of its own, which signoff does not touch, so the latch's .ic named a net that did not exist.
+The device probe @n.xcore.xcomp.x1.xmip of the old bench would have failed on the same netlist for the same
+reason.
+*Fix:* the bench writes each v(xdut.PATH) of the direct deck in the netlist's own form, found in
+$SIGNOFF_NETLIST, and fails on a path that names no net of sar_comp. The same run then gave offset_diff_mv of
+0.246 and 0.017 mV, with the four input devices of a cross-quad found by their connections and drawn alike in
+both decks.
+
+## comp_balance: no sar_comp in the netlist of a configured cell
+
+*Failed:* the first comp_balance run on the flat scratch copy reported 'the netlist holds no subcircuit
+sar_comp'.
+*Cause:* for a cell given by its `netlist` key, signoff's $SIGNOFF_NETLIST names that file by `.include`, and
+the reader skipped dot-cards.
+*Fix:* the reader follows `.include` from the including file's folder and fails on a file that it can't open.
+
+## comp_balance: the same figures at every corner
+
+*Failed:* `signoff sim signoff/sar_adc.toml comp_balance` over the three corners measured nothing: the
+command never read $SIGNOFF_HEADER and printed the same at every corner.
+*Cause:* the MIM capacitors were sized at the kit's typical area capacitance, whatever the corner.
+*Fix:* the bench reads cap_carea from the cornerCAP.lib section that the header loads. On the schematic
+c_xp_ff is now 14.98 at tt, 16.33 at ss_cold (wcs) and 13.63 at ff_hot (bcs).
+
+## dac_settle: half the settling error reported
+
+*Failed:* dac_settle divided one side's top-plate error by the differential LSB (2.0 V / 1024), while one
+side's top plate moves half of each differential step.
+*Cause:* the single-ended and differential LSBs were taken as the same.
+*Fix:* the error is divided by 1.0 V / 1024. At ss_cold err_lsb went from 0.0022 to 0.0043 LSB
+(`signoff sim signoff/sar_adc.toml dac_settle --corner ss_cold`).

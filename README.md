@@ -40,8 +40,11 @@ wcs passives; ff_hot ff 1.32 V 70 C, bcs passives). The model rows are not built
 | Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.20 mV | 0.18 mV | 0.24 mV | `signoff sim ... comp_noise` |
 | Controller bench: failures, distinct codes checked | 0, >= 1024 | 0, 1024 | | | `make logic_bench` (RTL, no corners) |
 | DAC bit-step ratios, worst C_i/C_0 against 2^i (project row) | 0.1 % | 0.0001 % | 0.0003 % | 0.0005 % | `signoff sim ... dac_bitstep` |
-| DAC settling 180 ns after the MSB step (project row) | 0.25 LSB | | 0.002 LSB | | `signoff sim ... dac_settle` |
+| DAC settling 180 ns after the MSB step, in one side's LSB (project row) | 0.25 LSB | | 0.0043 LSB | | `signoff sim ... dac_settle` |
 | Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | `signoff sim ... comp_decide` |
+| Decision at -0.5, +0.5, -0.5 mV, held to the next evaluation (project row) | correct | correct | correct | correct | `signoff sim ... comp_decide` |
+| Comparator systematic offset, no mismatch (project row; 0.024 mV is half the search's last step) | 0.5 mV | 0.024 mV | 0.024 mV | 0.024 mV | `signoff sim ... comp_offset --samples 0` |
+| Comparator branch capacitance C(XP) - C(XN) (stretch row, reported) | | 0 fF | 0 fF | 0 fF | `signoff sim ... comp_balance` |
 | SNDR, model agreement, DNL/INL (model) | 56 dB, 1 LSB | not built yet | | | |
 
 The comparator's decision and delay rows ask for the extracted comparator; its layout is not drawn yet, so they
@@ -73,7 +76,7 @@ Other targets: `make typ` (the whole converter at typical, codes against ideal),
 | circuits/ | hand-written SPICE, one block a file: sar_sw, sar_cdac, sar_vcdc, sar_arbiter, sar_comp, sar_core |
 | rtl/ | sar_ctrl (SystemVerilog), its d_cosim wrapper, the build rules |
 | benches/ | ngspice decks and the logic bench |
-| model/ | Python: conversion analysis, offset extractor, test-mode bench |
+| model/ | Python: conversion analysis, offset extractor, test-mode bench, netlist reader, branch-capacitance bench |
 | signoff/ | sign-off configuration, the equal copy of the locked limits, the list of open items |
 | doc/ | review table, design notes, the model's description |
 | tests/ | pytest tests; tests/cases/ holds test inputs written here |

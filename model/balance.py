@@ -65,7 +65,8 @@ def mim_farad(element, area_farad=MIM_AREA_TYPICAL_F_PER_UM2):
     if width is None or length is None:
         raise NetlistError(f"{element.name}: a cap_cmim needs w and l")
     width_um, length_um = number(width) * 1e6, number(length) * 1e6
-    if width_um <= 0 or length_um <= 0:
+    # a side outside 0.1 um to 1 mm is a unit slip (a scaled netlist's w=5 read as 5 m), not a capacitor
+    if not (0.1 <= width_um <= 1000 and 0.1 <= length_um <= 1000):
         raise NetlistError(f"{element.name}: a cap_cmim of {width} by {length}")
     multiplier = number(element.param("m", "1"))
     return multiplier * (area_farad * width_um * length_um + MIM_PERIMETER_F_PER_UM * 2 * (width_um + length_um))

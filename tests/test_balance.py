@@ -56,6 +56,7 @@ def test_mim_multiplier_and_parameter_capacitor(tmp_path):
 @pytest.mark.parametrize("body", [
     "c0 x1_xp VSS {cw}\nc1 x1_xn VSS 1f",                    # a value that can't be read
     "x0 x1_xp VSS cap_cmim w=3u\nc1 x1_xn VSS 1f",           # a MIM without its length
+    "x0 x1_xp VSS cap_cmim w=3 l=3\nc1 x1_xn VSS 1f",          # a MIM in scaled units
     "x0 x1_xp VSS VSS cap_rfcmim w=9u l=9u\nc1 x1_xn VSS 1f",  # a capacitor this reading can't size
     "c0 x1_xp VSS 1f",                                      # no XN
 ])

@@ -66,6 +66,7 @@ let want[1] = 1
 let want[2] = 0
 let failed = 0
 let correct_skew = 1
+let tvalid_ok = 1
 let correct_half = -1
 let run = 0
 while run < 4
@@ -129,9 +130,16 @@ while run < 4
       * last CMP crossing of 50% inside this evaluation (each one flips CMP)
       let tc = -1
       meas tran tc when v(cmp)=vh cross=LAST from=$&tr to=$&tchk
+      * a CMP that never crosses after the opposite decision has decided wrong: that is
+      * correct = 0 with no t_valid, not a failed measure
       if tc < 0
-        echo comp_decide: CMP did not cross 50% in evaluation $&k
-        let failed = 1
+        if ok = 1
+          echo comp_decide: CMP did not cross 50% in evaluation $&k
+          let failed = 1
+        else
+          echo comp_decide: CMP did not cross 50% in evaluation $&k, a wrong decision, no t_valid
+          let tvalid_ok = 0
+        end
       else
         let tv = tc - tr
         if tv > twc
@@ -183,7 +191,9 @@ if failed = 1
   echo comp_decide: a measure failed, no figures
 else
   echo "correct = $correct_s"
-  echo "t_valid_ns = $tvalid_s"
+  if tvalid_ok = 1
+    echo "t_valid_ns = $tvalid_s"
+  end
   echo "correct_skew = $&correct_skew"
   echo "correct_half = $&correct_half"
   echo "power_uw = $power_s"

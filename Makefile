@@ -4,6 +4,9 @@
 #   make corners    convert at every corner
 #   make testmode   VIN=START:STOP:STEP sweeps the DC input in test mode and prints the offset of each of SAMPLES
 #                   fixed-seed mismatch samples (signoff draws 2 or more; 0 is the circuit without mismatch)
+#   make gds        the comparator's layout (build/gds/sar_comp.gds) and its picture (doc/sar_comp_layout.png)
+#   make core       gds, the comparator's sign-off (DRC, LVS, extraction, comp_decision at every corner), then
+#                   comp_decide, comp_offset and comp_noise of the whole IP on the extracted comparator
 #   make test       the Python tests (model and measurements)
 #   make check      the README's check: pytest, then the whole sign-off run
 SHELL := /bin/bash
@@ -12,10 +15,11 @@ CONFIG := signoff/sar_adc.toml
 CORNERS := tt ss_cold ff_hot
 VIN ?= -20m:20m:1m
 SAMPLES ?= 2
+PYTHON_EXE ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: typ corners testmode test check
+.PHONY: typ corners testmode test check gds core
 typ: rtl
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^#' build/signoff/sar_adc.sim.convert/spec/convert/tt/post.log
@@ -41,3 +45,10 @@ test:
 check: rtl
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
+
+gds:
+	$(PYTHON_EXE) layout/sar_comp.py
+
+core: gds
+	signoff run signoff/sar_comp.toml
+	signoff sim $(CONFIG) comp_decide comp_offset comp_noise

@@ -12,6 +12,7 @@ PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/li
 sys.path[:0] = [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
+import klayout.lay as lay  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
 GDS = "build/gds/sar_comp.gds"
@@ -507,3 +508,17 @@ box("pSD", -3.0, 20.95, 6.95, 21.95)
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
 print("wrote %s: %.2f x %.2f um" % (GDS, top.dbbox().width(), top.dbbox().height()))
+
+# ---- picture: drawing layers only, the kit's colours ----
+view = lay.LayoutView()
+view.load_layout(GDS, True)
+view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+shown = {number for number, _ in LAYERS.values()} | {36, 129}
+for props in view.each_layer():
+    props.visible = props.source_layer in shown and props.source_datatype == 0
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(PNG, 480, 800)
+print("wrote %s" % PNG)

@@ -44,8 +44,33 @@ wcs passives; ff_hot ff 1.32 V 70 C, bcs passives). The model rows are not built
 | Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | `signoff sim ... comp_decide` |
 | SNDR, model agreement, DNL/INL (model) | 56 dB, 1 LSB | not built yet | | | |
 
-The comparator's decision and delay rows ask for the extracted comparator; its layout is not drawn yet, so they
-are met on the schematic only.
+The comparator's decision and delay rows ask for the extracted comparator; the figures above are from its
+schematic. The drawn comparator is described below.
+
+## Comparator layout
+
+layout/sar_comp.py draws sar_comp with klayout.db on the kit's PCells (`make gds`) and writes
+build/gds/sar_comp.gds and the picture doc/sar_comp_layout.png; `make core` then runs its sign-off,
+`signoff run signoff/sar_comp.toml` (DRC, LVS, extraction and comp_decision on the extracted comparator at every
+corner), and re-runs comp_decide, comp_offset and comp_noise of the IP on the extracted comparator, which
+signoff/sar_adc.toml simulates in place of the schematic.
+
+![sar_comp layout, drawn by layout/sar_comp.py](doc/sar_comp_layout.png)
+
+The block is 14.04 um x 23.73 um (333 um^2). From the bottom: the tails, the input pair as a cross-quad (A over
+B, B over A) with dummies, the cross-coupled pair, the output inverters and precharge devices, then the arbiter
+in two rows (mutex and filters, grant gates and hold latch) with the buffer and the clock inverters at the
+right. The branch capacitors (MIM, 5 um x 5 um) lie over the pair on Metal5 and TopMetal1, their plates on VSS.
+Everything on the branch nodes XP and XN, the outputs AP and AN and the arbiter's halves is a mirror image about
+the vertical axis; the branch nodes' crossings that a cross-quad needs run between grounded Metal2 shields, and the clock
+reaches the tails and precharge gates through mirror-image wiring. The extraction gives 8.27 fF of wiring on XP
+and 8.21 fF on XN, and the extracted comparator without mismatch has 0.07 mV of offset at tt and ff_hot and
+0.02 mV at ss_cold (`signoff sim signoff/sar_adc.toml comp_offset --samples 0 --corner CORNER`).
+
+Two kit rules that are easy to miss in a hand-placed block are drawn to: substrate ties on the VSS rails keep
+every N+ area within 20 um of a tie (LU.b), and the spacing beside wide Metal1 to Metal5 follows the wide-metal
+rules. signoff's DRC runs the kit's full deck, whose latch-up and metal tables hold both rules, so they are
+judged there; the project has no measurement of its own for them, since it writes no check that signoff makes.
 
 Wall times on this machine (one ngspice thread a run, the three corners in parallel): convert about 24 minutes,
 testmode about 9 minutes a sample, the block benches seconds to a minute; the whole CI (`bash .ci/run` on a clean
@@ -71,6 +96,7 @@ Other targets: `make typ` (the whole converter at typical, codes against ideal),
 | Folder | What |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: sar_sw, sar_cdac, sar_vcdc, sar_arbiter, sar_comp, sar_core |
+| layout/ | the comparator's layout script (klayout.db) |
 | rtl/ | sar_ctrl (SystemVerilog), its d_cosim wrapper, the build rules |
 | benches/ | ngspice decks and the logic bench |
 | model/ | Python: conversion analysis, offset extractor, test-mode bench |

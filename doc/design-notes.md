@@ -74,3 +74,28 @@ the bare mutex grants the loser, and the grant resets the hold latch.
 *Fix:* the grants reach the hold latch through NAND gates with the comparator's buffered clock, which
 close before either request can fall. The product circuit gives `correct_skew = 1` at tt, ss_cold and
 ff_hot (`signoff sim signoff/sar_adc.toml comp_decide`, schematic); the row comp_hold_skew keeps it.
+
+## Comparator layout: INP and INN shorted in LVS, clean in DRC
+
+*Failed:* the first drawn comparator passed the kit's DRC, but `signoff extract signoff/sar_comp.toml sar_comp`
+reported the ports INP and INN shorted; a connectivity trace of the same GDS in KLayout showed them apart.
+*Cause:* Magic's input rules grow every Via1 and Via2 cut by 0.11 um and merge cuts that then touch, so two cuts at
+the minimum space of 0.22 um become one contact. INN's via at the middle track of the input channel sat 0.41 um
+(a 0.22 um gap) below INP's via at the upper track.
+*Fix:* the three input tracks between the pair's rows are 0.44 um apart. Vias of different nets are kept more
+than 0.22 um apart everywhere in layout/sar_comp.py.
+
+## Comparator layout: 0.76 to 0.90 mV of systematic offset from the clock wiring
+
+*Failed:* with the branch nodes' wiring already balanced to 0.04 fF in total, the extracted comparator without
+mismatch gave offset_mv = 0.76 at tt and 0.90 at ff_hot (`signoff sim signoff/sar_adc.toml comp_offset
+--samples 0`, sar_comp extracted), against 0.02 mV for the schematic; the budget is 0.5 mV.
+*Cause:* the buffered clock CKI coupled 0.12 fF more into one branch node than into the other. Runs of the same
+deck with classes of extracted capacitors removed showed that the CKI-to-branch capacitors alone carry the whole
+offset: the clock edge at the start of an evaluation kicks the two branches unequally, about 8 mV/fF at ff_hot.
+The tails' clock first reached the tails and the precharge gates from the right only; after that was mirrored,
+XP's crossing line to MCN's gate still ran 0.4 um nearer the precharge clock track than XN's line to MCP's gate.
+*Fix:* mirror-image clock wiring (a poly bridge between the tail gates on the axis, clock trunks on both sides)
+and grounded Metal2 shields above and below each pair of branch crossing lines, so both lines see the same
+surroundings at mirror distances. CKI now couples 0.775 fF into XP and 0.771 fF into XN; offset_mv = 0.07 at tt
+and ff_hot, 0.02 at ss_cold.

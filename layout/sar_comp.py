@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Draws sar_comp (sar_vcdc + sar_arbiter) on the kit's PCells with klayout.db.
-
-Writes build/gds/sar_comp.gds and doc/sar_comp_layout.png. Run from the project's root with
-$PYTHON_EXE layout/sar_comp.py, or klayout -zz -r layout/sar_comp.py.
-"""
+"""sar_comp on the kit's PCells with klayout.db; run from the project's root by make gds."""
 
 import os
 import sys
@@ -144,8 +140,8 @@ for x in (-6.0, -3.9, -1.2, 1.2, 3.9, 6.0):
 # ---- tails: MTC (w 0.15, l 8) and MT (w 0.3, l 4), centred, gates joined by a poly bridge on the axis ----
 # The clock reaches both tails and both precharge gates through mirror-image wiring, so the clock edge
 # couples equally into XP and XN.
-mtc_t, _ = strip("nmos", 0.15, [8.0], -4.22, 1.3)
-mt_t, _ = strip("nmos", 0.3, [4.0], -2.19, 2.5)
+strip("nmos", 0.15, [8.0], -4.22, 1.3)
+strip("nmos", 0.3, [4.0], -2.19, 2.5)
 poly(-0.15, 1.70, 0.15, 2.33)
 polycon(0.0, 2.01, "Metal2")
 X_CKI = 5.3
@@ -165,14 +161,13 @@ via(0.0, 1.45, "Metal2", "Metal3")
 
 # ---- input pair: cross-quad AB over BA with dummies ----
 Y_Q2, Y_Q1, WQ = 3.4, 7.26, 2.5
-q2_left, q2_gl = strip("nmos", WQ, [1.0], -1.38, Y_Q2)
-q2_right, q2_gr = strip("nmos", WQ, [1.0], 0.0, Y_Q2)
-q1_left, q1_gl = strip("nmos", WQ, [1.0], -1.38, Y_Q1)
-q1_right, q1_gr = strip("nmos", WQ, [1.0], 0.0, Y_Q1)
-dummies = []
+strip("nmos", WQ, [1.0], -1.38, Y_Q2)
+strip("nmos", WQ, [1.0], 0.0, Y_Q2)
+strip("nmos", WQ, [1.0], -1.38, Y_Q1)
+strip("nmos", WQ, [1.0], 0.0, Y_Q1)
 for y in (Y_Q2, Y_Q1):
-    dummies.append(strip("nmos", WQ, [0.5], -2.77, y))
-    dummies.append(strip("nmos", WQ, [0.5], 1.89, y))
+    strip("nmos", WQ, [0.5], -2.77, y)
+    strip("nmos", WQ, [0.5], 1.89, y)
 
 Y_CBOT, Y_CMID, Y_CTOP = 6.14, 6.58, 7.02
 for x in (-0.69, 0.69):
@@ -215,7 +210,7 @@ label("Metal2", "INN", X_RIGHT - 0.2, Y_CTOP, X_RIGHT - 0.4, Y_CTOP - 0.1, X_RIG
 
 # ---- cross-coupled pair MCP/MCN (w 1, l 0.5), shared source SC at x = 0 ----
 Y_MC = 10.3
-mc_t, mc_g = strip("nmos", 1.0, [0.5, 0.5], -0.88, Y_MC)
+_, mc_g = strip("nmos", 1.0, [0.5, 0.5], -0.88, Y_MC)
 Y_MCG1, Y_MCG2 = 11.54, 11.95
 for x in mc_g:
     poly(x - 0.25, Y_MC + 1.0, x + 0.25, Y_MCG1 + 0.15)
@@ -236,11 +231,11 @@ for side in (-1, 1):
     # branch node trunk, Metal3 at x = side * XT
     xt = side * XT
     if side < 0:
-        mop_n, _ = strip("nmos", 0.3, [0.5], -2.77, Y_VN)
-        mop_p, _ = strip("pmos", 0.3, [0.13, 0.5], -3.28, Y_VP)
+        strip("nmos", 0.3, [0.5], -2.77, Y_VN)
+        strip("pmos", 0.3, [0.13, 0.5], -3.28, Y_VP)
     else:
-        mop_n, _ = mirrored("nmos", 0.3, [0.5], 2.77, Y_VN)
-        mop_p, _ = mirrored("pmos", 0.3, [0.13, 0.5], 3.28, Y_VP)
+        mirrored("nmos", 0.3, [0.5], 2.77, Y_VN)
+        mirrored("pmos", 0.3, [0.13, 0.5], 3.28, Y_VP)
     xg_inv = side * 2.33
     xg_pre = side * 3.025
     poly(xg_inv - 0.25, Y_VN + 0.3, xg_inv + 0.25, Y_VP)
@@ -308,20 +303,18 @@ for x in (-5.5, 0.0, 5.0):
 # ---- arbiter row A: mutex NANDs at the axis, metastability filters outside ----
 YA_P, YA_N = 15.55, 17.3
 YA_PADB, YA_J, YA_N1, YA_N2, YA_PADT = 15.25, 16.15, 16.6, 17.01, 17.9
-nand_p, nand_g = strip("pmos", 0.3, [0.13] * 4, -1.02, YA_P)
-nand_n, _ = strip("nmos", 0.3, [0.13] * 4, -1.02, YA_N)
+_, nand_g = strip("pmos", 0.3, [0.13] * 4, -1.02, YA_P)
+strip("nmos", 0.3, [0.13] * 4, -1.02, YA_N)
 for x in nand_g:
     poly(x - 0.065, YA_P + 0.3, x + 0.065, YA_N)
-filt = {}
 for side in (-1, 1):
     xg = side * 1.975
     if side < 0:
-        fp, _ = strip("pmos", 0.3, [0.13], -2.23, YA_P)
-        fn, _ = strip("nmos", 0.15, [0.13], xg - 0.285, YA_N)
+        strip("pmos", 0.3, [0.13], -2.23, YA_P)
+        strip("nmos", 0.15, [0.13], xg - 0.285, YA_N)
     else:
-        fp, _ = strip("pmos", 0.3, [0.13], 1.72, YA_P)
-        fn, _ = strip("nmos", 0.15, [0.13], xg - 0.285, YA_N)
-    filt[side] = (fp, fn)
+        strip("pmos", 0.3, [0.13], 1.72, YA_P)
+        strip("nmos", 0.15, [0.13], xg - 0.285, YA_N)
     poly(xg - 0.065, YA_PADB, xg + 0.065, YA_N)
     polycon(xg, YA_PADB, "Metal3", pad={"Metal2": FLAT})
 
@@ -384,12 +377,12 @@ for x in (-6.0, -3.5, 0.0, 3.5):
 # ---- arbiter row B: hold latch at the axis, grant gates outside, buffer and clock inverters right ----
 YB_N, YB_P = 19.6, 21.35
 YB_PADB, YB_J, YB_T1, YB_T2 = 19.3, 20.6, 21.96, 22.42
-latch_n, latch_g = strip("nmos", 0.3, [0.13] * 4, -1.02, YB_N)
-latch_p, _ = strip("pmos", 0.3, [0.13] * 4, -1.02, YB_P)
-grant_l_n, grant_l_g = strip("nmos", 0.3, [0.13] * 2, -2.74, YB_N)
-grant_l_p, _ = strip("pmos", 0.3, [0.13] * 2, -2.74, YB_P)
-grant_r_n, grant_r_g = strip("nmos", 0.3, [0.13] * 3, 1.72, YB_N)
-grant_r_p, _ = strip("pmos", 0.3, [0.13] * 4, 1.72, YB_P)
+_, latch_g = strip("nmos", 0.3, [0.13] * 4, -1.02, YB_N)
+strip("pmos", 0.3, [0.13] * 4, -1.02, YB_P)
+_, grant_l_g = strip("nmos", 0.3, [0.13] * 2, -2.74, YB_N)
+strip("pmos", 0.3, [0.13] * 2, -2.74, YB_P)
+_, grant_r_g = strip("nmos", 0.3, [0.13] * 3, 1.72, YB_N)
+strip("pmos", 0.3, [0.13] * 4, 1.72, YB_P)
 for x in latch_g + grant_l_g + grant_r_g:
     poly(x - 0.065, YB_N + 0.3, x + 0.065, YB_P)
 
@@ -441,10 +434,10 @@ hwire("Metal2", 3.25, X_RIGHT - 0.145, YB_J)
 label("Metal2", "CMP", X_RIGHT - 0.2, YB_J, X_RIGHT - 0.4, YB_J - 0.1, X_RIGHT, YB_J + 0.1)
 
 # clock inverters: CK -> CKB (XCK1, right), CKB -> CKI (XCK2, two P fingers)
-ck2_p, ck2_g = strip("pmos", 0.4, [0.13, 0.13], 4.46, YB_P + 0.3 - 0.4)
-ck2_n, _ = strip("nmos", 0.4, [0.13], 4.46, YB_N)
-ck1_p, ck1_g = strip("pmos", 0.4, [0.13], 6.18, YB_P + 0.3 - 0.4)
-ck1_n, _ = strip("nmos", 0.2, [0.13], 6.435 - 0.285, YB_N)
+_, ck2_g = strip("pmos", 0.4, [0.13, 0.13], 4.46, YB_P + 0.3 - 0.4)
+strip("nmos", 0.4, [0.13], 4.46, YB_N)
+strip("pmos", 0.4, [0.13], 6.18, YB_P + 0.3 - 0.4)
+strip("nmos", 0.2, [0.13], 6.435 - 0.285, YB_N)
 for x in ck2_g:
     poly(x - 0.065, YB_P + 0.3, x + 0.065, YB_T1 + 0.15)
 poly(4.715 - 0.065, YB_N + 0.4, 4.715 + 0.065, YB_P - 0.1)

@@ -8,7 +8,7 @@
 #   make core       gds, the comparator's sign-off (DRC, LVS, extraction, comp_decision at every corner), then
 #                   comp_decide, comp_offset and comp_noise of the whole IP on the extracted comparator
 #   make test       the Python tests (model and measurements)
-#   make check      the README's check: pytest, then the whole sign-off run
+#   make check      the README's check: pytest, then the whole sign-off run of every configuration in signoff/
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIG := signoff/sar_adc.toml
@@ -42,9 +42,11 @@ testmode: rtl
 test:
 	python3 -m pytest -q tests
 
-check: rtl
+# Every configuration in signoff/ (the included limits files aside); each run ends with its own verdict.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+check: rtl gds
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 gds:
 	$(PYTHON_EXE) layout/sar_comp.py

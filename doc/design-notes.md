@@ -74,3 +74,77 @@ the bare mutex grants the loser, and the grant resets the hold latch.
 *Fix:* the grants reach the hold latch through NAND gates with the comparator's buffered clock, which
 close before either request can fall. The product circuit gives `correct_skew = 1` at tt, ss_cold and
 ff_hot (`signoff sim signoff/sar_adc.toml comp_decide`, schematic); the row comp_hold_skew keeps it.
+
+## sar_sw: sampling settled slowly near 0.55 V at ss, 0 C (second review, D3)
+
+*Failed:* the first sampling network (inner gate 1.5/0.13 um NMOS and 2/0.13 um PMOS behind a 3 and
+4 um outer gate, a reset gate of 0.5 um devices) left the top plate short at the end of S near 0.55 V at ss_cold:
+-0.39 mV at 0.55 V and -0.24 mV at 0.58 V, 0.20 LSB differentially at +-0.1 V, and a previous sample at
+0.95 V moved a sample at 0.55 V by 0.16 mV (0.083 LSB). Both met the new rows, but with little margin,
+and its inner and reset NMOS leaked 0.64 LSB into a top plate held at 0.05 V over B9..B0 at ff_hot
+(droop_idle_lsb; `signoff sim signoff/sar_adc.toml sample`, on a scratch copy with the old sar_sw).
+*Cause:* at ss, 1.08 V, 0 C both devices of a gate are below threshold near VCM, and the minimum-length
+devices are the worst of all lengths there (their halo implants raise the threshold): 166 kOhm um for the
+NMOS and 158 kOhm um for the PMOS at 0.55 V, against 16 and 84 kOhm um at 0.35 and 0.25 um. At ff, 70 C
+each NMOS on TOP leaks 40 to 130 pA with its gate at 0 V and TOP at 0.05 V, 0.15 mV per 40 pA over the hold.
+*Fix:* the outer gate is long (0.35 um NMOS, 0.25 um PMOS) and wide, since its charge and leakage never
+reach TOP; the inner gate is a wide 0.25 um PMOS (4 um) with a 0.4/0.13 um NMOS held to the leakage
+budget; the separate reset gate is gone, and in R the inner gate and the clamp (now 2/0.35 um) reset TOP
+through MID. Figures after the change: settle_err_lsb 0.034 (tt), 0.076 (ss_cold), 0.014 (ff_hot),
+memory_lsb 0.002, 0.015 and 0.019, droop_idle_lsb 0.17, 0.13 and 0.21.
+
+## sar_sw: the inner NMOS leaked too much at ff, 70 C
+
+*Failed:* the first resized inner gate (0.3/0.2 um NMOS, 8 um PMOS) settled well at ss_cold but let a top
+plate held at 0.05 V rise 0.79 mV over the hold at ff_hot, 0.38 LSB (`sample` with the comparator idle,
+scratch run).
+*Cause:* a narrow NMOS leaks at its edges as much as one twice as wide (0.3/0.2 um: 127 pA; 0.15/0.2 um:
+126 pA), a longer one leaks more, and the PMOS adds 8 pA per um of gate-induced drain leakage whatever
+its length.
+*Fix:* the NMOS is 0.4/0.13 um (52 pA) and the PMOS 4 um: droop_idle_lsb 0.21 at ff_hot, settling at
+ss_cold still 0.076 LSB.
+
+## sar_sw: the outer NMOS opened before the inner NMOS
+
+*Failed:* with the inner gate driven by a NOR of SMP and RST and the outer gate by the old four-stage
+chain, SD2 fell 50 ps before ID at ss_cold (612 against 665 ps after SMP's fall) and with it at tt, so
+the outer NMOS could open first and leave MID and its charge on the still-conducting inner NMOS.
+*Cause:* the NOR's stacked pull-ups are slow, and minimum inverters with light loads add only about
+60 ps a stage.
+*Fix:* stronger NOR pull-ups and ID inverter, and six stages to SD2, four of them 0.5 um long: the
+outer NMOS now opens 760 to 820 ps after the inner at tt, ss_cold and ff_hot (a transient of sar_sw
+alone, 50% crossings).
+
+## sample: 'timestep too small' at the comparator's clock edges
+
+*Failed:* runs of the sample bench stopped with 'timestep too small' at a CKC edge in the clocked hold,
+at tt, ss_cold and ff_hot, for some levels (trouble reported on rst, vin or ckc).
+*Cause:* a clock edge met after a 50 ns quiet step: the comparator's floating internal nodes (the grant
+NAND's stack node sits at -0.16 V) then fail to converge. A 5 fF wire estimate on each driven net cured
+some cases and not all; smaller steps everywhere (10 ns) moved the failure to a later edge.
+*Fix:* a source on a resistor alone puts breakpoints 5 ns before each CKC edge; all three corners run
+through.
+
+## sample: droop missed at tt and ff_hot, from the comparator
+
+*Failed:* droop_lsb is 0.29 at tt and 2.44 at ff_hot against 0.25 (0.17 at ss_cold), with the old and
+the new sar_sw alike (0.31 and 2.82 before the change).
+*Cause:* the comparator's input device draws gate current in each evaluation while its gate sits well
+above its source: with a top plate held at 0.95 V the plate falls about 0.45 mV per evaluation at
+ff_hot (3 nA) and 0.1 mV at tt, 4.5 and 0.9 mV over B9..B0. The bench holds the array at VCM, so the plate
+stays at 0.95 V for all ten evaluations; in a conversion it leaves that level after B9. The comparator's
+floating tail node also recharges for microseconds after R and S and moves the plate through its
+gate capacitance (0.13 to 0.17 LSB of droop_idle_lsb at ss_cold and tt, where the switches leak nothing).
+*Fix:* none in sar_sw; the row stands in signoff/pending. A fix belongs to sar_comp (a smaller or
+thicker-oxide input gate, or a shorter time at full gate drive).
+
+## sar_sw: the 50 ns sampling budget is not met where the gate is weakest
+
+*Failed:* with the NMOS held to the leakage budget the inner gate is weakest at 0.48 V, about 54 kOhm
+at ss, 1.08 V, 0 C, so (10 kOhm + R_TG + R_VCM) x (C_array + C_top) is about 95 ns there, against 50 ns.
+At 0.55 V it is about 53 ns, and below 40 ns from 0.6 V up and from 0.42 V down (kit's models at the
+corner, series resistances read from operating points).
+*Cause:* at a given length, the NMOS's conductance at ss, 0 C and its leakage at ff, 70 C rise together;
+no size meets both the 50 ns budget at 0.48 V and the 0.25 LSB droop budget with the plate held at 0.05 V.
+*Fix:* none; the row itself is met, since the step from VCM at 0.48 V is 20 mV and its error after S is
+under 0.15 mV (settle_err_lsb 0.076 at ss_cold).

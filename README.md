@@ -28,11 +28,11 @@ wcs passives; ff_hot ff 1.32 V 70 C, bcs passives). The model rows are not built
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| DC codes: worst distance from the endpoint-fit line | +-3 LSB | 0.48 | 0.80 | 0.68 | `signoff sim ... convert` |
-| Codes, typical: 12 DC and 8 sine samples (aperture 17.5 ns fitted) | 3 LSB | 0.54 | | | `signoff sim ... convert` |
-| Power, VDDA + VREF + VCM at 200 kS/s | 4 uW | 0.65 (0.51 + 0.10 + 0.04) | 0.51 | 1.17 | `signoff sim ... convert` |
-| Gain error of the endpoint fit (reported) | | +3.26 % | +3.04 % | +3.70 % | `signoff sim ... convert` |
-| Offset of the endpoint fit (reported) | | -0.016 LSB | -0.015 LSB | -0.018 LSB | `signoff sim ... convert` |
+| DC codes: worst distance from the endpoint-fit line | +-3 LSB | 0.43 | 0.80 (earlier sar_sw) | 0.68 (earlier sar_sw) | `signoff sim ... convert` |
+| Codes, typical: 12 DC and 8 sine samples (aperture 20.0 ns fitted) | 3 LSB | 0.43 | | | `signoff sim ... convert` |
+| Power, VDDA + VREF + VCM at 200 kS/s | 4 uW | 0.67 (0.53 + 0.10 + 0.04) | 0.51 (earlier sar_sw) | 1.17 (earlier sar_sw) | `signoff sim ... convert` |
+| Gain error of the endpoint fit (reported) | | +3.48 % | +3.04 % (earlier sar_sw) | +3.70 % (earlier sar_sw) | `signoff sim ... convert` |
+| Offset of the endpoint fit (reported) | | -0.017 LSB | -0.015 LSB (earlier sar_sw) | -0.018 LSB (earlier sar_sw) | `signoff sim ... convert` |
 | Comparator decision at +-1 mV, held to the next evaluation | correct | correct | correct | correct | `signoff sim ... comp_decide` |
 | Comparator output valid after the clock edge | 150 ns | 7.6 ns | 10.0 ns | 6.4 ns | `signoff sim ... comp_decide` |
 | Comparator offset sigma, 30 fixed-seed samples | 5 mV | 3.36 mV | | | `signoff sim ... comp_offset --corner tt` |
@@ -42,13 +42,21 @@ wcs passives; ff_hot ff 1.32 V 70 C, bcs passives). The model rows are not built
 | DAC bit-step ratios, worst C_i/C_0 against 2^i (project row) | 0.1 % | 0.0001 % | 0.0003 % | 0.0005 % | `signoff sim ... dac_bitstep` |
 | DAC settling 180 ns after the MSB step (project row) | 0.25 LSB | | 0.002 LSB | | `signoff sim ... dac_settle` |
 | Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | `signoff sim ... comp_decide` |
+| Sampling: differential error left at the end of S (project row) | 0.25 LSB | 0.034 | 0.076 | 0.014 | `signoff sim ... sample` |
+| Sampling: memory of a previous sample at either extreme (project row) | 0.1 LSB | 0.002 | 0.015 | 0.019 | `signoff sim ... sample` |
+| Hold droop over B9..B0, comparator clocked (project row) | 0.25 LSB | 0.29, missed | 0.17 | 2.4, missed | `signoff sim ... sample` |
+| Hold droop over B9..B0, comparator idle (reported) | | 0.17 | 0.13 | 0.21 | `signoff sim ... sample` |
 | SNDR, model agreement, DNL/INL (model) | 56 dB, 1 LSB | not built yet | | | |
 
 The comparator's decision and delay rows ask for the extracted comparator; its layout is not drawn yet, so they
 are met on the schematic only.
 
-Wall times on this machine (one ngspice thread a run, the three corners in parallel): convert about 24 minutes,
-testmode about 9 minutes a sample, the block benches seconds to a minute; the whole CI (`bash .ci/run` on a clean
+The droop row is missed through the comparator's input gate current while a held top plate sits at 0.95 V
+(doc/design-notes.md); it stands in signoff/pending.
+
+Wall times on this machine (one ngspice thread a run, the three corners in parallel): convert about 24 minutes
+(17 minutes at tt on its last run), testmode about 9 minutes a sample, sample about 7.5 minutes a corner, the other
+block benches seconds to a minute; the whole CI (`bash .ci/run` on a clean
 clone, 8 cores) took 21 min 46 s on its last run (23 min 42 s on the one before) and ended SIGNOFF OPEN with 13 of 19 specification items passed and the other six
 on the open list.
 

@@ -14,7 +14,8 @@ sample: one side's sampling network on its array with the comparator as load; se
 * sampling instant (SMP's 50% fall), so the channel charge of the opening gates is in every one alike.
 * Per level (volts): settle = held(k0) - held(k5); memory_hi = held(k2) - held(k0), memory_lo = held(k4)
 * - held(k0); droop = TOP at the end of k5's B0 + 20 ns - held(k5). droop_idle, printed beside the
-* figures, is the same change over k4's hold, where the comparator stays idle: the switches' own share.
+* figures, is the same change over k4's hold with the comparator idle: the switches' leakage and the
+* slow recharge of the comparator's tail node, without its evaluations.
 * Differential, for d = 2u: the P side sits at VCM + d/2 and the N side at VCM - d/2, so an error is
 * e(+u) - e(-u), over the differential LSB 2.0 V / 1024 (one side alone moves half that per LSB).
 * settle_err_lsb and droop_lsb are the worst |e(+u) - e(-u)|. For memory, the previous differential

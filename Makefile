@@ -1,12 +1,13 @@
 # sar_adc: build, simulate and check. Every target runs from the project's root.
 #   make rtl        the controller's compiled simulation (build/rtl/), from source
 #   make typ        convert at the typical corner: the codes against ideal and the figures
-#   make corners    convert at every corner
+#   make corners    convert at every corner, and the comparator's 30 fixed-seed mismatch samples at every corner
 #   make testmode   VIN=START:STOP:STEP sweeps the DC input in test mode and prints the offset of each of SAMPLES
 #                   fixed-seed mismatch samples (signoff draws 2 or more; 0 is the circuit without mismatch)
 #   make gds        the comparator's layout (build/gds/sar_comp.gds) and its picture (doc/sar_comp_layout.png)
 #   make core       gds, the comparator's sign-off (DRC, LVS, extraction, comp_decision at every corner), then
 #                   comp_decide, comp_offset and comp_noise of the whole IP on the extracted comparator
+#   make crossings  the blocks' shortest benches at the crossings (slow cold, fast hot at low supply, swapped passives)
 #   make test       the Python tests (model and measurements)
 #   make check      the README's check: pytest, then the whole sign-off run of every configuration in signoff/
 SHELL := /bin/bash
@@ -19,20 +20,22 @@ PYTHON_EXE ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: typ corners testmode test check gds core
-typ: rtl
+.PHONY: typ corners testmode test check gds core crossings
+typ: rtl gds
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^#' build/signoff/sar_adc.sim.convert/spec/convert/tt/post.log
 
-corners: rtl
+# The locked offset row draws its 30 samples at tt; the other corners' sigmas are recorded figures.
+corners: rtl gds
+	signoff sim $(CONFIG) convert
+	@for corner in $(CORNERS); do grep '^#' build/signoff/sar_adc.sim.convert/spec/convert/$$corner/post.log; done
 	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) convert --corner $$corner; \
-	  grep '^#' build/signoff/sar_adc.sim.convert/spec/convert/$$corner/post.log; \
+	  signoff sim $(CONFIG) comp_offset --corner $$corner --samples 30 | grep 'comp_offset_sigma'; \
 	done
 
 # A sweep prints offset_sweep_mv, not the row's offset_diff_mv, so signoff sim reports the row unmeasured and exits
 # 1; the loop below fails instead when a sample's log holds no offset.
-testmode: rtl
+testmode: rtl gds
 	-TESTMODE_SWEEP='$(VIN)' signoff sim $(CONFIG) testmode --corner tt --samples $(SAMPLES)
 	@for log in build/signoff/sar_adc.sim.testmode/spec/testmode/*/command.log; do \
 	  echo "== $$log"; grep -E '^(#|offset)' $$log; \
@@ -50,6 +53,12 @@ check: rtl gds
 
 gds:
 	$(PYTHON_EXE) layout/sar_comp.py
+
+# Once, outside CI: each block's shortest bench at the crossings of the specification's ranges that no locked
+# corner holds (doc/crossings.md records the result).
+CROSSINGS := crossings/sar_adc_crossings.toml
+crossings: gds
+	signoff sim $(CROSSINGS) comp_decide comp_noise sample dac_bitstep dac_settle
 
 core: gds
 	signoff run signoff/sar_comp.toml

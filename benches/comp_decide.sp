@@ -27,7 +27,7 @@ comp_decide: sar_comp decisions at -1, +1, -1 mV, each after the opposite one, w
 
 vdd vdda 0 {vdd}
 vddl vddl 0 {vdd}
-* ---- inputs: bottom-plate sources step 20 ns after each CK fall, 5 ns edges ----
+* inputs: bottom-plate sources step 20 ns after each CK fall, 5 ns edges
 .param ts1 = {tck0 + 0.5*tper + 20n}
 .param ts2 = {ts1 + tper}
 vsp sp 0 pwl(0 {vcm+dv0/2} {ts1} {vcm+dv0/2} {ts1+5n} {vcm+dv1/2} {ts2} {vcm+dv1/2} {ts2+5n} {vcm+dv2/2})
@@ -38,14 +38,14 @@ cdacp bp inp 1.2p
 cdacn bn inn 1.2p
 rlkp sp inp 10G
 rlkn sn inn 10G
-* ---- clock: the controller's gated clock, real edges and source impedance ----
+* clock: the controller's gated clock, real edges and source impedance
 vck ck0 0 pulse(0 {vdd} {tck0} 2n 2n {0.5*tper-2n} {tper})
 rck ck0 ck 1k
-* ---- device under test and its load ----
+* device under test and its load
 xdut inp inn ck cmp vdda 0 sar_comp
 xckf ckf ck vddl 0 sg13g2_inv_1
 xff fq fqn ckf cmp vddl vddl 0 sg13g2_dfrbp_1
-* ---- bench-only precharge skew (zero unless alterparam sets it) ----
+* bench-only precharge skew (zero unless alterparam sets it)
 iskp 0 xdut.ap pwl(0 0 {tck0+0.5*tper} 0 {tck0+0.5*tper+0.2n} {iskp} {tck0+0.5*tper+5n} {iskp} {tck0+0.5*tper+5.2n} 0
 + {tck0+1.5*tper} 0 {tck0+1.5*tper+0.2n} {iskp} {tck0+1.5*tper+5n} {iskp} {tck0+1.5*tper+5.2n} 0
 + {tck0+2.5*tper} 0 {tck0+2.5*tper+0.2n} {iskp} {tck0+2.5*tper+5n} {iskp} {tck0+2.5*tper+5.2n} 0)

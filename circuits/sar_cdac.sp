@@ -1,39 +1,13 @@
-* sar_cdac: one side's Vcm-based binary capacitor DAC of the sar_adc IP, 512 units plus one dummy.
-*
-* Bit i (i = 0..8) is 2^i separate unit capacitors, built as a binary tree of subcircuits (bit i = two
-* of bit i-1), as the drawn array will be a grid of equal units: one plate of 2^i areas would carry only
-* 2^(i/2) times the unit's perimeter and the kit's 40 aF/um perimeter term would make its weight low
-* (8% at the MSB). The dummy unit's bottom plate is tied to VCM; it makes the array 513 units, so that
-* the bits weigh 2^i/513 of the top plate.
-* The MIM top plate (PLUS) is the common node TOP, since the Metal5 bottom plate screens it from the
-* substrate; each bottom plate is driven.
-*
-* Unit: cap_cmim w = l = 1.2 um, 1.5 fF/um^2 x 1.44 um^2 + 40 aF/um x 4.8 um = 2.35 fF (typical), array
-* 1.21 pF a side. Chosen so that
-*  - matching: sigma(C)/C = 1%/sqrt(1.44) = 0.83% a unit, DNL sigma at the MSB about 16 x 0.83% = 0.13 LSB;
-*  - kT/C: 59 uV rms a side on 1.21 pF, 83 uV differential, under the 0.13 mV budget;
-*  - the top-plate parasitic (this block's routing plus the comparator's 20 to 50 fF gate) stays within
-*    6% (72 fF) of the array; a 2 fF unit would leave too little room for the comparator's gate, and a
-*    larger one only costs reference charge and area.
-*
-* Bottom-plate switches (sar_cdac_bsw): PMOS to VREF (on when HI), NMOS to VSS (on when LO), a
-* transmission gate to VCM (on when neither), each bit with its own driver inverters and NOR.
-* Widths follow the bit weight from the MSB down, floored at the kit's minimum 0.15 um:
-*   bit   VREF pmos  VSS nmos  VCM gate (n and p)
-*    8      1.6 um    0.6 um     4 um
-*    7      0.8       0.3        2
-*    6      0.4       0.15       1
-*    5      0.2       0.15       0.5
-*    4..0   0.15      0.15       0.25 (bit 4), 0.15
-* MSB step at ss, 1.08 V, 0 C: R_sw8 = 3.0 kOhm um / 1.6 um = 1.9 kOhm (PMOS, Vsg = 1.0 V), the VCM gates
-* of bits 0..7 in parallel are NMOS-dominated near 0.5 V, 44 kOhm um / 4.35 um = 10 kOhm, so
-* tau = 12 kOhm x 128 Cu (0.30 pF) = 3.6 ns, against the 26 ns budget: room for the slow VCM gates at
-* 1.08 V and for the bottom-plate parasitics. The same VCM gates in parallel (8.35 um of NMOS, about
-* 5 kOhm) carry the array's current during sampling.
+* sar_cdac: one side's Vcm-based binary capacitor DAC, 512 units plus a dummy on VCM
 
-* ---- unit capacitor and the binary tree ----
+* unit capacitor and the binary tree
+* Each bit is 2^i separate units (bit i = two of bit i-1): one plate of 2^i areas would carry only
+* 2^(i/2) times the unit's perimeter, and the kit's 40 aF/um perimeter term would make the MSB 8% light.
+* Unit 1.2 x 1.2 um: 1.5 fF/um^2 x 1.44 + 40 aF/um x 4.8 = 2.35 fF, 1.21 pF a side. Matching 1%/sqrt(1.44)
+* = 0.83% a unit (DNL sigma at the MSB about 0.13 LSB); kT/C 83 uV differential; a 2 fF unit would leave
+* too little of the 6% top-plate budget for the comparator's gate, a larger one costs charge and area.
 .subckt sar_cdac_c1 T B
-xu T B cap_cmim w=1.2u l=1.2u    $ unit: 2.35 fF, 0.83% sigma; see the header for the choice
+xu T B cap_cmim w=1.2u l=1.2u    $ unit: 2.35 fF, 0.83% sigma
 .ends sar_cdac_c1
 .subckt sar_cdac_c2 T B
 xa T B sar_cdac_c1
@@ -68,7 +42,7 @@ xa T B sar_cdac_c128
 xb T B sar_cdac_c128
 .ends sar_cdac_c256
 
-* ---- one bit's bottom-plate switches and their drivers ----
+* one bit's bottom-plate switches and drivers
 * wr: PMOS to VREF, wn: NMOS to VSS, wc: each device of the VCM gate, ngc: its fingers,
 * wdn/wdp: driver inverter and NOR widths (the MSB's VCM gate is about 10 fF of gate a device).
 .subckt sar_cdac_bsw B HI LO VREF VCM VDD VSS wr=0.15u wn=0.15u wc=0.15u ngc=1 wdn=0.15u wdp=0.3u
@@ -85,7 +59,7 @@ xmp1  MX  HI  VDD VDD sg13_lv_pmos w={2*wdp} l=0.13u ng=1   $ NOR series pull-up
 xmp2  MID LO  MX  VDD sg13_lv_pmos w={2*wdp} l=0.13u ng=1
 xmbn  MIDB MID VSS VSS sg13_lv_nmos w={wdn} l=0.13u ng=1    $ drives the VCM gate's PMOS
 xmbp  MIDB MID VDD VDD sg13_lv_pmos w={wdp} l=0.13u ng=1
-* switches (sized in the file header)
+* switches, sized by bit weight in sar_cdac
 xsr   B HIB  VREF VDD sg13_lv_pmos w={wr} l=0.13u ng=1      $ to VREF: Vsg = VREF, strong
 xsn   B LOD  VSS  VSS sg13_lv_nmos w={wn} l=0.13u ng=1      $ to VSS: Vgs = VDD, strongest
 xscn  B MID  VCM  VSS sg13_lv_nmos w={wc} l=0.13u ng={ngc}  $ to VCM: only 0.58 V of drive at 1.08 V
@@ -95,7 +69,7 @@ cw_gb MIDB VSS 1f
 .ends sar_cdac_bsw
 
 .subckt sar_cdac TOP HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 LO8 LO7 LO6 LO5 LO4 LO3 LO2 LO1 LO0 VREF VCM VDD VSS
-* ---- array ----
+* array
 xc8 TOP B8 sar_cdac_c256
 xc7 TOP B7 sar_cdac_c128
 xc6 TOP B6 sar_cdac_c64
@@ -106,7 +80,10 @@ xc2 TOP B2 sar_cdac_c4
 xc1 TOP B1 sar_cdac_c2
 xc0 TOP B0 sar_cdac_c1
 xcd TOP VCM sar_cdac_c1      $ dummy unit, bottom plate on VCM
-* ---- switches ----
+* switches: widths follow the bit weight from the MSB down, floored at the kit's 0.15 um. MSB step at
+* ss, 1.08 V, 0 C: R_sw8 = 3.0 kOhm um / 1.6 um = 1.9 kOhm, the VCM gates of bits 0..7 in parallel
+* 44 kOhm um / 4.35 um = 10 kOhm, tau = 12 kOhm x 0.30 pF = 3.6 ns against the 26 ns budget. The same
+* VCM gates (8.35 um of NMOS, about 5 kOhm) carry the array's current during sampling.
 xs8 B8 HI8 LO8 VREF VCM VDD VSS sar_cdac_bsw wr=1.6u wn=0.6u wc=4u ngc=2 wdn=0.3u wdp=0.6u
 xs7 B7 HI7 LO7 VREF VCM VDD VSS sar_cdac_bsw wr=0.8u wn=0.3u wc=2u wdn=0.3u wdp=0.6u
 xs6 B6 HI6 LO6 VREF VCM VDD VSS sar_cdac_bsw wr=0.4u wn=0.15u wc=1u
@@ -116,7 +93,7 @@ xs3 B3 HI3 LO3 VREF VCM VDD VSS sar_cdac_bsw
 xs2 B2 HI2 LO2 VREF VCM VDD VSS sar_cdac_bsw
 xs1 B1 HI1 LO1 VREF VCM VDD VSS sar_cdac_bsw
 xs0 B0 HI0 LO0 VREF VCM VDD VSS sar_cdac_bsw
-* ---- estimated wire loads ----
+* estimated wire loads
 * Top plate: TopMetal1 strips over a grid of about 23 x 23 units at 3 um pitch; over the units they lie
 * on the MIM top plates themselves, and only the 0.6 um gaps between the Metal5 bottom plates see the
 * substrate (5.6 aF/um^2, 37 aF/um of fringe at the kit's figures): about 18 fF, 1.5% of the array.

@@ -1,11 +1,6 @@
-* sar_core: the analog core of the sar_adc IP (transistors only).
-* Two sampling switch networks, two capacitor DACs (the N side with HI and LO swapped), one time-domain comparator.
-* Digital inputs (RST SMP CKC UP8..UP0 DN8..DN0) enter through the blocks' own input inverters; nothing ideal
-* drives a switch gate. sar_comp is the first instance so that a mismatch sample draws the comparator's devices
-* in the same order as a deck that holds sar_comp alone (test-mode offset against the direct comparator bench).
-* Bus order is MSB first: UP8 .. UP0, DN8 .. DN0.
-* The leaf cells sar_sw, sar_cdac and sar_comp are defined in their own files; a deck that includes this file
-* gets them from the sign-off netlist (or, run by hand, includes circuits/sar_sw.sp, sar_cdac.sp and sar_comp.sp).
+* sar_core: the analog core of the sar_adc IP
+* sar_comp is the first instance, so that a mismatch sample draws the comparator's devices in the same
+* order as a deck that holds sar_comp alone. The leaf cells come from the sign-off netlist.
 
 .subckt sar_core VINP VINN VREF VCM RST SMP CKC
 + UP8 UP7 UP6 UP5 UP4 UP3 UP2 UP1 UP0 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 CMP VDDA VSSA

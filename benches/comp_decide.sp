@@ -36,6 +36,10 @@ rbp sp bp 1k
 rbn sn bn 1k
 cdacp bp inp 1.2p
 cdacn bn inn 1.2p
+* the bottom plates' own capacitance to the substrate; without it the series 1 kOhm and 1.2 pF left
+* the solver a floating node and runs stopped on 'timestep too small' at the crossings
+cbp bp 0 100f
+cbn bn 0 100f
 rlkp sp inp 10G
 rlkn sn inn 10G
 * clock: the controller's gated clock, real edges and source impedance
@@ -87,9 +91,9 @@ while run < 4
     alterparam dv2 = -0.5m
     reset
   end
-  * steps of at most 2 ns: with long quiet steps the skewed runs at ss_cold and ff_hot stopped on
-  * 'timestep too small' at the final time point
-  tran 0.02n 1370n 0 2n
+  * steps of at most 1 ns: with longer quiet steps the skewed runs at ss_cold and ff_hot stopped on
+  * 'timestep too small' at the final time point, and at ff, 70 C, 1.08 V every run at the first edge
+  tran 0.005n 1370n 0 1n
   let ok = 1
   let twc = 0
   let k = 0

@@ -4,8 +4,10 @@ dac_bitstep: sar_cdac bit weights C_i/C_0 from the top plate's AC admittance, mi
 * plate returns to its bias source is 2 pi f C_i. The bottom plate follows VREF through its PMOS switch
 * (wR C = 2e-6 at 100 kHz), the other bottom plates stay on VCM through their gates, and the top plate
 * is held through 100 Ohm, so every bit sees the same network and the ratio C_i/C_0 is that of the
-* capacitors as the switches present them. At 100 kHz the off switches' drain coupling into the other
-* bottom plates adds under 1e-4 of C_0.
+* capacitors as the switches present them. The off VREF switches of the other bits leak a little of
+* VREF's AC signal into their bottom plates (about 1e-5 of it each at ff, 70 C, 1.08 V, where their
+* gate sits only 0.08 V above VREF), which a converter's DC VREF never sees; so the current with no bit
+* selected is measured too and subtracted as a phasor from each bit's.
 * Prints c0_ff, ratio1 .. ratio8 (C_i/C_0) and ratio_err_pct = max over i = 1..8 of |C_i/C_0 - 2^i|/2^i
 * in percent. A failed or missing measurement prints no figure.
 
@@ -44,12 +46,23 @@ vtop tm 0 {vcm}
 .control
 set wr_singlescale
 let cap = vector(9)
+let base_re = vector(2)
+let base_im = vector(2)
+* no bit selected: the leak of every off VREF switch alone
+alterparam sel = -1
+reset
+ac lin 1 100k 100k
+let base_re[0] = real(i(vtop))
+let base_im[0] = imag(i(vtop))
+destroy all
 let k = 0
 while k < 9
   alterparam sel = $&k
   reset
   ac lin 1 100k 100k
-  let cap[k] = mag(i(vtop))/(2*3.14159265358979*1e5)
+  let step_re = real(i(vtop)) - base_re[0]
+  let step_im = imag(i(vtop)) - base_im[0]
+  let cap[k] = sqrt(step_re^2 + step_im^2)/(2*3.14159265358979*1e5)
   destroy all
   let k = k + 1
 end

@@ -222,3 +222,35 @@ corner, series resistances read from operating points).
 no size meets both the 50 ns budget at 0.48 V and the 0.25 LSB droop budget with the plate held at 0.05 V.
 *Fix:* none; the row itself is met, since the step from VCM at 0.48 V is 20 mV and its error after S is
 under 0.15 mV (settle_err_lsb 0.076 at ss_cold).
+
+## comp_decide: 'timestep too small' at the crossings
+
+*Failed:* at ff, 70 C, 1.08 V every run of comp_decide stopped at the first evaluation with 'timestep too
+small' on the bench node bp; with steps of at most 1 ns the failure moved to ss, 0 C with typical and with
+bcs passives (`signoff sim crossings/sar_adc_crossings.toml comp_decide`, extracted comparator).
+*Cause:* each bottom-plate node of the bench hung between a 1 kOhm source resistor and the 1.2 pF array with
+no capacitance of its own to ground, and the comparator's kickback reached it through the array.
+*Fix:* 100 fF from each bottom plate to ground, the order of sar_cdac's own bottom-plate wiring, and a first
+step of 5 ps with steps of at most 1 ns; all four crossings and the three corners run through, with
+correct = 1 everywhere (`signoff sim signoff/sar_adc.toml comp_decide`).
+
+## dac_bitstep: 0.39 % of ratio error at ff, 70 C, 1.08 V
+
+*Failed:* dac_bitstep read ratio_err_pct = 0.39 at the crossing ff_hot_low, against 0.0005 at ff_hot.
+*Cause:* at 1.08 V the off VREF switch of every bit has its gate only 0.08 V above VREF, and at ff, 70 C it
+leaks about 1e-5 of VREF's AC test signal into its bottom plate; summed over 511 units that current was read
+as the selected bit's charge. The converter's VREF is DC, so the weights themselves are not in error.
+*Fix:* the bench measures the top plate's current with no bit selected and subtracts it, as a phasor, from
+each bit's; ff_hot_low reads 0.0017 % and tt, ss_cold and ff_hot are unchanged to within 0.0003 %.
+
+## dac_settle and sample: the comparator's gate current at ff, 70 C
+
+*Failed:* at the crossings ff, 70 C at 1.08 V and at 1.32 V with wcs passives, dac_settle read 0.374 and
+0.319 LSB and sample's droop 2.11 and 1.95 LSB, against 0.25 (`make crossings`).
+*Cause:* the comparator's input device draws gate current while its gate sits well above its source: in
+dac_settle the stand-in gate is held so throughout, in the converter the input pair is so for the rest of
+each evaluation once the tail has discharged. About 0.5 nA drains a floating top plate held at 0.74 V
+(0.45 mV/us). With the gate taken out of a scratch copy of dac_settle, ff_hot_low reads 0.011 LSB.
+*Fix:* not made yet. The fix is in sar_comp: a tail that turns off once both branches have fallen, so the
+pair spends about 20 ns of each period at full gate drive rather than 200 ns. It needs a new layout, so
+the rows stand in signoff/pending with their figures.

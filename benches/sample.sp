@@ -115,6 +115,9 @@ set memory_lo = ( )
 set droop = ( )
 set droop_idle = ( )
 set failed = 0
+* a tighter truncation-error bound than the default 7: with the extracted comparator the level at
+* 0.05 V stopped on 'timestep too small' in the clocked hold at ss_cold
+option trtol=1
 foreach level $levels
   alterparam u = $level
   reset

@@ -2,7 +2,7 @@ Design review
 =============
 
 Every finding of the reviews of the sar_adc IP, in one table: the reviews of the plan (R1 to R9), the
-second reading of the plan (C1, C2) and the review of the first circuit (D1 to D5). Severity is
+second reading of the plan (C1, C2) and the review of the first circuit (D1 to D5), with one case that the crossings found (D6). Severity is
 *critical* where a locked row fails without the fix, *major* where a budget or a project row fails,
 and *minor* where only the record is wrong. Each result names its run and whether it comes from the
 model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 C), ss_cold (ss,
@@ -27,7 +27,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - Every bit is 2^i separate unit instances, a binary tree of subcircuits.
      - ``dac_bitstep`` at every corner, project row dac_ratio (0.1 %); the model at tt without
        noise or mismatch (60.5 dB, DNL below 0.1 LSB).
-     - RESULT_R1
+     - met on the schematic: worst 0.00003 % at tt, 0.00024 % at ff_hot (``signoff sim signoff/sar_adc.toml dac_bitstep``) and at most 0.0017 % at the crossings (doc/crossings.md); the model part is not built yet (signoff/pending).
    * - R2
      - The comparator could not hold its decision
      - Both VCDC outputs rise in every evaluation; a NOR latch or a bare mutex loses the decision at
@@ -36,7 +36,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - sar_arbiter is a mutex with a metastability filter whose grants set and reset a hold latch.
      - ``comp_decide`` (-1, +1, -1 mV, each after the opposite decision, judged at CK fall plus
        the flop's hold and before the next rise); the planted fault fault_cmp_from_grant.
-     - RESULT_R2
+     - met on the extracted comparator: correct = 1 at tt, ss_cold and ff_hot, t_valid 13.2 / 18.6 / 12.2 ns (``signoff run signoff/sar_comp.toml``) and at the four crossings; fault_cmp_from_grant is caught (correct = 0 at every corner).
    * - R3
      - Sine samples judged without the input network's delay
      - At fs/8 the 10 kOhm network's 15 to 50 ns lag is 1 to 3.6 LSB at the zero crossing.
@@ -44,7 +44,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - code_err_lsb judges the sine samples against the source delayed by one fitted aperture delay.
      - tests/test_codes.py: ideal codes behind a 35 ns RC give under 0.5 LSB; a doubled or
        sign-swapped delay fails.
-     - RESULT_R3
+     - passes (``make test``).
    * - R4
      - The VCM switches are speed-critical
      - The MSB step's charge returns through the VCM gates of bits 0..7, which have 0.5 to 0.58 V
@@ -53,7 +53,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - VCM gates sized by bit weight.
      - ``dac_settle`` at ss_cold, project row dac_settling (0.25 LSB); the same bench at the
        crossings.
-     - RESULT_R4
+     - met on the schematic at ss_cold: 0.0043 LSB of one side (``signoff sim signoff/sar_adc.toml dac_settle --corner ss_cold``); at the crossings 0.021 and 0.050 LSB at ss, and missed at ff, 70 C through the comparator's gate current (see D6).
    * - R5
      - The model missed the sampling switch's gain
      - Signal-dependent channel charge of the TG gives 1 to 2 LSB at +-0.9 V, hidden by the
@@ -61,7 +61,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - major
      - The model takes the sampling transfer from a sample-and-hold deck at the corner.
      - ``agreement`` at every corner.
-     - RESULT_R5
+     - not built yet: the model and its agreement bench stand in signoff/pending.
    * - R6
      - The test-mode sweep broke CI's time
      - 401 full-core periods a sample, three samples: hours of CPU.
@@ -77,7 +77,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - TEST passes a two-flop synchroniser and takes effect only at the start of R.
      - ``logic_bench`` toggles TEST at each of the 12 phases both ways; ``logic_reset`` with TEST
        high and low.
-     - RESULT_R7
+     - logic_bench: failures = 0, codes_checked = 1024 (``make logic_bench``, RTL); logic_reset is not built yet.
    * - R8
      - The top-plate budget contradicted the offset budget
      - The input pair's gate alone is 2 to 5 % of the array, against a 3 % budget.
@@ -91,7 +91,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - minor
      - Power budget 2.2 uW with 1.8 uW of reserve; DAC mismatch noise 0.3 mV for a 0.78 mV total.
      - The model prints each noise term beside sndr_db.
-     - RESULT_R9
+     - not built yet (the model).
    * - C1
      - The SNDR model cannot see an odd-order bow of the sampled voltage
      - A bow k (x - x^3) is zero at -0.9, 0 and +0.9 V; 1 LSB of it takes SNDR from about 58 to
@@ -100,7 +100,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - The sample-and-hold deck reads seven levels and the balancing DAC steps; the model applies
        a fitted curve of at least third order (doc/model.md).
      - The model's test with a planted bow; the model's sample-and-hold deck.
-     - RESULT_C1
+     - not built yet: the rule is in doc/model.md and the case in signoff/pending (review_odd_order_bow).
    * - C2
      - In precharge the mutex can grant the losing side and overwrite the held decision
      - When the winner's request falls first, the bare mutex grants the loser and CMP flips after
@@ -108,16 +108,16 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - critical
      - The grants reach the hold latch through NAND gates with the comparator's buffered clock.
      - ``comp_decide`` with a precharge skew of each sign, project row comp_hold_skew.
-     - RESULT_C2
+     - fixed: correct_skew = 1 at tt, ss_cold and ff_hot and at the four crossings on the extracted comparator (``signoff sim signoff/sar_adc.toml comp_decide``, ``make crossings``); 0 on a scratch copy without the gating (doc/design-notes.md).
    * - D1
      - The extracted comparator has almost no room for uneven branch load
-     - RESULT_D1_CASE
+     - The offset per fF on a branch node was 2.7 mV at tt and 4.1 mV at ff_hot at the first cut's 3 x 3 um branch capacitors; an ABBA pair with a shared source gives one device both edge drains (+1.8 mV at tt), and the schematic's defaults hid it.
      - critical
-     - RESULT_D1_FIX
+     - Branch capacitors 5 x 5 um (1.4 mV/fF at tt, 2.1 at ff_hot, schematic); the input pair drawn as a cross-quad with dummies and equal drains, the schematic split as drawn with its junctions; branches, outputs, clock wiring and the arbiter's halves drawn as mirror images, the branch crossings between grounded shields.
      - ``comp_decide`` at +-0.5 mV as well as +-1 mV (project row comp_decision_half) and the
        systematic offset (``comp_offset`` without mismatch, project row comp_systematic_offset,
        0.5 mV) on the extracted comparator at every corner; ``comp_balance`` prints C(XP) - C(XN).
-     - RESULT_D1
+     - met on the extracted comparator: correct_half = 1 at every corner and crossing; systematic offset 0.073 mV at tt, 0.024 at ss_cold, 0.073 at ff_hot (``signoff sim signoff/sar_adc.toml comp_offset``); C(XP) - C(XN) = 0.06 fF of 46.6 fF at tt (``... comp_balance``); fault_comp_layout_branch is caught.
    * - D2
      - Two benches stop working on the flat extraction
      - comp_noise instantiated sar_vcdc and sar_arbiter, which the flat extraction does not hold;
@@ -126,28 +126,37 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - comp_noise builds its noise instance from sar_comp and holds the branch nodes by net name;
        testmode finds the input pair in the netlist by its connections.
      - ``comp_noise`` at every corner and ``testmode`` (3 samples at tt) on the extracted comparator.
-     - RESULT_D2
+     - met on the extracted comparator: comp_noise 0.152 / 0.127 / 0.164 mV at tt / ss_cold / ff_hot (``signoff sim signoff/sar_adc.toml comp_noise``); testmode offset_diff_mv 0.03 to 0.15 mV over 3 samples at tt, four input devices found by their connections and drawn alike in both decks (``... testmode --corner tt --samples 3``).
    * - D3
      - Sampling settles about twice as slowly as budgeted near 0.55 V at ss_cold
      - Both TG devices are below threshold near 0.55 V at ss_cold: -0.72 mV unsettled a side,
        +-0.37 LSB differential; the reset gate leaves 0.2 LSB of memory.
      - major
-     - RESULT_D3_FIX
+     - The outer gate long and wide, the inner gate a 4 um x 0.25 um PMOS with a 0.4 um x 0.13 um NMOS held to the leakage budget; the reset gate is gone and R resets TOP through the inner gate and the clamp.
      - ``sample`` (one side, real array and comparator load, 10 kOhm source, inputs through the
        weak-gate region) at every corner and at the crossings: project rows sample_settle
        (0.25 LSB), sample_memory (0.1 LSB), sample_droop (0.25 LSB); ``convert`` again.
-     - RESULT_D3
+     - settle_err_lsb 0.034 / 0.076 / 0.014 and memory_lsb 0.002 / 0.015 / 0.019 at tt / ss_cold / ff_hot, met; droop_lsb 0.29 / 0.17 / 2.44, missed at tt and ff_hot through the comparator's gate current (D6), in signoff/pending (``signoff sim signoff/sar_adc.toml sample``, schematic switches, schematic comparator load); RESULT_D3_CONVERT
    * - D4
      - dac_settle reported half the error
      - One side's error was divided by the differential LSB.
      - minor
      - Divided by the single-ended LSB (0.977 mV).
      - ``dac_settle`` at ss_cold: the figure doubles.
-     - RESULT_D4
+     - fixed: 0.0043 LSB at ss_cold, from 0.0022 (``signoff sim signoff/sar_adc.toml dac_settle --corner ss_cold``).
    * - D5
      - Two review tables
      - The review table and the second reading's cases stood in two files.
      - minor
      - One table, this one.
      - Reading this file.
-     - fixed: this table holds R1 to R9, C1, C2 and D1 to D5.
+     - fixed: this table holds R1 to R9, C1, C2 and D1 to D6.
+   * - D6
+     - The comparator's input pair draws gate current at ff, 70 C
+     - Once the tail has discharged, the input pair sits at full gate drive for the rest of each
+       evaluation and drains a held top plate: about 3 nA at ff_hot with the plate at 0.95 V. The
+       hold droop reads 2.44 LSB at ff_hot, and dac_settle misses at the ff, 70 C crossings.
+     - major
+     - Not made yet: a tail that turns off once both branches have fallen, in sar_comp and its layout.
+     - ``sample`` at every corner (sample_droop); ``make crossings`` (dac_settling, sample_droop).
+     - open: listed in signoff/pending with its figures (doc/crossings.md, doc/design-notes.md).

@@ -254,3 +254,14 @@ each evaluation once the tail has discharged. About 0.5 nA drains a floating top
 *Fix:* not made yet. The fix is in sar_comp: a tail that turns off once both branches have fallen, so the
 pair spends about 20 ns of each period at full gate drive rather than 200 ns. It needs a new layout, so
 the rows stand in signoff/pending with their figures.
+
+## sample: 'timestep too small' with the extracted comparator
+
+*Failed:* in the first whole sign-off run with the comparator extracted (`bash .ci/run` on a clean clone), the
+sample bench stopped at ss_cold on 'timestep too small' at 27.8 us, in the clocked hold of the level 0.05 V,
+so its three rows gave no value there; the same deck with a first step of 5 ps, or with steps of at most 10 ns,
+stopped at the same point.
+*Cause:* not isolated further: a clock edge of the hold after a long quiet step, with the extracted
+comparator's extra nodes, beyond what gear integration at the default truncation-error bound could follow.
+*Fix:* the bench sets trtol = 1 (the default is 7) before its transients; that level then runs through. The
+crossings' sample figures in doc/crossings.md were taken before this change.

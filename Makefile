@@ -51,8 +51,10 @@ check: rtl gds
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# The kit's PCell library writes and removes fixed file names in the temporary folder, so two builds at once
+# (signoff builds its faults in parallel) each get a folder of their own.
 gds:
-	$(PYTHON_EXE) layout/sar_comp.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/sar_comp.py && rm -rf $$scratch
 
 # Once, outside CI: each block's shortest bench at the crossings of the specification's ranges that no locked
 # corner holds (doc/crossings.md records the result).

@@ -115,12 +115,13 @@ set memory_lo = ( )
 set droop = ( )
 set droop_idle = ( )
 set failed = 0
-* a tighter truncation-error bound than the default 7: with the extracted comparator the level at
-* 0.05 V stopped on 'timestep too small' in the clocked hold at ss_cold
-option trtol=1
 foreach level $levels
   alterparam u = $level
   reset
+  * a tighter truncation-error bound than the default 7, set after each reset, which restores the
+  * deck's options: with the extracted comparator the level at 0.05 V stopped on 'timestep too small'
+  * in the clocked hold at ss_cold
+  option trtol=1
   tran 1n $&tstopc 0 50n
   let vexp = vcmc + $level
   let h0 = -99

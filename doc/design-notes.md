@@ -263,5 +263,6 @@ so its three rows gave no value there; the same deck with a first step of 5 ps, 
 stopped at the same point.
 *Cause:* not isolated further: a clock edge of the hold after a long quiet step, with the extracted
 comparator's extra nodes, beyond what gear integration at the default truncation-error bound could follow.
-*Fix:* the bench sets trtol = 1 (the default is 7) before its transients; that level then runs through. The
+*Fix:* the bench sets trtol = 1 (the default is 7) after each reset, which restores the deck's options; set once
+before the first reset it was lost and the same run stopped again. The level then runs through. The
 crossings' sample figures in doc/crossings.md were taken before this change.

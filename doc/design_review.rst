@@ -69,7 +69,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - ``testmode`` searches to 0.05 mV in at most 100 full-core periods a deck; the full sweep is
        ``make testmode``.
      - Each bench's wall time from the sign-off logs; the whole CI under 30 minutes on 8 cores.
-     - RESULT_R6
+     - testmode: two decks a sample within the 100-period budget, 3 samples at tt; the whole CI (``bash .ci/run`` on a clean clone, 8 cores) took 27 min 18 s and 27 min 22 s on its last two complete runs.
    * - R7
      - TEST changed mid-conversion corrupts codes
      - An asynchronous TEST edge can start a conversion without its sample.

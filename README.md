@@ -21,8 +21,8 @@ CLK, RST_N, TEST --->  12-cycle sequencer, SAR register, test mode --> DOUT[9:0]
 
 ## Results
 
-The figures below come from the last whole sign-off run (`bash .ci/run` on a clean clone, which runs `signoff run`
-on signoff/sar_adc.toml and signoff/sar_comp.toml) unless the Run column names another command. The comparator is
+Each figure names the run that made it (`signoff sim signoff/sar_adc.toml BENCH` runs a bench at the three corners);
+the convert rows come from the run of `bash .ci/run` on a clean clone of the last commit. The comparator is
 **extracted** from its layout (layout/sar_comp.py) in every bench of both configurations; the switches, the DAC and
 the rest of the core are **schematic** (hand-written SPICE with estimated wire loads), with the controller's RTL
 acting through d_cosim where the whole core runs. signoff prints "met on the schematic" for every row of this
@@ -38,20 +38,20 @@ The model rows are not built yet (see signoff/pending).
 | Gain error of the endpoint fit (reported) | | CONV_GAIN | the same |
 | Offset of the endpoint fit (reported) | | CONV_OFF | the same |
 | Comparator decision at +-1 mV, held to the next evaluation | correct | correct | correct | correct | extracted; `signoff run signoff/sar_comp.toml` and CI |
-| Comparator output valid after the clock edge | 150 ns | CD_TV | extracted; CI |
-| Comparator offset sigma, 30 fixed-seed samples | 5 mV | 3.92 mV | 3.84 mV | 4.46 mV | extracted; CI at tt, `make corners` (`signoff sim ... comp_offset --samples 30 --corner CORNER`) at the others |
-| Test-mode offset against the direct bench, 3 samples | 1 mV | TM_DIFF | | | extracted comparator, schematic core; CI |
-| Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.152 mV | 0.127 mV | 0.164 mV | extracted; CI |
-| Controller bench: failures, distinct codes checked | 0, >= 1024 | 0, 1024 | | | RTL, no corners; CI (`make logic_bench`) |
-| DAC bit-step ratios, worst C_i/C_0 against 2^i (project row) | 0.1 % | BS_RATIO | schematic; CI |
-| DAC settling 180 ns after the MSB step, one side's LSB (project row) | 0.25 LSB | | DS_ERR | | schematic, the comparator's gate a bench stand-in; CI |
-| Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | extracted; CI |
-| Decision at -0.5, +0.5, -0.5 mV, held (project row) | correct | correct | correct | correct | extracted; CI |
-| Comparator systematic offset, no mismatch (project row) | 0.5 mV | 0.073 mV | 0.024 mV | 0.073 mV | extracted; CI (0.024 mV is half the search's last step) |
-| C(XP) - C(XN), VCDC branch nodes (stretch row, reported) | | 0.06 fF | 0.06 fF | 0.06 fF | extracted; CI (46.6 fF a node at tt, MIM included) |
-| Sampling: differential error left at the end of S (project row) | 0.25 LSB | SM_SET | schematic switches and DAC, extracted comparator load; CI |
-| Sampling: memory of a previous sample at either extreme (project row) | 0.1 LSB | SM_MEM | the same |
-| Hold droop over B9..B0, comparator clocked (project row) | 0.25 LSB | SM_DROOP | the same |
+| Comparator output valid after the clock edge | 150 ns | 11.4 to 18.7 ns, the worst at ss_cold | | | extracted; `signoff sim signoff/sar_adc.toml comp_decide` |
+| Comparator offset sigma, 30 fixed-seed samples | 5 mV | 3.92 mV | 3.84 mV | 4.46 mV | extracted; `signoff sim ... comp_offset --samples 30 --corner CORNER` (`signoff sim ... comp_offset --samples 30 --corner CORNER`) at the others |
+| Test-mode offset against the direct bench, 3 samples | 1 mV | 0.152 mV, worst of 3 (least 0.030) | | | extracted comparator, schematic core with the earlier sar_sw; `signoff sim ... testmode --corner tt --samples 3` |
+| Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.152 mV | 0.127 mV | 0.164 mV | extracted; `signoff sim ... comp_noise` |
+| Controller bench: failures, distinct codes checked | 0, >= 1024 | 0, 1024 | | | RTL, no corners; `make logic_bench` |
+| DAC bit-step ratios, worst C_i/C_0 against 2^i (project row) | 0.1 % | at most 0.00024 %, at ff_hot | | | schematic; `signoff sim ... dac_bitstep` |
+| DAC settling 180 ns after the MSB step, one side's LSB (project row) | 0.25 LSB | | 0.0043 LSB | | schematic, the comparator's gate a bench stand-in; `signoff sim ... dac_settle --corner ss_cold` |
+| Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | extracted; `signoff sim ... comp_decide` |
+| Decision at -0.5, +0.5, -0.5 mV, held (project row) | correct | correct | correct | correct | extracted; `signoff sim ... comp_decide` |
+| Comparator systematic offset, no mismatch (project row) | 0.5 mV | 0.073 mV | 0.024 mV | 0.073 mV | extracted; `signoff sim ... comp_offset` (0.024 mV is half the search's last step) |
+| C(XP) - C(XN), VCDC branch nodes (stretch row, reported) | | 0.06 fF | 0.06 fF | 0.06 fF | extracted; `signoff sim ... comp_balance` (46.6 fF a node at tt, MIM included) |
+| Sampling: differential error left at the end of S (project row) | 0.25 LSB | 0.034 | 0.076 | 0.014 | schematic switches, DAC and comparator load; `signoff sim ... sample` before its truncation-error bound was set |
+| Sampling: memory of a previous sample at either extreme (project row) | 0.1 LSB | 0.002 | 0.015 | 0.019 | the same |
+| Hold droop over B9..B0, comparator clocked (project row) | 0.25 LSB | 0.29, missed | 0.17 | 2.44, missed | the same |
 | SNDR, model agreement, DNL/INL (model) | 56 dB, 1 LSB | not built yet | | | |
 
 The droop row is missed through the comparator input pair's gate current at ff and 70 C; it stands in signoff/pending
@@ -86,9 +86,12 @@ judged there; the project has no measurement of its own for them, since it write
 ## Wall times
 
 On this machine, one ngspice thread a run: convert about 26 minutes a corner (the three in parallel), testmode
-about 9 minutes a sample, sample SAMPLE_TIME, the other block benches seconds to a minute, `signoff run
+about 9 minutes a sample, sample about 8 minutes a corner at the default truncation-error bound (its bound is now 1, which costs more), the other block benches seconds to a minute, `signoff run
 signoff/sar_comp.toml` under a minute. The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores)
-took CI_TIME on its last run and ended SIGNOFF OPEN for sar_adc (ADC_COUNT) and SIGNOFF PASS for sar_comp.
+took 27 min 18 s and 27 min 22 s on its last two complete runs. Both ended SIGNOFF FAIL, the first through the
+sample bench's stop at ss_cold, the second through that stop and a clash of two fault builds in the temporary
+folder; both are mended (doc/design-notes.md). The run of the last commit had given the convert rows above when
+this page was written; its verdict is not recorded here.
 
 ## On a fresh machine
 

@@ -84,7 +84,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - minor
      - Top-plate budget 6 %: the gain still spans +-0.94 V.
      - ``convert`` prints gain_err_pct at every corner; no DC code at the set's ends clips.
-     - RESULT_R8
+     - gain_err_pct +3.26 to +3.91 % over the three corners (schematic core, extracted comparator; the first complete ``bash .ci/run``); the DC set's end codes stay far from clipping.
    * - R9
      - Two budget sums were wrong
      - The power parts summed to 2.2 uW, not 2.5; a 0.8 mV noise total gives 57.9 dB, not 58.
@@ -136,7 +136,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - ``sample`` (one side, real array and comparator load, 10 kOhm source, inputs through the
        weak-gate region) at every corner and at the crossings: project rows sample_settle
        (0.25 LSB), sample_memory (0.1 LSB), sample_droop (0.25 LSB); ``convert`` again.
-     - settle_err_lsb 0.034 / 0.076 / 0.014 and memory_lsb 0.002 / 0.015 / 0.019 at tt / ss_cold / ff_hot, met; droop_lsb 0.29 / 0.17 / 2.44, missed at tt and ff_hot through the comparator's gate current (D6), in signoff/pending (``signoff sim signoff/sar_adc.toml sample``, schematic switches, schematic comparator load); RESULT_D3_CONVERT
+     - settle_err_lsb 0.034 / 0.076 / 0.014 and memory_lsb 0.002 / 0.015 / 0.019 at tt / ss_cold / ff_hot, met; droop_lsb 0.29 / 0.17 / 2.44, missed at tt and ff_hot through the comparator's gate current (D6), in signoff/pending (``signoff sim signoff/sar_adc.toml sample``, schematic switches, schematic comparator load); convert at tt after the change: dc_err_lsb 0.43, code_err_lsb 0.43, gain +3.48 %, power 0.67 uW (``signoff sim signoff/sar_adc.toml convert --corner tt``, schematic).
    * - D4
      - dac_settle reported half the error
      - One side's error was divided by the differential LSB.

@@ -84,7 +84,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - minor
      - Top-plate budget 6 %: the gain still spans +-0.94 V.
      - ``convert`` prints gain_err_pct at every corner; no DC code at the set's ends clips.
-     - gain_err_pct +3.26 to +3.91 % over the three corners (schematic core, extracted comparator; the first complete ``bash .ci/run``); the DC set's end codes stay far from clipping.
+     - gain_err_pct +3.26 to +3.91 % over the three corners (schematic core, extracted comparator; the first complete ``bash .ci/run``); the end codes of the DC set were not read in that run.
    * - R9
      - Two budget sums were wrong
      - The power parts summed to 2.2 uW, not 2.5; a 0.8 mV noise total gives 57.9 dB, not 58.

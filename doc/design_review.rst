@@ -136,7 +136,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - ``sample`` (one side, real array and comparator load, 10 kOhm source, inputs through the
        weak-gate region) at every corner and at the crossings: project rows sample_settle
        (0.25 LSB), sample_memory (0.1 LSB), sample_droop (0.25 LSB); ``convert`` again.
-     - settle_err_lsb 0.034 / 0.076 / 0.014 and memory_lsb 0.002 / 0.015 / 0.019 at tt / ss_cold / ff_hot, met; droop_lsb 0.29 / 0.17 / 2.44, missed at tt and ff_hot through the comparator's gate current (D6), in signoff/pending (``signoff sim signoff/sar_adc.toml sample``, schematic switches, schematic comparator load); convert at tt after the change: dc_err_lsb 0.43, code_err_lsb 0.43, gain +3.48 %, power 0.67 uW (``signoff sim signoff/sar_adc.toml convert --corner tt``, schematic).
+     - settle_err_lsb 0.034 / 0.076 / 0.014 and memory_lsb 0.002 / 0.015 / 0.019 at tt / ss_cold / ff_hot, met; droop_lsb 0.29 / 0.17 / 2.44, missed at tt and ff_hot through the comparator's gate current (D6), in signoff/pending (``signoff sim signoff/sar_adc.toml sample``, schematic switches, schematic comparator load); convert with the new switches and the extracted comparator: dc_err_lsb 0.68 / 0.48 / 0.69, code_err_lsb 0.68 at tt, gain +3.70 / +3.26 / +3.91 %, power 0.93 / 0.72 / 1.59 uW at tt / ss_cold / ff_hot (the convert runs of ``bash .ci/run`` on a clean clone).
    * - D4
      - dac_settle reported half the error
      - One side's error was divided by the differential LSB.

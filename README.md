@@ -22,7 +22,7 @@ CLK, RST_N, TEST --->  12-cycle sequencer, SAR register, test mode --> DOUT[9:0]
 ## Results
 
 Each figure names the run that made it (`signoff sim signoff/sar_adc.toml BENCH` runs a bench at the three corners);
-the convert rows at ss_cold and ff_hot with the present circuit were still running when this page was written. The comparator is
+the convert rows come from the convert runs of `bash .ci/run` on a clean clone of the last commit. The comparator is
 **extracted** from its layout (layout/sar_comp.py) in every bench of both configurations; the switches, the DAC and
 the rest of the core are **schematic** (hand-written SPICE with estimated wire loads), with the controller's RTL
 acting through d_cosim where the whole core runs. signoff prints "met on the schematic" for every row of this
@@ -32,11 +32,11 @@ The model rows are not built yet (see signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| DC codes: worst distance from the endpoint-fit line | +-3 LSB | 0.43 | | | schematic core and comparator, the present sar_sw; `signoff sim ... convert --corner tt` |
-| Codes, typical: 12 DC and 8 sine samples (aperture fitted) | 3 LSB | 0.43 (aperture 20.0 ns) | | | the same |
-| Power, VDDA + VREF + VCM at 200 kS/s | 4 uW | 0.67 uW | | | the same |
-| Gain error of the endpoint fit (reported) | | +3.48 % (+3.26 to +3.91 % over the corners with the extracted comparator) | | | the same; the range from the first complete CI run |
-| Offset of the endpoint fit (reported) | | -0.018 LSB (-0.020 to -0.016 over the corners) | | | the same |
+| DC codes: worst distance from the endpoint-fit line | +-3 LSB | 0.68 | 0.48 | 0.69 | schematic core, extracted comparator; `bash .ci/run` on a clean clone of the last commit (its convert runs) |
+| Codes, typical: 12 DC and 8 sine samples (aperture fitted) | 3 LSB | 0.68 (aperture 20.0 ns) | | | the same |
+| Power, VDDA + VREF + VCM at 200 kS/s | 4 uW | 0.93 uW | 0.72 uW | 1.59 uW | the same |
+| Gain error of the endpoint fit (reported) | | +3.70 % | +3.26 % | +3.91 % | the same |
+| Offset of the endpoint fit (reported) | | -0.018 LSB | -0.016 LSB | -0.020 LSB | the same |
 | Comparator decision at +-1 mV, held to the next evaluation | correct | correct | correct | correct | extracted; `signoff run signoff/sar_comp.toml` and CI |
 | Comparator output valid after the clock edge | 150 ns | 11.4 to 18.7 ns, the worst at ss_cold | | | extracted; `signoff sim signoff/sar_adc.toml comp_decide` |
 | Comparator offset sigma, 30 fixed-seed samples | 5 mV | 3.92 mV | 3.84 mV | 4.46 mV | extracted; `signoff sim ... comp_offset --samples 30 --corner CORNER` (`signoff sim ... comp_offset --samples 30 --corner CORNER`) at the others |
@@ -90,8 +90,8 @@ about 9 minutes a sample, sample about 8 minutes a corner at the default truncat
 signoff/sar_comp.toml` under a minute. The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores)
 took 27 min 18 s and 27 min 22 s on its last two complete runs. Both ended SIGNOFF FAIL, the first through the
 sample bench's stop at ss_cold, the second through that stop and a clash of two fault builds in the temporary
-folder; both are mended (doc/design-notes.md). The run of the last commit had not finished when this page was written; its
-verdict is not recorded here.
+folder; both are mended (doc/design-notes.md). The run of the last commit had finished its convert runs, and not yet
+the rest, when this page was written; its verdict is not recorded here.
 
 ## On a fresh machine
 

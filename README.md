@@ -51,7 +51,7 @@ The model rows are not built yet (see signoff/pending).
 | C(XP) - C(XN), VCDC branch nodes (stretch row, reported) | | 0.06 fF | 0.06 fF | 0.06 fF | extracted; `signoff sim ... comp_balance` (46.6 fF a node at tt, MIM included) |
 | Sampling: differential error left at the end of S (project row) | 0.25 LSB | 0.034 | 0.076 | 0.014 | schematic switches, DAC and comparator load; `signoff sim ... sample` before its truncation-error bound was set |
 | Sampling: memory of a previous sample at either extreme (project row) | 0.1 LSB | 0.002 | 0.015 | 0.019 | the same |
-| Hold droop over B9..B0, comparator clocked (project row) | 0.25 LSB | 0.29, missed | 0.17 | 2.44, missed | the same |
+| Hold droop over B9..B0, comparator clocked (project row) | 0.25 LSB | 0.30, missed | 0.15 | 2.30, missed | extracted comparator load, trtol 1; the last CI run |
 | SNDR, model agreement, DNL/INL (model) | 56 dB, 1 LSB | not built yet | | | |
 
 The droop row is missed through the comparator input pair's gate current at ff and 70 C; it stands in signoff/pending
@@ -88,10 +88,9 @@ judged there; the project has no measurement of its own for them, since it write
 On this machine, one ngspice thread a run: convert about 26 minutes a corner (the three in parallel), testmode
 about 9 minutes a sample, sample about 8 minutes a corner at the default truncation-error bound (its bound is now 1, which costs more), the other block benches seconds to a minute, `signoff run
 signoff/sar_comp.toml` under a minute. The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores)
-took 27 min 18 s and 27 min 22 s on its last two complete runs. Both ended SIGNOFF FAIL, the first through the
-sample bench's stop at ss_cold, the second through that stop and a clash of two fault builds in the temporary
-folder; both are mended (doc/design-notes.md). The run of the last commit had finished its convert runs, and not yet
-the rest, when this page was written; its verdict is not recorded here.
+took 27 min 56 s on its last run, of the mended sample bench and layout build, and ended SIGNOFF OPEN for
+sar_adc (every failed row on signoff/pending) and SIGNOFF PASS for sar_comp; the two runs before it (27 min 18 s,
+27 min 22 s) ended SIGNOFF FAIL through the faults mended since (doc/design-notes.md).
 
 ## On a fresh machine
 

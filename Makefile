@@ -4,6 +4,8 @@
 #   make corners    convert at every corner, and the comparator's 30 fixed-seed mismatch samples at every corner
 #   make testmode   VIN=START:STOP:STEP sweeps the DC input in test mode and prints the offset of each of SAMPLES
 #                   fixed-seed mismatch samples (signoff draws 2 or more; 0 is the circuit without mismatch)
+#   make model      FIN=1.1k: the behavioural model at typical from its block decks there: SNDR (an estimate), DNL, INL,
+#                   each noise term, the record's length and input bin; spectrum.csv and linearity.csv in its run folder
 #   make gds        the comparator's layout (build/gds/sar_comp.gds) and its picture (doc/sar_comp_layout.png)
 #   make core       gds, the comparator's sign-off (DRC, LVS, extraction, comp_decision at every corner), then
 #                   comp_decide, comp_offset and comp_noise of the whole IP on the extracted comparator
@@ -16,11 +18,12 @@ CONFIG := signoff/sar_adc.toml
 CORNERS := tt ss_cold ff_hot
 VIN ?= -20m:20m:1m
 SAMPLES ?= 2
+FIN ?= 1.1k
 PYTHON_EXE ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: typ corners testmode test check gds core crossings
+.PHONY: typ corners testmode model test check gds core crossings
 typ: rtl gds
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^#' build/signoff/sar_adc.sim.convert/spec/convert/tt/post.log
@@ -41,6 +44,11 @@ testmode: rtl gds
 	  echo "== $$log"; grep -E '^(#|offset)' $$log; \
 	  grep -q '^offset_sweep_mv = ' $$log || { echo "error: no offset in $$log" >&2; exit 1; }; \
 	done
+
+model: gds
+	MODEL_FIN='$(FIN)' signoff sim $(CONFIG) model --corner tt
+	@grep -E '^(#|note|sndr|noise|dnl|inl)' build/signoff/sar_adc.sim.model/spec/model/tt/command.log
+	@echo "spectrum and linearity: build/signoff/sar_adc.sim.model/spec/model/tt/{spectrum,linearity}.csv"
 
 test:
 	python3 -m pytest -q tests

@@ -2,11 +2,12 @@
 * Twelve DC inputs at code centres over +-0.9 V (never on a code edge), then eight samples of a -1 dBFS sine at
 * fs/8. The inputs come through 10 kOhm with 5 ns edges; CLK is 2.4 MHz with 5 ns edges. The post script
 * (model.codes) fits the endpoint line, the aperture delay of the sine samples, and prints the figures and the
-* codes against ideal. Power: VDDA, VREF and VCM over eighteen whole conversions, VCM as VCM x mean |I|.
+* codes against ideal. Power: VDDA, VREF and VCM over the whole conversions after the first, VCM as VCM x mean |I|.
 
 .include ../circuits/sar_core.sp
 .include ctrl_cosim.inc
 
+.param nconv = 20                  $ conversions: twelve DC, then the sine's (the agreement bench runs the DC ones)
 .param tclk = {1/2.4e6}
 .param tconv = {12*tclk}
 .param ts0 = {5*tclk}              $ first sampling instant: reset releases at 3 periods, then R and S
@@ -30,6 +31,7 @@
 .csparam sine_freq = {fsin}
 .csparam sine_t0 = {tsine}
 .csparam tclk_s = {tclk}
+.csparam n_conv = {nconv}
 
 xcore vinp vinn vref vcm rst smp ckc up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp vdda 0 sar_core
 * The comparator's load is the controller's CMP pin: the input buffer that the place-and-route flow puts on
@@ -76,7 +78,7 @@ vtest test_src 0 0
 rtest test_src test 50
 
 * Steps of at most 50 ns in the quiet halves; the edges set their own steps.
-.tran 5n {ts0 + 19*tconv + 11*tclk} 0 50n
+.tran 5n {ts0 + (nconv-1)*tconv + 11*tclk} 0 50n
 
 .control
 save v(smp) v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
@@ -85,12 +87,13 @@ run
 let half = vecmax(v(vdda))/2
 let vin_diff = v(inp_src) - v(inn_src)
 echo "n_dc = 12"
-echo "n_sine = 8"
+let n_sine = n_conv - 12
+echo "n_sine = $&n_sine"
 echo "sine_amp = $&sine_amp"
 echo "sine_freq = $&sine_freq"
 echo "sine_t0 = $&sine_t0"
 let k = 0
-while k < 20
+while k < n_conv
   let kk = k + 1
   meas tran tsmp when v(smp)=$&half fall=$&kk
   meas tran teoc when v(eoc)=$&half rise=$&kk
@@ -116,9 +119,9 @@ while k < 20
   end
   let k = k + 1
 end
-* Power over eighteen whole conversions (sampling instant 1 to sampling instant 19).
+* Power over whole conversions from the second sampling instant to the last.
 meas tran tp0 when v(smp)=$&half fall=2
-meas tran tp1 when v(smp)=$&half fall=20
+meas tran tp1 when v(smp)=$&half fall=$&n_conv
 meas tran idda avg i(vdda) from=$&tp0 to=$&tp1
 meas tran iref avg i(vvref) from=$&tp0 to=$&tp1
 let icm_abs = abs(i(vvcm))

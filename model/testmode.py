@@ -19,7 +19,6 @@ import argparse
 import dataclasses
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -28,6 +27,7 @@ import numpy as np
 from . import BRANCH_NETS, COMPARATOR, INPUT_PORTS
 from .netlist import NetlistError, find_net, flatten, read
 from .offset import ExtractError, transition
+from .spice import VALUE, BenchError, plain_deck, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_S = 1 / 2.4e6
@@ -35,10 +35,6 @@ LEAD_PERIODS = 15          # reset (3) and the first, normal conversion (12): te
 COARSE_MV = (-20.0, 20.0, 1.0)
 FINE_STEP_MV = 0.05
 MAX_PERIODS = 100          # full-core periods a deck may take
-
-
-class BenchError(RuntimeError):
-    """A deck failed, or its output could not be read."""
 
 
 def parse_range(text):
@@ -162,48 +158,18 @@ run
 """
 
 
-def inner_nets(body, instance, leaves):
-    """v(instance.x2.ql) in the netlist's own form: signoff writes a flat extraction's x2_ql into plain decks,
-    never into a command bench's, so the bench does it here. A path that names no net of sar_comp fails."""
-    def mapped(match):
-        net = find_net(leaves, match[2])
-        if net is None:
-            raise BenchError(f"v({instance}.{match[2]}) names no net of {COMPARATOR}")
-        return f"{match[1]}{instance}.{net}"
-    return re.sub(rf"(\bv\(\s*){re.escape(instance)}\.([\w.]+)", mapped, body, flags=re.I)
-
-
 def direct_deck(header, netlist, pair):
-    """The comp_offset bench with signoff's header and cells, its title line replaced."""
-    body = (ROOT / "benches" / "comp_offset.sp").read_text().split("\n", 1)[1]
-    body = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), body)
+    """The comp_offset bench with signoff's header and cells, and the draws of the input pair printed."""
+    body = plain_deck("benches/comp_offset.sp", header, netlist, "sar_adc direct comparator offset")
     instance = re.search(r"(?im)^(x\S+)\s.*\bsar_comp\s*$", body)
     if not instance:
         raise BenchError("benches/comp_offset.sp instantiates no sar_comp")
-    body = inner_nets(body, instance[1].lower(), flatten(read(netlist), COMPARATOR))
     draws = "\n".join(f"print {draw_probe(instance[1].lower(), device)}" for device in pair)
-    body = re.sub(r"(?im)^\.endc\b", draws + "\n.endc", body, count=1)
-    return f"* sar_adc direct comparator offset\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
-
-
-_VALUE = re.compile(r"^\s*([@\w.\[\]]+)\s*=\s*(\S+)", re.M)
-
-
-def run_deck(text, name, folder):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = re.search(r"(?im)^.*\b(error|fatal|timestep too small|failed)\b.*$", text)
-    if code != 0 or bad:
-        raise BenchError(f"{name} deck failed ({bad[0].strip() if bad else f'exit {code}'}); see {log}")
-    return text
+    return re.sub(r"(?im)^\.endc\b", draws + "\n.endc", body, count=1)
 
 
 def decisions(log, count):
-    values = {key.lower(): value for key, value in _VALUE.findall(log)}
+    values = {key.lower(): value for key, value in VALUE.findall(log)}
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     found = []
     for p in range(count):
@@ -219,14 +185,14 @@ def decisions(log, count):
 
 def draws(log, count):
     """The printed delvto draws, in order."""
-    found = [float(value) for key, value in _VALUE.findall(log) if key.lower().endswith("[delvto]")]
+    found = [float(value) for key, value in VALUE.findall(log) if key.lower().endswith("[delvto]")]
     if len(found) != count:
         raise BenchError(f"expected {count} device draws, read {len(found)}")
     return found
 
 
 def direct_offset(log):
-    values = {key.lower(): value for key, value in _VALUE.findall(log)}
+    values = {key.lower(): value for key, value in VALUE.findall(log)}
     if "offset_mv" not in values:
         raise BenchError("the direct deck printed no offset_mv")
     return float(values["offset_mv"])

@@ -91,18 +91,6 @@ def test_both_decks_print_each_device_of_the_pair(monkeypatch):
         assert f"print @n.xdut.{device}.nsg13_lv_nmos[delvto]" in direct
 
 
-def test_inner_nets_take_the_netlist_form():
-    from model.netlist import flatten, read
-    deck = ".ic v(xdut.x1.xp)=0 v(XDUT.x1.s)=1\nsave v(xdut.ap) v(xother.x1.xp)\n"
-    extracted = flatten(read(CASES / "comp_extracted.sp"), "sar_comp")
-    hierarchy = flatten(read(CASES / "comp_hierarchy.sp"), "sar_comp")
-    assert testmode.inner_nets(deck, "xdut", extracted) == ".ic v(xdut.x1_xp)=0 v(xdut.x1_s)=1\nsave v(xdut.ap) v(xother.x1.xp)\n"
-    assert testmode.inner_nets(deck, "xdut", hierarchy) == ".ic v(xdut.x1.xp)=0 v(xdut.x1.s)=1\nsave v(xdut.ap) v(xother.x1.xp)\n"
-    assert testmode.inner_nets(".ic v(xdut.x2.ql)=0\n", "xdut", extracted) == ".ic v(xdut.x2_ql)=0\n"
-    with pytest.raises(BenchError, match="x2.qm"):
-        testmode.inner_nets(".ic v(xdut.x2.qm)=0\n", "xdut", extracted)
-
-
 def test_decisions_are_read_as_logic_levels(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert decisions("decision_0 = 0.001\ndecision_1 = 1.19\n", 2) == [0, 1]

@@ -1,0 +1,104 @@
+"""The model's block figures: the block decks at the sign-off corner, read into the converter's parameters.
+
+    DAC         benches/dac_bitstep.sp: C_0 and the ratios C_k / C_0; the dummy is one unit, taken as C_0.
+    sampling    benches/hold.sp: at each input vin_j the held differential top-plate voltage h_j, the code c_j whose
+                decisions set the DAC, and the residue r_j left on the top plates. With D_j the DAC voltage of c_j
+                (model.sar.dac_voltage), the top plates see D_j attenuated by a = C_array / C_total:
+                    h_j - r_j = a D_j       (a by least squares over the points)
+                and the input that the DAC balances, in DAC volts, is x_j = D_j + r_j / a; the sampling transfer
+                is the polynomial fit of x_j against vin_j.
+    comparator  benches/comp_offset.sp (offset_mv, no mismatch at a corner) and benches/comp_noise.sp (noise_mv,
+                a .noise estimate).
+"""
+
+import dataclasses
+import re
+
+import numpy as np
+
+from . import sar
+from .netlist import NetlistError, number, read
+from .spice import BenchError, figure, plain_deck, run_deck, values
+
+HOLD_POINTS = 13
+UNIT_CELL = "sar_cdac_c1"
+# cap_cmim matching, sigma(C)/C = 1 % / sqrt(W L / um^2): the kit's MIM capacitor mismatch figure
+MIM_MATCHING_PCT_UM = 1.0
+
+
+@dataclasses.dataclass
+class Hold:
+    vin: np.ndarray
+    held: np.ndarray
+    code: np.ndarray
+    residue: np.ndarray
+
+
+def read_bitstep(log):
+    found = values(log)
+    c0 = figure(found, "c0_ff", "dac_bitstep") * 1e-15
+    ratios = [1.0] + [figure(found, f"ratio{k}", "dac_bitstep") for k in range(1, sar.DAC_BITS)]
+    if not c0 > 0 or not all(r > 0 for r in ratios):
+        raise BenchError(f"the dac_bitstep deck printed a capacitance of zero or less: c0 {c0}, ratios {ratios}")
+    return sar.Side(c0 * np.array(ratios), c0)
+
+
+def read_hold(log):
+    found = values(log)
+    columns = {name: [] for name in ("vin", "held", "code", "residue")}
+    for j in range(HOLD_POINTS):
+        for name in columns:
+            columns[name].append(figure(found, f"{name}_{j}", "hold"))
+    codes = np.array(columns["code"])
+    if np.any(codes != np.round(codes)) or np.any(codes < 0) or np.any(codes >= sar.CODES):
+        raise BenchError(f"the hold deck printed a code that is no 10-bit integer: {codes}")
+    return Hold(np.array(columns["vin"]), np.array(columns["held"]), codes.astype(int), np.array(columns["residue"]))
+
+
+def sampling(hold, side, vstep, order=3):
+    """(attenuation a, transfer polynomial, rms fit residual in volts) from the hold deck's points."""
+    dac = np.array([sar.dac_voltage(c, side, side, vstep) for c in hold.code])
+    moved = hold.held - hold.residue
+    if not np.any(dac):
+        raise BenchError("the hold deck's codes set no DAC voltage")
+    attenuation = float(np.dot(moved, dac) / np.dot(dac, dac))
+    if not 0.5 < attenuation <= 1.0:
+        raise BenchError(f"top-plate attenuation {attenuation:.4f} is no capacitive divider's")
+    balanced = dac + hold.residue / attenuation
+    transfer = sar.fit_transfer(hold.vin, balanced, order)
+    residual = float(np.sqrt(np.mean((transfer(hold.vin) - balanced) ** 2)))
+    return attenuation, transfer, residual
+
+
+def unit_area_um2(netlist):
+    """W L of the unit capacitor (the cap_cmim of sar_cdac_c1) in the sign-off netlist."""
+    library = read(netlist)
+    cell = library.get(UNIT_CELL)
+    if cell is None:
+        raise NetlistError(f"the netlist has no {UNIT_CELL}")
+    caps = [e for e in cell.elements if e.model == "cap_cmim"]
+    if len(caps) != 1:
+        raise NetlistError(f"{UNIT_CELL} holds {len(caps)} cap_cmim, not one")
+    w, l = (number(caps[0].param(key, "")) for key in ("w", "l"))
+    return w * l * 1e12
+
+
+def unit_sigma(netlist):
+    return MIM_MATCHING_PCT_UM / 100 / np.sqrt(unit_area_um2(netlist))
+
+
+def run(name, header, netlist, folder):
+    return run_deck(plain_deck(f"benches/{name}.sp", header, netlist), name, folder)
+
+
+def converter(header, netlist, folder, vstep, temperature, noise=True, order=3):
+    """The nominal converter of this corner (no mismatch) and the block figures it came from."""
+    side = read_bitstep(run("dac_bitstep", header, netlist, folder))
+    hold = read_hold(run("hold", header, netlist, folder))
+    attenuation, transfer, residual = sampling(hold, side, vstep, order)
+    offset = figure(values(run("comp_offset", header, netlist, folder)), "offset_mv", "comp_offset") * 1e-3
+    comparator_noise = 0.0
+    if noise:
+        comparator_noise = figure(values(run("comp_noise", header, netlist, folder)), "noise_mv", "comp_noise") * 1e-3
+    model = sar.Converter(side, side, transfer, attenuation, vstep, offset, comparator_noise, temperature)
+    return model, hold, residual

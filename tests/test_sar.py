@@ -1,0 +1,205 @@
+"""Known answers for the behavioural model (model.sar, model.blocks, model.bench)."""
+
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import LSB_V, bench, blocks, sar
+from model.spice import BenchError
+
+CASES = Path(__file__).parent / "cases"
+UNIT = 2.35e-15
+RECORD = sar.Record.near(1.1e3)
+
+
+def with_bit(converter, bit, extra_units):
+    bits = UNIT * 2.0 ** np.arange(sar.DAC_BITS)
+    bits[bit] += extra_units * UNIT
+    side = sar.Side(bits, UNIT)
+    return dataclasses.replace(converter, p=side, n=side)
+
+
+def bowed(peak_lsb):
+    """k (u - u^3), u = vin / 0.9 V: zero at -0.9, 0 and +0.9 V, largest (0.385 k) at u = 1/sqrt(3)."""
+    k = peak_lsb * LSB_V / (2 / (3 * np.sqrt(3)))
+    return np.polynomial.Polynomial([0.0, 1 + k / 0.9, 0.0, -k / 0.9 ** 3]), k
+
+
+def test_ideal_converter_follows_the_ideal_rule():
+    vin = np.linspace(-0.999, 0.999, 20001)
+    expected = np.clip(np.floor((vin + 1.0) / LSB_V), 0, 1023).astype(int)
+    assert np.array_equal(sar.ideal().convert(vin, noisy=False), expected)
+    assert sar.ideal().convert(np.array([0.0, -1e-6]), noisy=False).tolist() == [512, 511]
+
+
+def test_ideal_converter_gives_the_textbook_sndr_and_zero_dnl():
+    model = sar.ideal()
+    codes = model.convert(RECORD.vin(), noisy=False)
+    assert sar.spectrum(codes, RECORD.cycles).sndr_db == pytest.approx(6.02 * 10 + 1.76 - 1.0, abs=0.15)
+    linearity = sar.linearity(model)
+    assert linearity.dnl_lsb < 0.01 and linearity.inl_lsb < 0.01 and linearity.missing == 0
+
+
+@pytest.mark.parametrize("extra", [0.5, -0.5, 0.25])
+def test_a_known_msb_error_gives_its_dnl_at_midscale(extra):
+    linearity = sar.linearity(with_bit(sar.ideal(), 8, extra))
+    # codes 511 and 512 span the MSB's step less the rest of the array: (1 + extra) units wide
+    assert linearity.dnl[511 - 1] == pytest.approx(extra, abs=0.01)
+    assert linearity.dnl[512 - 1] == pytest.approx(extra, abs=0.01)
+    assert linearity.dnl_lsb == pytest.approx(abs(extra), abs=0.01)
+
+
+def test_a_bit_built_from_too_few_units_loses_codes():
+    half = with_bit(sar.ideal(), 7, -64)      # bit 7 as two bit-5 cells: 64 units, not 128
+    assert sar.linearity(half).missing > 100
+    codes = half.convert(RECORD.vin(), noisy=False)
+    assert sar.spectrum(codes, RECORD.cycles).sndr_db < 45
+
+
+def test_an_odd_bow_costs_its_third_harmonic_and_a_straight_line_misses_it():
+    transfer, k = bowed(2.0)
+    model = dataclasses.replace(sar.ideal(), transfer=transfer)
+    sndr = sar.spectrum(model.convert(RECORD.vin(), noisy=False), RECORD.cycles).sndr_db
+    u = RECORD.amplitude / 0.9
+    signal = (RECORD.amplitude + k * (u - 0.75 * u ** 3)) ** 2 / 2
+    third = (k * u ** 3 / 4) ** 2 / 2
+    expected = 10 * np.log10(signal / (LSB_V ** 2 / 12 + third))
+    assert sndr == pytest.approx(expected, abs=0.3)
+    assert sndr < 60.96 - 3
+    # a gain and an offset through -0.9, 0 and +0.9 V see no bow at all
+    ends = np.array([-0.9, 0.0, 0.9])
+    line = np.polynomial.Polynomial.fit(ends, transfer(ends), 1).convert()
+    assert line.coef[1] == pytest.approx(1.0, abs=1e-9)
+    straight = dataclasses.replace(model, transfer=line)
+    assert sar.spectrum(straight.convert(RECORD.vin(), noisy=False), RECORD.cycles).sndr_db > 60.8
+    # the fit of the hold deck's thirteen points recovers it
+    points = np.array([0, 0.05, -0.05, 0.1, -0.1, 0.16, -0.16, 0.3, -0.3, 0.6, -0.6, 0.9, -0.9])
+    fitted = sar.fit_transfer(points, transfer(points), 3)
+    assert np.allclose(fitted.coef, transfer.coef, atol=1e-9)
+
+
+def test_fit_needs_third_order_and_enough_points():
+    with pytest.raises(sar.ModelError):
+        sar.fit_transfer([0, 1, 2, 3, 4], [0, 1, 2, 3, 4], 1)
+    with pytest.raises(sar.ModelError):
+        sar.fit_transfer([0, 1, 2, 3], [0, 1, 2, 3], 3)
+
+
+def test_mismatch_draws_scale_with_the_units():
+    rng = np.random.default_rng(7)
+    base = sar.ideal()
+    drawn = np.array([sar.draw_mismatch(base, 0.01, rng).p.bits for _ in range(4000)]) / base.p.bits - 1
+    spread = drawn.std(axis=0)
+    assert spread[0] == pytest.approx(0.01, rel=0.08)
+    assert spread[8] == pytest.approx(0.01 / 16, rel=0.08)
+
+
+def test_noise_terms_have_their_textbook_values():
+    model = sar.ideal(unit=1.2e-12 / 512, temperature=300.0)
+    assert model.ktc_rms == pytest.approx(np.sqrt(2 * 1.380649e-23 * 300 / 1.2e-12), rel=1e-6)
+    # comparator noise adds to quantisation as input-referred white noise
+    for noise in (0.5e-3, 1.0e-3):
+        noisy = dataclasses.replace(model, noise=noise)
+        codes = noisy.convert(RECORD.vin(), np.random.default_rng(3))
+        total = LSB_V ** 2 / 12 + noise ** 2 + model.ktc_rms ** 2
+        expected = 10 * np.log10(RECORD.amplitude ** 2 / 2 / total)
+        assert sar.spectrum(codes, RECORD.cycles).sndr_db == pytest.approx(expected, abs=0.4)
+
+
+def test_attenuation_and_offset_act_at_the_top_plate():
+    model = dataclasses.replace(sar.ideal(), attenuation=0.5, offset=2 * LSB_V)
+    # an offset of 2 LSB at the top plates is 4 LSB at the input where the plates see half the DAC
+    assert model.convert(np.array([-3.5 * LSB_V]), noisy=False)[0] == 512
+
+
+def test_record_is_coherent_and_states_its_bin():
+    assert (RECORD.length, RECORD.cycles) == (8192, 45)
+    assert RECORD.fin == pytest.approx(1098.63, abs=0.01)
+    with pytest.raises(sar.ModelError):
+        sar.Record(8192, 44)
+    with pytest.raises(sar.ModelError):
+        sar.Record(1000, 45)
+
+
+def test_spectrum_reads_a_full_scale_sine_as_zero_dbfs():
+    n = np.arange(4096)
+    codes = 512 + 511.5 * np.sin(2 * np.pi * 45 * n / 4096)
+    spectrum = sar.spectrum(np.round(codes), 45)
+    assert spectrum.power_dbfs[45] == pytest.approx(20 * np.log10(511.5 / 512), abs=0.01)
+    with pytest.raises(sar.ModelError):
+        sar.spectrum(np.full(4096, 512.0), 45)
+
+
+@pytest.mark.parametrize("order", [[3.0, 1.0, 2.0], [1.0, 3.0, 2.0], [2.0, 1.0, 3.0]])
+def test_worst_picks_the_extreme_in_any_order(order):
+    assert bench.worst(order, lambda v: v) == 3.0
+    assert bench.worst(order, lambda v: v, highest=False) == 1.0
+
+
+def test_dac_voltage_follows_the_decisions():
+    side = sar.Side.binary(UNIT)
+    assert blocks.sar.dac_voltage(1023, side, side, 0.5) == pytest.approx(511 / 512)
+    assert blocks.sar.dac_voltage(0, side, side, 0.5) == pytest.approx(-511 / 512)
+    assert blocks.sar.dac_voltage(512, side, side, 0.5) == pytest.approx(0.5 - 255 / 512)
+
+
+def hold_log(attenuation, transfer, offsets_mv=None):
+    side = sar.Side.binary(UNIT)
+    model = dataclasses.replace(sar.ideal(), transfer=transfer)
+    points = [0, 0.05, -0.05, 0.1, -0.1, 0.16, -0.16, 0.3, -0.3, 0.6, -0.6, 0.9, -0.9]
+    lines = []
+    for j, v in enumerate(points):
+        code = int(model.convert(np.array([v]), noisy=False)[0])
+        code = min(max(code + (offsets_mv or [0] * 13)[j], 0), 1023)
+        x = transfer(v)
+        dac = sar.dac_voltage(code, side, side, 0.5)
+        residue = attenuation * (x - dac)
+        held = residue + attenuation * dac
+        lines += [f"vin_{j} = {v}", f"held_{j} = {held:.9f}", f"code_{j} = {code}", f"residue_{j} = {residue:.9f}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_sampling_recovers_attenuation_and_transfer():
+    transfer, _ = bowed(1.0)
+    transfer = transfer + np.polynomial.Polynomial([0.4e-3, 0.01])
+    log = hold_log(0.96, transfer, offsets_mv=[3, -2, 0, 1, 0, -4, 2, 0, 0, 5, -1, 0, 0])
+    attenuation, fitted, residual = blocks.sampling(blocks.read_hold(log), sar.Side.binary(UNIT), 0.5)
+    assert attenuation == pytest.approx(0.96, rel=1e-6)
+    assert np.allclose(fitted.coef, transfer.coef, atol=1e-7)
+    assert residual < 1e-7
+
+
+def test_hold_and_bitstep_logs_must_be_whole():
+    good = hold_log(0.96, np.polynomial.Polynomial([0, 1]))
+    with pytest.raises(BenchError, match="residue_12"):
+        blocks.read_hold(good.replace("residue_12", "resid_12"))
+    with pytest.raises(BenchError, match="code"):
+        blocks.read_hold(good.replace("code_3 = ", "code_3 = 2.5\nx = ").replace("code_3 = 2.5\nx = 512", "code_3 = 2.5"))
+    with pytest.raises(BenchError, match="held_0"):
+        blocks.read_hold(good.replace("held_0 = ", "held_0 = garbled "))
+    bitstep = "c0_ff = 2.35\n" + "".join(f"ratio{k} = {2 ** k}\n" for k in range(1, 9))
+    assert blocks.read_bitstep(bitstep).bits[8] == pytest.approx(256 * 2.35e-15)
+    with pytest.raises(BenchError, match="ratio8"):
+        blocks.read_bitstep(bitstep.replace("ratio8", "ratio_8"))
+    with pytest.raises(BenchError):
+        blocks.read_bitstep(bitstep.replace("c0_ff = 2.35", "c0_ff = 0"))
+
+
+def test_unit_area_comes_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sar_cdac_c1 T B\nxu T B cap_cmim w=1.2u l=1.2u\n.ends\n")
+    assert blocks.unit_area_um2(netlist) == pytest.approx(1.44)
+    assert blocks.unit_sigma(netlist) == pytest.approx(0.01 / 1.2)
+    netlist.write_text(".subckt sar_cdac_c2 T B\n.ends\n")
+    with pytest.raises(Exception, match="sar_cdac_c1"):
+        blocks.unit_area_um2(netlist)
+
+
+def test_frequency_reads_suffixes_and_rejects_garbage():
+    assert bench.frequency("1.1k") == pytest.approx(1100.0)
+    assert bench.frequency("2200") == pytest.approx(2200.0)
+    for bad in ("", "fast", "-1k", "0"):
+        with pytest.raises(ValueError):
+            bench.frequency(bad)

@@ -9,6 +9,9 @@
 #                   comp_decide, comp_offset and comp_noise of the whole IP on the extracted comparator
 #   make crossings  the blocks' shortest benches at the crossings (slow cold, fast hot at low supply, swapped passives)
 #   make test       the Python tests (model and measurements)
+#   make datasheet  doc/datasheet.md and its plots from the last sign-off runs in build/signoff/; fails where a
+#                   section's input is absent, unless ALLOW_MISSING=1, which writes it and says so in it (NOTE="..."
+#                   prints a sentence on where the runs came from under its title)
 #   make check      the README's check: pytest, then the whole sign-off run of every configuration in signoff/
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -20,7 +23,7 @@ PYTHON_EXE ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: typ corners testmode test check gds core crossings
+.PHONY: typ corners testmode test check gds core crossings datasheet
 typ: rtl gds
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^#' build/signoff/sar_adc.sim.convert/spec/convert/tt/post.log
@@ -44,6 +47,11 @@ testmode: rtl gds
 
 test:
 	python3 -m pytest -q tests
+
+# NOTE reaches the script through the environment, so that its quotes and backquotes stay text.
+export NOTE
+datasheet:
+	python3 -m model.datasheet $(if $(filter 1,$(ALLOW_MISSING)),--allow-missing) $(if $(NOTE),--note "$$NOTE")
 
 # Every configuration in signoff/ (the included limits files aside); each run ends with its own verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -4,6 +4,8 @@ codes:   the conversion analysis behind the convert bench (endpoint fit, apertur
 offset:  the offset extractor that turns an (input, decision) stream into the decision's transition.
 netlist: SPICE netlists read and flattened, hierarchical or extracted.
 balance: the capacitance of the comparator's two branch nodes in the netlist simulated.
+delay:   the delay gain of the comparator's VCDC, fitted to what the comp_delay bench prints.
+datasheet: doc/datasheet.md and its plots, written from the last sign-off runs.
 """
 
 LSB_V = 2.0 / 1024          # full scale 2.0 V differential, 10 bits

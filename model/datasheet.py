@@ -1,0 +1,848 @@
+"""Datasheet of the sar_adc IP, written from the last sign-off runs of its two configurations.
+
+Inputs are the folders that `signoff run signoff/sar_adc.toml` and `signoff run signoff/sar_comp.toml` leave in
+build/signoff/: report.json, spec/values.csv and each bench's run folder. The output is doc/datasheet.md and its
+plots in doc/. A required input that is missing or garbled stops the generator. A section whose input is absent
+(the model's files, the controller's power, a bench that did not run) is stated as missing in the datasheet, and
+the generator then exits non-zero unless it is allowed to (--allow-missing), so no section is dropped unseen.
+
+Where a figure comes from is read from the run: a bench's cells.spice names each cell it simulated and marks
+those extracted from the layout. The figures of the benches model and agreement come from the model.
+Wall times are read from the run folders' file times: a run starts when signoff writes its command file
+(run.log.cmd or command.log.cmd) and ends with the last file written in its folder.
+"""
+
+import argparse
+import csv
+import dataclasses
+import datetime
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from .codes import AnalysisError, endpoint_line, ideal_code, read_values, record_from_log
+from .delay import DelayError, read_sweep
+
+GENERATOR = "model/datasheet.py"
+COMMAND = "make datasheet"
+PNG_LIMIT_BYTES = 100_000
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+SPECTRUM_HEADER = ["bin", "freq_hz", "power_dbfs"]
+LINEARITY_HEADER = ["code", "dnl_lsb", "inl_lsb"]
+MODEL_BENCHES = {"model": "model", "agreement": "model against the transistors"}
+LOGIC_BENCHES = {"logic_bench": "RTL", "logic_reset": "RTL", "flow": "controller through the OpenROAD flow"}
+PLOTS = {
+    "dc": "datasheet_dc_error.png",
+    "delay": "datasheet_delay.png",
+    "spectrum": "datasheet_spectrum.png",
+    "linearity": "datasheet_linearity.png",
+}
+
+
+class DatasheetError(ValueError):
+    """An input is garbled, or a required one is missing: no datasheet is written."""
+
+
+class MissingInput(DatasheetError):
+    """A section's input is absent: the datasheet says so, and the run fails unless allowed."""
+
+
+# configurations
+
+@dataclasses.dataclass
+class Row:
+    name: str
+    figure: str
+    about: str = ""
+    unit: str = ""
+    min: float = None
+    max: float = None
+    stretch: bool = False
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
+
+    def limit(self):
+        parts = []
+        if self.min is not None:
+            parts.append(f"at least {self.min:g}")
+        if self.max is not None:
+            parts.append(f"at most {self.max:g}")
+        text = " and ".join(parts) if parts else "reported"
+        if parts and self.unit:
+            text += f" {self.unit}"
+        return text + (" (stretch)" if self.stretch else "")
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str
+
+
+@dataclasses.dataclass
+class Config:
+    path: Path
+    cells: list
+    corners: list
+    rows: list
+
+
+def read_config(path, root="."):
+    """A signoff configuration with its included files: cells, corners and rows in file order."""
+    root = Path(root)
+    tables = []
+
+    def load(name):
+        file = root / name
+        try:
+            with open(file, "rb") as handle:
+                table = tomllib.load(handle)
+        except FileNotFoundError:
+            raise DatasheetError(f"{file} is missing") from None
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{file} can't be read: {error}") from None
+        includes = table.get("include", [])
+        for included in [includes] if isinstance(includes, str) else includes:
+            load(included)
+        tables.append(table)
+
+    load(path)
+    cells, corners, rows = [], [], []
+    for table in tables:
+        cells += table.get("library", {}).get("cells", [])
+        for corner in table.get("corner", []):
+            try:
+                corners.append(Corner(corner["name"], corner["process"], float(corner["vdd"]),
+                                      float(corner["temp"]), corner.get("res", "typical")))
+            except (KeyError, TypeError, ValueError):
+                raise DatasheetError(f"a corner of {path} lacks its name, process, vdd or temp") from None
+        for spec in table.get("spec", []):
+            try:
+                rows.append(Row(spec["name"], spec["figure"], spec.get("about", ""), spec.get("unit", ""),
+                                spec.get("min"), spec.get("max"), bool(spec.get("stretch", False))))
+            except KeyError as missing:
+                raise DatasheetError(f"a row of {path} lacks {missing.args[0]}") from None
+    if not corners or not rows:
+        raise DatasheetError(f"{path} holds no corner or no row")
+    return Config(Path(path), cells, corners, rows)
+
+
+# run records
+
+@dataclasses.dataclass
+class Report:
+    verdict: str
+    date: datetime.datetime
+    items: dict
+    checks: dict
+    figures: dict
+
+
+def read_report(run):
+    """report.json of a run; its date is the file's modification time, since the report holds none."""
+    path = Path(run) / "report.json"
+    try:
+        text = path.read_text()
+        date = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    except FileNotFoundError:
+        raise MissingInput(f"{path} is missing") from None
+    try:
+        data = json.loads(text)
+        checks = data["checks"]
+        items = {item["name"]: item for item in checks.get("spec", {}).get("items", [])}
+        return Report(str(data["verdict"]), date, items, checks, dict(data.get("figures", {})))
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path} is garbled: {error!r}") from None
+
+
+@dataclasses.dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+
+
+def read_values_csv(run):
+    """spec/values.csv of a run: one value a row and place."""
+    path = Path(run) / "spec" / "values.csv"
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise MissingInput(f"{path} is missing") from None
+    records = list(csv.reader(lines))
+    if not records or records[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path} does not begin with {','.join(VALUES_HEADER)}")
+    values = []
+    for number, record in enumerate(records[1:], start=2):
+        if len(record) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path} line {number} has {len(record)} fields")
+        try:
+            value = float(record[2])
+        except ValueError:
+            raise DatasheetError(f"{path} line {number}: {record[2]!r} is no number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path} line {number}: the value is not finite")
+        values.append(Value(record[0], record[1], value, record[3]))
+    return values
+
+
+def corner_of(where, corners):
+    """The corner that a values.csv place names: 'tt', 'tt sample 2', 'tt, sigma of 30 samples'."""
+    for corner in sorted(corners, key=len, reverse=True):
+        if where == corner or where.startswith(corner + " ") or where.startswith(corner + ","):
+            return corner, where[len(corner):].lstrip(" ,")
+    raise DatasheetError(f"the place {where!r} names no corner of the configuration")
+
+
+def run_folders(run, bench):
+    folder = Path(run) / "spec" / bench
+    return sorted(p for p in folder.iterdir() if p.is_dir()) if folder.is_dir() else []
+
+
+def cells_simulated(cells_spice, project_cells):
+    """Project cells in a run's cells.spice, each marked True when extracted from the layout."""
+    try:
+        text = Path(cells_spice).read_text()
+    except FileNotFoundError:
+        raise MissingInput(f"{cells_spice} is missing") from None
+    found = {}
+    for match in re.finditer(r"(?m)^\*\s+(\S+?)(,\s*(.*))?$", text):
+        name, note = match[1], match[3] or ""
+        if name in project_cells:
+            found[name] = "extracted" in note
+    return found
+
+
+def bench_source(run, bench, project_cells):
+    """Where a bench's figures come from, read from its run folders' cells.spice."""
+    if bench in MODEL_BENCHES:
+        return MODEL_BENCHES[bench]
+    folders = run_folders(run, bench)
+    if not folders:
+        raise MissingInput(f"the run holds no folder of bench {bench}")
+    kinds = {tuple(sorted(cells_simulated(folder / "cells.spice", project_cells).items())) for folder in folders}
+    if len(kinds) != 1:
+        raise DatasheetError(f"the runs of bench {bench} simulated different netlists")
+    cells = dict(kinds.pop())
+    if not cells:
+        return LOGIC_BENCHES.get(bench, "no cell of the IP")
+    extracted = [name for name in project_cells if cells.get(name) is True]
+    schematic = [name for name in project_cells if cells.get(name) is False]
+    if not schematic:
+        return "extracted " + ", ".join(extracted)
+    if not extracted:
+        return "schematic " + ", ".join(schematic)
+    return f"extracted {', '.join(extracted)}; schematic {', '.join(schematic)}"
+
+
+@dataclasses.dataclass
+class WallTime:
+    bench: str
+    runs: int
+    start: float
+    end: float
+    longest: float
+    longest_run: str
+
+
+def wall_times(run):
+    """Each bench's runs: the span from the first start to the last end, and the longest run."""
+    times = []
+    spec = Path(run) / "spec"
+    if not spec.is_dir():
+        raise MissingInput(f"{spec} is missing")
+    for bench in sorted(p.name for p in spec.iterdir() if p.is_dir()):
+        spans = []
+        for folder in run_folders(run, bench):
+            files = [p for p in folder.iterdir() if p.is_file() or p.is_symlink()]
+            starts = [p.lstat().st_mtime for p in files if p.name.endswith(".log.cmd")]
+            if not starts:
+                raise MissingInput(f"{folder} holds no command file, so its run time is not recorded")
+            spans.append((min(starts), max(p.lstat().st_mtime for p in files), folder.name))
+        if spans:
+            longest = max(spans, key=lambda span: span[1] - span[0])
+            times.append(WallTime(bench, len(spans), min(s[0] for s in spans), max(s[1] for s in spans),
+                                  longest[1] - longest[0], longest[2]))
+    if not times:
+        raise MissingInput(f"{spec} holds no bench run")
+    return times
+
+
+# bench logs
+
+def read_text(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        raise MissingInput(f"{path} is missing") from None
+
+
+@dataclasses.dataclass
+class Convert:
+    dc_vin: np.ndarray
+    dc_code: np.ndarray
+    dc_err_lsb: np.ndarray
+    power_uw: dict
+
+
+POWER_NAMES = ("power_vdda_uw", "power_vref_uw", "power_vcm_uw", "power_uw")
+
+
+def read_convert(run, corner):
+    """The DC inputs, codes and errors against their endpoint-fit line, and the power split of one corner."""
+    path = Path(run) / "spec" / "convert" / corner / "run.log"
+    text = read_text(path)
+    try:
+        record = record_from_log(text)
+    except AnalysisError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    values = read_values(text)
+    missing = [name for name in POWER_NAMES if name not in values]
+    if missing:
+        raise DatasheetError(f"{path} lacks {', '.join(missing)}")
+    power = {name: values[name] for name in POWER_NAMES}
+    if not all(math.isfinite(p) for p in power.values()):
+        raise DatasheetError(f"{path} holds a power that is not finite")
+    line = endpoint_line(record.dc_vin, record.dc_code)
+    error = record.dc_code + 0.5 - line(record.dc_vin)
+    return Convert(record.dc_vin, record.dc_code.astype(int), error, power)
+
+
+@dataclasses.dataclass
+class Delay:
+    vin_mv: np.ndarray
+    tdiff_ps: np.ndarray
+    gain_ps_per_mv: float
+
+
+def read_delay(run, corner):
+    """The comp_delay sweep of one corner and the gain that its post script printed."""
+    folder = Path(run) / "spec" / "comp_delay" / corner
+    try:
+        sweep = read_sweep(read_text(folder / "run.log"))
+    except DelayError as error:
+        raise DatasheetError(f"{folder / 'run.log'}: {error}") from None
+    printed = read_values(read_text(folder / "post.log")).get("delay_gain_ps_per_mv")
+    if printed is None or not math.isfinite(printed):
+        raise DatasheetError(f"{folder / 'post.log'} gives no delay_gain_ps_per_mv")
+    return Delay(sweep.vin_mv, sweep.tdiff_ps, printed)
+
+
+def read_table(path, header, kinds):
+    """A csv file with exactly this header, every field a finite number; at least two lines of data."""
+    lines = read_text(path).splitlines()
+    records = list(csv.reader(lines))
+    if not records or [field.strip() for field in records[0]] != header:
+        raise DatasheetError(f"{path} does not begin with {','.join(header)}")
+    columns = [[] for _ in header]
+    for number, record in enumerate(records[1:], start=2):
+        if not record:
+            continue
+        if len(record) != len(header):
+            raise DatasheetError(f"{path} line {number} has {len(record)} fields, not {len(header)}")
+        for column, field, kind in zip(columns, record, kinds):
+            try:
+                value = kind(field.strip())
+            except ValueError:
+                raise DatasheetError(f"{path} line {number}: {field!r} is no {kind.__name__}") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path} line {number}: a value is not finite")
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise DatasheetError(f"{path} holds fewer than two lines of data")
+    return [np.asarray(column) for column in columns]
+
+
+def read_spectrum(path):
+    bins, freq, power = read_table(path, SPECTRUM_HEADER, (int, float, float))
+    if np.any(np.diff(freq) <= 0):
+        raise DatasheetError(f"{path}: the frequencies do not rise")
+    return bins, freq, power
+
+
+def read_linearity(path):
+    code, dnl, inl = read_table(path, LINEARITY_HEADER, (int, float, float))
+    if np.any(np.diff(code) <= 0):
+        raise DatasheetError(f"{path}: the codes do not rise")
+    return code, dnl, inl
+
+
+def read_ctrl_power(run):
+    """ctrl_power_uw as the flow bench printed it in one of its logs."""
+    folders = run_folders(run, "flow")
+    if not folders:
+        raise MissingInput("the run holds no folder of bench flow, so the controller's power is absent")
+    for folder in folders:
+        for log in sorted(folder.glob("*.log")):
+            for line in read_text(log).splitlines():
+                match = re.match(r"^\s*ctrl_power_uw\s*=\s*(\S+)\s*$", line)
+                if match:
+                    try:
+                        value = float(match[1])
+                    except ValueError:
+                        raise DatasheetError(f"{log}: ctrl_power_uw is no number: {match[1]!r}") from None
+                    if not math.isfinite(value) or value < 0:
+                        raise DatasheetError(f"{log}: ctrl_power_uw is {value}")
+                    return value, folder.name
+    raise MissingInput("the flow bench's logs print no ctrl_power_uw")
+
+
+# plots
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.linewidth": 0.4, "lines.linewidth": 1.0})
+    return plt
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100, metadata={"Software": None})
+    _pyplot().close(figure)
+    size = Path(path).stat().st_size
+    if size >= PNG_LIMIT_BYTES:
+        raise DatasheetError(f"{path} is {size} bytes, not well under 100 kB")
+
+
+def plot_dc(converts, path):
+    plt = _pyplot()
+    figure, axes = plt.subplots(figsize=(6, 2.8))
+    for corner, convert in converts.items():
+        order = np.argsort(convert.dc_vin)
+        axes.plot(convert.dc_vin[order], convert.dc_err_lsb[order], marker="o", markersize=3, label=corner)
+    axes.set_xlabel("differential input (V)")
+    axes.set_ylabel("error against endpoint fit (LSB)")
+    axes.set_ylim(-1, 1)
+    axes.legend(loc="upper right")
+    save(figure, path)
+
+
+def plot_delay(delays, path):
+    plt = _pyplot()
+    figure, (full, near) = plt.subplots(1, 2, figsize=(6.5, 2.8))
+    for corner, delay in delays.items():
+        full.plot(delay.vin_mv, delay.tdiff_ps / 1e3, marker="o", markersize=3, label=corner)
+        inside = np.abs(delay.vin_mv) <= 2 + 1e-9
+        line, = near.plot(delay.vin_mv[inside], delay.tdiff_ps[inside] / 1e3, marker="o", markersize=3,
+                          linestyle="none", label=f"{corner}: {delay.gain_ps_per_mv:.4g} ps/mV")
+        centre_v, centre_t = delay.vin_mv[inside].mean(), delay.tdiff_ps[inside].mean()
+        span = np.array([-2.0, 2.0])
+        near.plot(span, (centre_t + delay.gain_ps_per_mv * (span - centre_v)) / 1e3, color=line.get_color(),
+                  linewidth=0.8)
+    for axes in (full, near):
+        axes.set_xlabel("differential input (mV)")
+    full.set_ylabel("AN rise minus AP rise (ns)")
+    near.set_ylabel("within +-2 mV (ns)")
+    full.legend(loc="upper left")
+    near.legend(loc="upper left")
+    save(figure, path)
+
+
+def plot_spectrum(freq, power, path):
+    plt = _pyplot()
+    figure, axes = plt.subplots(figsize=(6, 2.8))
+    above_dc = freq > 0
+    axes.semilogx(freq[above_dc] / 1e3, power[above_dc], linewidth=0.5)
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("power (dBFS)")
+    axes.set_xlim(freq[above_dc][0] / 1e3, freq[-1] / 1e3)
+    save(figure, path)
+
+
+def plot_linearity(code, dnl, inl, path):
+    plt = _pyplot()
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 3.4), sharex=True)
+    top.plot(code, dnl, linewidth=0.5)
+    top.set_ylabel("DNL (LSB)")
+    bottom.plot(code, inl, linewidth=0.5)
+    bottom.set_ylabel("INL (LSB)")
+    bottom.set_xlabel("code")
+    bottom.set_xlim(code[0], code[-1])
+    save(figure, path)
+
+
+# the document
+
+DESCRIPTION = """\
+sar_adc is a 10-bit, 200 kS/s successive-approximation ADC, hard IP on IHP SG13G2 for a multichannel EEG and MEG
+recording chip. The input is fully differential and sampled on the top plates of a Vcm-based binary capacitor DAC
+of 512 units a side through CMOS transmission gates. The comparator works in the time domain: a voltage-controlled
+delay converter (VCDC), whose precharged branches discharge at rates set by the two top plates, feeds an arbiter
+latch that decides which branch output rose first and holds that decision. A SystemVerilog controller on
+sg13g2_stdcell runs the 12-clock conversion and has a comparator test mode for the production tester.
+
+| Parameter | Value |
+|---|---|
+| Resolution | 10 bits, offset binary |
+| Conversion rate | 200 kS/s, 12 periods of a 2.4 MHz clock |
+| Full scale | 2.0 Vpp differential, 1 LSB = 1.953 mV, input common mode 0.5 V |
+| References | VREF = 1.0 V and VCM = 0.5 V, supplied from outside |
+| Supply, temperature | 1.08 to 1.32 V, 0 to 70 C |
+| Analog and reference power | at most 4 uW at 200 kS/s |
+| Comparator | VCDC and arbiter latch; the technique follows "A 1 V 200-kS/s 10-bit Successive Approximation ADC" (Kumoh National Institute of Technology, in Korean, title in translation), which reports 69.3 ps of delay difference per mV at its typical corner |
+"""
+
+PINS = """\
+| Block | Pin | Direction | Function |
+|---|---|---|---|
+| sar_core | VINP, VINN | input | differential analog input, each 0 to 1.0 V, driven through 10 kOhm |
+| sar_core | VREF | input | DAC reference, 1.0 V |
+| sar_core | VCM | input | common mode, 0.5 V: top-plate reset and the bottom plates of bits at midscale |
+| sar_core | RST | input | reset switches: top and bottom plates to VCM (period R) |
+| sar_core | SMP | input | sampling switches: the top plates track the input (period S, and test mode) |
+| sar_core | CKC | input | comparator clock: evaluates while high |
+| sar_core | UP[8:0] | input | DAC bit i: P bottom plate to VREF, N bottom plate to VSS |
+| sar_core | DN[8:0] | input | DAC bit i: P bottom plate to VSS, N bottom plate to VREF |
+| sar_core | CMP | output | comparator decision, 1 when TOPP > TOPN, held until the next evaluation |
+| sar_core | VDDA, VSSA | supply | analog supply (1.08 to 1.32 V) and ground |
+| sar_ctrl | clk | input | 2.4 MHz conversion clock |
+| sar_ctrl | rst_n | input | asynchronous reset, active low, released on a falling edge of clk |
+| sar_ctrl | test | input | comparator test mode, synchronised, taking effect at the start of R |
+| sar_ctrl | cmp | input | comparator decision, from CMP |
+| sar_ctrl | rst, smp, ckc | output | to RST, SMP and CKC of sar_core |
+| sar_ctrl | up[8:0], dn[8:0] | output | to UP[8:0] and DN[8:0] of sar_core |
+| sar_ctrl | dout[9:0] | output | last conversion result, offset binary |
+| sar_ctrl | eoc | output | high for the one period after a conversion's last decision |
+| sar_ctrl | tout | output | test mode: one comparator decision a period |
+"""
+
+TIMING = """\
+A conversion takes 12 periods of CLK (416.7 ns each, 5.0 us in all). Every controller output changes on the
+falling edge of CLK, and a period runs from one falling edge to the next. CKC is CLK gated by the kit's clock-gate
+cell, so in each bit period the DAC settles during the low half (208 ns) and the comparator evaluates during the
+high half (208 ns). CMP must be valid 150 ns after CKC rises, which leaves 58 ns for the capturing flop.
+
+| Period | RST | SMP | CKC | UP, DN | At the period's last falling edge |
+|---|---|---|---|---|---|
+| R | 1 | 0 | low | all 0 | top and bottom plates settled at VCM |
+| S | 0 | 1 | low | all 0 | SMP falls: the sampling instant |
+| B9 | 0 | 0 | one pulse, high half | all 0 | CMP captured as d9; DN[8] = d9, UP[8] = not d9 |
+| B8 .. B1 | 0 | 0 | one pulse, high half | held | CMP captured as dk; DN[k-1] = dk, UP[k-1] = not dk |
+| B0 | 0 | 0 | one pulse, high half | held | CMP captured as d0; DOUT = d9..d0, EOC high for the next period |
+
+With TEST high, RST = 0, SMP = 1, UP = DN = 0 (midscale), CKC pulses in every period and TOUT carries CMP captured
+at each falling edge; EOC stays 0 and DOUT holds. A change of TEST takes effect at the start of R.
+"""
+
+
+def fmt(value):
+    return f"{value:.4g}"
+
+
+def cell(text):
+    return str(text).replace("|", "\\|")
+
+
+def utc(seconds):
+    return datetime.datetime.fromtimestamp(seconds, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
+
+
+def duration(seconds):
+    minutes, seconds = divmod(round(seconds), 60)
+    return f"{minutes} min {seconds:02d} s" if minutes else f"{seconds} s"
+
+
+def verdict(row, item, has_values):
+    if row.stretch:
+        return "reported, gates nothing" if has_values else "not measured (stretch)"
+    if item is None:
+        return "not judged in this run"
+    if item.get("status") == "pass":
+        return "met"
+    state = "missed" if has_values else "not measured"
+    return f"{state}, open" if "pending" in item else state
+
+
+def results_table(config, report, values, run, corners):
+    """One line a row: its limit, the value at each corner, signoff's verdict and where the figures come from."""
+    names = [c.name for c in corners]
+    lines = ["| Row | What | Limit | " + " | ".join(names) + " | Verdict | Source |",
+             "|---|---|---|" + "---|" * len(names) + "---|---|"]
+    missing = []
+    for row in config.rows:
+        cells = {name: [] for name in names}
+        for value in values:
+            if value.row == row.name:
+                corner, rest = corner_of(value.where, names)
+                cells[corner].append(fmt(value.value) + (f" ({rest})" if rest else ""))
+        has_values = any(cells.values())
+        try:
+            source = bench_source(run, row.bench, config.cells)
+        except MissingInput as error:
+            source = "no run of bench " + row.bench
+            if has_values:
+                missing.append(str(error))
+        unit = f" {row.unit}" if row.unit and has_values else ""
+        shown = ["; ".join(cells[name]) + (unit if cells[name] else "") for name in names]
+        lines.append(f"| {row.name} | {cell(row.about)} | {row.limit()} | " + " | ".join(shown)
+                     + f" | {verdict(row, report.items.get(row.name), has_values)} | {source} |")
+    return lines, missing
+
+
+class Writer:
+    """The document's lines and its plots, kept until the end so that a failed run writes nothing."""
+
+    def __init__(self, out, plots):
+        self.out, self.plots = Path(out), Path(plots)
+        self.lines, self.missing, self.drawings = [], [], []
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def absent(self, what, error, consequence=""):
+        self.missing.append(f"{what}: {error}")
+        self.add(f"**Missing from this run:** {what} ({error}). {consequence}".rstrip(), "")
+
+    def plot(self, key, draw, caption):
+        path = self.plots / PLOTS[key]
+        self.drawings.append((path, draw))
+        self.add(f"![{caption}]({os.path.relpath(path, self.out.parent)})", "")
+
+    def drop_plot(self, key):
+        self.drawings.append((self.plots / PLOTS[key], None))
+
+    def write(self):
+        for path, draw in self.drawings:
+            if draw is None:
+                path.unlink(missing_ok=True)
+            else:
+                draw(path)
+        self.out.write_text("\n".join(self.lines).rstrip("\n") + "\n")
+
+
+def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_missing=False, note=None, root="."):
+    """Write the datasheet and its plots; returns what was missing. Raises DatasheetError when it can't."""
+    config = read_config(config_path, root)
+    comp_config = read_config(comp_config_path, root)
+    report = read_report(run)
+    values = read_values_csv(run)
+    corners = config.corners
+    names = [c.name for c in corners]
+    writer = Writer(out, plots)
+    add = writer.add
+
+    command = COMMAND + (" ALLOW_MISSING=1" if allow_missing else "") + (" NOTE=(the note below)" if note else "")
+    add(f"<!-- Generated by {GENERATOR} (`{command}`) from the run folders {run} and {comp_run}. -->",
+        "<!-- Regenerate it after each sign-off run; edits here are lost. -->",
+        "", "# sar_adc: 10-bit 200 kS/s SAR ADC with a time-domain comparator, IHP SG13G2", "")
+    if note:
+        add(f"*Note on this copy:* {note.strip()}", "")
+    add("## Description", "", DESCRIPTION, "## Pins", "", PINS, "## Timing of one conversion", "", TIMING)
+
+    t_valid = [v for v in values if v.row == "comp_delay"]
+    if t_valid:
+        worst = max(t_valid, key=lambda v: v.value)
+        add(f"In the run below, CMP was valid {fmt(min(v.value for v in t_valid))} to {fmt(worst.value)} ns after "
+            f"the clock edge (row comp_delay, extracted comparator), the longest at {worst.where}.", "")
+    else:
+        writer.absent("the comparator's output-valid time (row comp_delay)", "values.csv holds no value of it")
+
+    add("## Results", "",
+        f"Every figure in this section comes from one run of `signoff run {config.path.as_posix()}`, whose report "
+        f"is dated {report.date.strftime('%Y-%m-%d %H:%M UTC')} (the modification time of its report.json, which "
+        f"records no date) and whose verdict is SIGNOFF {report.verdict}. The verdict of each row is signoff's, for "
+        "the row as a whole; a stretch row gates nothing. The source names the netlist of each cell as the run's "
+        "records list it: extracted from the layout, or the hand-written schematic; model rows come from the "
+        "model and the controller's rows from its RTL. The column What is the row's text in the configuration; where "
+        "it speaks of a schematic comparator, the source gives the netlist that the run simulated.", "")
+    add("| Corner | Process | Supply | Temperature | Passives |", "|---|---|---|---|---|")
+    for c in corners:
+        add(f"| {c.name} | {c.process} | {c.vdd:g} V | {c.temp:g} C | {c.passives} |")
+    add("")
+    table, missing = results_table(config, report, values, run, corners)
+    add(*table, "")
+    for error in missing:
+        writer.absent("a bench's run folder", error)
+    open_rows = [item for item in report.items.values() if "pending" in item]
+    if open_rows:
+        add("Open rows, with the reason that the project's list of open items gives:", "")
+        add(*[f"- {item['name']}: {item['pending']}" for item in open_rows], "")
+
+    add("### The comparator's own sign-off", "")
+    try:
+        comp_report = read_report(comp_run)
+        comp_values = read_values_csv(comp_run)
+    except MissingInput as error:
+        writer.absent(f"the run of `signoff run {comp_config.path.as_posix()}`", error)
+    else:
+        add(f"From one run of `signoff run {comp_config.path.as_posix()}`, dated "
+            f"{comp_report.date.strftime('%Y-%m-%d %H:%M UTC')}, verdict SIGNOFF {comp_report.verdict}. It checks "
+            "the drawn comparator (DRC, LVS, extraction) and runs its row on the extracted netlist.", "")
+        add("| Check | Status | Result |", "|---|---|---|")
+        for name, check in comp_report.checks.items():
+            if check.get("status") == "n/a":
+                continue
+            text = "; ".join(item.get("text", "") for item in check.get("items", []))
+            add(f"| {name} | {check.get('status')} | {cell(text)} |")
+        add("")
+        table, missing = results_table(comp_config, comp_report, comp_values, comp_run, comp_config.corners)
+        add(*table, "")
+        for error in missing:
+            writer.absent("a bench's run folder of the comparator's configuration", error)
+        area = comp_report.figures.get("sar_comp.area_um2")
+        if area is not None:
+            add(f"The comparator's drawn area is {fmt(area)} um^2.", "")
+
+    add("## Curves", "", "### DC codes against input", "")
+    try:
+        converts = {name: read_convert(run, name) for name in names}
+    except MissingInput as error:
+        writer.absent("the convert runs", error, "No plot, codes or power split is given.")
+        writer.drop_plot("dc")
+        converts = None
+    else:
+        writer.plot("dc", lambda path: plot_dc(converts, path),
+                    "DC code error against the endpoint-fit line, schematic core with the extracted comparator")
+        add("Each DC code's distance from the line through the end codes (row dc_codes, limit +-3 LSB), from the "
+            "convert bench at each corner: schematic switches and DAC, extracted comparator, the controller's RTL. "
+            f"The codes at {names[0]}:", "")
+        add("| Input (V) | Code | Ideal | Error against the fit (LSB) |", "|---|---|---|---|")
+        tt = converts[names[0]]
+        for vin, code, err in sorted(zip(tt.dc_vin, tt.dc_code, tt.dc_err_lsb)):
+            add(f"| {vin:+.6f} | {code} | {int(ideal_code(vin))} | {err:+.3f} |")
+        add("")
+
+    add("### Comparator delay difference against input", "")
+    try:
+        delays = {name: read_delay(run, name) for name in names}
+    except MissingInput as error:
+        writer.absent("the comp_delay runs", error, "No plot and no delay gain is given.")
+        writer.drop_plot("delay")
+    else:
+        writer.plot("delay", lambda path: plot_delay(delays, path),
+                    "VCDC output delay difference against the differential input, extracted comparator")
+        add("The time from AP's rise to AN's rise in one evaluation, against the differential input at CM 0.5 V "
+            "(bench comp_delay, extracted comparator, stretch row comp_delay_gain). The slope is a least-squares "
+            "fit over +-2 mV: " + ", ".join(f"{fmt(d.gain_ps_per_mv)} ps/mV at {n}" for n, d in delays.items())
+            + ". The background paper, \"A 1 V 200-kS/s 10-bit Successive Approximation ADC\" (in Korean, title in "
+            "translation), reports 69.3 ps/mV at its typical corner.", "")
+
+    add("### Model: output spectrum at 1.1 kHz", "")
+    model_dir = Path(run) / "spec" / "model" / names[0]
+    try:
+        _, freq, power = read_spectrum(model_dir / "spectrum.csv")
+    except MissingInput as error:
+        writer.absent("the model's spectrum", error, "No spectrum plot is given.")
+        writer.drop_plot("spectrum")
+    else:
+        writer.plot("spectrum", lambda path: plot_spectrum(freq, power, path),
+                    f"Model output spectrum, 1.1 kHz sine at -1 dBFS, {names[0]}")
+        sndr = [v for v in values if v.row == "model_sndr"]
+        add(f"The model's output spectrum for a 1.1 kHz sine at -1 dBFS at {names[0]} (model bench, an estimate). "
+            + ("SNDR, row model_sndr (at least 56 dB): " + ", ".join(f"{fmt(v.value)} dB at {v.where}" for v in sndr)
+               + "." if sndr else "values.csv holds no SNDR (row model_sndr)."), "")
+
+    add("### Model: DNL and INL", "")
+    try:
+        code, dnl, inl = read_linearity(model_dir / "linearity.csv")
+    except MissingInput as error:
+        writer.absent("the model's DNL and INL", error, "No DNL or INL plot and no figure from it is given.")
+        writer.drop_plot("linearity")
+    else:
+        writer.plot("linearity", lambda path: plot_linearity(code, dnl, inl, path),
+                    f"Model DNL and INL, {names[0]}")
+        add(f"The model's DNL and INL at {names[0]}: largest magnitudes {fmt(np.max(np.abs(dnl)))} LSB and "
+            f"{fmt(np.max(np.abs(inl)))} LSB over codes {code[0]} to {code[-1]}.", "")
+
+    add("### Comparator layout", "")
+    layout = Path(plots) / "sar_comp_layout.png"
+    if layout.is_file():
+        add(f"![sar_comp layout, drawn by layout/sar_comp.py]({os.path.relpath(layout, Path(out).parent)})", "",
+            "The comparator as drawn by its layout script (`make gds`), the cell that every bench simulates "
+            "extracted.", "")
+    else:
+        writer.absent("the layout picture", f"{layout} is missing", "Run `make gds` to draw it.")
+
+    add("## Power", "")
+    if converts is None:
+        writer.absent("the power split", "there is no convert run", "No power is given.")
+    else:
+        add(f"From the convert bench at each corner (schematic core, extracted comparator), averaged over the "
+            "conversions at 200 kS/s; VCM counts as VCM times its mean current. The limit is 4 uW at "
+            f"{names[0]} (row power).", "")
+        add("| Corner | VDDA (uW) | VREF (uW) | VCM (uW) | Analog and reference (uW) |", "|---|---|---|---|---|")
+        for name, convert in converts.items():
+            p = convert.power_uw
+            add(f"| {name} | {fmt(p['power_vdda_uw'])} | {fmt(p['power_vref_uw'])} | {fmt(p['power_vcm_uw'])} "
+                f"| {fmt(p['power_uw'])} |")
+        add("")
+        try:
+            ctrl, where = read_ctrl_power(run)
+        except MissingInput as error:
+            writer.absent("the controller's power (ctrl_power_uw of the flow bench)", error,
+                          "The total with the controller is not given.")
+        else:
+            analog = converts[names[0]].power_uw["power_uw"]
+            add(f"The controller draws {fmt(ctrl)} uW (flow bench, {where}). With it, the IP draws "
+                f"{fmt(analog + ctrl)} uW at {names[0]}.", "")
+
+    add("## Run record", "")
+    try:
+        times = wall_times(run)
+    except MissingInput as error:
+        writer.absent("the bench wall times", error)
+    else:
+        add(f"Wall times of the run of `signoff run {config.path.as_posix()}`, read from the run folders' file "
+            "times: a run starts when signoff writes its command file (run.log.cmd or command.log.cmd) and ends "
+            "with the last file written in its folder. The span runs from a bench's first start to its last end; "
+            "runs of one bench overlap, so their sum is no wall time.", "")
+        add("| Bench | Runs | Span | Longest run |", "|---|---|---|---|")
+        for t in times:
+            add(f"| {t.bench} | {t.runs} | {duration(t.end - t.start)} | {duration(t.longest)} ({t.longest_run}) |")
+        add("", f"The first bench started at {utc(min(t.start for t in times))} and the last ended at "
+            f"{utc(max(t.end for t in times))}.", "")
+        spec_seconds = report.checks.get("spec", {}).get("seconds")
+        if spec_seconds is not None:
+            add(f"The report records {duration(float(spec_seconds))} for its specification check.", "")
+
+    if writer.missing:
+        add("## Missing from this datasheet", "", *[f"- {entry}" for entry in writer.missing], "")
+    if not writer.missing or allow_missing:
+        writer.write()
+    return writer.missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.md from the last sign-off runs.")
+    parser.add_argument("--run", default="build/signoff/sar_adc", help="run folder of signoff/sar_adc.toml")
+    parser.add_argument("--comp-run", default="build/signoff/sar_comp", help="run folder of signoff/sar_comp.toml")
+    parser.add_argument("--config", default="signoff/sar_adc.toml")
+    parser.add_argument("--comp-config", default="signoff/sar_comp.toml")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--plots", default="doc", help="folder of the plots and of sar_comp_layout.png")
+    parser.add_argument("--allow-missing", action="store_true",
+                        help="write the datasheet even where a section's input is absent, and say so in it")
+    parser.add_argument("--note", help="a sentence on where this copy's runs came from, printed under the title")
+    args = parser.parse_args(argv)
+    try:
+        missing = generate(args.run, args.comp_run, args.config, args.comp_config, args.out, args.plots,
+                           args.allow_missing, args.note)
+    except DatasheetError as error:
+        print(f"error: datasheet: {error}", file=sys.stderr)
+        return 2
+    for entry in missing:
+        print(f"missing: {entry}", file=sys.stderr)
+    if missing and not args.allow_missing:
+        print("error: datasheet: sections are missing, nothing written (ALLOW_MISSING=1 writes it and says so)",
+              file=sys.stderr)
+        return 1
+    print(f"wrote {args.out}" + (f" with {len(missing)} missing sections" if missing else ""))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,10 @@
+* The cells of bench convert
+* sar_comp, extracted by Magic
+.subckt sar_comp A
+.ends
+* sar_sw
+.subckt sar_sw A
+.ends
+* sg13g2_buf_1
+.subckt sg13g2_buf_1 A
+.ends

@@ -1,0 +1,1 @@
+cd . && sh flow/run_flow.sh

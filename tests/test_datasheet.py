@@ -1,0 +1,231 @@
+"""Known answers for the datasheet's readers (model.datasheet), on the small runs in tests/cases/datasheet."""
+
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from model import datasheet
+from model.datasheet import DatasheetError, MissingInput
+
+CASE = Path(__file__).parent / "cases" / "datasheet"
+LAYOUT = Path(__file__).parent.parent / "doc" / "sar_comp_layout.png"
+T0 = 1_800_000_000.0
+
+
+@pytest.fixture
+def case(tmp_path):
+    """A copy of the case, its run folders given known file times."""
+    root = tmp_path / "case"
+    shutil.copytree(CASE, root)
+    adc = root / "runs" / "sar_adc"
+    for folder in sorted((adc / "spec").glob("*/*")):
+        for path in folder.iterdir():
+            os.utime(path, (T0, T0))
+    for name, start, end in (("convert/tt", 0, 600), ("convert/ss_cold", 10, 1210),
+                             ("comp_delay/tt", 5, 65), ("comp_delay/ss_cold", 5, 95)):
+        folder = adc / "spec" / name
+        os.utime(folder / "run.log.cmd", (T0 + start, T0 + start))
+        os.utime(folder / "run.log", (T0 + end, T0 + end))
+    os.utime(adc / "report.json", (T0 + 1300, T0 + 1300))
+    (root / "doc").mkdir()
+    shutil.copy(LAYOUT, root / "doc")
+    return root
+
+
+def generate(root, **options):
+    return datasheet.generate(root / "runs/sar_adc", root / "runs/sar_comp", "signoff/adc.toml", "signoff/comp.toml",
+                              root / "doc/datasheet.md", root / "doc", root=root, **options)
+
+
+# readers
+
+def test_config_reads_included_rows_in_order():
+    config = datasheet.read_config("signoff/adc.toml", CASE)
+    assert [row.name for row in config.rows] == ["dc_codes", "power", "model_sndr", "comp_delay", "comp_delay_gain"]
+    assert [c.name for c in config.corners] == ["tt", "ss_cold"]
+    assert config.rows[0].limit() == "at most 3 LSB"
+    assert config.rows[2].limit() == "at least 56 dB"
+    assert config.rows[4].limit() == "reported (stretch)"
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.read_config("signoff/absent.toml", CASE)
+
+
+def test_convert_error_and_power_split(case):
+    convert = datasheet.read_convert(case / "runs/sar_adc", "tt")
+    assert len(convert.dc_vin) == 12
+    assert convert.dc_err_lsb[5] == pytest.approx(1.0, abs=1e-6)
+    others = [e for k, e in enumerate(convert.dc_err_lsb) if k != 5]
+    assert max(abs(e) for e in others) < 1e-6
+    assert convert.power_uw == {"power_vdda_uw": 0.8, "power_vref_uw": 0.1, "power_vcm_uw": 0.04, "power_uw": 0.94}
+
+
+def test_convert_garbled_or_missing_fails(case):
+    log = case / "runs/sar_adc/spec/convert/tt/run.log"
+    text = log.read_text()
+    log.write_text(text.replace("power_vref_uw", "power_vrf_uw"))
+    with pytest.raises(DatasheetError, match="power_vref_uw"):
+        datasheet.read_convert(case / "runs/sar_adc", "tt")
+    log.write_text(text.replace("code_7 = ", "code_7 = x"))
+    with pytest.raises(DatasheetError, match="code_7"):
+        datasheet.read_convert(case / "runs/sar_adc", "tt")
+    log.unlink()
+    with pytest.raises(MissingInput):
+        datasheet.read_convert(case / "runs/sar_adc", "tt")
+
+
+def test_delay_sweep_and_printed_gain(case):
+    delay = datasheet.read_delay(case / "runs/sar_adc", "ss_cold")
+    assert delay.gain_ps_per_mv == 1500.0
+    assert list(delay.vin_mv[:2]) == [-20, -10]
+    index = list(delay.vin_mv).index(-1)
+    assert delay.tdiff_ps[index] == pytest.approx(-1460.0)
+    (case / "runs/sar_adc/spec/comp_delay/ss_cold/post.log").write_text("delay_gain = 1500\n")
+    with pytest.raises(DatasheetError, match="delay_gain_ps_per_mv"):
+        datasheet.read_delay(case / "runs/sar_adc", "ss_cold")
+
+
+def test_model_tables(case):
+    folder = case / "runs/sar_adc/spec/model/tt"
+    bins, freq, power = datasheet.read_spectrum(folder / "spectrum.csv")
+    assert list(bins[:2]) == [0, 1] and freq[1] == 1100.0 and power[1] == -1.0
+    code, dnl, inl = datasheet.read_linearity(folder / "linearity.csv")
+    assert list(code) == [1, 2, 3, 4, 5, 6] and dnl[3] == 0.30 and inl[1] == -0.10
+
+
+@pytest.mark.parametrize("name, reader", [("spectrum.csv", datasheet.read_spectrum),
+                                          ("linearity.csv", datasheet.read_linearity)])
+def test_model_tables_garbled_or_missing_fail(case, name, reader):
+    path = case / "runs/sar_adc/spec/model/tt" / name
+    lines = path.read_text().splitlines()
+    for garbled in (["bin,freq,power"] + lines[1:],
+                    lines[:2] + ["3,x,1"] + lines[3:],
+                    lines[:2] + ["3,1"] + lines[3:],
+                    lines[:2],
+                    [lines[0], lines[2], lines[1]] + lines[3:]):
+        path.write_text("\n".join(garbled) + "\n")
+        with pytest.raises(DatasheetError):
+            reader(path)
+    path.unlink()
+    with pytest.raises(MissingInput):
+        reader(path)
+
+
+def test_controller_power(case):
+    run = case / "runs/sar_adc"
+    assert datasheet.read_ctrl_power(run) == (0.25, "tt")
+    log = run / "spec/flow/tt/command.log"
+    log.write_text("ctrl_power_uw = 0.25 uW\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_ctrl_power(run)
+    log.write_text("ctrl_power_uw = many\n")
+    with pytest.raises(DatasheetError, match="no number"):
+        datasheet.read_ctrl_power(run)
+    log.write_text("violations = 0\n")
+    with pytest.raises(MissingInput):
+        datasheet.read_ctrl_power(run)
+    shutil.rmtree(run / "spec/flow")
+    with pytest.raises(MissingInput):
+        datasheet.read_ctrl_power(run)
+
+
+def test_source_from_the_runs_cell_list(case):
+    run, cells = case / "runs/sar_adc", ["sar_sw", "sar_comp"]
+    assert datasheet.bench_source(run, "convert", cells) == "extracted sar_comp; schematic sar_sw"
+    assert datasheet.bench_source(run, "comp_delay", cells) == "extracted sar_comp"
+    assert datasheet.bench_source(run, "model", cells) == "model"
+    assert datasheet.bench_source(run, "flow", cells) == "controller through the OpenROAD flow"
+    cells_spice = run / "spec/comp_delay/ss_cold/cells.spice"
+    cells_spice.write_text(cells_spice.read_text().replace(", extracted by Magic", ""))
+    with pytest.raises(DatasheetError, match="different netlists"):
+        datasheet.bench_source(run, "comp_delay", cells)
+    with pytest.raises(MissingInput):
+        datasheet.bench_source(run, "sample", cells)
+
+
+def test_wall_times_pick_the_longest_run_in_either_order(case):
+    times = {t.bench: t for t in datasheet.wall_times(case / "runs/sar_adc")}
+    assert times["convert"].runs == 2
+    assert times["convert"].end - times["convert"].start == pytest.approx(1210)
+    assert (times["convert"].longest, times["convert"].longest_run) == (pytest.approx(1200), "ss_cold")
+    assert (times["comp_delay"].longest, times["comp_delay"].longest_run) == (pytest.approx(90), "ss_cold")
+    folder = case / "runs/sar_adc/spec/convert/tt"
+    os.utime(folder / "run.log", (T0 + 2000, T0 + 2000))
+    times = {t.bench: t for t in datasheet.wall_times(case / "runs/sar_adc")}
+    assert (times["convert"].longest, times["convert"].longest_run) == (pytest.approx(2000), "tt")
+    (folder / "run.log.cmd").unlink()
+    with pytest.raises(MissingInput, match="command file"):
+        datasheet.wall_times(case / "runs/sar_adc")
+
+
+def test_values_and_places(case):
+    values = datasheet.read_values_csv(case / "runs/sar_adc")
+    assert [(v.row, v.where, v.value) for v in values[:3]] == [("dc_codes", "tt", 1.0), ("dc_codes", "ss_cold", 1.0),
+                                                               ("power", "tt", 0.94)]
+    corners = ["tt", "ss_cold"]
+    assert datasheet.corner_of("tt sample 2", corners) == ("tt", "sample 2")
+    assert datasheet.corner_of("tt, sigma of 30 samples", corners) == ("tt", "sigma of 30 samples")
+    assert datasheet.corner_of("ss_cold", corners) == ("ss_cold", "")
+    with pytest.raises(DatasheetError):
+        datasheet.corner_of("ff_hot", corners)
+    path = case / "runs/sar_adc/spec/values.csv"
+    path.write_text(path.read_text().replace("0.94", "0.94 uW"))
+    with pytest.raises(DatasheetError, match="no number"):
+        datasheet.read_values_csv(case / "runs/sar_adc")
+    path.write_text("row,where,value\n")
+    with pytest.raises(DatasheetError, match="begin"):
+        datasheet.read_values_csv(case / "runs/sar_adc")
+
+
+def test_report_date_and_garbled_report(case):
+    report = datasheet.read_report(case / "runs/sar_adc")
+    assert report.verdict == "PASS"
+    assert report.date.timestamp() == T0 + 1300
+    assert report.items["power"]["status"] == "pass"
+    (case / "runs/sar_adc/report.json").write_text('{"verdict": "PASS", "checks": ')
+    with pytest.raises(DatasheetError, match="garbled"):
+        datasheet.read_report(case / "runs/sar_adc")
+
+
+# the whole document
+
+def test_complete_run_writes_every_section(case):
+    assert generate(case) == []
+    text = (case / "doc/datasheet.md").read_text()
+    assert text.startswith("<!-- Generated by model/datasheet.py (`make datasheet`)")
+    assert "SIGNOFF PASS" in text and "2027-01-15 08:21 UTC" in text
+    assert "| dc_codes | Transistors, every corner: DC codes \\| endpoint fit | at most 3 LSB | 1 LSB | 1 LSB | met " \
+           "| extracted sar_comp; schematic sar_sw |" in text
+    assert "| model_sndr | Model, every corner: SNDR estimate | at least 56 dB | 57.5 dB | 56.5 dB | met | model |" in text
+    assert "The controller draws 0.25 uW (flow bench, tt). With it, the IP draws 1.19 uW at tt." in text
+    assert "1000 ps/mV at tt, 1500 ps/mV at ss_cold" in text
+    assert "| convert | 2 | 20 min 10 s | 20 min 00 s (ss_cold) |" in text
+    assert "Missing" not in text
+    for name in datasheet.PLOTS.values():
+        assert 0 < (case / "doc" / name).stat().st_size < datasheet.PNG_LIMIT_BYTES
+
+
+def test_missing_model_files_fail_unless_allowed(case):
+    stale = case / "doc" / datasheet.PLOTS["spectrum"]
+    stale.write_bytes(b"stale")
+    (case / "runs/sar_adc/spec/model/tt/spectrum.csv").unlink()
+    missing = generate(case)
+    assert len(missing) == 1 and "spectrum" in missing[0]
+    assert not (case / "doc/datasheet.md").exists() and stale.read_bytes() == b"stale"
+    assert generate(case, allow_missing=True) == missing
+    text = (case / "doc/datasheet.md").read_text()
+    assert "**Missing from this run:** the model's spectrum" in text
+    assert "`make datasheet ALLOW_MISSING=1`" in text
+    assert not stale.exists()
+
+
+def test_command_exit_codes(case, monkeypatch):
+    monkeypatch.chdir(case)
+    arguments = ["--run", "runs/sar_adc", "--comp-run", "runs/sar_comp", "--config", "signoff/adc.toml",
+                 "--comp-config", "signoff/comp.toml", "--out", "doc/datasheet.md", "--plots", "doc"]
+    (case / "runs/sar_adc/spec/flow/tt/command.log").write_text("violations = 0\n")
+    assert datasheet.main(arguments) == 1
+    assert datasheet.main(arguments + ["--allow-missing"]) == 0
+    (case / "runs/sar_adc/spec/values.csv").write_text("garbled\n")
+    assert datasheet.main(arguments + ["--allow-missing"]) == 2

@@ -266,3 +266,12 @@ comparator's extra nodes, beyond what gear integration at the default truncation
 *Fix:* the bench sets trtol = 1 (the default is 7) after each reset, which restores the deck's options; set once
 before the first reset it was lost and the same run stopped again. The level then runs through. The
 crossings' sample figures in doc/crossings.md were taken before this change.
+
+## comp_delay: seven minutes for thirteen evaluations
+
+*Failed:* the first comp_delay deck, `tran 0.01n 200n` for each of its thirteen inputs, took 6 min 52 s at tt
+(`signoff sim signoff/sar_adc.toml comp_delay --corner tt`, extracted comparator).
+*Cause:* ngspice takes TSTEP as the largest step, so every evaluation cost 20000 steps of 10 ps, most of them
+after both outputs had risen (by 39 ns at tt).
+*Fix:* `tran 0.05n 120n`: the later output rises by 45 ns even at ss_cold, and the gain at tt moved from
+1135.28 to 1134.60 ps/mV (0.06 %, every delay difference within 1.5 ps), in 1 min 19 s.

@@ -1,4 +1,4 @@
-dac_bitstep: sar_cdac bit weights C_i/C_0 from the top plate's AC admittance, mismatch off
+dac_bitstep: sar_cdac bit weights C_i/C_0 from the top plate's AC admittance, and the unit's mismatch sigma
 * Method: one bit at a time is switched to VREF (its HI input high, every other bit at VCM); VREF carries
 * a 1 V AC signal at 100 kHz, so only that bit's bottom plate moves, and the AC current that the top
 * plate returns to its bias source is 2 pi f C_i. The bottom plate follows VREF through its PMOS switch
@@ -9,7 +9,11 @@ dac_bitstep: sar_cdac bit weights C_i/C_0 from the top plate's AC admittance, mi
 * gate sits only 0.08 V above VREF), which a converter's DC VREF never sees; so the current with no bit
 * selected is measured too and subtracted as a phasor from each bit's.
 * Prints c0_ff, ratio1 .. ratio8 (C_i/C_0) and ratio_err_pct = max over i = 1..8 of |C_i/C_0 - 2^i|/2^i
-* in percent. A failed or missing measurement prints no figure.
+* in percent, and unit_sigma_pct, the unit capacitor's sigma that one mismatch sample shows: with
+* u = sum(C_i)/511, s^2 = sum over i = 0..8 of (C_i - 2^i u)^2 / (2^i u^2) / 8, a weighted least-squares
+* estimate with 8 degrees of freedom (each unit is its own draw, so C_i varies as 2^i units). Its mean over
+* samples is about 3% below the unit's sigma, as the mean of a chi estimate is for 8 degrees of freedom.
+* Without mismatch it is near zero. A failed or missing measurement prints no figure.
 
 .param sel=0
 vdd  vdd  0 {vdd}
@@ -93,5 +97,22 @@ while k < 9
 end
 let ratio_err_pct = worst
 print ratio_err_pct
+
+* unit sigma, weighted least squares
+let units = 0
+let k = 0
+while k < 9
+  let units = units + cap[k]
+  let k = k + 1
+end
+let unit = units/511
+let sumsq = 0
+let k = 0
+while k < 9
+  let sumsq = sumsq + (cap[k] - 2^k*unit)^2/(2^k*unit^2)
+  let k = k + 1
+end
+let unit_sigma_pct = 100*sqrt(sumsq/8)
+print unit_sigma_pct
 .endc
 .end

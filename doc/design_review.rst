@@ -97,10 +97,10 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - A bow k (x - x^3) is zero at -0.9, 0 and +0.9 V; 1 LSB of it takes SNDR from about 58 to
        54.5 dB while a gain-and-offset model still prints 58 dB.
      - major
-     - The sample-and-hold deck reads seven levels and the balancing DAC steps; the model applies
-       a fitted curve of at least third order (doc/model.md).
+     - The sample-and-hold deck reads thirteen levels and the residues on their balancing codes; the
+       model applies a fitted curve of at least third order (doc/model.md).
      - The model's test with a planted bow; the model's sample-and-hold deck.
-     - not built yet: the rule is in doc/model.md and the case in signoff/pending (review_odd_order_bow).
+     - deck built, model not yet: on the schematic core with the extracted comparator the bow k is -0.49 / -0.57 / -0.10 LSB beside a held gain of 1.0025 / 1.0019 / 1.0033 at tt / ss_cold / ff_hot (``signoff sim`` of ``hold`` at each corner on a configuration equal to the project's with the deck added); the model's fit and its test stand in signoff/pending (review_odd_order_bow).
    * - C2
      - In precharge the mutex can grant the losing side and overwrite the held decision
      - When the winner's request falls first, the bare mutex grants the loser and CMP flips after

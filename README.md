@@ -44,6 +44,7 @@ The model rows are not built yet (see signoff/pending).
 | Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.152 mV | 0.127 mV | 0.164 mV | extracted; `signoff sim ... comp_noise` |
 | Controller bench: failures, distinct codes checked | 0, >= 1024 | 0, 1024 | | | RTL, no corners; `make logic_bench` |
 | DAC bit-step ratios, worst C_i/C_0 against 2^i (project row) | 0.1 % | at most 0.00024 %, at ff_hot | | | schematic; `signoff sim ... dac_bitstep` |
+| DAC unit-capacitor sigma, mean of 16 fixed-seed samples' estimates (project row) | 0.667 to 1.0 % | 0.868 % (samples 0.49 to 1.40 %, their sigma 0.25 %) | | | schematic; `signoff sim ... dac_bitstep --corner tt --samples 16` |
 | DAC settling 180 ns after the MSB step, one side's LSB (project row) | 0.25 LSB | | 0.0043 LSB | | schematic, the comparator's gate a bench stand-in; `signoff sim ... dac_settle --corner ss_cold` |
 | Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | extracted; `signoff sim ... comp_decide` |
 | Decision at -0.5, +0.5, -0.5 mV, held (project row) | correct | correct | correct | correct | extracted; `signoff sim ... comp_decide` |
@@ -53,6 +54,12 @@ The model rows are not built yet (see signoff/pending).
 | Sampling: memory of a previous sample at either extreme (project row) | 0.1 LSB | 0.002 | 0.015 | 0.019 | the same |
 | Hold droop over B9..B0, comparator clocked (project row) | 0.25 LSB | 0.30, missed | 0.15 | 2.30, missed | extracted comparator load, trtol 1; the last CI run |
 | SNDR, model agreement, DNL/INL (model) | 56 dB, 1 LSB | not built yet | | | |
+
+The row dac_unit_sigma holds the kit's capacitor mismatch model to its figure, 1 % / sqrt(W L in um^2), or 0.833 %
+for the 1.2 um x 1.2 um unit. The figure is the draw of cap_cmim in the kit's ngspice capacitor library (section
+"Typical with mismatch modeling"); the kit's process specification (Rev. 1.2, section 2.12, MIM Capacitor) names the
+matching coefficient KCMIM but gives no value. Each sample's estimate comes from its nine bit capacitors by weighted
+least squares with 8 degrees of freedom, so the mean of the estimates lies about 3 % below sigma (0.807 % expected).
 
 The droop row is missed through the comparator input pair's gate current at ff and 70 C; it stands in signoff/pending
 with its figures, as do the two rows that the crossings missed for the same cause (doc/crossings.md). The crossings
@@ -86,7 +93,7 @@ judged there; the project has no measurement of its own for them, since it write
 ## Wall times
 
 On this machine, one ngspice thread a run: convert about 26 minutes a corner (the three in parallel), testmode
-about 9 minutes a sample, sample about 8 minutes a corner at the default truncation-error bound (its bound is now 1, which costs more), the other block benches seconds to a minute, `signoff run
+about 9 minutes a sample, sample about 8 minutes a corner at the default truncation-error bound (its bound is now 1, which costs more), the model's sample-and-hold deck (benches/hold.sp) 95 to 136 s a corner, dac_bitstep with 16 mismatch samples 52 s on two cores, the other block benches seconds to a minute, `signoff run
 signoff/sar_comp.toml` under a minute. The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores)
 took 27 min 56 s on its last run, of the mended sample bench and layout build, and ended SIGNOFF OPEN for
 sar_adc (every failed row on signoff/pending) and SIGNOFF PASS for sar_comp; the two runs before it (27 min 18 s,

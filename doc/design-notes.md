@@ -275,3 +275,15 @@ crossings' sample figures in doc/crossings.md were taken before this change.
 after both outputs had risen (by 39 ns at tt).
 *Fix:* `tran 0.05n 120n`: the later output rises by 45 ns even at ss_cold, and the gain at tt moved from
 1135.28 to 1134.60 ps/mV (0.06 %, every delay difference within 1.5 ps), in 1 min 19 s.
+
+## comp_offset: a third of CI's processor time in one short search
+
+*Failed:* the 30 mismatch samples of comp_offset at tt, with the three corners, took about 36 minutes of
+processor time in each sign-off run (about 1.1 minutes a sample), more than any bench but convert, and the
+model and agreement benches run the same deck at every corner.
+*Cause:* each of the twelve evaluations of the search was simulated with steps of at most 0.05 ns over all of
+its 172 ns, though the decision takes place in the first 20 ns after the clock edge.
+*Fix:* steps of at most 0.2 ns, the truncation-error control still setting smaller ones at the edges. At tt
+the sigma of the 30 samples is 3.916 mV against 3.921 mV, the systematic offset 0.024 mV against 0.073 mV
+(one search step), and the 31 runs took 14 minutes of processor time (`signoff sim signoff/sar_adc.toml
+comp_offset --corner tt`, extracted comparator, with other jobs on the machine).

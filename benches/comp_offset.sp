@@ -6,9 +6,8 @@ comp_offset: input offset of one mismatch sample of sar_comp, by bisection to 0.
 * by alterparam and reset, which keeps the sample's mismatch.
 * Search: CMP must be 0 at dv = -25 mV and 1 at +25 mV (else the run fails), then 10 halvings
 * give 50 mV / 1024 = 0.049 mV; offset_mv is the middle of the last interval: the differential
-* input at which the decision turns from 0 to 1. offset_abs_mv is its magnitude. Steps of at most 0.2 ns:
-* against 0.05 ns the 30-sample sigma moved by 0.005 mV and the systematic offset by one search step, in
-* 40% of the time.
+* input at which the decision turns from 0 to 1. offset_abs_mv is its magnitude. Steps of at most 0.2 ns
+* suffice: the decision's edges set smaller ones.
 .param dv = 0
 .csparam vddc = {vdd}
 xdut inp inn ck cmp vdda 0 sar_comp

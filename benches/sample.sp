@@ -108,7 +108,7 @@ xswr vinr topr vcm smp rst vdd 0 sar_sw
 .control
 save v(top)
 echo "one side, each level's errors (mV): settle, memory after 0.95 V and after 0.05 V, droop, idle droop"
-set levels = ( 0 0.025 -0.025 0.03 -0.03 0.05 -0.05 0.08 -0.08 0.15 -0.15 0.3 -0.3 0.45 -0.45 )
+set levels = ( 0 0.025 -0.025 0.05 -0.05 0.08 -0.08 0.3 -0.3 0.45 -0.45 )
 set settle = ( )
 set memory_hi = ( )
 set memory_lo = ( )
@@ -179,7 +179,7 @@ let m0 = abs($memory_hi[1] - $memory_lo[1])/lsbv
 let worst_memory = m0
 echo "  0 V:  0  $&m0  0  0"
 let k = 2
-while k < 15
+while k < 11
   let kn = k + 1
   let d = 2*$levels[$&k]
   let s = ($settle[$&k] - $settle[$&kn])/lsbv

@@ -287,3 +287,14 @@ its 172 ns, though the decision takes place in the first 20 ns after the clock e
 the sigma of the 30 samples is 3.916 mV against 3.921 mV, the systematic offset 0.024 mV against 0.073 mV
 (one search step), and the 31 runs took 14 minutes of processor time (`signoff sim signoff/sar_adc.toml
 comp_offset --corner tt`, extracted comparator, with other jobs on the machine).
+
+## sample: a seventh of CI's processor time
+
+*Failed:* the sample bench took about 12.5 minutes a corner, and with the model and agreement benches the sign-off
+run no longer fitted in CI's 30 minutes on 8 cores.
+*Cause:* fifteen single-ended levels, each a transient of six conversions, where the figures of the last run
+(`bash .ci/run` on a clean clone) change smoothly with the level: settling is worst at +-0.025 V and +-0.03 V
+(the weak-gate region), droop at +-0.45 V, and +-0.03 V and +-0.15 V lie within a few per cent of their
+neighbours' figures.
+*Fix:* the levels +-0.03 V and +-0.15 V are left out; 0, +-0.025, +-0.05, +-0.08, +-0.3 and +-0.45 V remain,
+so the weak-gate points of the review (+-0.05, +-0.1 and +-0.16 V differential) are all still run.

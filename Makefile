@@ -9,6 +9,8 @@
 #                   comp_decide, comp_offset and comp_noise of the whole IP on the extracted comparator
 #   make crossings  the blocks' shortest benches at the crossings (slow cold, fast hot at low supply, swapped passives)
 #   make test       the Python tests (model and measurements)
+#   make flow       the controller through the kit's stock OpenROAD flow (build/flow/): violations, slack, power,
+#                   and the routed layout's picture doc/sar_ctrl_layout.png
 #   make check      the README's check: pytest, then the whole sign-off run of every configuration in signoff/
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -20,7 +22,7 @@ PYTHON_EXE ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: typ corners testmode test check gds core crossings
+.PHONY: typ corners testmode test check gds core crossings flow
 typ: rtl gds
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^#' build/signoff/sar_adc.sim.convert/spec/convert/tt/post.log
@@ -44,6 +46,12 @@ testmode: rtl gds
 
 test:
 	python3 -m pytest -q tests
+
+# doc/sar_ctrl_layout.png is the flow's own picture of the routed layout, reduced in size and colours
+FLOW_REPORTS := build/flow/reports/ihp-sg13g2/sar_ctrl/base
+flow:
+	bash flow/run_flow.sh
+	python3 -c 'from PIL import Image; Image.open("$(FLOW_REPORTS)/final_routing.webp.png").convert("RGB").resize((600, 600), Image.LANCZOS).quantize(colors=32).save("doc/sar_ctrl_layout.png", optimize=True)'
 
 # Every configuration in signoff/ (the included limits files aside); each run ends with its own verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

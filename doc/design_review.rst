@@ -77,7 +77,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - TEST passes a two-flop synchroniser and takes effect only at the start of R.
      - ``logic_bench`` toggles TEST at each of the 12 phases both ways; ``logic_reset`` with TEST
        high and low.
-     - logic_bench: failures = 0, codes_checked = 1024 (``make logic_bench``, RTL); logic_reset is not built yet.
+     - logic_bench: failures = 0, codes_checked = 1024 (``make logic_bench``, RTL); logic_reset: unknown_outputs = 0 with TEST high and low, reset asserted in either half of CLK (``signoff sim signoff/sar_adc.toml logic_reset``, RTL).
    * - R8
      - The top-plate budget contradicted the offset budget
      - The input pair's gate alone is 2 to 5 % of the array, against a 3 % budget.

@@ -3,6 +3,7 @@
 #
 #   make rtl            build/rtl/sar_ctrl.vvp, the d_cosim model that benches/ctrl_cosim.inc loads
 #   make logic_bench    builds and runs benches/logic_bench.sv; prints failures and codes_checked
+#   make logic_reset    builds and runs benches/logic_reset.sv; prints unknown_outputs
 #
 # Icarus compiles the kit's own clock-gate model (sg13g2_lgcp_1), cut from the kit's
 # sg13g2_stdcell.v at build time so that no kit file is copied into the project (the whole file
@@ -19,7 +20,7 @@ RTL_SRC      := rtl/sar_ctrl.sv
 RTL_KIT      := $(KIT_VERILOG)/sg13g2_udp.v $(RTL_BUILD)/sg13g2_lgcp_1.v
 IVFLAGS      := -g2012 -Wall
 
-.PHONY: rtl logic_bench
+.PHONY: rtl logic_bench logic_reset
 
 rtl: $(RTL_BUILD)/sar_ctrl.vvp
 
@@ -44,3 +45,11 @@ $(RTL_BUILD)/logic_bench.vvp: benches/logic_bench.sv $(RTL_SRC) $(RTL_KIT)
 
 logic_bench: $(RTL_BUILD)/logic_bench.vvp
 	sh benches/logic_bench.sh $(VVP) $<
+
+$(RTL_BUILD)/logic_reset.vvp: benches/logic_reset.sv $(RTL_SRC) $(RTL_KIT)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) $(IVFLAGS) -s logic_reset -o $@.tmp benches/logic_reset.sv $(RTL_SRC) $(RTL_KIT)
+	mv $@.tmp $@
+
+logic_reset: $(RTL_BUILD)/logic_reset.vvp
+	sh benches/logic_reset.sh $(VVP) $< $(RTL_BUILD)/logic_reset.log

@@ -43,6 +43,9 @@ The model rows are not built yet (see signoff/pending).
 | Test-mode offset against the direct bench, 3 samples | 1 mV | 0.152 mV, worst of 3 (least 0.030) | | | extracted comparator, schematic core with the earlier sar_sw; `signoff sim ... testmode --corner tt --samples 3` |
 | Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.152 mV | 0.127 mV | 0.164 mV | extracted; `signoff sim ... comp_noise` |
 | Controller bench: failures, distinct codes checked | 0, >= 1024 | 0, 1024 | | | RTL, no corners; `make logic_bench` |
+| Controller reset test: outputs unknown after reset, TEST high and low | 0 | 0 | | | RTL in Icarus, no corners; `signoff sim signoff/sar_adc.toml logic_reset` |
+| Controller flow: routing and DRC violations | 0 | 0 | | | routed layout (OpenROAD, slow and fast Liberty); `signoff sim signoff/sar_adc.toml flow` |
+| Controller flow: worst setup and hold slack at slow and fast, 5% derate | >= 0 ns | 18.998 ns, 0.118 ns | | | routed layout with its extracted parasitics; the same run |
 | DAC bit-step ratios, worst C_i/C_0 against 2^i (project row) | 0.1 % | at most 0.00024 %, at ff_hot | | | schematic; `signoff sim ... dac_bitstep` |
 | DAC settling 180 ns after the MSB step, one side's LSB (project row) | 0.25 LSB | | 0.0043 LSB | | schematic, the comparator's gate a bench stand-in; `signoff sim ... dac_settle --corner ss_cold` |
 | Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | extracted; `signoff sim ... comp_decide` |
@@ -83,14 +86,46 @@ every N+ area within 20 um of a tie (LU.b), and the spacing beside wide Metal1 t
 rules. signoff's DRC runs the kit's full deck, whose latch-up and metal tables hold both rules, so they are
 judged there; the project has no measurement of its own for them, since it writes no check that signoff makes.
 
+## Controller
+
+flow/run_flow.sh (`make flow`, and the bench flow) takes rtl/sar_ctrl.sv through the kit's stock OpenROAD flow
+for ihp-sg13g2 under $FLOW_HOME, from synthesis (read_slang) to the routed layout and KLayout's minimal DRC deck,
+in build/flow/. flow/config.mk sets the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a hold
+margin of 0.1 ns, clock-tree clusters of at most 8 sinks, the routing tracks of flow/tracks.tcl, the layer
+adjustment of flow/fastroute.tcl and fillers without decap cells. flow/sar_ctrl.sdc sets CLK at 2.4 MHz and a 5%
+derate, early and late; CMP is valid 150 ns after CKC rises and is captured at CLK's falling edge, TEST and RST_N
+arrive within a quarter period of CLK's rising edge, and every output but CKC settles within 20 ns of CLK's
+falling edge. flow/corner_slack.tcl writes the worst setup and hold slack of each corner on the extracted
+routing, and model/flow_report.py reads the reports after routing.
+
+The last run (`signoff sim signoff/sar_adc.toml flow`, the same figures by `make flow`) routed 330 cells (fillers
+aside) on a 138.7 um x 138.7 um block, 47% of its core, with no violation: router DRC 0, antenna 0, slew,
+capacitance and fanout 0, and KLayout's minimal deck 0 apart from its 15 global density and chip-area coverage
+items, which apply to the whole chip with its fill and are not judged on a block.
+
+| Figure, routed layout with extracted parasitics | slow | fast |
+|---|---|---|
+| Worst setup slack, 5% derate | 18.998 ns | 19.589 ns |
+| Worst hold slack, 5% derate | 0.280 ns | 0.118 ns |
+| Power at 2.4 MHz, the flow's default switching activity (reported, no row) | 8.61 uW | 12.80 uW |
+
+The worst setup paths are the output budgets (a DOUT flop to its port uses about 1.0 ns of its 20 ns at slow);
+the CMP path has 56.6 ns of slack at slow (report_checks from cmp on the routed database and its SPEF, in a
+separate OpenSTA session). The bench prints ctrl_power_uw = 12.80, the larger of the two corners. One run of
+`bash flow/run_flow.sh` took 138 s to 179 s of wall time on this machine with two threads, shared with other jobs.
+
+![sar_ctrl routed, the flow's own picture](doc/sar_ctrl_layout.png)
+
 ## Wall times
 
 On this machine, one ngspice thread a run: convert about 26 minutes a corner (the three in parallel), testmode
 about 9 minutes a sample, sample about 8 minutes a corner at the default truncation-error bound (its bound is now 1, which costs more), the other block benches seconds to a minute, `signoff run
-signoff/sar_comp.toml` under a minute. The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores)
+signoff/sar_comp.toml` under a minute, logic_bench about 6 s, logic_reset under a second, the flow 138 s to 179 s on
+two threads. The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores)
 took 27 min 56 s on its last run, of the mended sample bench and layout build, and ended SIGNOFF OPEN for
 sar_adc (every failed row on signoff/pending) and SIGNOFF PASS for sar_comp; the two runs before it (27 min 18 s,
-27 min 22 s) ended SIGNOFF FAIL through the faults mended since (doc/design-notes.md).
+27 min 22 s) ended SIGNOFF FAIL through the faults mended since (doc/design-notes.md). Those runs had no flow,
+reset test or controller fault yet.
 
 ## On a fresh machine
 
@@ -99,14 +134,16 @@ sar_adc (every failed row on signoff/pending) and SIGNOFF PASS for sar_comp; the
 
 `signoff` (the project's sign-off tool) is required, as are ngspice with its XSPICE code models, Icarus Verilog
 KLayout's Python module (klayout.db, with the kit's PCells), Magic and Netgen for signoff's extraction and LVS,
-and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is the verdict: only **SIGNOFF PASS** is
-signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which
-CI prints; the IP is not signed off while that list holds a row.
+Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts under $FLOW_HOME for the controller's flow, Pillow for its
+picture, and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is the verdict: only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
+signoff/pending, which CI prints; the IP is not signed off while that list holds a row.
 
 Other targets: `make typ` (the whole converter at typical, codes against ideal), `make corners` (convert and the
 comparator's 30-sample mismatch run at every corner), `make gds`, `make core`, `make crossings`,
 `make testmode VIN=-20m:20m:1m` (test-mode sweep of two fixed-seed mismatch samples, the offset at TOUT's transition for each),
-`make test` (the Python tests), `make logic_bench` (the controller's self-checking bench).
+`make test` (the Python tests), `make logic_bench` (the controller's self-checking bench), `make logic_reset` (the
+controller's reset test in Icarus), `make flow` (the controller through the OpenROAD flow, and its layout's picture).
 
 ## Layout of the project
 
@@ -115,7 +152,8 @@ comparator's 30-sample mismatch run at every corner), `make gds`, `make core`, `
 | circuits/ | hand-written SPICE, one block a file: sar_sw, sar_cdac, sar_vcdc, sar_arbiter, sar_comp, sar_core |
 | layout/ | the comparator's layout script (klayout.db) |
 | rtl/ | sar_ctrl (SystemVerilog), its d_cosim wrapper, the build rules |
-| benches/ | ngspice decks and the logic bench |
+| flow/ | the controller's OpenROAD flow: the script, its configuration, constraints, tracks and slack report |
+| benches/ | ngspice decks, the logic bench and the reset test |
 | model/ | Python: conversion analysis, offset extractor, test-mode bench, netlist reader, branch-capacitance bench |
 | signoff/ | sign-off configuration, the equal copy of the locked limits, the list of open items |
 | doc/ | review table, design notes, the model's description |

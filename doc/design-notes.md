@@ -266,3 +266,23 @@ comparator's extra nodes, beyond what gear integration at the default truncation
 *Fix:* the bench sets trtol = 1 (the default is 7) after each reset, which restores the deck's options; set once
 before the first reset it was lost and the same run stopped again. The level then runs through. The
 crossings' sample figures in doc/crossings.md were taken before this change.
+
+## logic_reset: a register left out of reset read as defined
+
+*Failed:* in the first version of the reset test, a copy of sar_ctrl with tout_q left out of its reset
+branch gave unknown_outputs = 0, where 4 (tout in each of the four cases) was the known answer
+(`python3 -m pytest tests/test_logic_reset.py`).
+*Cause:* the clock ran from power-up, before reset. With the internal reset still X, Verilog's `if (!arst_n)`
+takes the else branch, so tout_q was loaded with `tmode_q && cmp`, which is 0 whenever cmp is 0, before
+reset was ever asserted. In the cases whose clock started low, the clock's first value (X to 0) was such an
+edge too.
+*Fix:* each case's clock is held, through an initialiser that makes no event, until reset is asserted, so
+no register leaves X before reset; the bench also fails unless the outputs were unknown before reset. The
+copies with tout_q and dout_q left out now give 4 and 40.
+
+## logic_reset: Icarus' $countones on a function's result
+
+*Failed:* the count of unknown outputs before reset read 42 and 41 of 33 outputs (`make logic_reset`).
+*Cause:* Icarus Verilog 13 returns a wrong $countones of a function's result inside automatic tasks that run
+concurrently under fork; the same call on a variable, or in a single task, is right.
+*Fix:* the bench counts with a function of its own.

@@ -14,6 +14,8 @@
 #   make datasheet  doc/datasheet.md and its plots from the last sign-off runs in build/signoff/; fails where a
 #                   section's input is absent, unless ALLOW_MISSING=1, which writes it and says so in it (NOTE="..."
 #                   prints a sentence on where the runs came from under its title)
+#   make flow       the controller through the kit's stock OpenROAD flow (build/flow/): violations, slack, power,
+#                   and the routed layout's picture doc/sar_ctrl_layout.png
 #   make check      the README's check: pytest, then the whole sign-off run of every configuration in signoff/
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -26,7 +28,7 @@ PYTHON_EXE ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: typ corners testmode model test check gds core crossings datasheet
+.PHONY: typ corners testmode model test check gds core crossings datasheet flow
 typ: rtl gds
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^#' build/signoff/sar_adc.sim.convert/spec/convert/tt/post.log
@@ -60,6 +62,11 @@ test:
 export NOTE
 datasheet:
 	python3 -m model.datasheet $(if $(filter 1,$(ALLOW_MISSING)),--allow-missing) $(if $(NOTE),--note "$$NOTE")
+# doc/sar_ctrl_layout.png is the flow's own picture of the routed layout, reduced in size and colours
+FLOW_REPORTS := build/flow/reports/ihp-sg13g2/sar_ctrl/base
+flow:
+	bash flow/run_flow.sh
+	python3 -c 'from PIL import Image; Image.open("$(FLOW_REPORTS)/final_routing.webp.png").convert("RGB").resize((600, 600), Image.LANCZOS).quantize(colors=32).save("doc/sar_ctrl_layout.png", optimize=True)'
 
 # Every configuration in signoff/ (the included limits files aside); each run ends with its own verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -117,6 +117,10 @@ def report(nominal, hold, residual, sigma_unit, record, draws, terms):
           f"{hold.vin.size} points")
     for v, h, c, r in zip(hold.vin, hold.held, hold.code, hold.residue):
         print(f"#   vin {v:+.4f} V  held {h:+.6f} V  code {c:4d}  residue {r * 1e3:+.4f} mV")
+    plain = sar.spectrum(nominal.convert(record.vin(), noisy=False), record.cycles)
+    plain_linearity = sar.linearity(nominal)
+    print(f"# nominal converter, no noise and no mismatch: sndr {plain.sndr_db:.2f} dB, dnl {plain_linearity.dnl_lsb:.3f} "
+          f"LSB, inl {plain_linearity.inl_lsb:.3f} LSB")
     print(f"# unit capacitor sigma {sigma_unit * 100:.4f} % (1 % / sqrt(W L um^2), the kit's MIM matching figure)")
     print(f"# record: {record.length} samples at {record.fs / 1e3:.0f} kS/s, input bin {record.cycles} "
           f"({record.fin:.2f} Hz), -1 dBFS, coherent, no window")

@@ -203,3 +203,48 @@ def test_frequency_reads_suffixes_and_rejects_garbage():
     for bad in ("", "fast", "-1k", "0"):
         with pytest.raises(ValueError):
             bench.frequency(bad)
+
+
+def fake_decks(monkeypatch, tmp_path, broken=None):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sar_cdac_c1 T B\nxu T B cap_cmim w=1.2u l=1.2u\n.ends\n")
+    logs = {
+        "dac_bitstep": "c0_ff = 2.35\n" + "".join(f"ratio{k} = {2 ** k}\n" for k in range(1, 9)),
+        "hold": hold_log(0.96, np.polynomial.Polynomial([0, 1])),
+        "comp_offset": "offset_mv = 0.05\n",
+        "comp_noise": "noise_mv = 0.15\n",
+    }
+    if broken:
+        logs[broken] = "nothing here\n"
+    monkeypatch.setattr(blocks, "run", lambda name, header, net, folder: logs[name])
+    for key, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                       "SIGNOFF_VREF": "1.0", "SIGNOFF_VCM": "0.5", "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(key, value)
+
+
+def test_model_bench_prints_its_figures_and_writes_its_curves(monkeypatch, tmp_path, capsys):
+    fake_decks(monkeypatch, tmp_path)
+    assert bench.main(["--fin", "1.1k"]) == 0
+    out = capsys.readouterr().out
+    found = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+    # quantisation, 0.83 % units, 0.15 mV comparator noise and kT/C on 1.2 pF: about 60 dB
+    assert 58.5 < float(found["sndr_db"]) < 61.0
+    assert float(found["noise_quantisation_mv"]) == pytest.approx(0.5638, abs=1e-3)
+    assert float(found["noise_comparator_mv"]) == pytest.approx(0.15 / 0.96, rel=1e-3)
+    assert 0.0 < float(found["dnl_lsb"]) < 0.5
+    assert "input bin 45 (1098.63 Hz)" in out
+    assert (tmp_path / "spectrum.csv").read_text().startswith("bin,freq_hz,power_dbfs\n0,")
+    assert (tmp_path / "linearity.csv").read_text().splitlines()[1].startswith("1,")
+
+
+@pytest.mark.parametrize("deck", ["dac_bitstep", "hold", "comp_offset", "comp_noise"])
+def test_model_bench_fails_on_a_deck_without_figures(monkeypatch, tmp_path, capsys, deck):
+    fake_decks(monkeypatch, tmp_path, broken=deck)
+    assert bench.main([]) != 0
+    assert "error: model" in capsys.readouterr().err
+    assert not (tmp_path / "spectrum.csv").exists()
+
+
+def test_model_bench_fails_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert bench.main([]) != 0

@@ -27,7 +27,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - Every bit is 2^i separate unit instances, a binary tree of subcircuits.
      - ``dac_bitstep`` at every corner, project row dac_ratio (0.1 %); the model at tt without
        noise or mismatch (60.5 dB, DNL below 0.1 LSB).
-     - met on the schematic: worst 0.00003 % at tt, 0.00024 % at ff_hot (``signoff sim signoff/sar_adc.toml dac_bitstep``) and at most 0.0017 % at the crossings (doc/crossings.md); the model part is not built yet (signoff/pending).
+     - met on the schematic: worst 0.00003 % at tt, 0.00024 % at ff_hot (``signoff sim signoff/sar_adc.toml dac_bitstep``) and at most 0.0017 % at the crossings (doc/crossings.md); the model at tt without noise or mismatch gives 61.3 dB and DNL 0.004 LSB (model, ``signoff sim signoff/sar_adc.toml model --corner ff_hot``; the same line at each corner).
    * - R2
      - The comparator could not hold its decision
      - Both VCDC outputs rise in every evaluation; a NOR latch or a bare mutex loses the decision at
@@ -61,7 +61,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - major
      - The model takes the sampling transfer from a sample-and-hold deck at the corner.
      - ``agreement`` at every corner.
-     - not built yet: the model and its agreement bench stand in signoff/pending.
+     - met: code_diff_lsb 0 at tt (model against the schematic core with the extracted comparator, ``signoff sim signoff/sar_adc.toml agreement --corner tt``); the model's transfer carries a held gain of 1.0025 and a top-plate attenuation of 0.967 from the sample-and-hold deck.
    * - R6
      - The test-mode sweep broke CI's time
      - 401 full-core periods a sample, three samples: hours of CPU.
@@ -91,7 +91,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - minor
      - Power budget 2.2 uW with 1.8 uW of reserve; DAC mismatch noise 0.3 mV for a 0.78 mV total.
      - The model prints each noise term beside sndr_db.
-     - not built yet (the model).
+     - met: noise_quantisation_mv 0.564, noise_sampling_mv 0.206 / 0.197 / 0.069, noise_dac_mismatch_mv 0.256 / 0.285 / 0.273, noise_comparator_mv 0.157 / 0.131 / 0.170, noise_ktc_mv 0.084 / 0.077 / 0.095 beside sndr_db 59.78 / 59.60 / 60.11 at tt / ss_cold / ff_hot (model, ``signoff sim signoff/sar_adc.toml model``).
    * - C1
      - The SNDR model cannot see an odd-order bow of the sampled voltage
      - A bow k (x - x^3) is zero at -0.9, 0 and +0.9 V; 1 LSB of it takes SNDR from about 58 to
@@ -100,7 +100,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - The sample-and-hold deck reads thirteen levels and the residues on their balancing codes; the
        model applies a fitted curve of at least third order (doc/model.md).
      - The model's test with a planted bow; the model's sample-and-hold deck.
-     - deck built, model not yet: on the schematic core with the extracted comparator the bow k is -0.49 / -0.57 / -0.10 LSB beside a held gain of 1.0025 / 1.0019 / 1.0033 at tt / ss_cold / ff_hot (``signoff sim`` of ``hold`` at each corner on a configuration equal to the project's with the deck added); the model's fit and its test stand in signoff/pending (review_odd_order_bow).
+     - fixed: on the schematic core with the extracted comparator the bow k is -0.49 / -0.57 / -0.10 LSB beside a held gain of 1.0025 / 1.0019 / 1.0033 at tt / ss_cold / ff_hot (``signoff sim`` of ``hold`` at each corner on a configuration equal to the project's with the deck added); the model fits a cubic to the thirteen points (rms residual 0.014 LSB at tt) and prints its distortion as noise_sampling_mv, 0.21 mV at tt; the planted-bow test passes (tests/test_sar.py, ``make test``).
    * - C2
      - In precharge the mutex can grant the losing side and overwrite the held decision
      - When the winner's request falls first, the bare mutex grants the loser and CMP flips after

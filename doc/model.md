@@ -1,51 +1,69 @@
-# Behavioural model: description
+# Behavioural model
 
-Status: **not built yet.** This page holds the rules that the model must follow when it is built;
-its rows (model_sndr, model_agreement, model_sndr_typ, model_dnl, model_inl) stand in
-signoff/pending until then. What exists of model/ today is the conversion analysis behind the
-convert bench (model/codes.py), the offset extractor (model/offset.py) and the test-mode bench
-(model/testmode.py).
+The model (model/sar.py) is a 10-bit Vcm-based differential SAR conversion whose parameters come from
+block decks run at the sign-off corner (model/blocks.py). Two command benches use it: `model`, which
+estimates SNDR, DNL and INL, and `agreement`, which compares its DC codes with the transistor converter's.
+`make model FIN=1.1k` runs the model bench at typical and prints its figures.
 
-## What it will compute
+## Equations
 
-`make model FIN=1.1k` and the command bench `model` run block decks at the corner, then the
-model: a 10-bit Vcm-based SAR conversion of a 1.1 kHz sine at -1 dBFS, with
+The top plates hold the input through the measured sampling transfer. In DAC volts (the DAC voltage that
+balances it) the held input is
 
-- the DAC's bit weights from the bit-step deck (top-plate parasitics included), and unit-capacitor
-  mismatch drawn at 1 % / sqrt(area in um^2) per unit (16 fixed seeds, the worst printed);
-- the sampling transfer from the sample-and-hold deck (see the rule below);
-- the comparator's offset from the comp_offset deck and its input-referred noise from the .noise
-  estimate (an estimate, and marked so);
-- kT/C of the array and quantisation.
+    x = transfer(vin) + n_ktc,        n_ktc ~ N(0, sqrt(2 k T / C_total) / a)
 
-It prints sndr_db (an estimate), dnl_lsb, inl_lsb, and each noise term beside sndr_db.
+where a = C_array / C_total is the top plates' attenuation of the DAC. Bit k (k = 0..8) of a side is C_k, and
+C_array = C_0 + ... + C_8 + C_dummy. Once the decisions down to bit k have set their capacitors, the DAC holds
 
-## Rule: the sampling transfer is a fitted curve, not a gain and an offset
+    D = sum_k s_k (VREF - VCM) (C_kP / C_arrayP + C_kN / C_arrayN),     s_k = +1 for d = 1, -1 for d = 0
 
-An odd bow of the held voltage, k (x - x^3) with x = Vin / 0.9 V (the sampling switch's charge
-injection, the input pair's voltage-dependent gate capacitance), is zero at -0.9, 0 and +0.9 V. A
-model fed from those three points alone would miss its third harmonic (about 0.65 LSB for a 1 LSB
-bow, enough to take SNDR from about 58 dB to about 54.5 dB at -1 dBFS). So:
+and bit cycle Bk decides
 
-1. The sample-and-hold deck (below) reads the held differential voltage TOPP - TOPN after SMP falls
-   at thirteen inputs from -0.9 to +0.9 V, and the residue left when the DAC steps that balance each
-   are set.
-2. The model fits held voltage against input with a polynomial of at least third order (odd and
-   even terms) and applies that curve to every sample of its sine, not only its gain and offset.
-3. A test of the model plants a bow that is zero at -0.9, 0 and +0.9 V and checks that sndr_db
-   drops by the expected amount (and that a model using only gain and offset would not see it).
+    d_k = [ x - D + (v_os + n_cmp) / a >= 0 ],      code = sum_k d_k 2^k
 
-## The sample-and-hold deck
+The decision of Bk sets capacitor k-1; B0's sets none. The comparator's offset v_os and noise n_cmp act at
+the top plates, hence the division by a. An ideal converter (binary capacitors, a = 1, transfer(vin) = vin)
+gives code = floor((vin + 1 V) / LSB).
 
-benches/hold.sp holds sar_core (both sampling switches, both arrays, the comparator) with the
-comparator's clock held low, so that the comparator loads the top plates and does nothing else. RST,
-SMP, UP[8:0] and DN[8:0] are logic levels through 1 kOhm with 5 ns edges, and the inputs are
-VCM +- VIN/2 through 10 kOhm each. Each input starts from power-up, with R and S one 2.4 MHz period
-each. The held differential is read 100 ns after SMP's 50 % fall. Then every bit of the balancing
-code is set at once, as the controller would have set it (the decision of bit k sets DN[k-1] = d and
-UP[k-1] = !d), and the residue is read 300 ns later. The balancing code is the ideal SAR result for
-VIN (1 + g), where the deck parameter g (default 0.037) is the converter's gain error from the convert
-bench at tt, so that the residue stays within a few LSB. The DAC voltage applied is held - residue.
+## Block figures
+
+| Block | Deck | What the model takes |
+|---|---|---|
+| DAC | benches/dac_bitstep.sp | C_0 and the ratios C_k / C_0 (the dummy is one unit, C_0) |
+| Sampling | benches/hold.sp | held TOPP - TOPN, the balancing code and its residue at 13 inputs (below) |
+| Comparator offset | benches/comp_offset.sp | offset_mv, the systematic offset (no mismatch at a corner) |
+| Comparator noise | benches/comp_noise.sp | noise_mv, a .noise estimate at the branch nodes' held operating point |
+| Unit capacitor | the sign-off netlist | W and L of the unit, for its mismatch sigma |
+
+From the hold deck's points j: with D_j the DAC voltage of code c_j, the plates see
+
+    h_j - r_j = a D_j
+
+so a is the least-squares ratio over the points, and the input that the DAC balances is x_j = D_j + r_j / a.
+The sampling transfer is a least-squares polynomial of x_j against vin_j, of third order (every power up to
+three); its rms residual over the points is printed.
+
+### The transfer is a fitted curve, not a gain and an offset
+
+An odd bow of the held voltage, k (u - u^3) with u = vin / 0.9 V (the sampling switch's charge injection, the
+input pair's voltage-dependent gate capacitance), is zero at -0.9, 0 and +0.9 V. A model fed from those three
+points alone would miss its third harmonic (about 0.65 LSB for a bow of 1 LSB at its peak, enough to take SNDR
+from about 58 dB to about 54.5 dB at -1 dBFS). The hold deck therefore reads thirteen inputs, 0, +-0.05,
++-0.1, +-0.16, +-0.3, +-0.6 and +-0.9 V, the small ones in the region where each side sits near 0.5 V and the
+sampling switch is weakest, and the model applies the whole fitted curve to every sample. A test plants a bow
+that is zero at those three inputs and checks that SNDR falls by its third harmonic, and that a straight line
+through the three points sees none of it (tests/test_sar.py).
+
+### The sample-and-hold deck
+
+benches/hold.sp holds sar_core (both sampling switches, both arrays, the comparator) with the comparator's
+clock held low, so that the comparator loads the top plates and does nothing else. RST, SMP, UP[8:0] and
+DN[8:0] are logic levels through 1 kOhm with 5 ns edges, and the inputs are VCM +- VIN/2 through 10 kOhm each.
+Each input starts from power-up, with R and S one 2.4 MHz period each. The held differential is read 100 ns
+after SMP's 50 % fall. Then every bit of the balancing code is set at once, as the controller would have set
+it (the decision of bit k sets DN[k-1] = d and UP[k-1] = !d), and the residue is read 300 ns later. The
+balancing code is the ideal SAR result for VIN (1 + g), with the deck parameter g = 0.037 near the converter's
+gain error, so that the residue stays within a few LSB; any code serves, since the model reads its residue.
 
 | Figure | Unit | Meaning |
 |---|---|---|
@@ -54,27 +72,38 @@ bench at tt, so that the residue stays within a few LSB. The DAC voltage applied
 | code_K | | the balancing code, offset binary, its MSB the sign decision |
 | residue_K | V | TOPP - TOPN 300 ns after the code is set |
 
-A read that finds nothing fails the run, which then prints no figure. The results below are from
-`signoff sim` of the deck at each corner on a configuration equal to the project's with the deck
-added as a bench: the switches and arrays are schematic, the comparator extracted. Fits are least
-squares over the thirteen points, with x = VIN / 0.9 V and 1 LSB = 2.0 V / 1024.
+A read that finds nothing fails the run, which then prints no figure.
 
-| Result | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Gain of held against VIN, straight line | 1.00249 | 1.00189 | 1.00329 |
-| Largest residual of that line, odd in VIN | 0.13 LSB | 0.21 LSB | 0.07 LSB |
-| Bow k in k (x - x^3), fitted beside the line | -0.49 LSB | -0.57 LSB | -0.10 LSB |
-| Largest residual of a cubic | 0.025 LSB | 0.16 LSB | 0.05 LSB |
-| DAC attenuation a, (held - residue) against the ideal (code - d0 - 511) VREF / 512, d0 the code's LSB | 0.96718 | 0.96988 | 0.96395 |
-| C_total / C_array = 1 / a | 1.0339 | 1.0311 | 1.0374 |
-| Gain of held against a (compare the convert bench's gain error) | 1.0365 | 1.0330 | 1.0408 |
-| Residues | -0.97 to +0.71 LSB | -1.65 to +1.65 LSB | -2.55 to +2.55 LSB |
-| Wall time, one ngspice thread, two runs | 108 and 114 s | 114 and 136 s | 95 and 133 s |
+## Mismatch, noise and the estimate
 
-At ss_cold the held values at +-0.05 and +-0.1 V lie 0.3 mV (0.15 to 0.16 LSB) closer to zero than
-after an S of five periods (a copy of the deck with the longer S, run at ss_cold and not kept): each side
-sits near 0.5 V, where the sampling switch is weakest (design review, case D3), and does not settle
-fully in one period. A cubic does not follow this step near zero. The deck's step control (steps of
-at most 20 ns, the default truncation-error bound) reads within 0.02 LSB of steps of at most 5 ns with
-trtol 1, in about half the time (tt, all points; ss_cold, seven points).
+The model bench draws 16 fixed-seed converters (seeds 0 to 15). Each unit capacitor of both arrays is drawn
+with the relative sigma 1 % / sqrt(W L / um^2), the kit's MIM matching figure as its ngspice capacitor library
+states it (section "Typical with mismatch modeling"): a bit of 2^k units gets 1 / sqrt(2^k) of it, each side its
+own draws. The project row dac_unit_sigma shows that the kit's mismatch models give this sigma in the bit-step
+deck. The comparator's offset is drawn about the deck's systematic offset with a sigma of 5 mV, the
+specification's bound on it; it moves the codes but not the SNDR. Each draw converts a coherent record of
+8192 samples at 200 kS/s, a -1 dBFS sine in bin 45 (1098.63 Hz for FIN = 1.1k; the bin is the odd one nearest
+FIN), with kT/C and comparator noise, and a noiseless ramp of 256 points a nominal LSB over +-1.1 V for DNL
+and INL (endpoint fit of the transitions, codes 1 to 1022).
 
+| Figure | Meaning |
+|---|---|
+| sndr_db | the worst draw's SNDR, no window; an estimate, since the comparator's noise comes from .noise |
+| dnl_lsb, inl_lsb | the largest magnitudes over the 16 draws |
+| noise_quantisation_mv | LSB / sqrt(12) |
+| noise_sampling_mv | the fitted transfer's distortion: the nominal converter's noiseless error above that of the same converter with a straight-line transfer |
+| noise_dac_mismatch_mv | the worst draw's noiseless error above the nominal converter's |
+| noise_comparator_mv | the comp_noise estimate, referred to the input |
+| noise_ktc_mv | sqrt(2 k T / C_total), referred to the input |
+| noise_total_mv | the worst draw's error, from its SNDR |
+
+Where a difference of error powers falls below zero the term is printed as 0. The worst draw's spectrum and
+the worst-DNL draw's DNL and INL are written to spectrum.csv and linearity.csv in the bench's run folder, for
+the datasheet.
+
+## Agreement
+
+The agreement bench runs benches/convert.sp with its twelve DC conversions alone (`.param nconv = 12`) on the
+transistor converter, the comparator as signoff simulates it, and the model of the same corner with no noise
+and no mismatch, the systematic offset included, on the inputs that the deck printed at its sampling instants:
+code_diff_lsb is the largest |code_model - code_transistors|.

@@ -2,9 +2,9 @@
 
 Two decks draw one mismatch sample (signoff's header carries the seed):
   core deck    sar_core (sar_comp its first instance) + sar_ctrl through d_cosim, TEST held high. Once test mode
-               is on, each clock period holds one DC input step and gives one decision on TOUT. A coarse staircase
-               of 1 mV steps over +-20 mV, then a fine one of 0.05 mV steps over the coarse bracket; the offset
-               extractor reads the two streams together.
+               is on, each DC input level gives a decision on TOUT. A bisection in one transient: -25 and +25 mV,
+               then ten halvings of the bracket to 0.049 mV, each level held two periods; the offset extractor
+               reads the stream of levels and decisions.
   direct deck  the comp_offset bench (sar_comp its first instance), its bisection to 0.05 mV.
 Each deck prints the threshold-voltage draw of every device of the comparator's input pair; the bench fails if
 they differ, since the two offsets would then be of two different comparators. The pair is found in the sign-off
@@ -27,13 +27,13 @@ import numpy as np
 from . import BRANCH_NETS, COMPARATOR, INPUT_PORTS
 from .netlist import NetlistError, find_net, flatten, read
 from .offset import ExtractError, transition
-from .spice import VALUE, BenchError, plain_deck, run_deck
+from .spice import VALUE, BenchError, plain_deck, run_deck, values
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_S = 1 / 2.4e6
 LEAD_PERIODS = 15          # reset (3) and the first, normal conversion (12): test mode starts at the second R
-COARSE_MV = (-20.0, 20.0, 1.0)
-FINE_STEP_MV = 0.05
+SEARCH_END_MV = 25.0       # the search's ends, as in the direct deck
+SEARCH_STEPS = 10          # halvings of the 50 mV bracket: 0.049 mV
 MAX_PERIODS = 100          # full-core periods a deck may take
 
 
@@ -117,16 +117,9 @@ def draw_probe(instance, device):
     return f"@n.{instance}.{device}.nsg13_lv_nmos[delvto]"
 
 
-def core_deck(levels_mv, header, netlist, pair, max_periods=MAX_PERIODS):
-    """The core deck of one staircase. The search's decks keep to MAX_PERIODS; the tester's full sweep
-    (max_periods=None) may run longer."""
-    periods = LEAD_PERIODS + len(levels_mv) + 2
-    if max_periods is not None and periods > max_periods:
-        raise ValueError(f"{len(levels_mv)} steps, {LEAD_PERIODS} lead-in and 2 closing periods exceed {max_periods} periods")
-    reads = "\n".join(
-        f"meas tran tout_{p} find v(tout) at={t:.10g}\necho \"decision_{p} = $&tout_{p}\"" for p, t in enumerate(read_times(levels_mv)))
-    draws = "\n".join(f"print {draw_probe('xcore.xcomp', device)}" for device in pair)
-    return f"""* sar_adc test mode: one DC input step a period, TEST high
+def core_circuit(header, netlist, inputs):
+    """The whole core in test mode, its controller through d_cosim, with the two input sources given."""
+    return f"""* sar_adc test mode, TEST high
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/circuits/sar_core.sp"
@@ -137,8 +130,7 @@ vdda vdda 0 pwl(0 0 100n {{vdd}})
 vddd vddd 0 pwl(0 0 100n {{vdd}})
 vref vref 0 pwl(0 0 100n {{vref}})
 vcm vcm 0 pwl(0 0 100n {{vcm}})
-vinp_src inp_src 0 pwl({stimulus_pwl(levels_mv, +1)})
-vinn_src inn_src 0 pwl({stimulus_pwl(levels_mv, -1)})
+{inputs}
 rinp inp_src vinp 10k
 rinn inn_src vinn 10k
 vclk clk_src 0 pulse(0 {{vdd}} {PERIOD_S / 2:.10g} 5n 5n {PERIOD_S / 2 - 5e-9:.10g} {PERIOD_S:.10g})
@@ -147,12 +139,83 @@ vrstn rstn_src 0 pwl(0 0 {1.25 * PERIOD_S:.10g} 0 {1.25 * PERIOD_S + 5e-9:.10g} 
 rrstn rstn_src rst_n 50
 vtest test_src 0 {{vdd}}
 rtest test_src test 50
-.tran 5n {periods * PERIOD_S:.10g} 0 50n
+"""
+
+
+def core_deck(levels_mv, header, netlist, pair, max_periods=MAX_PERIODS):
+    """The core deck of one staircase, one DC level a period. The tester's full sweep (max_periods=None) may run
+    past the search's budget of MAX_PERIODS."""
+    periods = LEAD_PERIODS + len(levels_mv) + 2
+    if max_periods is not None and periods > max_periods:
+        raise ValueError(f"{len(levels_mv)} steps, {LEAD_PERIODS} lead-in and 2 closing periods exceed {max_periods} periods")
+    reads = "\n".join(
+        f"meas tran tout_{p} find v(tout) at={t:.10g}\necho \"decision_{p} = $&tout_{p}\"" for p, t in enumerate(read_times(levels_mv)))
+    draws = "\n".join(f"print {draw_probe('xcore.xcomp', device)}" for device in pair)
+    inputs = (f"vinp_src inp_src 0 pwl({stimulus_pwl(levels_mv, +1)})\n"
+              f"vinn_src inn_src 0 pwl({stimulus_pwl(levels_mv, -1)})")
+    return f"""{core_circuit(header, netlist, inputs)}.tran 5n {periods * PERIOD_S:.10g} 0 50n
 .control
 save v(tout) v(ckc) v(vdda)
 run
 {draws}
 {reads}
+.endc
+.end
+"""
+
+
+def search_deck(header, netlist, pair):
+    """The search in one transient: the ends -SEARCH_END_MV and +SEARCH_END_MV, then SEARCH_STEPS halvings of the
+    bracket. Each level is held for two periods, since its decision shows on TOUT 1.5 periods after it is set;
+    the run stops 10 ns after a falling edge, the DC input sources are altered, and the run resumes, so the
+    sample's mismatch and the converter's state carry on. The input steps through the 10 kOhm resistors."""
+    steps = 2 + SEARCH_STEPS
+    periods = LEAD_PERIODS + 2 * steps + 1
+    if periods > MAX_PERIODS:
+        raise ValueError(f"{steps} levels of two periods and {LEAD_PERIODS} lead-in exceed {MAX_PERIODS} periods")
+    draws = "\n".join(f"print {draw_probe('xcore.xcomp', device)}" for device in pair)
+    start = LEAD_PERIODS * PERIOD_S + 10e-9
+    inputs = "vinp_src inp_src 0 dc {vcm}\nvinn_src inn_src 0 dc {vcm}\n.csparam vcm_v = {vcm}\n.csparam vdd_v = {vdd}"
+    return f"""{core_circuit(header, netlist, inputs)}.tran 5n {periods * PERIOD_S:.10g} 0 50n
+.control
+save v(tout) v(ckc) v(vdda)
+set lo = {-SEARCH_END_MV}
+set hi = {SEARCH_END_MV}
+stop when time > {start:.10g}
+run
+{draws}
+let k = 0
+while k < {steps}
+  let level = ($lo + $hi)/2
+  if k = 0
+    let level = {-SEARCH_END_MV}
+  end
+  if k = 1
+    let level = {SEARCH_END_MV}
+  end
+  let vp = vcm_v + level*0.5e-3
+  let vn = vcm_v - level*0.5e-3
+  alter vinp_src = $&vp
+  alter vinn_src = $&vn
+  let tnext = {start:.10g} + (2*k + 2)*{PERIOD_S:.10g}
+  set tn = "$&tnext"
+  delete all
+  stop when time > $tn
+  resume
+  let tread = {LEAD_PERIODS * PERIOD_S:.10g} + (2*k + 1.5)*{PERIOD_S:.10g}
+  let d = -99
+  meas tran d find v(tout) at=$&tread
+  echo "level_$&k = $&level"
+  echo "decision_$&k = $&d"
+  if k > 1
+    if d > vdd_v/2
+      set hi = "$&level"
+    else
+      set lo = "$&level"
+    end
+  end
+  let k = k + 1
+end
 .endc
 .end
 """
@@ -204,19 +267,22 @@ class Stream:
     decisions: list
 
 
+def levels(log, count):
+    """The search's levels in mV, in order."""
+    found = values(log)
+    missing = [k for k in range(count) if f"level_{k}" not in found]
+    if missing:
+        raise BenchError(f"the search deck printed no level_{missing[0]}")
+    return [found[f"level_{k}"] for k in range(count)]
+
+
 def search(header, netlist, pair, folder):
-    coarse = list(staircase(*COARSE_MV))
-    log = run_deck(core_deck(coarse, header, netlist, pair), "core_coarse", folder)
-    stream = Stream(coarse, decisions(log, len(coarse)))
-    drawn = draws(log, len(pair))
-    bracket = transition(stream.levels, stream.decisions)
-    fine = list(staircase(bracket.below, bracket.above, FINE_STEP_MV))
-    log = run_deck(core_deck(fine, header, netlist, pair), "core_fine", folder)
-    if draws(log, len(pair)) != drawn:
-        raise BenchError("the coarse and fine core decks drew different mismatch")
-    stream.levels += fine
-    stream.decisions += decisions(log, len(fine))
-    return stream, drawn
+    log = run_deck(search_deck(header, netlist, pair), "core_search", folder)
+    count = 2 + SEARCH_STEPS
+    stream = Stream(levels(log, count), decisions(log, count))
+    if stream.decisions[:2] != [0, 1]:
+        raise BenchError(f"TOUT is not 0 at {-SEARCH_END_MV} mV and 1 at {SEARCH_END_MV} mV: the offset lies outside the search")
+    return stream, draws(log, len(pair))
 
 
 def main(argv=None):

@@ -121,3 +121,37 @@ def test_controller_lines_name_the_built_image_and_fail_without_it(tmp_path, mon
     (tmp_path / "benches" / "ctrl_cosim.inc").write_text('sim_args=["build/rtl/sar_ctrl.vvp"]\n')
     with pytest.raises(testmode.BenchError):
         testmode.controller()                      # no root to write in: garbled include
+
+
+def test_search_deck_bisects_in_one_transient_within_budget():
+    deck = testmode.search_deck("h", "n", ["x1.xmip"])
+    periods = testmode.LEAD_PERIODS + 2 * (2 + testmode.SEARCH_STEPS) + 1
+    assert periods <= testmode.MAX_PERIODS
+    assert f".tran 5n {periods * testmode.PERIOD_S:.10g} 0 50n" in deck
+    assert "alter vinp_src = $&vp" in deck and "alter vinn_src = $&vn" in deck
+    assert deck.count("resume") == 1 and "delete all" in deck
+    assert "print @n.xcore.xcomp.x1.xmip.nsg13_lv_nmos[delvto]" in deck
+    # 50 mV halved ten times: the search's last bracket is under 0.05 mV
+    assert 2 * testmode.SEARCH_END_MV / 2 ** testmode.SEARCH_STEPS < 0.05
+
+
+def test_levels_are_read_in_order_and_must_all_be_there():
+    log = "level_0 = -25\ndecision_0 = 0\nlevel_1 = 25\nlevel_2 = 0\n"
+    assert testmode.levels(log, 3) == [-25.0, 25.0, 0.0]
+    with pytest.raises(BenchError, match="level_3"):
+        testmode.levels(log, 4)
+
+
+def test_search_needs_both_ends(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    count = 2 + testmode.SEARCH_STEPS
+    def log(first, second):
+        lines = [f"level_{k} = {v}\ndecision_{k} = {d}" for k, (v, d) in enumerate(
+            [(-25, first), (25, second)] + [(0.0, 0.0)] * (count - 2))]
+        return "\n".join(lines) + "\n@n.xcore.xcomp.x1.nsg13_lv_nmos[delvto] = 1e-3\n"
+    monkeypatch.setattr(testmode, "run_deck", lambda *a: log(0.0, 1.2))
+    stream, drawn = testmode.search("h", "n", ["x1"], tmp_path)
+    assert stream.decisions[:2] == [0, 1] and drawn == [1e-3]
+    monkeypatch.setattr(testmode, "run_deck", lambda *a: log(1.2, 1.2))
+    with pytest.raises(BenchError, match="outside"):
+        testmode.search("h", "n", ["x1"], tmp_path)

@@ -318,3 +318,17 @@ copies with tout_q and dout_q left out now give 4 and 40.
 *Cause:* Icarus Verilog 13 returns a wrong $countones of a function's result inside automatic tasks that run
 concurrently under fork; the same call on a variable, or in a single task, is right.
 *Fix:* the bench counts with a function of its own.
+
+## testmode: two staircases of 96 full-core periods a sample
+
+*Failed:* with the model and agreement benches added, the sign-off run's processor time (about 235 minutes)
+no longer fitted in CI's 30 minutes on 8 cores; testmode took about 10 minutes a sample, of which the coarse
+(41 levels over +-20 mV) and fine (about 21 levels) staircases were 58 and 38 full-core periods.
+*Cause:* a staircase spends a period on every level whether or not its decision narrows the bracket.
+*Fix:* a bisection in one transient. The run stops 10 ns after a falling edge, the DC input sources are
+altered to the next level, and the run resumes, so the sample and the converter's state carry on; each level
+is held two periods, since its decision shows on TOUT 1.5 periods after it is set. -25 mV, +25 mV and ten
+halvings take 40 periods. At tt the three samples give offset_diff_mv 0.147, 0.049 and 0.000, against
+0.152, 0.030 and 0.030 of the staircases, in 13 minutes of processor time for the three (`signoff sim
+signoff/sar_adc.toml testmode --corner tt --samples 3`, extracted comparator). `make testmode` keeps the
+tester's staircase.

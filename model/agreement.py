@@ -3,7 +3,7 @@
 The convert deck (sar_core on transistors, the comparator as signoff simulates it, the controller through d_cosim)
 runs its twelve DC conversions alone; the model of this corner (model.blocks: the same block decks as the model
 bench, with no noise and no mismatch, the comparator's systematic offset included) converts the inputs that the
-deck printed at its sampling instants.
+deck printed at its sampling instants. The block decks run while the convert deck does.
     code_diff_lsb = max over the twelve of |code_model - code_transistors|
 """
 
@@ -16,7 +16,7 @@ from . import blocks
 from .codes import AnalysisError, record_from_log
 from .netlist import NetlistError
 from .sar import ModelError
-from .spice import BenchError, corner_parameter, plain_deck, run_deck, signoff_environment
+from .spice import BenchError, Deck, corner_parameter, plain_deck, signoff_environment
 
 DC_CONVERSIONS = 12
 
@@ -39,11 +39,17 @@ def code_diff(model_codes, deck_codes):
 def main(argv=None):
     try:
         header, netlist, folder = signoff_environment()
-        record = record_from_log(run_deck(convert_deck(header, netlist), "convert", folder))
+        vstep = corner_parameter("vref") - corner_parameter("vcm")
+        temperature = corner_parameter("temp") + 273.15
+        convert = Deck(convert_deck(header, netlist), "convert", folder)
+        try:
+            model, _, _ = blocks.converter(header, netlist, folder, vstep, temperature, noise=False)
+        except BaseException:
+            convert.stop()
+            raise
+        record = record_from_log(convert.result())
         if len(record.dc_vin) != DC_CONVERSIONS:
             raise BenchError(f"the convert deck printed {len(record.dc_vin)} DC conversions, not {DC_CONVERSIONS}")
-        vstep = corner_parameter("vref") - corner_parameter("vcm")
-        model, _, _ = blocks.converter(header, netlist, folder, vstep, corner_parameter("temp") + 273.15, noise=False)
         model_codes = model.convert(np.array(record.dc_vin), noisy=False)
         deck_codes = np.rint(record.dc_code).astype(int)
         for vin, ours, theirs in zip(record.dc_vin, model_codes, deck_codes):

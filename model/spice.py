@@ -43,19 +43,35 @@ def corner_parameter(name, default=None):
         raise BenchError(f"SIGNOFF_{name.upper()} is no number: {text!r}") from None
 
 
+class Deck:
+    """One deck started in folder (name.sp, name.log); result() waits for it and returns its log, or fails on any
+    error line or exit code."""
+
+    def __init__(self, text, name, folder):
+        folder = Path(folder)
+        self.name, self.log = name, folder / f"{name}.log"
+        (folder / f"{name}.sp").write_text(text)
+        with open(self.log, "w") as out:
+            self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+                                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+    def result(self):
+        code = self.process.wait()
+        text = self.log.read_text(errors="replace")
+        bad = FAILURE.search(text)
+        if code != 0 or bad:
+            raise BenchError(f"{self.name} deck failed ({bad[0].strip() if bad else f'exit {code}'}); see {self.log}")
+        return text
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
 def run_deck(text, name, folder):
-    """Runs one deck in folder (name.sp, name.log); returns its log, or fails on any error line or exit code."""
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = FAILURE.search(text)
-    if code != 0 or bad:
-        raise BenchError(f"{name} deck failed ({bad[0].strip() if bad else f'exit {code}'}); see {log}")
-    return text
+    """Runs one deck in folder and returns its log (Deck.result)."""
+    return Deck(text, name, folder).result()
 
 
 def values(log):

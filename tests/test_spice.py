@@ -53,3 +53,13 @@ def test_run_deck_fails_on_an_error_line(tmp_path):
     assert spice.values(good)["va"] == pytest.approx(1.0)
     with pytest.raises(BenchError):
         spice.run_deck("* bad\nv1 a 0 1\nxbad a 0 nosuchcell\n.control\nop\n.endc\n.end\n", "bad", tmp_path)
+
+
+def test_a_deck_runs_beside_others_and_can_be_stopped(tmp_path):
+    slow = spice.Deck("* slow\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1n\n.control\ntran 1n 2m\n.endc\n.end\n", "slow", tmp_path)
+    quick = spice.run_deck("* quick\nv1 a 0 2\nr1 a 0 1k\n.control\nop\nlet va = v(a)\nprint va\n.endc\n.end\n",
+                           "quick", tmp_path)
+    assert spice.values(quick)["va"] == pytest.approx(2.0)
+    slow.stop()
+    with pytest.raises(BenchError):
+        slow.result()

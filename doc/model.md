@@ -106,4 +106,6 @@ the datasheet.
 The agreement bench runs benches/convert.sp with its twelve DC conversions alone (`.param nconv = 12`) on the
 transistor converter, the comparator as signoff simulates it, and the model of the same corner with no noise
 and no mismatch, the systematic offset included, on the inputs that the deck printed at its sampling instants:
-code_diff_lsb is the largest |code_model - code_transistors|.
+code_diff_lsb is the largest |code_model - code_transistors|. The block decks
+run while the convert deck does, two ngspice runs of one thread each, so that the bench takes the convert
+deck's time.

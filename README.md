@@ -69,6 +69,18 @@ The droop row is missed through the comparator input pair's gate current at ff a
 with its figures, as do the two rows that the crossings missed for the same cause (doc/crossings.md). The crossings
 of the specification's ranges that no locked corner holds (`make crossings`) are recorded in doc/crossings.md.
 
+## Model
+
+model/sar.py is the behavioural model, a Vcm-based SAR conversion whose parameters come from block decks run at the
+sign-off corner (doc/model.md gives its equations): the DAC's bit capacitors from the bit-step deck, the sampling
+transfer as a cubic fitted to the sample-and-hold deck's thirteen inputs (benches/hold.sp, with the top plates'
+attenuation of the DAC from the residues on the balancing codes), the comparator's offset and its .noise estimate,
+kT/C of the array, and each unit capacitor's mismatch drawn with 16 fixed seeds at the kit's 1 % / sqrt(W L). The
+bench `model` prints sndr_db (the worst draw, an estimate), dnl_lsb and inl_lsb (the worst of the draws) and each
+noise term beside sndr_db; `make model FIN=1.1k` runs it at typical and names the record (8192 samples at
+200 kS/s, input bin 45, 1098.63 Hz). The bench `agreement` compares the model's DC codes with the transistor
+converter's at each corner.
+
 ## Comparator layout
 
 layout/sar_comp.py draws sar_comp with klayout.db on the kit's PCells (`make gds`) and writes

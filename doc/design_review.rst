@@ -61,7 +61,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - major
      - The model takes the sampling transfer from a sample-and-hold deck at the corner.
      - ``agreement`` at every corner.
-     - met: code_diff_lsb 0 at tt (model against the schematic core with the extracted comparator, ``signoff sim signoff/sar_adc.toml agreement --corner tt``); the model's transfer carries a held gain of 1.0025 and a top-plate attenuation of 0.967 from the sample-and-hold deck.
+     - met: code_diff_lsb 0 / 0 / 1 at tt / ss_cold / ff_hot (model against the schematic core with the extracted comparator, ``bash .ci/run`` on a clean clone of commit db31288); the model's transfer carries a held gain of 1.0025 and a top-plate attenuation of 0.967 from the sample-and-hold deck.
    * - R6
      - The test-mode sweep broke CI's time
      - 401 full-core periods a sample, three samples: hours of CPU.
@@ -69,7 +69,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - ``testmode`` searches to 0.05 mV in at most 100 full-core periods a deck; the full sweep is
        ``make testmode``.
      - Each bench's wall time from the sign-off logs; the whole CI under 30 minutes on 8 cores.
-     - testmode: two decks a sample within the 100-period budget, 3 samples at tt; the whole CI (``bash .ci/run`` on a clean clone, 8 cores) took 27 min 18 s and 27 min 22 s on its last two complete runs.
+     - testmode: one bisection deck of 40 full-core periods a sample, 3 samples at tt, about 6 minutes for the three; the whole CI (``bash .ci/run`` on a clean clone of commit db31288, 8 cores shared with two other simulations) took 46 min 12 s with the model and agreement benches added: the 30 minutes are not met (signoff/pending, ci_wall_time).
    * - R7
      - TEST changed mid-conversion corrupts codes
      - An asynchronous TEST edge can start a conversion without its sample.

@@ -28,7 +28,8 @@ the rest of the core are **schematic** (hand-written SPICE with estimated wire l
 acting through d_cosim where the whole core runs. signoff prints "met on the schematic" for every row of this
 configuration of kind models; its run records list sar_comp among the extracted cells and not among the
 schematic ones. Corners: tt 1.2 V 27 C; ss_cold ss 1.08 V 0 C, wcs passives; ff_hot ff 1.32 V 70 C, bcs passives.
-The model rows are not built yet (see signoff/pending).
+Every figure of the last sign-off run, with its limit, source and run, is in doc/datasheet.md, which
+`make datasheet` generates from that run; the table below names its runs row by row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
@@ -40,7 +41,7 @@ The model rows are not built yet (see signoff/pending).
 | Comparator decision at +-1 mV, held to the next evaluation | correct | correct | correct | correct | extracted; `signoff run signoff/sar_comp.toml` and CI |
 | Comparator output valid after the clock edge | 150 ns | 11.4 to 18.7 ns, the worst at ss_cold | | | extracted; `signoff sim signoff/sar_adc.toml comp_decide` |
 | Comparator offset sigma, 30 fixed-seed samples | 5 mV | 3.92 mV | 3.84 mV | 4.46 mV | extracted; `signoff sim ... comp_offset --samples 30 --corner CORNER` (`signoff sim ... comp_offset --samples 30 --corner CORNER`) at the others |
-| Test-mode offset against the direct bench, 3 samples | 1 mV | 0.152 mV, worst of 3 (least 0.030) | | | extracted comparator, schematic core with the earlier sar_sw; `signoff sim ... testmode --corner tt --samples 3` |
+| Test-mode offset against the direct bench, 3 samples | 1 mV | 0.147 mV, worst of 3 (least 0.000) | | | extracted comparator, schematic core; `bash .ci/run` on a clean clone of commit db31288 (the bisection search) |
 | Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.152 mV | 0.127 mV | 0.164 mV | extracted; `signoff sim ... comp_noise` |
 | Controller bench: failures, distinct codes checked | 0, >= 1024 | 0, 1024 | | | RTL, no corners; `make logic_bench` |
 | Controller reset test: outputs unknown after reset, TEST high and low | 0 | 0 | | | RTL in Icarus, no corners; `signoff sim signoff/sar_adc.toml logic_reset` |
@@ -56,8 +57,11 @@ The model rows are not built yet (see signoff/pending).
 | VCDC delay difference per mV, fitted over +-2 mV (stretch row, reported) | | 1135 ps/mV | 1688 ps/mV | 566 ps/mV | extracted; `signoff sim ... comp_delay --corner CORNER`, one corner after another (the background paper reports 69.3 ps/mV at its typical corner) |
 | Sampling: differential error left at the end of S (project row) | 0.25 LSB | 0.034 | 0.076 | 0.014 | schematic switches, DAC and comparator load; `signoff sim ... sample` before its truncation-error bound was set |
 | Sampling: memory of a previous sample at either extreme (project row) | 0.1 LSB | 0.002 | 0.015 | 0.019 | the same |
-| Hold droop over B9..B0, comparator clocked (project row) | 0.25 LSB | 0.30, missed | 0.15 | 2.30, missed | extracted comparator load, trtol 1; the last CI run |
-| SNDR, model agreement, DNL/INL (model) | 56 dB, 1 LSB | not built yet | | | |
+| Hold droop over B9..B0, comparator clocked (project row) | 0.25 LSB | 0.30, missed | 0.15 | 2.30, missed | extracted comparator load; `bash .ci/run` on a clean clone of commit db31288 |
+| SNDR at 1.1 kHz, -1 dBFS, worst of 16 mismatch draws (model, an estimate) | 56 dB (58 stretch at tt) | 59.77 dB | 59.60 dB | 60.11 dB | model from the block decks at each corner; `bash .ci/run` on a clean clone of commit db31288 |
+| DNL, INL: largest magnitudes over the draws (model; DNL a stretch row) | 0.5 LSB at tt | 0.25 LSB, 0.49 LSB | | | the same |
+| Model against transistors: DC codes, largest difference | 1 LSB | 0 | 0 | 1 | model against the schematic core with the extracted comparator; the same run |
+| Noise terms beside SNDR: quantisation, sampling curve, DAC mismatch, comparator, kT/C (model) | | 0.564, 0.206, 0.256, 0.157, 0.084 mV | | | model; `signoff sim signoff/sar_adc.toml model --corner tt` |
 
 The row dac_unit_sigma holds the kit's capacitor mismatch model to its figure, 1 % / sqrt(W L in um^2), or 0.833 %
 for the 1.2 um x 1.2 um unit. The figure is the draw of cap_cmim in the kit's ngspice capacitor library (section
@@ -139,13 +143,15 @@ separate OpenSTA session). The bench prints ctrl_power_uw = 12.80, the larger of
 ## Wall times
 
 On this machine, one ngspice thread a run: convert about 26 minutes a corner (the three in parallel), testmode
-about 9 minutes a sample, sample about 8 minutes a corner at the default truncation-error bound (its bound is now 1, which costs more), the model's sample-and-hold deck (benches/hold.sp) 95 to 136 s a corner, comp_delay about a minute a corner, dac_bitstep with 16 mismatch samples 52 s on two cores, the other block benches seconds to a minute, `signoff run
+about 4 to 6 minutes a sample with its bisection (about 9 with the earlier staircases), sample about 8 minutes a corner at the default truncation-error bound (its bound is now 1, which costs more), the model's sample-and-hold deck (benches/hold.sp) 95 to 136 s a corner, comp_delay about a minute a corner, dac_bitstep with 16 mismatch samples 52 s on two cores, the other block benches seconds to a minute, `signoff run
 signoff/sar_comp.toml` under a minute, logic_bench about 6 s, logic_reset under a second, the flow 138 s to 179 s on
-two threads. The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores)
-took 27 min 56 s on its last run, of the mended sample bench and layout build, and ended SIGNOFF OPEN for
-sar_adc (every failed row on signoff/pending) and SIGNOFF PASS for sar_comp; the two runs before it (27 min 18 s,
-27 min 22 s) ended SIGNOFF FAIL through the faults mended since (doc/design-notes.md). Those runs had no flow,
-reset test or controller fault yet.
+two threads. The whole CI (`bash .ci/run` on a clean clone of commit db31288 with an empty HOME, 8 cores) took 46 min 12 s
+and 245 minutes of processor time, with two simulations of another job sharing the machine, and ended SIGNOFF OPEN
+for sar_adc (only sample_droop failed, and it is on signoff/pending) and SIGNOFF PASS for sar_comp; both planted
+faults of sar_adc and both of sar_comp were caught. In that run convert took 35 min a corner, agreement up to
+23 min, sample up to 15 min, the model bench about 6 min a corner, testmode 6 min for its three samples and the
+flow 5 min (doc/datasheet.md, section Run record, lists every bench). The 30 minutes that CI aims at are not met;
+the row ci_wall_time on signoff/pending says why.
 
 ## On a fresh machine
 

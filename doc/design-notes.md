@@ -332,3 +332,17 @@ halvings take 40 periods. At tt the three samples give offset_diff_mv 0.147, 0.0
 0.152, 0.030 and 0.030 of the staircases, in 13 minutes of processor time for the three (`signoff sim
 signoff/sar_adc.toml testmode --corner tt --samples 3`, extracted comparator). `make testmode` keeps the
 tester's staircase.
+
+## sample: droop, second attempt, not yet in the product
+
+*Failed:* sample_droop (0.25 LSB) reads 0.30 LSB at tt and 2.30 LSB at ff_hot (`bash .ci/run` on a clean clone
+of commit db31288, extracted comparator).
+*Cause:* confirmed on operating points of one side of the input pair at ff, 1.32 V, 70 C with the gate at
+0.95 V: 3.26 nA of gate current with source and drain at 0 V, as each evaluation leaves them for about 190 ns
+a period, and under 0.002 nA with the drain at VDD and the source floating up in precharge. A tail that turns
+off after the decision still left 0.14 fC a period; a return to precharge after the decision left 0.001 fC.
+*Fix:* a self-timed precharge: a done gate in sar_arbiter, set once the hold latch has turned over and held
+until CK falls, and CKI = NOR(CKB, DONE) in sar_comp, drawn in a new row of the layout (14.04 x 27.65 um).
+Single runs give droop_lsb 0.122 / 0.161 / 0.084 at tt / ss_cold / ff_hot (`signoff sim signoff/sar_adc.toml
+sample --corner CORNER`, extracted comparator) and the comparator's own sign-off passes. It is not merged
+into the product yet: the converter's whole sign-off run with it has not been made.

@@ -10,8 +10,8 @@ comp_decide: sar_comp decisions at -1, +1, -1 mV, each after the opposite one, w
 * t_valid_ns: CK 50% to CMP's last 50% crossing before CK fall + hold, worst of the evaluations.
 * correct_half: the same check at -0.5, +0.5, -0.5 mV, each after the opposite decision.
 * correct_skew: the same check with a deliberate precharge skew of either sign: a bench current
-*   pulse (iskp or iskn, 200 uA for 5 ns from each CK fall) holds one VCDC output high, so in every
-*   other evaluation the winning branch's output falls before the losing one's.
+*   pulse (iskp or iskn, 200 uA for 5 ns from the start of each precharge) holds one VCDC output high,
+*   so in every other evaluation the winning branch's output falls before the losing one's.
 * The flop's hold time is taken as 0.5 ns: the kit's slow Liberty gives at most 0.31 ns for D.
 .param tper = 416.67n
 .param tck0 = 100n
@@ -50,12 +50,14 @@ xdut inp inn ck cmp vdda 0 sar_comp
 xckf ckf ck vddl 0 sg13g2_inv_1
 xff fq fqn ckf cmp vddl vddl 0 sg13g2_dfrbp_1
 * bench-only precharge skew (zero unless alterparam sets it)
-iskp 0 xdut.ap pwl(0 0 {tck0+0.5*tper} 0 {tck0+0.5*tper+0.2n} {iskp} {tck0+0.5*tper+5n} {iskp} {tck0+0.5*tper+5.2n} 0
-+ {tck0+1.5*tper} 0 {tck0+1.5*tper+0.2n} {iskp} {tck0+1.5*tper+5n} {iskp} {tck0+1.5*tper+5.2n} 0
-+ {tck0+2.5*tper} 0 {tck0+2.5*tper+0.2n} {iskp} {tck0+2.5*tper+5n} {iskp} {tck0+2.5*tper+5.2n} 0)
-iskn 0 xdut.an pwl(0 0 {tck0+0.5*tper} 0 {tck0+0.5*tper+0.2n} {iskn} {tck0+0.5*tper+5n} {iskn} {tck0+0.5*tper+5.2n} 0
-+ {tck0+1.5*tper} 0 {tck0+1.5*tper+0.2n} {iskn} {tck0+1.5*tper+5n} {iskn} {tck0+1.5*tper+5.2n} 0
-+ {tck0+2.5*tper} 0 {tck0+2.5*tper+0.2n} {iskn} {tck0+2.5*tper+5n} {iskn} {tck0+2.5*tper+5.2n} 0)
+* Each pulse starts with a precharge: when the comparator's buffered clock CKI falls, which the arbiter's
+* done gate makes happen soon after each decision, while CK is still high. ckd is CKI delayed by an RC
+* (7.2 ns, so it crosses VDD/2 5 ns later); a pulse flows while CKI is low and ckd still high.
+ecd ckd0 0 xdut.cki 0 1
+rcd ckd0 ckd 1k
+ccd ckd 0 7.2p
+bskp 0 xdut.ap i = {iskp}*(1 + tanh(({vdd/2} - v(xdut.cki))/0.02))*(1 + tanh((v(ckd) - {vdd/2})/0.02))/4
+bskn 0 xdut.an i = {iskn}*(1 + tanh(({vdd/2} - v(xdut.cki))/0.02))*(1 + tanh((v(ckd) - {vdd/2})/0.02))/4
 .ic v(xdut.x2.ql)={vdd} v(xdut.x2.qlb)=0
 
 .control
@@ -92,7 +94,10 @@ while run < 4
     reset
   end
   * steps of at most 1 ns: with longer quiet steps the skewed runs at ss_cold and ff_hot stopped on
-  * 'timestep too small' at the final time point, and at ff, 70 C, 1.08 V every run at the first edge
+  * 'timestep too small' at the final time point, and at ff, 70 C, 1.08 V every run at the first edge.
+  * A truncation-error bound of 1 (default 7), set after each reset, which restores the deck's options:
+  * with the self-timed precharge a run at ff_hot stopped on 'timestep too small' in a decision.
+  option trtol=1
   tran 0.005n 1370n 0 1n
   let ok = 1
   let twc = 0

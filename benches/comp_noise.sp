@@ -37,6 +37,9 @@ cq q 0 2f
 vmid mid 0 {vdd/2}
 lhp mid xdut.x1.xp 1e9
 lhn mid xdut.x1.xn 1e9
+* With CK held high the arbiter's done latch has two states: the operating point is steered to the
+* evaluating one (DONE low, CKI high) and checked before .noise.
+.nodeset v(xdut.done)=0
 
 .control
 let vh = 0.5*vddc
@@ -73,14 +76,19 @@ set fbwv = "$&fbw"
 * held operating point
 alter lhp 1e9
 alter lhn 1e9
-save v(xdut.x1.xp) v(xdut.x1.xn) v(xdut.x1.s)
+save v(xdut.x1.xp) v(xdut.x1.xn) v(xdut.x1.s) v(xdut.cki)
 op
 let vxp = v(xdut.x1.xp)
 let vxn = v(xdut.x1.xn)
 let vs = v(xdut.x1.s)
-print vxp vxn vs
+let vcki = v(xdut.cki)
+print vxp vxn vs vcki
 if abs(vxp - vh) > 5e-3 or abs(vxn - vh) > 5e-3
   echo comp_noise: a branch node is not held at VDD/2, no noise figure
+  quit 1
+end
+if vcki < 0.9*vddc
+  echo comp_noise: CKI of the noise instance is low, no noise figure
   quit 1
 end
 

@@ -118,10 +118,13 @@ set failed = 0
 foreach level $levels
   alterparam u = $level
   reset
-  * a tighter truncation-error bound than the default 7, set after each reset, which restores the
-  * deck's options: with the extracted comparator the level at 0.05 V stopped on 'timestep too small'
-  * in the clocked hold at ss_cold
-  option trtol=1
+  * a tighter truncation-error bound than the default 7 and a relative tolerance of 5e-5 (the
+  * configuration's is 1e-4), set after each reset, which restores the deck's options: with the
+  * extracted comparator the level at 0.05 V stopped on 'timestep too small' in the clocked hold at
+  * ss_cold, and with the self-timed precharge levels stopped at tt on a NaN from the solver at a
+  * clock edge. The tolerance also bounds the charge the integration loses on the floating top plate
+  * in each evaluation to well below the droop being measured.
+  option trtol=1 reltol=5e-5
   tran 1n $&tstopc 0 50n
   let vexp = vcmc + $level
   let h0 = -99

@@ -1,7 +1,7 @@
 * sar_arbiter: binary phase detector as an arbiter latch, Q = 1 when A rose before B
 * Devices and junctions (ad, as, pd, ps) as layout/sar_comp.py draws them: the two halves are mirror
 * images, except that the grant gate RB shares its supply diffusion with the output buffer.
-.subckt sar_arbiter A B CK Q VDD VSS
+.subckt sar_arbiter A B CK CKB Q DONE VDD VSS
 * mutex NAND1: N1 = NAND(A, N2); minimum devices, loaded only by the other NAND and a filter
 XM1A N1 A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=57f pd=0.68u as=0.102p ps=1.28u
 XM1B N1 N2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=57f pd=0.68u as=57f ps=0.68u
@@ -43,4 +43,22 @@ XL2D ML2 QL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=57f pd=0.68u as=57f ps=0
 XQP1 Q QLB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=57f pd=0.68u as=57f ps=0.68u
 XQP2 Q QLB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=57f pd=0.68u as=0.102p ps=1.28u
 XQN Q QLB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=57f ps=0.68u
+* decision done: DONE = NOT(!SB & !QLB | !RB & !QL | !CKB & !DONEB). A grant sets DONE only once the hold latch
+* has turned over, and DONE holds until CKB rises. DONE ends the evaluation (sar_comp), which closes the
+* grant gates: the set or reset pulse outlasts the latch's turn-over by two gates. Minimum devices, drawn
+* in row C as one strip of four columns and one of three.
+XDP1 DONE SB MD1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=57f ps=0.68u
+XDP2 MD1 QLB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=57f pd=0.68u as=57f ps=0.68u
+XDP3 DONE RB MD2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=57f ps=0.68u
+XDP4 MD2 QL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=57f pd=0.68u as=57f ps=0.68u
+XDP5 DONE CKB MD3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=57f ps=0.68u
+XDP6 MD3 DONEB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=57f pd=0.68u as=57f ps=0.68u
+XDN1 DONE SB MD4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=57f pd=0.68u as=0.102p ps=1.28u
+XDN2 DONE QLB MD4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=57f pd=0.68u as=57f ps=0.68u
+XDN3 MD4 RB MD5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=57f ps=0.68u
+XDN4 MD4 QL MD5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=57f pd=0.68u as=57f ps=0.68u
+XDN5 MD5 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=57f pd=0.68u as=0.102p ps=1.28u
+XDN6 MD5 DONEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=57f pd=0.68u as=57f ps=0.68u
+XDIP DONEB DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=57f ps=0.68u
+XDIN DONEB DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=57f ps=0.68u
 .ends sar_arbiter

@@ -53,7 +53,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - VCM gates sized by bit weight.
      - ``dac_settle`` at ss_cold, project row dac_settling (0.25 LSB); the same bench at the
        crossings.
-     - met on the schematic at ss_cold: 0.0043 LSB of one side (``signoff sim signoff/sar_adc.toml dac_settle --corner ss_cold``); at the crossings 0.021 and 0.050 LSB at ss, and missed at ff, 70 C through the comparator's gate current (see D6).
+     - met on the schematic at ss_cold: 0.0043 LSB of one side (``signoff sim signoff/sar_adc.toml dac_settle --corner ss_cold``); at the crossings 0.021 and 0.050 LSB at ss, and missed at ff, 70 C (0.374 and 0.319 LSB), where the bench's stand-in gate is held at full drive (see D6).
    * - R5
      - The model missed the sampling switch's gain
      - Signal-dependent channel charge of the TG gives 1 to 2 LSB at +-0.9 V, hidden by the
@@ -108,7 +108,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - critical
      - The grants reach the hold latch through NAND gates with the comparator's buffered clock.
      - ``comp_decide`` with a precharge skew of each sign, project row comp_hold_skew.
-     - fixed: correct_skew = 1 at tt, ss_cold and ff_hot and at the four crossings on the extracted comparator (``signoff sim signoff/sar_adc.toml comp_decide``, ``make crossings``); 0 on a scratch copy without the gating (doc/design-notes.md).
+     - fixed: correct_skew = 1 at tt, ss_cold and ff_hot and at the four crossings on the extracted comparator (``signoff sim signoff/sar_adc.toml comp_decide --corner CORNER``, the same on crossings/sar_adc_crossings.toml), the skew now applied where the self-timed precharge starts; 0 on a scratch copy without the gating (doc/design-notes.md).
    * - D1
      - The extracted comparator has almost no room for uneven branch load
      - The offset per fF on a branch node was 2.7 mV at tt and 4.1 mV at ff_hot at the first cut's 3 x 3 um branch capacitors; an ABBA pair with a shared source gives one device both edge drains (+1.8 mV at tt), and the schematic's defaults hid it.
@@ -136,7 +136,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - ``sample`` (one side, real array and comparator load, 10 kOhm source, inputs through the
        weak-gate region) at every corner and at the crossings: project rows sample_settle
        (0.25 LSB), sample_memory (0.1 LSB), sample_droop (0.25 LSB); ``convert`` again.
-     - settle_err_lsb 0.034 / 0.076 / 0.014 and memory_lsb 0.002 / 0.015 / 0.019 at tt / ss_cold / ff_hot, met; droop_lsb 0.29 / 0.17 / 2.44, missed at tt and ff_hot through the comparator's gate current (D6), in signoff/pending (``signoff sim signoff/sar_adc.toml sample``, schematic switches, schematic comparator load); convert with the new switches and the extracted comparator: dc_err_lsb 0.68 / 0.48 / 0.69, code_err_lsb 0.68 at tt, gain +3.70 / +3.26 / +3.91 %, power 0.93 / 0.72 / 1.59 uW at tt / ss_cold / ff_hot (the convert runs of ``bash .ci/run`` on a clean clone).
+     - settle_err_lsb 0.034 / 0.076 / 0.014 and memory_lsb 0.002 / 0.015 / 0.019 at tt / ss_cold / ff_hot, met; droop_lsb 0.29 / 0.17 / 2.44 at first, missed at tt and ff_hot through the comparator's gate current, now 0.122 / 0.161 / 0.084 after D6's fix (``signoff sim signoff/sar_adc.toml sample --corner CORNER``, schematic switches, extracted comparator, trtol 1, reltol 5e-5); convert with the new switches and the extracted comparator: dc_err_lsb 0.68 / 0.48 / 0.69, code_err_lsb 0.68 at tt, gain +3.70 / +3.26 / +3.91 %, power 0.93 / 0.72 / 1.59 uW at tt / ss_cold / ff_hot (the convert runs of ``bash .ci/run`` on a clean clone).
    * - D4
      - dac_settle reported half the error
      - One side's error was divided by the differential LSB.
@@ -153,10 +153,20 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - fixed: this table holds R1 to R9, C1, C2 and D1 to D6.
    * - D6
      - The comparator's input pair draws gate current at ff, 70 C
-     - Once the tail has discharged, the input pair sits at full gate drive for the rest of each
-       evaluation and drains a held top plate: about 3 nA at ff_hot with the plate at 0.95 V. The
-       hold droop reads 2.44 LSB at ff_hot, and dac_settle misses at the ff, 70 C crossings.
+     - Once the tail had discharged, the input pair sat at full gate drive for the rest of each
+       evaluation and drained a held top plate: 3.26 nA at ff_hot with the plate at 0.95 V and source and
+       drain at 0 V, under 0.002 nA once precharge has raised the drains and the source. The hold droop read
+       2.30 LSB at ff_hot and 0.30 LSB at tt, 2.11 and 1.95 LSB at the ff, 70 C crossings.
      - major
-     - Not made yet: a tail that turns off once both branches have fallen, in sar_comp and its layout.
-     - ``sample`` at every corner (sample_droop); ``make crossings`` (dac_settling, sample_droop).
-     - open: listed in signoff/pending with its figures (doc/crossings.md, doc/design-notes.md).
+     - The branches return to precharge once the decision is taken: a done gate in sar_arbiter, set when the
+       hold latch has turned over and reset when CK falls, and CKI = NOR(CKB, DONE) in sar_comp, drawn in a
+       third row. A tail that only turns off was tried in a scratch deck and left 0.14 fC a period against
+       0.001 fC (doc/design-notes.md).
+     - ``sample`` at every corner (sample_droop); ``comp_decide``, ``comp_offset``, ``comp_noise`` and
+       ``signoff run signoff/sar_comp.toml`` for the comparator's rows; ``make crossings``.
+     - met on the extracted comparator: droop_lsb 0.122 / 0.161 / 0.084 at tt / ss_cold / ff_hot, 0.087 and
+       0.079 at the ff, 70 C crossings (``signoff sim ... sample --corner CORNER``); every comparator row
+       still met (t_valid 14.98 / 19.66 / 12.56 ns, systematic offset 0.073 / 0.024 / 0.073 mV, noise 0.143 /
+       0.127 / 0.164 mV, offset sigma OFFSIG mV of 30 samples at tt). dac_settle's crossing row stays
+       missed (0.374, 0.319 LSB): its stand-in gate is held at full drive; with the extracted comparator
+       clocked in its place a scratch copy reads 0.049 LSB at ff, 70 C, 1.08 V. Open in signoff/pending.

@@ -130,6 +130,11 @@ def label(name, text, x, y, x1, y1, x2, y2):
 
 X_LEFT, X_RIGHT = -6.8, 7.2
 YB_PADB_LEVEL = 19.3
+# row C (done gate and clock NOR): P row, pad levels A and B between the rows, N row, pad levels C and D above it
+YC_P, YC_N = 24.0, 25.45
+YC_LOW, YC_A, YC_B, YC_C, YC_D = 23.7, 24.65, 25.1, 26.05, 26.5
+Y_JOG = 22.9
+Y_VSS2 = (26.9, 27.5)
 
 # ---- substrate rail, bottom ----
 Y_RAIL0 = 0.0
@@ -399,7 +404,12 @@ hwire("Metal2", -1.02, 0.255, YB_T1)
 poly(0.19, YB_P + 0.3, 0.32, YB_T1)
 polycon(0.255, YB_T1, "Metal2")
 via(1.02, YB_T2, "Metal2", "Metal3")
-hwire("Metal2", -0.255, 3.25, YB_T2)
+hwire("Metal2", -1.275, 3.25, YB_T2)
+# QL and QLB rise on Metal3 to the done gate in row C
+hwire("Metal3", -1.02, -0.765, YB_T1)
+vwire("Metal3", -0.765, YB_T1, YC_C)
+via(-1.275, YB_T2, "Metal2", "Metal3")
+vwire("Metal3", -1.275, YB_T2, YC_D)
 poly(-0.32, YB_P + 0.3, -0.19, YB_T2)
 polycon(-0.255, YB_T2, "Metal2")
 
@@ -411,6 +421,8 @@ for side in (-1, 1):
     hwire("Metal1", side * 1.72, side * 0.765, YB_PADB, 0.16)
     poly(side * 0.765 - 0.065, YB_PADB, side * 0.765 + 0.065, YB_N)
     polycon(side * 0.765, YB_PADB)
+    # SB and RB rise on Metal3 to the done gate in row C
+    via(side * 1.785, YB_J, "Metal1", "Metal3", {"Metal2": FLAT})
     # grants G1/G2 from row A on Metal3, gate pads above the P row
     vwire("Metal3", side * 2.245, YA_PADT, YB_T1)
     via(side * 2.245, YB_T1, "Metal1", "Metal3", {"Metal2": FLAT})
@@ -420,6 +432,13 @@ for side in (-1, 1):
     # clock gates below the N row, on the CKI line
     poly(side * 2.485 - 0.065, YB_PADB, side * 2.485 + 0.065, YB_N)
     polycon(side * 2.485, YB_PADB, "Metal2")
+
+vwire("Metal3", -1.785, YB_J, YC_C)
+vwire("Metal3", 1.785, YB_J, Y_JOG)
+via(1.785, Y_JOG, "Metal2", "Metal3")
+hwire("Metal2", 1.785, -0.255, Y_JOG)
+via(-0.255, Y_JOG, "Metal2", "Metal3")
+vwire("Metal3", -0.255, Y_JOG, YC_D)
 
 # output buffer Q = NOT(QLB): P two fingers, N one, sharing the grant gate's supply column at +2.74
 buf_g = [2.995, 3.505]
@@ -433,25 +452,19 @@ via(3.25, YB_J, "Metal1", "Metal2")
 hwire("Metal2", 3.25, X_RIGHT - 0.145, YB_J)
 label("Metal2", "CMP", X_RIGHT - 0.2, YB_J, X_RIGHT - 0.4, YB_J - 0.1, X_RIGHT, YB_J + 0.1)
 
-# clock inverters: CK -> CKB (XCK1, right), CKB -> CKI (XCK2, two P fingers)
-_, ck2_g = strip("pmos", 0.4, [0.13, 0.13], 4.46, YB_P + 0.3 - 0.4)
-strip("nmos", 0.4, [0.13], 4.46, YB_N)
+# clock input inverter CK -> CKB (XCK1, right); CKI comes down from the NOR in row C on the right trunk
 strip("pmos", 0.4, [0.13], 6.18, YB_P + 0.3 - 0.4)
 strip("nmos", 0.2, [0.13], 6.435 - 0.285, YB_N)
-for x in ck2_g:
-    poly(x - 0.065, YB_P + 0.3, x + 0.065, YB_T1 + 0.15)
-poly(4.715 - 0.065, YB_N + 0.4, 4.715 + 0.065, YB_P - 0.1)
-poly(4.65, YB_T1 - 0.15, 5.29, YB_T1 + 0.15)
-polycon(5.1, YB_T1)
-vwire("Metal1", 4.97, YB_PADB, YB_P + 0.15, 0.16)
-via(4.97, YB_PADB, "Metal1", "Metal2")
 hwire("Metal2", -X_CKI, X_CKI, YB_PADB)
 via(X_CKI, YB_PADB, "Metal2", "Metal3")
 via(-X_CKI, YB_PADB, "Metal2", "Metal3")
-vwire("Metal3", X_CKI, 2.01, YB_PADB)
-# CKB: XCK1's output over the P row to XCK2's gate pad
+vwire("Metal3", X_CKI, 2.01, YC_N + 0.2)
+# CKB: XCK1's output over the P row, then on Metal3 up to row C
 vwire("Metal1", 6.69, YB_N + 0.15, YB_T1, 0.19)
-hwire("Metal1", 6.69, 5.1, YB_T1, 0.16)
+box("Metal1", 6.205, YB_T1 - 0.105, 6.785, YB_T1 + 0.105)
+via(6.35, YB_T1, "Metal1", "Metal3")
+box("Metal2", 6.205, YB_T1 - 0.1, 6.495, YB_T1 + 0.4)
+vwire("Metal3", 6.35, YB_T1, YC_LOW)
 poly(6.435 - 0.065, YB_PADB, 6.435 + 0.065, YB_P - 0.1)
 polycon(6.435, YB_PADB, "Metal2")
 hwire("Metal2", 6.435, X_RIGHT - 0.145, YB_PADB)
@@ -460,11 +473,11 @@ label("Metal2", "CK", X_RIGHT - 0.2, YB_PADB, X_RIGHT - 0.4, YB_PADB - 0.1, X_RI
 # supplies of row B
 box("Metal2", -5.9, YB_N + 0.05, 6.9, YB_N + 0.25)
 box("Metal2", -3.3, YB_P + 0.05, 6.9, YB_P + 0.25)
-for x in (0.0, -2.74, 2.74, 4.46, 6.15):
+for x in (0.0, -2.74, 2.74, 6.15):
     via(x, YB_N + 0.15, "Metal1", "Metal2")
-for x in (0.0, -2.74, 2.74, 4.46, 6.15, -2.23, -0.51, 0.51, 2.23):
+for x in (0.0, -2.74, 2.74, 6.15, -2.23, -0.51, 0.51, 2.23):
     stub(x, YB_N + 0.15)
-for x in (-1.02, 0.0, 1.02, -1.72, 1.72, -2.74, 2.74, 3.76, 4.46, 5.48, 6.18):
+for x in (-1.02, 0.0, 1.02, -1.72, 1.72, -2.74, 2.74, 3.76, 6.18):
     via(x, YB_P + 0.15, "Metal1", "Metal2")
     stub(x, YB_P + 0.15)
 for x in (-5.8, 5.8):
@@ -480,10 +493,108 @@ box("Metal1", X_LEFT, Y_VDD1[0], X_RIGHT, Y_VDD1[1])
 for x in (-5.5, -2.5, 0.5, 3.5, 6.5):
     place(pcell("ntap1", w="1u", l="0.78u"), x - 0.5, 22.66)
 
+# ---- row C: done gate (left, 4 + 3 columns with a diffusion break) and the clock NOR (right) ----
+# Gate columns of the done gate sit under the Metal3 risers of SB, QLB, QL and RB at -1.785 .. -0.255.
+# P: DONE [SB] MD1 [QLB] VDD [QL] MD2 [RB] DONE | DONE [CKB] MD3 [DONEB] VDD [DONE] DONEB
+# N: MD4 [SB] DONE [QLB] MD4 [QL] MD5 [RB] MD4 | VSS [CKB] MD5 [DONEB] VSS [DONE] DONEB
+done_t = [-2.04, -1.53, -1.02, -0.51, 0.0, 0.70, 1.21, 1.72, 2.23]
+_, done_gl = strip("pmos", 0.3, [0.13] * 4, done_t[0], YC_P)
+_, done_gr = strip("pmos", 0.3, [0.13] * 3, done_t[5], YC_P)
+strip("nmos", 0.3, [0.13] * 4, done_t[0], YC_N)
+strip("nmos", 0.3, [0.13] * 3, done_t[5], YC_N)
+YC_PC, YC_NC = YC_P + 0.15, YC_N + 0.15
+for x in done_gl + done_gr:
+    poly(x - 0.065, YC_P + 0.3, x + 0.065, YC_N)
+# inputs above the N row, staggered: SB and QL on level C, QLB and RB on level D
+for x, y in zip(done_gl, (YC_C, YC_D, YC_C, YC_D)):
+    poly(x - 0.065, YC_N + 0.3, x + 0.065, y)
+    polycon(x, y, "Metal3")
+    box("Metal2", x - 0.145, y - 0.13, x + 0.145, y + 0.37)
+# CKB and DONE on level B, DONEB on level A
+polycon(done_gr[0], YC_B, "Metal2")
+polycon(done_gr[1], YC_A)
+polycon(done_gr[2], YC_B, "Metal3")
+box("Metal2", done_gr[2] - 0.145, YC_B - 0.25, done_gr[2] + 0.145, YC_B + 0.25)
+for x in done_t:
+    stub(x, YC_PC)
+for x in (done_t[1], done_t[3], done_t[5], done_t[6], done_t[7]):
+    stub(x, YC_NC)
+box("pSD", done_t[4], YC_P - 0.3, done_t[5], YC_P + 0.6)
+# DONE: P drains on a Metal2 track, the right part's drain by Metal1 below the P row, the N drain by Metal2
+for x in (done_t[0], done_t[4]):
+    via(x, YC_PC, "Metal1", "Metal2")
+hwire("Metal2", done_t[0], 0.45, YC_PC)
+vwire("Metal1", done_t[4], YC_LOW, YC_PC, 0.16)
+hwire("Metal1", done_t[4], done_t[5], YC_LOW, 0.16)
+vwire("Metal1", done_t[5], YC_LOW, YC_PC, 0.16)
+via(done_t[1], YC_NC, "Metal1", "Metal2")
+vwire("Metal2", done_t[1], YC_PC, YC_NC)
+via(0.45, YC_PC, "Metal2", "Metal3")
+vwire("Metal3", 0.45, YC_PC, YC_B)
+hwire("Metal3", 0.45, 4.22, YC_B)
+# MD4 joined by Metal1 between the rows, MD5 by Metal2 on the N row
+for x in (done_t[0], done_t[2], done_t[4]):
+    vwire("Metal1", x, 24.9, YC_NC, 0.16)
+hwire("Metal1", done_t[0], done_t[4], 24.9, 0.16)
+for x in (done_t[3], done_t[6]):
+    via(x, YC_NC, "Metal1", "Metal2")
+hwire("Metal2", done_t[3], done_t[6], YC_NC)
+# DONEB: P and N drains joined round the strip's end, to its gate on level A
+box("Metal1", done_t[8] - 0.145, YC_PC - 0.16, 2.63, YC_PC + 0.16)
+vwire("Metal1", 2.55, YC_PC, YC_NC, 0.16)
+box("Metal1", done_t[8] - 0.145, YC_NC - 0.16, 2.63, YC_NC + 0.16)
+hwire("Metal1", done_gr[1], 2.55, YC_A, 0.16)
+# supplies of the done gate
+for x in (done_t[2], done_t[7]):
+    vwire("Metal1", x, Y_VDD1[1] - 0.1, YC_PC, 0.16)
+for x in (done_t[5], done_t[7]):
+    vwire("Metal1", x, YC_NC, Y_VSS2[0] + 0.1, 0.16)
+
+# clock NOR CKI = NOR(CKB, DONE), every device 0.4 um
+# P: CKI [CKB] MCK [DONE] VDD [DONE] MCK [CKB] CKI; N under the first two columns: CKI [CKB] VSS [DONE] CKI
+nor_t = [3.2, 3.71, 4.22, 4.73, 5.24]
+_, nor_g = strip("pmos", 0.4, [0.13] * 4, nor_t[0], YC_P)
+strip("nmos", 0.4, [0.13] * 2, nor_t[0], YC_N)
+NOR_PC, NOR_NC = YC_P + 0.2, YC_N + 0.2
+for x in nor_g[:2]:
+    poly(x - 0.065, YC_P + 0.4, x + 0.065, YC_N)
+# CKB on the outer columns below the P row; DONE on the inner two, bridged on level B
+for x in (nor_g[0], nor_g[3]):
+    polycon(x, YC_LOW, "Metal2")
+poly(nor_g[2] - 0.065, YC_P + 0.4, nor_g[2] + 0.065, YC_B)
+poly(nor_g[1] - 0.065, YC_B - 0.15, nor_g[2] + 0.065, YC_B + 0.15)
+polycon(nor_t[2], YC_B, "Metal3")
+box("Metal2", nor_t[2] - 0.145, YC_B - 0.3, nor_t[2] + 0.145, YC_B + 0.2)
+for x in nor_t:
+    stub(x, NOR_PC)
+stub(nor_t[1], NOR_NC)
+# CKI: outer P drains and both N drains, then the right clock trunk
+vwire("Metal1", nor_t[0], NOR_PC, NOR_NC, 0.16)
+vwire("Metal1", nor_t[4], NOR_PC, NOR_NC, 0.16)
+for x in (nor_t[0], nor_t[2]):
+    via(x, NOR_NC, "Metal1", "Metal2")
+hwire("Metal2", nor_t[0], X_CKI, NOR_NC)
+via(X_CKI, NOR_NC, "Metal1", "Metal3")
+# MCK on Metal2 along the P row
+for x in (nor_t[1], nor_t[3]):
+    via(x, NOR_PC, "Metal1", "Metal2")
+hwire("Metal2", nor_t[1], nor_t[3], NOR_PC)
+vwire("Metal1", nor_t[2], Y_VDD1[1] - 0.1, NOR_PC, 0.16)
+vwire("Metal1", nor_t[1], NOR_NC, Y_VSS2[0] + 0.1, 0.16)
+# CKB from its riser along Metal2 below the P rows, up to the done gate's CKB column
+via(6.35, YC_LOW, "Metal2", "Metal3")
+hwire("Metal2", done_gr[0], 6.35, YC_LOW)
+vwire("Metal2", done_gr[0], YC_LOW, YC_B)
+
+# ---- top VSS rail with substrate ties ----
+box("Metal1", X_LEFT, Y_VSS2[0], X_RIGHT, Y_VSS2[1])
+for x in (-6.0, -3.5, 0.0, 3.5, 6.0):
+    place(pcell("ptap1"), x - 0.39, Y_VSS2[0] - 0.09)
+
 # supply links: VSS rails on Metal3 at the left edge, VDD rails at the right edge
-for y in (0.39, 18.6):
+for y in (0.39, 18.6, 27.2):
     via(-6.5, y, "Metal1", "Metal3", {"Metal2": SQUARE})
-vwire("Metal3", -6.5, 0.39, 18.6)
+vwire("Metal3", -6.5, 0.39, 27.2)
 for y in (14.65, 23.05):
     via(6.9, y, "Metal1", "Metal3", {"Metal2": SQUARE})
 vwire("Metal3", 6.9, 14.65, 23.05)
@@ -492,7 +603,7 @@ label("Metal1", "VDD", X_LEFT + 0.3, 14.65, X_LEFT, Y_VDD0[0], X_LEFT + 0.6, Y_V
 
 # ---- wells and implants ----
 box("NWell", X_LEFT, 13.11, X_RIGHT, 16.16)
-box("NWell", X_LEFT, 20.9, X_RIGHT, 23.7)
+box("NWell", X_LEFT, 20.9, X_RIGHT, 24.75)
 box("pSD", -3.7, 13.45, -1.5, 14.35)
 box("pSD", 1.5, 13.45, 3.7, 14.35)
 box("pSD", -2.6, 15.25, 2.6, 16.15)

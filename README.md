@@ -32,30 +32,31 @@ The model rows are not built yet (see signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| DC codes: worst distance from the endpoint-fit line | +-3 LSB | 0.68 | 0.48 | 0.69 | schematic core, extracted comparator; `bash .ci/run` on a clean clone of the last commit (its convert runs) |
-| Codes, typical: 12 DC and 8 sine samples (aperture fitted) | 3 LSB | 0.68 (aperture 20.0 ns) | | | the same |
-| Power, VDDA + VREF + VCM at 200 kS/s | 4 uW | 0.93 uW | 0.72 uW | 1.59 uW | the same |
+| DC codes: worst distance from the endpoint-fit line | +-3 LSB | 0.68 | 0.48 | 0.69 | schematic core, extracted comparator; tt: `signoff sim signoff/sar_adc.toml convert --corner tt` with the self-timed comparator; ss_cold, ff_hot: `bash .ci/run` on a clean clone before it (its convert runs) |
+| Codes, typical: 12 DC and 8 sine samples (aperture fitted) | 3 LSB | 0.68 | | | the same |
+| Power, VDDA + VREF + VCM at 200 kS/s | 4 uW | 0.74 uW | 0.72 uW | 1.59 uW | the same |
 | Gain error of the endpoint fit (reported) | | +3.70 % | +3.26 % | +3.91 % | the same |
 | Offset of the endpoint fit (reported) | | -0.018 LSB | -0.016 LSB | -0.020 LSB | the same |
 | Comparator decision at +-1 mV, held to the next evaluation | correct | correct | correct | correct | extracted; `signoff run signoff/sar_comp.toml` and CI |
-| Comparator output valid after the clock edge | 150 ns | 11.4 to 18.7 ns, the worst at ss_cold | | | extracted; `signoff sim signoff/sar_adc.toml comp_decide` |
+| Comparator output valid after the clock edge | 150 ns | 14.98 ns | 19.65 ns | 12.55 ns | extracted; `signoff sim signoff/sar_adc.toml comp_decide --corner CORNER` |
 | Comparator offset sigma, 30 fixed-seed samples | 5 mV | 3.92 mV | 3.84 mV | 4.46 mV | extracted; `signoff sim ... comp_offset --samples 30 --corner CORNER` (`signoff sim ... comp_offset --samples 30 --corner CORNER`) at the others |
 | Test-mode offset against the direct bench, 3 samples | 1 mV | 0.152 mV, worst of 3 (least 0.030) | | | extracted comparator, schematic core with the earlier sar_sw; `signoff sim ... testmode --corner tt --samples 3` |
-| Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.152 mV | 0.127 mV | 0.164 mV | extracted; `signoff sim ... comp_noise` |
+| Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.143 mV | 0.127 mV | 0.164 mV | extracted; `signoff sim ... comp_noise --corner CORNER` |
 | Controller bench: failures, distinct codes checked | 0, >= 1024 | 0, 1024 | | | RTL, no corners; `make logic_bench` |
 | DAC bit-step ratios, worst C_i/C_0 against 2^i (project row) | 0.1 % | at most 0.00024 %, at ff_hot | | | schematic; `signoff sim ... dac_bitstep` |
-| DAC settling 180 ns after the MSB step, one side's LSB (project row) | 0.25 LSB | | 0.0043 LSB | | schematic, the comparator's gate a bench stand-in; `signoff sim ... dac_settle --corner ss_cold` |
-| Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | extracted; `signoff sim ... comp_decide` |
-| Decision at -0.5, +0.5, -0.5 mV, held (project row) | correct | correct | correct | correct | extracted; `signoff sim ... comp_decide` |
-| Comparator systematic offset, no mismatch (project row) | 0.5 mV | 0.073 mV | 0.024 mV | 0.073 mV | extracted; `signoff sim ... comp_offset` (0.024 mV is half the search's last step) |
+| DAC settling 180 ns after the MSB step, one side's LSB (project row) | 0.25 LSB | | 0.0044 LSB | | schematic, the comparator's gate a bench stand-in; `signoff sim ... dac_settle --corner ss_cold` |
+| Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | extracted; `signoff sim ... comp_decide --corner CORNER`, the skew applied at the self-timed precharge |
+| Decision at -0.5, +0.5, -0.5 mV, held (project row) | correct | correct | correct | correct | extracted; `signoff sim ... comp_decide --corner CORNER` |
+| Comparator systematic offset, no mismatch (project row) | 0.5 mV | 0.073 mV | 0.024 mV | 0.073 mV | extracted; `signoff sim ... comp_offset --samples 0 --corner CORNER` (0.024 mV is half the search's last step) |
 | C(XP) - C(XN), VCDC branch nodes (stretch row, reported) | | 0.06 fF | 0.06 fF | 0.06 fF | extracted; `signoff sim ... comp_balance` (46.6 fF a node at tt, MIM included) |
-| Sampling: differential error left at the end of S (project row) | 0.25 LSB | 0.034 | 0.076 | 0.014 | schematic switches, DAC and comparator load; `signoff sim ... sample` before its truncation-error bound was set |
-| Sampling: memory of a previous sample at either extreme (project row) | 0.1 LSB | 0.002 | 0.015 | 0.019 | the same |
-| Hold droop over B9..B0, comparator clocked (project row) | 0.25 LSB | 0.30, missed | 0.15 | 2.30, missed | extracted comparator load, trtol 1; the last CI run |
+| Sampling: differential error left at the end of S (project row) | 0.25 LSB | 0.0009 | 0.109 | 0.0005 | schematic switches and DAC, extracted comparator load, trtol 1, reltol 5e-5; `signoff sim ... sample --corner CORNER` |
+| Sampling: memory of a previous sample at either extreme (project row) | 0.1 LSB | 0.0012 | 0.0054 | 0.0048 | the same |
+| Hold droop over B9..B0, comparator clocked (project row) | 0.25 LSB | 0.122 | 0.161 | 0.084 | the same (0.30 and 2.30 at tt and ff_hot before the self-timed precharge) |
 | SNDR, model agreement, DNL/INL (model) | 56 dB, 1 LSB | not built yet | | | |
 
-The droop row is missed through the comparator input pair's gate current at ff and 70 C; it stands in signoff/pending
-with its figures, as do the two rows that the crossings missed for the same cause (doc/crossings.md). The crossings
+The droop row is met at every corner since the comparator returns to precharge once it has decided (doc/design-notes.md).
+dac_settle's crossing row at ff, 70 C is still missed through the bench's stand-in gate, which is held at full
+drive; it stands in signoff/pending with its figures (doc/crossings.md). The crossings
 of the specification's ranges that no locked corner holds (`make crossings`) are recorded in doc/crossings.md.
 
 ## Comparator layout
@@ -65,18 +66,21 @@ build/gds/sar_comp.gds and the picture doc/sar_comp_layout.png, which the same s
 runs its sign-off, `signoff run signoff/sar_comp.toml` (DRC, LVS, extraction and comp_decision on the extracted
 comparator at every corner, with two planted faults), and re-runs comp_decide, comp_offset and comp_noise of the IP
 on the extracted comparator. Its last run: SIGNOFF PASS, DRC zero, LVS match, comp_decision 1 at every corner,
-t_valid 13.2 / 18.6 / 12.2 ns at tt / ss_cold / ff_hot, both faults caught, in under a minute.
+t_valid 14.98 / 19.66 / 12.56 ns at tt / ss_cold / ff_hot, both faults caught, in 1 min 15 s.
 
 ![sar_comp layout, drawn by layout/sar_comp.py](doc/sar_comp_layout.png)
 
-The block is 14.04 um x 23.73 um (333 um^2). From the bottom: the tails, the input pair as a cross-quad (A over
+The block is 14.04 um x 27.65 um (388 um^2). From the bottom: the tails, the input pair as a cross-quad (A over
 B, B over A) with dummies, the cross-coupled pair, the output inverters and precharge devices, then the arbiter
-in two rows (mutex and filters, grant gates and hold latch) with the buffer and the clock inverters at the
-right. The branch capacitors (MIM, 5 um x 5 um) lie over the pair on Metal5 and TopMetal1, their plates on VSS.
+in two rows (mutex and filters, grant gates and hold latch) with the buffer and the clock input inverter at the
+right, and on top a third row with the done gate (strips of four and three columns under the Metal3 risers of
+SB, QLB, QL and RB) and the clock NOR that ends each evaluation once the hold latch has the decision. The branch capacitors (MIM, 5 um x 5 um) lie over the pair on Metal5 and TopMetal1, their plates on VSS.
 Everything on the branch nodes XP and XN, the outputs AP and AN and the arbiter's halves is a mirror image about
 the vertical axis; the branch nodes' crossings that a cross-quad needs run between grounded Metal2 shields, and the
 clock reaches the tails and precharge gates through mirror-image wiring. The extraction gives 8.27 fF of wiring on
-XP and 8.21 fF on XN.
+XP and 8.21 fF on XN. The done gate's inputs load the hold latch and the set and reset lines unequally (QL 3.4 fF,
+QLB 4.8 fF, SB 2.7 fF, RB 3.6 fF of wiring); these only carry a decision that the mutex has already taken, and the
+systematic offset is unchanged at 0.073 mV at tt.
 
 Two kit rules that are easy to miss in a hand-placed block are drawn to: substrate ties on the VSS rails keep
 every N+ area within 20 um of a tie (LU.b), and the spacing beside wide Metal1 to Metal5 follows the wide-metal
@@ -85,12 +89,14 @@ judged there; the project has no measurement of its own for them, since it write
 
 ## Wall times
 
-On this machine, one ngspice thread a run: convert about 26 minutes a corner (the three in parallel), testmode
-about 9 minutes a sample, sample about 8 minutes a corner at the default truncation-error bound (its bound is now 1, which costs more), the other block benches seconds to a minute, `signoff run
-signoff/sar_comp.toml` under a minute. The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores)
+On this machine, one ngspice thread a run: convert about 26 minutes a corner (26 min 31 s at tt with the
+self-timed comparator), testmode about 9 minutes a sample, sample 19 to 21 minutes a corner at trtol 1 and reltol
+5e-5 (21 min 44 s at tt, 18 min 45 s at ss_cold, 20 min 57 s at ff_hot, two runs sharing the machine), the other
+block benches seconds to two minutes, `signoff run signoff/sar_comp.toml` about 1 min 15 s. The whole CI (`bash .ci/run` on a clean clone with an empty HOME, 8 cores)
 took 27 min 56 s on its last run, of the mended sample bench and layout build, and ended SIGNOFF OPEN for
 sar_adc (every failed row on signoff/pending) and SIGNOFF PASS for sar_comp; the two runs before it (27 min 18 s,
-27 min 22 s) ended SIGNOFF FAIL through the faults mended since (doc/design-notes.md).
+27 min 22 s) ended SIGNOFF FAIL through the faults mended since (doc/design-notes.md). The whole CI has not been run since the
+comparator's self-timed precharge and sample's tighter tolerance; sample's longer runs will lengthen it.
 
 ## On a fresh machine
 

@@ -209,8 +209,8 @@ ff_hot (3 nA) and 0.1 mV at tt, 4.5 and 0.9 mV over B9..B0. The bench holds the 
 stays at 0.95 V for all ten evaluations; in a conversion it leaves that level after B9. The comparator's
 floating tail node also recharges for microseconds after R and S and moves the plate through its
 gate capacitance (0.13 to 0.17 LSB of droop_idle_lsb at ss_cold and tt, where the switches leak nothing).
-*Fix:* none in sar_sw; the row stands in signoff/pending. A fix belongs to sar_comp (a smaller or
-thicker-oxide input gate, or a shorter time at full gate drive).
+*Fix:* none in sar_sw; the row stood in signoff/pending until sar_comp returned to precharge once decided
+(below, "sample: droop, second attempt").
 
 ## sar_sw: the 50 ns sampling budget is not met where the gate is weakest
 
@@ -251,9 +251,9 @@ each bit's; ff_hot_low reads 0.0017 % and tt, ss_cold and ff_hot are unchanged t
 dac_settle the stand-in gate is held so throughout, in the converter the input pair is so for the rest of
 each evaluation once the tail has discharged. About 0.5 nA drains a floating top plate held at 0.74 V
 (0.45 mV/us). With the gate taken out of a scratch copy of dac_settle, ff_hot_low reads 0.011 LSB.
-*Fix:* not made yet. The fix is in sar_comp: a tail that turns off once both branches have fallen, so the
-pair spends about 20 ns of each period at full gate drive rather than 200 ns. It needs a new layout, so
-the rows stand in signoff/pending with their figures.
+*Fix:* a tail that turns off once both branches have fallen was planned; a scratch experiment showed that
+it would not stop the current, and sar_comp returns its branches to precharge instead (below, "sample:
+droop, second attempt"). dac_settle's stand-in gate stays at full drive, so its crossing figures do not move.
 
 ## sample: 'timestep too small' with the extracted comparator
 
@@ -266,3 +266,69 @@ comparator's extra nodes, beyond what gear integration at the default truncation
 *Fix:* the bench sets trtol = 1 (the default is 7) after each reset, which restores the deck's options; set once
 before the first reset it was lost and the same run stopped again. The level then runs through. The
 crossings' sample figures in doc/crossings.md were taken before this change.
+
+## sample: droop, second attempt: the comparator returns to precharge once decided
+
+*Failed:* sample_droop (0.25 LSB) read 0.30 LSB at tt and 2.30 LSB at ff_hot in the last CI run, and 2.11 and
+1.95 LSB at the ff, 70 C crossings, with the sampling switches' own leakage within the row (first attempt, above).
+*Cause:* confirmed by scratch decks outside the project. Operating points of one side of the input pair (both
+2.5/1 um devices) at ff, 1.32 V, 70 C, gate at 0.95 V: 3.26 nA of gate current with source and drain at 0 V
+(half to each, none to the body); 0.62 nA with the source at 0.1 V and the drain at 1.32 V; under 0.002 nA
+once the source is at 0.8 V or above with the drain at 1.32 V, which is where precharge leaves them (the source
+floats up to about 0.9 V). With the gate at 0.5 V it is at most 0.15 nA; with the gate at 0.05 V and the drain at
+1.32 V, 0.038 nA flows the other way, into the plate. As built, each evaluation takes the branches and the
+pair's source to 0 V about 15 ns after CK rises and leaves them there until CK falls: the 0.95 V input is at
+full gate drive for about 190 ns a period. A transient of the schematic comparator with its inputs on sources at
+0.95 and 0.5 V drew 0.35 fC a period from the 0.95 V input at ff_hot, 0.3 mV a period on the 1.2 pF plate; a
+scratch copy of the sample deck at that level with ammeters in the plate's branches read -4.35 mV over B9..B0,
+of which the comparator carried 4.2 fC and the switch 0.03 fC.
+Two candidates in the same transient at ff_hot: a tail that turns off once the decision is taken left 0.14 fC a
+period, since the pair's channel stays inverted and its drains and source, floating, only rise to 0.44 V by
+sharing charge with the losing branch; returning the branches to precharge once the decision is taken left
+0.001 fC a period. Both in CK's high half, so no shorter evaluation needs a change of the controller.
+*Fix:* the self-timed precharge. sar_arbiter gains a done gate, DONE = NOT(!SB & !QLB | !RB & !QL | !CKB &
+!DONEB): the grant pulse that sets or resets the hold latch sets DONE once the latch has turned over, and DONE
+holds until CK falls. sar_comp's second clock stage is now CKI = NOR(CKB, DONE), so about 1 ns after each
+decision the tails turn off, the branches precharge and the grant gates close while CK is still high. The set or
+reset pulse outlasts the latch's turn-over by 0.35 ns at ff_hot and 0.8 ns at ss_cold (schematic); a first
+version whose DONE followed SB or RB alone left 0.2 ns at ff_hot. The layout gains a row above the arbiter
+(the done gate and the NOR) and grows to 14.04 x 27.65 um. Scratch sample deck at +-0.45 V, schematic
+comparator: -4.35 and +0.22 mV at ff_hot become +0.23 and +0.43 mV, 2.34 LSB differential becomes 0.10.
+Project runs (extracted comparator, the bench's tolerances below): droop_lsb 0.122 at tt, 0.161 at ss_cold and
+0.084 at ff_hot (`signoff sim signoff/sar_adc.toml sample --corner CORNER`), met at every corner.
+
+## comp_decide: the precharge skew no longer reached the precharge
+
+*Failed:* with the self-timed precharge, comp_decide's skew pulses, 5 ns from each CK fall, came about 190 ns
+after both VCDC outputs had fallen: the runs with AP held and with AN held both printed AN falling 0.16 ns
+after AP, so the fall order was no longer inverted (tt, schematic, scratch copy of the earlier deck).
+*Cause:* the precharge now starts when CKI falls, soon after the decision, not when CK falls.
+*Fix:* each pulse starts when CKI falls and a bench RC on a copy of CKI ends it 5 ns later. AN now falls 3.6 ns
+before AP with AP held and 3.8 ns after it with AN held (tt, extracted); a scratch copy of sar_arbiter with its
+grant gates tied high gives correct_skew = 0, the product 1 at every corner and crossing.
+
+## comp_decide and sample: 'timestep too small' from a NaN at clock edges
+
+*Failed:* with the self-timed precharge (extracted comparator), a run of comp_decide at ff_hot (the run of the
+fault fault_cmp_from_grant) stopped on 'timestep too small' in a decision, and six of sample's fifteen levels at
+tt stopped at CK falls of the clocked hold, with the trouble reported on bp, vin or rst.
+*Cause:* with `set ngdebug` ngspice reports a NaN in the solution at that point, after steps had doubled to
+0.33 ns. More Newton iterations or a larger gmin do not help, and a restart from the same node voltages runs
+through, so a rejected step leaves a NaN in the integration's history. Any small change of the trajectory
+moves it: a 0.5 fF load on CKB alone cleared all six levels, so it cannot be designed out with certainty.
+*Fix:* comp_decide sets trtol = 1 after each reset, as sample already did, and sample also sets reltol = 5e-5
+(the configuration's is 1e-4). Both ran through at every corner and crossing. The tighter tolerance also bounds
+the charge that the integration loses on a floating plate: for the earlier comparator alone with its inputs on
+sources, reltol 1e-4 gave -0.15 fC a period at tt where 1e-6 gives +0.12 fC, against the 0.35 fC a period of
+the droop above at ff_hot. sample now takes about 19 to 21 minutes a corner on this machine.
+
+## dac_settle at the ff, 70 C crossings: the stand-in gate
+
+*Failed:* dac_settle still reads 0.374 LSB at ff, 70 C, 1.08 V and 0.319 LSB at ff, 70 C with wcs passives.
+*Cause:* the bench's comparator load is one input device with its gate on the plate and its source and drain on
+ground, at full gate drive for the whole run; the drawn comparator now leaves that state about 1 ns after each
+decision. In a scratch copy at ff, 70 C, 1.08 V with the bench's deck otherwise unchanged and trtol 1 and
+reltol 5e-5, the stand-in reads 0.374 LSB, the extracted comparator clocked at 2.4 MHz in its place 0.049 LSB,
+and the extracted comparator held in precharge 0.160 LSB (its floating tail node follows a 0.24 V step of the
+plate only through leakage).
+*Fix:* none in the circuit; the bench is unchanged and the crossing stands in signoff/pending with these figures.

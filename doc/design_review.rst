@@ -167,6 +167,6 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - met on the extracted comparator: droop_lsb 0.122 / 0.161 / 0.084 at tt / ss_cold / ff_hot, 0.087 and
        0.079 at the ff, 70 C crossings (``signoff sim ... sample --corner CORNER``); every comparator row
        still met (t_valid 14.98 / 19.66 / 12.56 ns, systematic offset 0.073 / 0.024 / 0.073 mV, noise 0.143 /
-       0.127 / 0.164 mV, offset sigma OFFSIG mV of 30 samples at tt). dac_settle's crossing row stays
+       0.127 / 0.164 mV, offset sigma 2.41 mV of 30 samples at tt). dac_settle's crossing row stays
        missed (0.374, 0.319 LSB): its stand-in gate is held at full drive; with the extracted comparator
        clocked in its place a scratch copy reads 0.049 LSB at ff, 70 C, 1.08 V. Open in signoff/pending.

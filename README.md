@@ -39,7 +39,7 @@ The model rows are not built yet (see signoff/pending).
 | Offset of the endpoint fit (reported) | | -0.018 LSB | -0.016 LSB | -0.020 LSB | the same |
 | Comparator decision at +-1 mV, held to the next evaluation | correct | correct | correct | correct | extracted; `signoff run signoff/sar_comp.toml` and CI |
 | Comparator output valid after the clock edge | 150 ns | 14.98 ns | 19.65 ns | 12.55 ns | extracted; `signoff sim signoff/sar_adc.toml comp_decide --corner CORNER` |
-| Comparator offset sigma, 30 fixed-seed samples | 5 mV | 3.92 mV | 3.84 mV | 4.46 mV | extracted; `signoff sim ... comp_offset --samples 30 --corner CORNER` (`signoff sim ... comp_offset --samples 30 --corner CORNER`) at the others |
+| Comparator offset sigma, 30 fixed-seed samples | 5 mV | 2.41 mV | 3.84 mV | 4.46 mV | extracted; `signoff sim ... comp_offset --samples 30 --corner CORNER`; tt with the self-timed comparator (3.92 mV before it, with other devices drawing the same seeds), ss_cold and ff_hot before it |
 | Test-mode offset against the direct bench, 3 samples | 1 mV | 0.152 mV, worst of 3 (least 0.030) | | | extracted comparator, schematic core with the earlier sar_sw; `signoff sim ... testmode --corner tt --samples 3` |
 | Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.143 mV | 0.127 mV | 0.164 mV | extracted; `signoff sim ... comp_noise --corner CORNER` |
 | Controller bench: failures, distinct codes checked | 0, >= 1024 | 0, 1024 | | | RTL, no corners; `make logic_bench` |

@@ -14,23 +14,26 @@ project's rows; crossings/sar_adc_crossings.toml holds the corners, the benches 
 
 ## Results
 
-Run by `make crossings` (`signoff sim crossings/sar_adc_crossings.toml comp_decide comp_noise sample
-dac_bitstep dac_settle`); comp_decide and dac_bitstep were run again by `signoff sim
-crossings/sar_adc_crossings.toml comp_decide` and `... dac_bitstep` after the two bench repairs below.
+Run after the comparator's self-timed precharge: the benches of `make crossings` (comp_decide, comp_noise, sample,
+dac_bitstep and dac_settle), one bench and one crossing at a time
+(`signoff sim crossings/sar_adc_crossings.toml BENCH --corner CROSSING`), with the comparator extracted from the
+drawn layout. sample took 1000 to 1235 s a crossing.
 
 | Row | Limit | ss_cold_typ | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | comp_decision, +-1 mV held (extracted) | 1 | 1 | 1 | 1 | 1 |
 | comp_decision_half, +-0.5 mV held (extracted) | 1 | 1 | 1 | 1 | 1 |
 | comp_hold_skew (extracted) | 1 | 1 | 1 | 1 | 1 |
-| comp_delay, ns (extracted) | 150 | 17.83 | 14.53 | 16.97 | 13.02 |
+| comp_delay, ns (extracted) | 150 | 18.77 | 15.06 | 17.89 | 13.92 |
 | comp_noise, mV rms, a .noise estimate (extracted) | 0.4 | 0.134 | 0.160 | 0.134 | 0.155 |
 | dac_ratio, % (schematic) | 0.1 | 0.00003 | 0.0017 | 0.00003 | 0.00024 |
 | dac_settling, LSB of one side (schematic; the comparator is one input device of the bench) | 0.25 | 0.021 | **0.374, missed** | 0.050 | **0.319, missed** |
-| sample_settle, LSB (schematic, extracted comparator load) | 0.25 | 0.067 | 0.0065 | 0.048 | 0.0035 |
-| sample_memory, LSB | 0.1 | 0.0062 | 0.0065 | 0.0020 | 0.0045 |
-| sample_droop, LSB, comparator clocked | 0.25 | 0.135 | **2.11, missed** | 0.158 | **1.95, missed** |
-| droop with the comparator idle, LSB (reported) | | 0.062 | 0.193 | 0.016 | 0.177 |
+| sample_settle, LSB (schematic, extracted comparator load) | 0.25 | 0.057 | 0.0011 | 0.022 | 0.0008 |
+| sample_memory, LSB | 0.1 | 0.0026 | 0.0050 | 0.0024 | 0.0047 |
+| sample_droop, LSB, comparator clocked | 0.25 | 0.180 | 0.087 | 0.193 | 0.079 |
+| droop with the comparator idle, LSB (reported) | | 0.058 | 0.190 | 0.016 | 0.179 |
+
+The first run, with the earlier comparator, read 2.11 and 1.95 LSB of sample_droop at ff_hot_low and ff_wcs.
 
 ## What the crossings found
 
@@ -42,9 +45,10 @@ crossings/sar_adc_crossings.toml comp_decide` and `... dac_bitstep` after the tw
   only 0.08 V above VREF and leak about 1e-5 of VREF's AC test signal into their bottom plates, which
   the bench took for the selected bit's charge. A converter's VREF is DC, so this is no weight error;
   the bench now subtracts the current measured with no bit selected, and reads 0.0017 %.
-- dac_settling and sample_droop are missed at ff, 70 C, at either supply. Neither is a settling or a
-  switch fault: with the comparator's input gate taken out of dac_settle, ff_hot_low reads 0.011 LSB, and
-  the droop with the comparator idle is within its row. The comparator's input pair draws gate current
-  while its gate sits well above the discharged tail for the rest of each evaluation. Both cases stand in
-  signoff/pending (crossing_dac_settling, crossing_sample_droop) with sample_droop, whose fix, a tail that
-  turns off once both branches have fallen, belongs to sar_comp and its layout.
+- sample_droop was missed at ff, 70 C, at either supply, through the comparator input pair's gate current
+  while it sat at full gate drive for the rest of each evaluation. The comparator now returns to precharge
+  once it has decided, and the row is met at all four crossings.
+- dac_settling is still missed at ff, 70 C. The bench's comparator load is one input device held at full gate
+  drive for the whole run, a state that the comparator now leaves about 1 ns after each decision; in a scratch
+  copy at ff_hot_low the extracted comparator clocked at 2.4 MHz in its place reads 0.049 LSB. The case stands in
+  signoff/pending (crossing_dac_settling).

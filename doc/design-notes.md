@@ -285,7 +285,8 @@ of which the comparator carried 4.2 fC and the switch 0.03 fC.
 Two candidates in the same transient at ff_hot: a tail that turns off once the decision is taken left 0.14 fC a
 period, since the pair's channel stays inverted and its drains and source, floating, only rise to 0.44 V by
 sharing charge with the losing branch; returning the branches to precharge once the decision is taken left
-0.001 fC a period. Both in CK's high half, so no shorter evaluation needs a change of the controller.
+0.001 fC a period. A shorter evaluation would need a change of the controller's clock; the self-timed
+precharge gives the same within the comparator.
 *Fix:* the self-timed precharge. sar_arbiter gains a done gate, DONE = NOT(!SB & !QLB | !RB & !QL | !CKB &
 !DONEB): the grant pulse that sets or resets the hold latch sets DONE once the latch has turned over, and DONE
 holds until CK falls. sar_comp's second clock stage is now CKI = NOR(CKB, DONE), so about 1 ns after each

@@ -1,23 +1,34 @@
 dac_settle: sar_cdac MSB step with the top plate floating, settling error 180 ns after the edge
 * As in a conversion: the top plate is reset to VCM by sar_sw and then left floating (sampling switch
-* open), loaded by the comparator's input gate; bits 0..7 stay on their VCM gates, and bit 8 is switched
-* from logic-level sources through 1 kOhm with 2 ns edges:
+* open), loaded by the comparator, which is clocked at 2.4 MHz as in the hold; bits 0..7 stay on their
+* VCM gates, and bit 8 is switched from logic-level sources through 1 kOhm with 2 ns edges, 1 ns after a
+* falling edge of CKC, as the controller switches it:
 *   A  VCM -> VREF (HI8 rises)     B  VREF -> VCM (HI8 falls)
 *   C  VCM -> VSS  (LO8 rises)     D  VSS -> VCM  (LO8 falls)
-* Each case: top-plate voltage 180 ns after the input's 50% crossing, against its final value taken
-* 990 ns after the edge, just before the next case starts. err_lsb is the worst |difference| over the
-* four cases in LSB. A failed measurement prints no figure.
+* Each case: top-plate voltage 180 ns after the input's 50% crossing, just before CKC rises, against its
+* final value two periods later in the same phase of CKC (the comparator in precharge both times), 1013 ns
+* after the edge. err_lsb is the worst |difference| over the four cases in LSB. A failed measurement
+* prints no figure.
 
+.param tper = {1/2.4e6}
+.param tc0 = 400n                   $ case A's edge; the cases are three periods apart
+.param tca = {tc0}
+.param tcb = {tc0 + 3*tper}
+.param tcc = {tc0 + 6*tper}
+.param tcd = {tc0 + 9*tper}
+.param tend = {tcd + 1n + 180n + 2*tper + 20n}
 .csparam vhalf = {vdd/2}
 * One side's top plate moves half of each differential step: its LSB is 1.0 V / 1024, not 2.0 V / 1024.
 .csparam lsbv = {1.0/1024}
+.csparam tperc = {tper}
+.csparam tendc = {tend}
 vdd  vdd  0 {vdd}
 vref vref 0 {vref}
 vcm  vcm  0 {vcm}
 
-* bit 8 inputs: controller outputs, 2 ns edges through 1 kOhm
-vh8 h8s 0 pwl(0 0 400n 0 402n {vdd} 1400n {vdd} 1402n 0)
-vl8 l8s 0 pwl(0 0 2400n 0 2402n {vdd} 3400n {vdd} 3402n 0)
+* bit 8 inputs: controller outputs, 2 ns edges through 1 kOhm, 1 ns after CKC's falling edge
+vh8 h8s 0 pwl(0 0 {tca+1n} 0 {tca+3n} {vdd} {tcb+1n} {vdd} {tcb+3n} 0)
+vl8 l8s 0 pwl(0 0 {tcc+1n} 0 {tcc+3n} {vdd} {tcd+1n} {vdd} {tcd+3n} 0)
 rh8 h8s hi8 1k
 rl8 l8s lo8 1k
 * bits 0..7: both inputs low (VCM), through 1 kOhm
@@ -31,15 +42,35 @@ rin vin vcm 10k          $ the input's 10 kOhm source, at VCM
 xsw vin top vcm smp rst vdd 0 sar_sw
 
 xdac top hi8 lo lo lo lo lo lo lo lo lo8 lo lo lo lo lo lo lo lo vref vcm vdd 0 sar_cdac
+cw_top top 0 4f          $ array edge to the comparator, about 40 um of Metal3
 
-* comparator input gate: one input device of the comparator's pair, 3.4 um^2 (the offset budget's
-* area), in inversion with its source and drain on the discharge node, plus the route to it
-xgate 0 top 0 0 sg13_lv_nmos w=2u l=1.7u ng=1
-cw_topc top 0 4f        $ array edge to the comparator, about 40 um of Metal3
+* CKC: 2.4 MHz from case A's edge on, high in the second half of each period; its falling edges
+* (50%) fall on tc0 + k tper.
+vckc ckcs 0 pulse(0 {vdd} {tc0+0.5*tper-1n} 2n 2n {0.5*tper-2n} {tper})
+rckc ckcs ckc 1k
+cw_ckc ckc 0 5f
+* step control: a source on a resistor alone, whose edges land 5 ns before each CKC edge, so that no
+* clock edge is met after a long quiet step (as in the sample bench)
+vstep stepmark 0 pulse(0 1 {tc0+0.5*tper-6n} 1n 1n 1n {0.5*tper})
+rstep stepmark 0 1k
+
+* comparator and its load: the controller's input buffer on CMP
+xcomp top topr ckc cmp vdd 0 sar_comp
+xload cmpb cmp vdd 0 sg13g2_buf_1
+
+* reference input: 513 unit areas in one plate (1.206 pF), the array's wire estimate, reset to VCM
+* with the side under test
+xcref topr vcm cap_cmim w=28.3u l=28.3u
+cw_topr topr 0 22f
+rinr vcm vinr 10k
+xswr vinr topr vcm smp rst vdd 0 sar_sw
 
 .save v(top) v(hi8) v(lo8)
 .control
-tran 0.1n 4450n
+* a truncation-error bound of 1 (default 7) and a relative tolerance of 5e-5, as in the sample bench:
+* the clocked comparator's edges, and the charge the integration may lose on the floating plate
+option trtol=1 reltol=5e-5
+tran 0.1n $&tendc 0 20n
 let ok = 1
 let worst = 0
 let err = vector(4)
@@ -65,7 +96,7 @@ while k <= 4
     let ok = 0
   else
     let ts = te + 180n
-    let tf = te + 990n
+    let tf = te + 180n + 2*tperc
     meas tran vs find v(top) at=$&ts
     meas tran vf find v(top) at=$&tf
     if vs < -5

@@ -27,13 +27,15 @@ drawn layout. sample took 1000 to 1235 s a crossing.
 | comp_delay, ns (extracted) | 150 | 18.77 | 15.06 | 17.89 | 13.92 |
 | comp_noise, mV rms, a .noise estimate (extracted) | 0.4 | 0.134 | 0.160 | 0.134 | 0.155 |
 | dac_ratio, % (schematic) | 0.1 | 0.00003 | 0.0017 | 0.00003 | 0.00024 |
-| dac_settling, LSB of one side (schematic; the comparator is one input device of the bench) | 0.25 | 0.021 | **0.374, missed** | 0.050 | **0.319, missed** |
+| dac_settling, LSB of one side (schematic, extracted comparator clocked as load) | 0.25 | 0.213 | 0.123 | 0.231 | 0.127 |
 | sample_settle, LSB (schematic, extracted comparator load) | 0.25 | 0.057 | 0.0011 | 0.022 | 0.0008 |
 | sample_memory, LSB | 0.1 | 0.0026 | 0.0050 | 0.0024 | 0.0047 |
 | sample_droop, LSB, comparator clocked | 0.25 | 0.180 | 0.087 | 0.193 | 0.079 |
 | droop with the comparator idle, LSB (reported) | | 0.058 | 0.190 | 0.016 | 0.179 |
 
 The first run, with the earlier comparator, read 2.11 and 1.95 LSB of sample_droop at ff_hot_low and ff_wcs.
+dac_settle was run again (`signoff sim crossings/sar_adc_crossings.toml dac_settle`) once its load was the
+clocked comparator; with the earlier stand-in gate it read 0.021, 0.374, 0.050 and 0.319 LSB.
 
 ## What the crossings found
 
@@ -48,7 +50,8 @@ The first run, with the earlier comparator, read 2.11 and 1.95 LSB of sample_dro
 - sample_droop was missed at ff, 70 C, at either supply, through the comparator input pair's gate current
   while it sat at full gate drive for the rest of each evaluation. The comparator now returns to precharge
   once it has decided, and the row is met at all four crossings.
-- dac_settling is still missed at ff, 70 C. The bench's comparator load is one input device held at full gate
-  drive for the whole run, a state that the comparator now leaves about 1 ns after each decision; in a scratch
-  copy at ff_hot_low the extracted comparator clocked at 2.4 MHz in its place reads 0.049 LSB. The case stands in
-  signoff/pending (crossing_dac_settling).
+- dac_settling was missed at ff, 70 C through the bench's comparator load, one input device held at full gate
+  drive for the whole run, a state that the comparator now leaves about 1 ns after each decision. The bench now
+  loads the plate with the extracted comparator, clocked as in a conversion, and the row is met at all four
+  crossings; its largest part is now the comparator's memory of the plate's earlier level after a step down
+  (doc/design-notes.md).

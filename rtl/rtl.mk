@@ -24,10 +24,12 @@ IVFLAGS      := -g2012 -Wall
 
 rtl: $(RTL_BUILD)/sar_ctrl.vvp
 
-# The kit cell's model, with the timescale that the kit file sets before it.
+# The kit cell's model, cut from the kit file, with the controller's timescale (1 ns / 100 ps) in place of
+# the kit file's 1 ns / 10 ps, which would set the co-simulation's tick (rtl/sar_ctrl_cosim.sv). The
+# cell's model has no delay but in its specify block, which Icarus ignores without -gspecify.
 $(RTL_BUILD)/sg13g2_lgcp_1.v: $(KIT_VERILOG)/sg13g2_stdcell.v
 	@mkdir -p $(RTL_BUILD)
-	( echo '`timescale 1ns/10ps'; \
+	( echo '`timescale 1ns/100ps'; \
 	  awk '/^module sg13g2_lgcp_1 /,/^endmodule/' $< ) > $@.tmp
 	grep -q '^endmodule' $@.tmp
 	mv $@.tmp $@

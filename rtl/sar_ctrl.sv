@@ -30,7 +30,7 @@
 // Synthesis: falling-edge flops with asynchronous reset, no latch but the clock-gate cell, no
 // initial block.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module sar_ctrl (
     input  logic       clk,    // 2.4 MHz conversion clock

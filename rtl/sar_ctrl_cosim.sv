@@ -4,9 +4,13 @@
 // [clk rst_n test cmp] and [rst smp ckc up8..up0 dn8..dn0 eoc tout dout9..dout0].
 // The outputs are two vectors because the Icarus shim of ngspice 45 handles a port of at most
 // 32 bits: a 33-bit output port leaves it in an endless loop at the first output change.
-// The timescale sets the Verilog time unit against ngspice's seconds.
+// The timescale sets the Verilog time unit against ngspice's seconds. Its precision, 100 ps, is the
+// co-simulation's tick: ngspice cannot take back the Verilog's time, so where it rejects a step after a
+// truncation to the controller's output time, the Verilog stays ahead by the step it took back, and
+// the Icarus shim reports a time reversal if that exceeds one tick. At 1 ps a back-step of 27 ps at
+// ff_hot was reported; the controller's timing, in ns, needs no finer tick than 100 ps.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module sar_ctrl_cosim (
     input  wire [3:0]  din,  // {clk, rst_n, test, cmp}

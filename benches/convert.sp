@@ -7,7 +7,8 @@
 .include ../circuits/sar_core.sp
 .include ctrl_cosim.inc
 
-.param nconv = 20                  $ conversions: twelve DC, then the sine's (the agreement bench runs the DC ones)
+.param nconv = 20                  $ conversions: twelve DC, then the sine's (the agreement bench runs the DC ones,
+*                                    a third of them a run, with vd0..vd3 set to the third's inputs)
 .param tclk = {1/2.4e6}
 .param tconv = {12*tclk}
 .param ts0 = {5*tclk}              $ first sampling instant: reset releases at 3 periods, then R and S
@@ -86,8 +87,13 @@ save v(smp) v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3
 run
 let half = vecmax(v(vdda))/2
 let vin_diff = v(inp_src) - v(inn_src)
-echo "n_dc = 12"
-let n_sine = n_conv - 12
+* the first twelve conversions are the DC ones (fewer where the agreement bench runs a part of them)
+let n_dc = 12
+if n_conv < 12
+  let n_dc = n_conv
+end
+echo "n_dc = $&n_dc"
+let n_sine = n_conv - n_dc
 echo "n_sine = $&n_sine"
 echo "sine_amp = $&sine_amp"
 echo "sine_freq = $&sine_freq"
@@ -114,7 +120,7 @@ while k < n_conv
   meas tran vin_k find vin_diff at=$&tsmp
   echo "tsmp_$&k = $&tsmp"
   echo "code_$&k = $&code"
-  if k < 12
+  if k < n_dc
     echo "dc_vin_$&k = $&vin_k"
   end
   let k = k + 1

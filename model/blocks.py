@@ -18,7 +18,7 @@ import numpy as np
 
 from . import sar
 from .netlist import NetlistError, number, read
-from .spice import BenchError, figure, plain_deck, run_deck, values
+from .spice import BenchError, Deck, figure, plain_deck, run_deck, values
 
 HOLD_POINTS = 13
 UNIT_CELL = "sar_cdac_c1"
@@ -91,14 +91,29 @@ def run(name, header, netlist, folder):
     return run_deck(plain_deck(f"benches/{name}.sp", header, netlist), name, folder)
 
 
+def run_all(names, header, netlist, folder):
+    """The logs of the block decks benches/NAME.sp, run at once; the first that fails fails them all."""
+    decks = {}
+    try:
+        for name in names:
+            decks[name] = Deck(plain_deck(f"benches/{name}.sp", header, netlist), name, folder)
+        return {name: deck.result() for name, deck in decks.items()}
+    finally:
+        for deck in decks.values():
+            deck.stop()
+
+
 def converter(header, netlist, folder, vstep, temperature, noise=True, order=3):
-    """The nominal converter of this corner (no mismatch) and the block figures it came from."""
-    side = read_bitstep(run("dac_bitstep", header, netlist, folder))
-    hold = read_hold(run("hold", header, netlist, folder))
+    """The nominal converter of this corner (no mismatch) and the block figures it came from. The block decks run
+    at once, each in its own ngspice."""
+    names = ["hold", "comp_offset", "dac_bitstep"] + (["comp_noise"] if noise else [])
+    logs = run_all(names, header, netlist, folder)
+    side = read_bitstep(logs["dac_bitstep"])
+    hold = read_hold(logs["hold"])
     attenuation, transfer, residual = sampling(hold, side, vstep, order)
-    offset = figure(values(run("comp_offset", header, netlist, folder)), "offset_mv", "comp_offset") * 1e-3
+    offset = figure(values(logs["comp_offset"]), "offset_mv", "comp_offset") * 1e-3
     comparator_noise = 0.0
     if noise:
-        comparator_noise = figure(values(run("comp_noise", header, netlist, folder)), "noise_mv", "comp_noise") * 1e-3
+        comparator_noise = figure(values(logs["comp_noise"]), "noise_mv", "comp_noise") * 1e-3
     model = sar.Converter(side, side, transfer, attenuation, vstep, offset, comparator_noise, temperature)
     return model, hold, residual

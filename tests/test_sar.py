@@ -216,7 +216,7 @@ def fake_decks(monkeypatch, tmp_path, broken=None):
     }
     if broken:
         logs[broken] = "nothing here\n"
-    monkeypatch.setattr(blocks, "run", lambda name, header, net, folder: logs[name])
+    monkeypatch.setattr(blocks, "run_all", lambda names, header, net, folder: {name: logs[name] for name in names})
     for key, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
                        "SIGNOFF_VREF": "1.0", "SIGNOFF_VCM": "0.5", "SIGNOFF_TEMP": "27"}.items():
         monkeypatch.setenv(key, value)
@@ -248,3 +248,32 @@ def test_model_bench_fails_on_a_deck_without_figures(monkeypatch, tmp_path, caps
 def test_model_bench_fails_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert bench.main([]) != 0
+
+
+class FakeDeck:
+    started, stopped = [], []
+
+    def __init__(self, text, name, folder):
+        self.name = name
+        FakeDeck.started.append(name)
+
+    def result(self):
+        if self.name == "comp_offset":
+            raise blocks.BenchError("comp_offset deck failed")
+        return f"{self.name} log"
+
+    def stop(self):
+        FakeDeck.stopped.append(self.name)
+
+
+def test_block_decks_start_together_and_a_failure_stops_them_all(monkeypatch):
+    monkeypatch.setattr(blocks, "Deck", FakeDeck)
+    monkeypatch.setattr(blocks, "plain_deck", lambda path, header, netlist: path)
+    FakeDeck.started, FakeDeck.stopped = [], []
+    assert blocks.run_all(["hold", "dac_bitstep"], "h", "n", "f") == {"hold": "hold log",
+                                                                      "dac_bitstep": "dac_bitstep log"}
+    FakeDeck.started, FakeDeck.stopped = [], []
+    with pytest.raises(blocks.BenchError, match="comp_offset"):
+        blocks.run_all(["hold", "comp_offset", "comp_noise"], "h", "n", "f")
+    assert FakeDeck.started == ["hold", "comp_offset", "comp_noise"]
+    assert sorted(FakeDeck.stopped) == ["comp_noise", "comp_offset", "hold"]

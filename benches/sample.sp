@@ -25,6 +25,7 @@ sample: one side's sampling network on its array with the comparator as load; se
 
 .param tper = {1/2.4e6}
 .param u = 0
+.param part = 0                     $ which levels: 0 all; 1, 2, 3 a third each (the rows run the three at once)
 .param vlev = {vcm+u}
 .param vhi = {vcm+0.45}
 .param vlo = {vcm-0.45}
@@ -38,6 +39,7 @@ sample: one side's sampling network on its array with the comparator as load; se
 .param ts5 = {ts4 + 16*tper}        $ after the long S
 .param tend = {ts5 + 10*tper + 20n}
 .csparam lsbv = {2.0/1024}
+.csparam partc = {part}
 .csparam vcmc = {vcm}
 .csparam tperc = {tper}
 .csparam tendc = {tend}
@@ -108,7 +110,21 @@ xswr vinr topr vcm smp rst vdd 0 sar_sw
 .control
 save v(top)
 echo "one side, each level's errors (mV): settle, memory after 0.95 V and after 0.05 V, droop, idle droop"
+* the levels, each +u beside its -u; VCM (0) first where it is run
 set levels = ( 0 0.025 -0.025 0.05 -0.05 0.08 -0.08 0.3 -0.3 0.45 -0.45 )
+if partc = 1
+  set levels = ( 0 0.45 -0.45 )
+end
+if partc = 2
+  set levels = ( 0.025 -0.025 0.3 -0.3 )
+end
+if partc = 3
+  set levels = ( 0.05 -0.05 0.08 -0.08 )
+end
+if partc < 0 or partc > 3 or partc <> floor(partc)
+  echo sample: part must be 0, 1, 2 or 3, no figure
+  quit 1
+end
 set settle = ( )
 set memory_hi = ( )
 set memory_lo = ( )
@@ -172,17 +188,21 @@ if $failed = 1
   quit 1
 end
 
-* differential pairs: index 1 is VCM, then +u at 2k and -u at 2k + 1
+* differential pairs: +u at index k and -u at k + 1, after VCM at index 1 where it was run
 echo "differential error (LSB of 2.0 V / 1024) for d = 2u:  settle  memory  droop  idle droop"
 let worst_settle = 0
 let worst_memory = 0
 let worst_droop = 0
 let worst_idle = 0
-let m0 = abs($memory_hi[1] - $memory_lo[1])/lsbv
-let worst_memory = m0
-echo "  0 V:  0  $&m0  0  0"
-let k = 2
-while k < 11
+let nlev = $#levels
+let k = 1
+if $levels[1] = 0
+  let m0 = abs($memory_hi[1] - $memory_lo[1])/lsbv
+  let worst_memory = m0
+  echo "  0 V:  0  $&m0  0  0"
+  let k = 2
+end
+while k < nlev
   let kn = k + 1
   let d = 2*$levels[$&k]
   let s = ($settle[$&k] - $settle[$&kn])/lsbv

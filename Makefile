@@ -16,7 +16,9 @@
 #                   prints a sentence on where the runs came from under its title)
 #   make flow       the controller through the kit's stock OpenROAD flow (build/flow/): violations, slack, power,
 #                   and the routed layout's picture doc/sar_ctrl_layout.png
-#   make check      the README's check: pytest, then the whole sign-off run of every configuration in signoff/
+#   make check      the README's check: pytest, then the whole sign-off run of every configuration in signoff/: the
+#                   converter's in front, the others at once beside it at a lower priority (nice 10), so that
+#                   they take the cores that its longest benches leave; their output follows the converter's
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIG := signoff/sar_adc.toml
@@ -70,9 +72,21 @@ flow:
 
 # Every configuration in signoff/ (the included limits files aside); each run ends with its own verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 check: rtl gds
 	python3 -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/check; status=0; pids=(); \
+	for config in $(OTHER_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  nice -n 10 signoff run $$config > build/check/$$name.log 2>&1 & pids+=($$!); \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	i=0; for config in $(OTHER_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  wait $${pids[$$i]} || status=1; i=$$((i + 1)); \
+	  echo "== signoff run $$config (run beside $(CONFIG); its output)"; cat build/check/$$name.log; \
+	done; \
+	exit $$status
 
 # The kit's PCell library writes and removes fixed file names in the temporary folder, so two builds at once
 # (signoff builds its faults in parallel) each get a folder of their own.

@@ -53,7 +53,12 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - VCM gates sized by bit weight.
      - ``dac_settle`` at ss_cold, project row dac_settling (0.25 LSB); the same bench at the
        crossings.
-     - met on the schematic at ss_cold: 0.0043 LSB of one side (``signoff sim signoff/sar_adc.toml dac_settle --corner ss_cold``); at the crossings 0.021 and 0.050 LSB at ss, and missed at ff, 70 C (0.374 and 0.319 LSB), where the bench's stand-in gate is held at full drive (see D6).
+     - met on the schematic with the extracted comparator clocked as load at ss_cold: 0.186 LSB of one side
+       (``signoff sim signoff/sar_adc.toml dac_settle --corner ss_cold``); at the crossings 0.213, 0.123, 0.231
+       and 0.127 LSB (``signoff sim crossings/sar_adc_crossings.toml dac_settle``). The largest part is the
+       comparator's memory of the plate's earlier level after a step down, not settling (doc/design-notes.md);
+       with the earlier stand-in gate the bench read 0.0043 LSB at ss_cold and missed at ff, 70 C (0.374 and
+       0.319 LSB), where that gate was held at full drive (see D6).
    * - R5
      - The model missed the sampling switch's gain
      - Signal-dependent channel charge of the TG gives 1 to 2 LSB at +-0.9 V, hidden by the
@@ -167,6 +172,6 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - met on the extracted comparator: droop_lsb 0.122 / 0.161 / 0.084 at tt / ss_cold / ff_hot, 0.087 and
        0.079 at the ff, 70 C crossings (``signoff sim ... sample --corner CORNER``); every comparator row
        still met (t_valid 14.98 / 19.66 / 12.56 ns, systematic offset 0.073 / 0.024 / 0.073 mV, noise 0.143 /
-       0.127 / 0.164 mV, offset sigma 2.41 mV of 30 samples at tt). dac_settle's crossing row stays
-       missed (0.374, 0.319 LSB): its stand-in gate is held at full drive; with the extracted comparator
-       clocked in its place a scratch copy reads 0.049 LSB at ff, 70 C, 1.08 V. Open in signoff/pending.
+       0.127 / 0.164 mV, offset sigma 2.41 mV of 30 samples at tt). dac_settle's crossing row was missed
+       (0.374, 0.319 LSB) through its stand-in gate held at full drive; the bench now loads the plate with the
+       extracted comparator clocked as in a conversion and reads 0.123 and 0.127 LSB there (see R4).

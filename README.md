@@ -49,7 +49,7 @@ Every figure of the last sign-off run, with its limit, source and run, is in doc
 | Controller flow: worst setup and hold slack at slow and fast, 5% derate | >= 0 ns | 18.998 ns, 0.118 ns | | | routed layout with its extracted parasitics; the same run |
 | DAC bit-step ratios, worst C_i/C_0 against 2^i (project row) | 0.1 % | at most 0.00024 %, at ff_hot | | | schematic; `signoff sim ... dac_bitstep` |
 | DAC unit-capacitor sigma, mean of 16 fixed-seed samples' estimates (project row) | 0.667 to 1.0 % | 0.868 % (samples 0.49 to 1.40 %, their sigma 0.25 %) | | | schematic; `signoff sim ... dac_bitstep --corner tt --samples 16` |
-| DAC settling 180 ns after the MSB step, one side's LSB (project row) | 0.25 LSB | | 0.0043 LSB | | schematic, the comparator's gate a bench stand-in; `signoff sim ... dac_settle --corner ss_cold` |
+| DAC settling 180 ns after the MSB step, one side's LSB (project row) | 0.25 LSB | | 0.186 LSB | | schematic, the extracted comparator clocked as load; `signoff sim ... dac_settle --corner ss_cold` |
 | Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | extracted; `signoff sim ... comp_decide --corner CORNER`, the skew applied at the self-timed precharge |
 | Decision at -0.5, +0.5, -0.5 mV, held (project row) | correct | correct | correct | correct | extracted; `signoff sim ... comp_decide --corner CORNER` |
 | Comparator systematic offset, no mismatch (project row) | 0.5 mV | 0.073 mV | 0.024 mV | 0.073 mV | extracted; `signoff sim ... comp_offset --samples 0 --corner CORNER` (0.024 mV is half the search's last step) |
@@ -70,8 +70,8 @@ matching coefficient KCMIM but gives no value. Each sample's estimate comes from
 least squares with 8 degrees of freedom, so the mean of the estimates lies about 3 % below sigma (0.807 % expected).
 
 The droop row is met at every corner since the comparator returns to precharge once it has decided (doc/design-notes.md).
-dac_settle's crossing row at ff, 70 C is still missed through the bench's stand-in gate, which is held at full
-drive; it stands in signoff/pending with its figures (doc/crossings.md). The crossings
+dac_settle loads the plate with the extracted comparator, clocked as in a conversion, and is met at every crossing
+(doc/crossings.md). The crossings
 of the specification's ranges that no locked corner holds (`make crossings`) are recorded in doc/crossings.md.
 
 ## Model
@@ -161,6 +161,7 @@ the row ci_wall_time on signoff/pending says why.
 
     bash .ci/run          # installs what the checks use, builds the controller and the layout, runs the check below
     make check            # python3 -m pytest -q tests, then signoff run on each configuration in signoff/
+                          # (sar_adc's in front; sar_comp's beside it at nice 10, its output printed after)
 
 `signoff` (the project's sign-off tool) is required, as are ngspice with its XSPICE code models, Icarus Verilog
 KLayout's Python module (klayout.db, with the kit's PCells), Magic and Netgen for signoff's extraction and LVS,

@@ -389,7 +389,7 @@ the charge that the integration loses on a floating plate: for the earlier compa
 sources, reltol 1e-4 gave -0.15 fC a period at tt where 1e-6 gives +0.12 fC, against the 0.35 fC a period of
 the droop above at ff_hot. sample now takes about 19 to 21 minutes a corner on this machine.
 
-## dac_settle at the ff, 70 C crossings: the stand-in gate
+## dac_settle at the ff, 70 C crossings: the stand-in gate, replaced by the clocked comparator
 
 *Failed:* dac_settle still reads 0.374 LSB at ff, 70 C, 1.08 V and 0.319 LSB at ff, 70 C with wcs passives.
 *Cause:* the bench's comparator load is one input device with its gate on the plate and its source and drain on
@@ -398,4 +398,51 @@ decision. In a scratch copy at ff, 70 C, 1.08 V with the bench's deck otherwise 
 reltol 5e-5, the stand-in reads 0.374 LSB, the extracted comparator clocked at 2.4 MHz in its place 0.049 LSB,
 and the extracted comparator held in precharge 0.160 LSB (its floating tail node follows a 0.24 V step of the
 plate only through leakage).
-*Fix:* none in the circuit; the bench is unchanged and the crossing stands in signoff/pending with these figures.
+*Fix:* the bench's load is now the comparator itself, clocked at 2.4 MHz from the first step on (its other input
+a reference plate reset to VCM with the side under test), each step 1 ns after a falling edge of CKC as the
+controller makes it, and each error read 180 ns after the step against the level two periods later in the same
+phase of CKC (the comparator in precharge both times); trtol 1 and reltol 5e-5 as in the sample bench, and steps
+of at most 20 ns in place of 0.1 ns, so a run takes 45 to 95 s in place of 4.5 minutes. At ss_cold it reads
+0.186 LSB (`signoff sim signoff/sar_adc.toml dac_settle --corner ss_cold`, extracted comparator), against
+0.0043 with the stand-in; at the crossings 0.213, 0.123, 0.231 and 0.127 LSB at ss_cold_typ, ff_hot_low, ss_bcs
+and ff_wcs (`signoff sim crossings/sar_adc_crossings.toml dac_settle`), all within 0.25 LSB.
+The largest case is the step from VREF back to VCM. A scratch copy at ss_cold printing TOP in each half period
+of that case read 501.193 mV before the first evaluation after the step, 500.997 mV after it and 501.012 mV
+after the second: the first evaluation moves 0.19 mV and later ones 0.015 mV. With CKC held low the same case
+reads 0.034 LSB. The comparator's pair is off in precharge, so its common source, left high by the plate's
+earlier 0.74 V, is pulled down by the first evaluation and floats back only to the new plate's level less a
+threshold; the plate keeps the charge of the pair's gate-to-source capacitance times that change (about 1 fF
+times 0.24 V). A step up leaves no such trace (0.054 LSB), since the pair's source follows it. The converter
+meets the same memory in every trial, and the convert and agreement benches, which run the comparator, hold it.
+
+## agreement: a time reversal of the Icarus shim at ff_hot
+
+*Failed:* with the self-timed precharge, the agreement bench at ff_hot stopped on its convert deck's log line
+'Error: time reversal (4.6670216e-05->4.667018958e-05) in Icarus Shim VPI!', followed by d_cosim's note that
+XSPICE's time was behind the co-simulation's (`signoff sim signoff/sar_adc.toml agreement --corner ff_hot`). The
+deck had run to its end and printed all twelve codes.
+*Cause:* d_cosim cannot take back the Verilog's time. When the controller's outputs change, d_cosim truncates the
+analog step to just after their time; where ngspice then rejects that shorter step, it returns to a time before
+the one the Verilog has reached, 27 ps here, 3.5 ns after a falling edge of CLK. The Icarus shim reports a
+reversal that exceeds one tick of the Verilog's time precision, which was 1 ps.
+*Fix:* the controller's timescale is 1 ns / 100 ps, and the kit's clock-gate model is compiled with the same
+(rtl/rtl.mk): a tick of 100 ps. The controller's outputs follow its clock within 100 ps of their exact times,
+against a 0.4 ns output delay and budgets of tens of ns; a sine sample's instant moves at most 0.007 LSB. A
+reversal of more than 100 ps is still reported, and the agreement bench still fails on any error line.
+
+## CI: the longest benches in series with the queue
+
+*Failed:* the last CI run took 46 min 12 s against the 30 minutes aimed at (8 cores shared with two other
+simulations; 39 min on landing). signoff queues benches in the order of the rows that need them, the locked rows
+first: sample started 22 minutes in and ran 15 more, agreement ran its twelve conversions in one deck for up to
+23 minutes, the model bench ran its four block decks one after another, the faults reran the model at every
+corner after the whole run, and sar_comp's sign-off ran only after sar_adc's.
+*Cause:* the processor time (about 230 minutes on a quiet machine) fits 8 cores in about 29 minutes, but the long
+runs stood in series at the end.
+*Fix:* the sample rows run the levels as three parts at once (`at = {part = [1, 2, 3]}`, 4 to 6 minutes each at
+ff_hot against 14 for the whole) and come first among the project rows; agreement runs its twelve DC inputs as
+three convert decks of four at once (326 s at tt, with its block decks beside them, against 893 s at ff_hot as
+one deck); the model's block decks run at once; `make check` runs sar_comp's sign-off beside sar_adc's at nice
+10. Tried and dropped: comp_offset with steps of up to 2 ns in place of 0.2 ns took 59 s in place of 103 s for
+four samples and the nominal run, but moved one sample's offset from 5.79 to 10.42 mV (`signoff sim
+signoff/sar_adc.toml comp_offset --corner tt --samples 4`), so the steps stay at 0.2 ns.

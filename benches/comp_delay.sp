@@ -5,6 +5,10 @@ comp_delay: delay difference of sar_comp's VCDC branch outputs against the diffe
 * One evaluation a step: each input is its own run (alterparam and reset), so every evaluation starts
 * from precharged branches and the hold latch at 0.
 * tdiff_ps_K: AN's 50% rise minus AP's, in ps, positive when INP > INN (AP rises first).
+* The comparator returns its VCDC to precharge about 1 ns after the arbiter has decided (its done gate
+* takes CKI low), which stops the losing branch before its output rises. A bench source holds the done
+* net DONE at 0 V, so CKI follows CK as it did before that change, and both outputs run to the end of
+* their discharge; the VCDC and its loads are the comparator's own.
 * The slope near zero, delay_gain_ps_per_mv, is fitted over +-2 mV by the post script (model.delay).
 .param dv = 0
 .csparam vddc = {vdd}
@@ -27,6 +31,8 @@ rck ck0 ck 1k
 xckf ckf ck vddl 0 sg13g2_inv_1
 xff fq fqn ckf cmp vddl vddl 0 sg13g2_dfrbp_1
 .ic v(xdut.x2.ql)=0 v(xdut.x2.qlb)={vdd}
+* bench only: the done gate's output held low
+vdone xdut.done 0 0
 
 .control
 * the step list lives in shell variables, since vectors go with the plot of the analysis that made them

@@ -111,6 +111,12 @@ cw_dn2 dn2 0 5f
 cw_dn1 dn1 0 5f
 cw_dn0 dn0 0 5f
 
+* step control: a source on a resistor alone, with an edge every nanosecond through the supplies' ramp, so
+* that no step there exceeds 1 ns. With longer steps in the ramp the deck stopped at ss_cold on 'timestep too
+* small' about 30 ns in, at one input or another as the step control changed.
+vstep stepmark 0 pulse(0 1 0 1n 1n 0 2n 50)      $ fifty periods: the ramp, tup = 100 ns
+rstep stepmark 0 1k
+
 * the core, and the controller's input buffer on CMP
 xcore vinp vinn vref vcm rst smp ckc up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + cmp vdd 0 sar_core

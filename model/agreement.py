@@ -74,8 +74,9 @@ def main(argv=None):
         parts = []
         try:
             for part in range(PARTS):
-                parts.append(Deck(convert_deck(header, netlist, part*size, size), f"convert_{part}", folder))
-            model, _, _ = blocks.converter(header, netlist, folder, vstep, temperature, noise=False)
+                parts.append(Deck(convert_deck(header, netlist, part*size, size), f"convert_{part}", folder,
+                                  beside=part > 0))
+            model, _, _ = blocks.converter(header, netlist, folder, vstep, temperature, noise=False, beside=True)
             dc_vin, dc_code = [], []
             for deck in parts:
                 record = record_from_log(deck.result())

@@ -91,23 +91,25 @@ def run(name, header, netlist, folder):
     return run_deck(plain_deck(f"benches/{name}.sp", header, netlist), name, folder)
 
 
-def run_all(names, header, netlist, folder):
-    """The logs of the block decks benches/NAME.sp, run at once; the first that fails fails them all."""
+def run_all(names, header, netlist, folder, beside=False):
+    """The logs of the block decks benches/NAME.sp, run at once, all but the first beside it (all of them where
+    beside: they run beside another deck of the bench); the first that fails fails them all."""
     decks = {}
     try:
-        for name in names:
-            decks[name] = Deck(plain_deck(f"benches/{name}.sp", header, netlist), name, folder)
+        for k, name in enumerate(names):
+            decks[name] = Deck(plain_deck(f"benches/{name}.sp", header, netlist), name, folder,
+                               beside=beside or k > 0)
         return {name: deck.result() for name, deck in decks.items()}
     finally:
         for deck in decks.values():
             deck.stop()
 
 
-def converter(header, netlist, folder, vstep, temperature, noise=True, order=3):
+def converter(header, netlist, folder, vstep, temperature, noise=True, order=3, beside=False):
     """The nominal converter of this corner (no mismatch) and the block figures it came from. The block decks run
-    at once, each in its own ngspice."""
+    at once, each in its own ngspice (all beside another deck of the bench where beside)."""
     names = ["hold", "comp_offset", "dac_bitstep"] + (["comp_noise"] if noise else [])
-    logs = run_all(names, header, netlist, folder)
+    logs = run_all(names, header, netlist, folder, beside)
     side = read_bitstep(logs["dac_bitstep"])
     hold = read_hold(logs["hold"])
     attenuation, transfer, residual = sampling(hold, side, vstep, order)

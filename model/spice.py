@@ -43,16 +43,22 @@ def corner_parameter(name, default=None):
         raise BenchError(f"SIGNOFF_{name.upper()} is no number: {text!r}") from None
 
 
+# A command bench holds one of signoff's places, one core; the decks that it runs beside its first one run at this
+# niceness, so that they take what signoff's own runs leave and never slow them.
+BESIDE_NICE = 5
+
+
 class Deck:
     """One deck started in folder (name.sp, name.log); result() waits for it and returns its log, or fails on any
-    error line or exit code."""
+    error line or exit code. beside: the deck runs beside another of the same bench, at nice BESIDE_NICE."""
 
-    def __init__(self, text, name, folder):
+    def __init__(self, text, name, folder, beside=False):
         folder = Path(folder)
         self.name, self.log = name, folder / f"{name}.log"
         (folder / f"{name}.sp").write_text(text)
+        command = (["nice", "-n", str(BESIDE_NICE)] if beside else []) + ["ngspice", "-b", f"{name}.sp"]
         with open(self.log, "w") as out:
-            self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+            self.process = subprocess.Popen(command, cwd=folder, stdout=out,
                                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
 
     def result(self):

@@ -216,7 +216,7 @@ def fake_decks(monkeypatch, tmp_path, broken=None):
     }
     if broken:
         logs[broken] = "nothing here\n"
-    monkeypatch.setattr(blocks, "run_all", lambda names, header, net, folder: {name: logs[name] for name in names})
+    monkeypatch.setattr(blocks, "run_all", lambda names, header, net, folder, beside=False: {name: logs[name] for name in names})
     for key, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
                        "SIGNOFF_VREF": "1.0", "SIGNOFF_VCM": "0.5", "SIGNOFF_TEMP": "27"}.items():
         monkeypatch.setenv(key, value)
@@ -251,11 +251,12 @@ def test_model_bench_fails_outside_signoff(monkeypatch):
 
 
 class FakeDeck:
-    started, stopped = [], []
+    started, stopped, beside = [], [], []
 
-    def __init__(self, text, name, folder):
+    def __init__(self, text, name, folder, beside=False):
         self.name = name
         FakeDeck.started.append(name)
+        FakeDeck.beside.append(beside)
 
     def result(self):
         if self.name == "comp_offset":
@@ -269,9 +270,13 @@ class FakeDeck:
 def test_block_decks_start_together_and_a_failure_stops_them_all(monkeypatch):
     monkeypatch.setattr(blocks, "Deck", FakeDeck)
     monkeypatch.setattr(blocks, "plain_deck", lambda path, header, netlist: path)
-    FakeDeck.started, FakeDeck.stopped = [], []
+    FakeDeck.started, FakeDeck.stopped, FakeDeck.beside = [], [], []
     assert blocks.run_all(["hold", "dac_bitstep"], "h", "n", "f") == {"hold": "hold log",
                                                                       "dac_bitstep": "dac_bitstep log"}
+    assert FakeDeck.beside == [False, True]
+    FakeDeck.beside = []
+    blocks.run_all(["hold", "dac_bitstep"], "h", "n", "f", beside=True)
+    assert FakeDeck.beside == [True, True]
     FakeDeck.started, FakeDeck.stopped = [], []
     with pytest.raises(blocks.BenchError, match="comp_offset"):
         blocks.run_all(["hold", "comp_offset", "comp_noise"], "h", "n", "f")

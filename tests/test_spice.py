@@ -63,3 +63,14 @@ def test_a_deck_runs_beside_others_and_can_be_stopped(tmp_path):
     slow.stop()
     with pytest.raises(BenchError):
         slow.result()
+
+
+def test_a_deck_beside_another_runs_at_a_lower_priority(tmp_path):
+    text = "* op\nv1 a 0 3\nr1 a 0 1k\n.control\nop\nlet va = v(a)\nprint va\n.endc\n.end\n"
+    first = spice.Deck(text, "first", tmp_path)
+    beside = spice.Deck(text, "beside", tmp_path, beside=True)
+    assert first.process.args[0] == "ngspice"
+    assert beside.process.args[:3] == ["nice", "-n", str(spice.BESIDE_NICE)]
+    assert spice.BESIDE_NICE > 0
+    for deck in (first, beside):
+        assert spice.values(deck.result())["va"] == pytest.approx(3.0)

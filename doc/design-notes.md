@@ -446,3 +446,29 @@ one deck); the model's block decks run at once; `make check` runs sar_comp's sig
 10. Tried and dropped: comp_offset with steps of up to 2 ns in place of 0.2 ns took 59 s in place of 103 s for
 four samples and the nominal run, but moved one sample's offset from 5.79 to 10.42 mV (`signoff sim
 signoff/sar_adc.toml comp_offset --corner tt --samples 4`), so the steps stay at 0.2 ns.
+
+## comp_delay: the losing output no longer rises
+
+*Failed:* with the self-timed precharge, comp_delay printed no figure at any corner: at +-20 mV, and at smaller
+inputs too, 'an output did not rise after CK' (`bash .ci/run` on a clean clone, extracted comparator).
+*Cause:* the comparator now returns its VCDC to precharge about 1 ns after the arbiter has decided, so the losing
+branch stops before its output reaches half the supply whenever the delay difference exceeds about 1 ns, which
+is 1 mV and more at tt.
+*Fix:* a bench source holds the comparator's done net at 0 V, so CKI follows CK as before the change and both
+outputs run to the end of their discharge; the VCDC and its loads are the comparator's own. delay_gain_ps_per_mv
+reads 1130.5 ps/mV at tt, 561.5 to 1686.5 over the corners, against 1135 / 1688 / 566 before the change
+(`signoff sim signoff/sar_adc.toml comp_delay`).
+
+## hold: 'timestep too small' in the supplies' ramp at ss_cold
+
+*Failed:* in the same CI run the model and agreement benches failed at ss_cold: their hold deck stopped on
+'timestep too small' 31.7 ns into the supplies' 100 ns ramp at the input 0.05 V (trouble with node vinp).
+*Cause:* the same kind as the NaN at the comparator's clock edges (comp_decide and sample, above): a truncation-
+error bound of 1 moved the stop to the input -0.9 V at 28.4 ns, and steps of at most 2 ns throughout avoided it
+at twice the time. Starting each input from an operating point at full supply in place of the ramp failed at tt:
+with the comparator's tail node floating in precharge, gmin and source stepping found no operating point at
+-0.6 V.
+*Fix:* a step-control source (a pulse on a resistor alone) puts an edge every nanosecond through the 100 ns ramp,
+so no step there exceeds 1 ns, and later steps are as before. All thirteen inputs ran through at tt, ss_cold and
+ff_hot in 108, 104 and 89 s (scratch copies of the deck with the model bench's corner headers), against 126 s
+for the deck before at ss_cold.

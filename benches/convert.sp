@@ -49,19 +49,16 @@ vddd vddd 0 pwl(0 0 {tup} {vdd})
 vvref vref 0 pwl(0 0 {tup} {vref})
 vvcm vcm 0 pwl(0 0 {tup} {vcm})
 
-* Inputs: VCM +- (DC staircase + sine) / 2 through 10 kOhm each. The staircase rises from 0 with the supplies,
-* so every source is at 0 V at the start and the operating point is the trivial one: with the first input at
-* its level there, the operating point of one of the agreement bench's parts found no solution by gmin or
-* source stepping at ss_cold.
+* Inputs: VCM +- (DC staircase + sine) / 2 through 10 kOhm each.
 vinb inb 0 pwl(0 0 {tup} {vcm})
-vdcp dcp inb pwl(0 0 {tup} {vd0/2}
+vdcp dcp inb pwl(0 {vd0/2}
 + {tchg} {vd0/2} {tchg+5n} {vd1/2}   {tchg+tconv} {vd1/2} {tchg+tconv+5n} {vd2/2}
 + {tchg+2*tconv} {vd2/2} {tchg+2*tconv+5n} {vd3/2}   {tchg+3*tconv} {vd3/2} {tchg+3*tconv+5n} {vd4/2}
 + {tchg+4*tconv} {vd4/2} {tchg+4*tconv+5n} {vd5/2}   {tchg+5*tconv} {vd5/2} {tchg+5*tconv+5n} {vd6/2}
 + {tchg+6*tconv} {vd6/2} {tchg+6*tconv+5n} {vd7/2}   {tchg+7*tconv} {vd7/2} {tchg+7*tconv+5n} {vd8/2}
 + {tchg+8*tconv} {vd8/2} {tchg+8*tconv+5n} {vd9/2}   {tchg+9*tconv} {vd9/2} {tchg+9*tconv+5n} {vd10/2}
 + {tchg+10*tconv} {vd10/2} {tchg+10*tconv+5n} {vd11/2} {tsine} {vd11/2} {tsine+5n} 0)
-vdcn dcn inb pwl(0 0 {tup} {-vd0/2}
+vdcn dcn inb pwl(0 {-vd0/2}
 + {tchg} {-vd0/2} {tchg+5n} {-vd1/2}   {tchg+tconv} {-vd1/2} {tchg+tconv+5n} {-vd2/2}
 + {tchg+2*tconv} {-vd2/2} {tchg+2*tconv+5n} {-vd3/2}   {tchg+3*tconv} {-vd3/2} {tchg+3*tconv+5n} {-vd4/2}
 + {tchg+4*tconv} {-vd4/2} {tchg+4*tconv+5n} {-vd5/2}   {tchg+5*tconv} {-vd5/2} {tchg+5*tconv+5n} {-vd6/2}

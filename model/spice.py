@@ -16,6 +16,17 @@ from .netlist import find_net, flatten, read
 ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([@\w.\[\]]+)\s*=\s*(\S+)", re.M)
 FAILURE = re.compile(r"(?im)^.*\b(error|fatal|timestep too small|failed)\b.*$")
+# ngspice's search for the operating point at the start, when gmin and source stepping fail and its transient
+# operating point then succeeds: the decks start with every supply at 0 V and ramp it up, so no latch is powered
+# there; the notes are taken out before the log is searched for failures, the sequence only, and only whole.
+RECOVERED_OP = re.compile(r"(?m)^Note: Starting dynamic gmin stepping\n"
+                          r"Warning: Dynamic gmin stepping failed\n"
+                          r"Note: Starting true gmin stepping\n"
+                          r"Warning: True gmin stepping failed\n"
+                          r"Note: Starting source stepping\n"
+                          r"Warning: source stepping failed\n"
+                          r"Note: Transient op started\n"
+                          r"Note: Transient op finished successfully\n")
 
 
 class BenchError(RuntimeError):
@@ -64,7 +75,7 @@ class Deck:
     def result(self):
         code = self.process.wait()
         text = self.log.read_text(errors="replace")
-        bad = FAILURE.search(text)
+        bad = FAILURE.search(RECOVERED_OP.sub("", text))
         if code != 0 or bad:
             raise BenchError(f"{self.name} deck failed ({bad[0].strip() if bad else f'exit {code}'}); see {self.log}")
         return text

@@ -74,3 +74,38 @@ def test_a_deck_beside_another_runs_at_a_lower_priority(tmp_path):
     assert spice.BESIDE_NICE > 0
     for deck in (first, beside):
         assert spice.values(deck.result())["va"] == pytest.approx(3.0)
+
+
+RECOVERED = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+             "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+             "Note: Starting source stepping\nWarning: source stepping failed\n"
+             "Note: Transient op started\n")
+
+
+class Finished:
+    def wait(self):
+        return 0
+
+
+def finished_deck(tmp_path, log):
+    deck = spice.Deck.__new__(spice.Deck)
+    deck.name, deck.log, deck.process = "part", tmp_path / "part.log", Finished()
+    deck.log.write_text(log)
+    return deck
+
+
+def test_a_recovered_operating_point_is_no_failure(tmp_path):
+    log = RECOVERED + "Note: Transient op finished successfully\n\ncode_0 = 479\n"
+    assert finished_deck(tmp_path, log).result() == log
+
+
+@pytest.mark.parametrize("log", [
+    RECOVERED + "Error: Transient op failed, timestep too small\n",
+    RECOVERED + "Note: Transient op finished successfully\nWarning: Dynamic gmin stepping failed\n",
+    RECOVERED.replace("Note: Starting source stepping\nWarning: source stepping failed\n", "")
+    + "Note: Transient op finished successfully\nerror: a measure failed\n",
+    "Warning: Dynamic gmin stepping failed\ncode_0 = 479\n",
+])
+def test_a_failed_or_partly_recovered_operating_point_fails(tmp_path, log):
+    with pytest.raises(BenchError):
+        finished_deck(tmp_path, log).result()

@@ -472,3 +472,22 @@ with the comparator's tail node floating in precharge, gmin and source stepping 
 so no step there exceeds 1 ns, and later steps are as before. All thirteen inputs ran through at tt, ss_cold and
 ff_hot in 108, 104 and 89 s (scratch copies of the deck with the model bench's corner headers), against 126 s
 for the deck before at ss_cold.
+
+## agreement: no operating point for a part at ss_cold
+
+*Failed:* in the next CI run the agreement bench failed at ss_cold: the part of its convert deck that runs the
+inputs 8 to 11 printed 'Dynamic gmin stepping failed', then true gmin and source stepping failed, and ngspice's
+transient operating point finished; the run went on and printed its four codes (`bash .ci/run` on a clean clone
+of commit 142ba6a). The bench failed on the first of those lines.
+*Cause:* at the start the supplies are at 0 V while the DC staircase already stands at its first input, here
+-0.231 V differential, so the operating point is that of an unpowered core with its inputs driven; with the whole
+deck's first input, -0.897 V, it had been found directly in every run.
+*First fix, withdrawn:* the staircase rose from 0 with the supplies. In the CI run after it (commit 9dd527d)
+convert stopped at ff_hot on 'timestep too small' at 71.06 us, about 13 ns after a rise of CLK, in a comparator
+decision, with the cause unrecorded: the NaN of the notes above, moved there by the changed start. The deck was
+put back as it was, with which convert had run through at every corner in the two CI runs before.
+*Fix:* the command benches take out ngspice's whole sequence of a recovered operating point (dynamic gmin, true
+gmin and source stepping failed, the transient operating point started and finished successfully) before they
+search a log for failures (model/spice.py, with tests). Every deck starts with its supplies at 0 V, so no latch
+is powered at that point and the supplies' ramp sets each one, as after a direct solution; any other failed or
+partial sequence still fails the bench.

@@ -66,7 +66,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - major
      - The model takes the sampling transfer from a sample-and-hold deck at the corner.
      - ``agreement`` at every corner.
-     - met: code_diff_lsb 0 / 0 / 1 at tt / ss_cold / ff_hot (model against the schematic core with the extracted comparator, ``bash .ci/run`` on a clean clone of commit db31288); the model's transfer carries a held gain of 1.0025 and a top-plate attenuation of 0.967 from the sample-and-hold deck.
+     - met: code_diff_lsb 1 / 0 / 0 at tt / ss_cold / ff_hot (model against the schematic core with the extracted comparator, ``bash .ci/run`` on a clean clone of commit c332e0b); the model's transfer carries a held gain of 1.0025 and a top-plate attenuation of 0.967 from the sample-and-hold deck.
    * - R6
      - The test-mode sweep broke CI's time
      - 401 full-core periods a sample, three samples: hours of CPU.
@@ -74,7 +74,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - ``testmode`` searches to 0.05 mV in at most 100 full-core periods a deck; the full sweep is
        ``make testmode``.
      - Each bench's wall time from the sign-off logs; the whole CI under 30 minutes on 8 cores.
-     - testmode: one bisection deck of 40 full-core periods a sample, 3 samples at tt, about 6 minutes for the three; the whole CI (``bash .ci/run`` on a clean clone of commit db31288, 8 cores shared with two other simulations) took 46 min 12 s with the model and agreement benches added: the 30 minutes are not met (signoff/pending, ci_wall_time).
+     - testmode: one bisection deck of 40 full-core periods a sample, 3 samples at tt, about 5 minutes for the three; the whole CI (``bash .ci/run`` on a clean clone of commit c332e0b, 8 cores) took 34 min 46 s with the model and agreement benches: the 30 minutes are not met (signoff/pending, ci_wall_time).
    * - R7
      - TEST changed mid-conversion corrupts codes
      - An asynchronous TEST edge can start a conversion without its sample.
@@ -141,7 +141,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - ``sample`` (one side, real array and comparator load, 10 kOhm source, inputs through the
        weak-gate region) at every corner and at the crossings: project rows sample_settle
        (0.25 LSB), sample_memory (0.1 LSB), sample_droop (0.25 LSB); ``convert`` again.
-     - settle_err_lsb 0.034 / 0.076 / 0.014 and memory_lsb 0.002 / 0.015 / 0.019 at tt / ss_cold / ff_hot, met; droop_lsb 0.29 / 0.17 / 2.44 at first, missed at tt and ff_hot through the comparator's gate current, now 0.122 / 0.161 / 0.084 after D6's fix (``signoff sim signoff/sar_adc.toml sample --corner CORNER``, schematic switches, extracted comparator, trtol 1, reltol 5e-5); convert with the new switches and the extracted comparator: dc_err_lsb 0.68 / 0.48 / 0.69, code_err_lsb 0.68 at tt, gain +3.70 / +3.26 / +3.91 %, power 0.93 / 0.72 / 1.59 uW at tt / ss_cold / ff_hot (the convert runs of ``bash .ci/run`` on a clean clone).
+     - settle_err_lsb 0.034 / 0.076 / 0.014 and memory_lsb 0.002 / 0.015 / 0.019 at tt / ss_cold / ff_hot, met; droop_lsb 0.29 / 0.17 / 2.44 at first, missed at tt and ff_hot through the comparator's gate current, now 0.122 / 0.161 / 0.084 after D6's fix (``signoff sim signoff/sar_adc.toml sample --corner CORNER``, schematic switches, extracted comparator, trtol 1, reltol 5e-5); convert with the new switches and the extracted comparator: dc_err_lsb 0.68 / 0.48 / 0.69, code_err_lsb 0.68 at tt, gain +3.70 / +3.26 / +3.91 %, power 0.93 / 0.72 / 1.59 uW at tt / ss_cold / ff_hot (the convert runs of ``bash .ci/run`` on a clean clone of commit db31288, before the self-timed precharge; with it 0.68 / 0.48 / 0.53 LSB and 0.74 / 0.59 / 1.24 uW, commit c332e0b).
    * - D4
      - dac_settle reported half the error
      - One side's error was divided by the differential LSB.

@@ -21,47 +21,47 @@ CLK, RST_N, TEST --->  12-cycle sequencer, SAR register, test mode --> DOUT[9:0]
 
 ## Results
 
-Each figure names the run that made it (`signoff sim signoff/sar_adc.toml BENCH` runs a bench at the three corners);
-the convert rows come from the convert runs of `bash .ci/run` on a clean clone of the last commit. The comparator is
+Every figure below comes from one run, `bash .ci/run` on a clean clone of commit c332e0b with an empty HOME on 8
+cores (CI: the sign-off runs of both configurations), unless its row names another. The comparator is
 **extracted** from its layout (layout/sar_comp.py) in every bench of both configurations; the switches, the DAC and
 the rest of the core are **schematic** (hand-written SPICE with estimated wire loads), with the controller's RTL
-acting through d_cosim where the whole core runs. signoff prints "met on the schematic" for every row of this
-configuration of kind models; its run records list sar_comp among the extracted cells and not among the
-schematic ones. Corners: tt 1.2 V 27 C; ss_cold ss 1.08 V 0 C, wcs passives; ff_hot ff 1.32 V 70 C, bcs passives.
-Every figure of the last sign-off run, with its limit, source and run, is in doc/datasheet.md, which
-`make datasheet` generates from that run; the table below names its runs row by row.
+acting through d_cosim where the whole core runs; **model** marks the behavioural model's figures. signoff prints
+"met on the schematic" for every row of this configuration of kind models; its run records list sar_comp among the
+extracted cells and not among the schematic ones. Corners: tt 1.2 V 27 C; ss_cold ss 1.08 V 0 C, wcs passives;
+ff_hot ff 1.32 V 70 C, bcs passives. doc/datasheet.md, which `make datasheet` generates from that run, holds every
+figure with its limit, source and verdict.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source, run |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| DC codes: worst distance from the endpoint-fit line | +-3 LSB | 0.68 | 0.48 | 0.69 | schematic core, extracted comparator; tt: `signoff sim signoff/sar_adc.toml convert --corner tt` with the self-timed comparator; ss_cold, ff_hot: `bash .ci/run` on a clean clone before it (its convert runs) |
+| DC codes: worst distance from the endpoint-fit line | +-3 LSB | 0.68 | 0.48 | 0.53 | schematic core, extracted comparator |
 | Codes, typical: 12 DC and 8 sine samples (aperture fitted) | 3 LSB | 0.68 | | | the same |
-| Power, VDDA + VREF + VCM at 200 kS/s | 4 uW | 0.74 uW | 0.72 uW | 1.59 uW | the same |
-| Gain error of the endpoint fit (reported) | | +3.70 % | +3.26 % | +3.91 % | the same |
-| Offset of the endpoint fit (reported) | | -0.018 LSB | -0.016 LSB | -0.020 LSB | the same |
-| Comparator decision at +-1 mV, held to the next evaluation | correct | correct | correct | correct | extracted; `signoff run signoff/sar_comp.toml` and CI |
-| Comparator output valid after the clock edge | 150 ns | 14.98 ns | 19.65 ns | 12.55 ns | extracted; `signoff sim signoff/sar_adc.toml comp_decide --corner CORNER` |
-| Comparator offset sigma, 30 fixed-seed samples | 5 mV | 2.41 mV | 3.84 mV | 4.46 mV | extracted; `signoff sim ... comp_offset --samples 30 --corner CORNER`; tt with the self-timed comparator (3.92 mV before it, with other devices drawing the same seeds), ss_cold and ff_hot before it |
-| Test-mode offset against the direct bench, 3 samples | 1 mV | 0.152 mV, worst of 3 (least 0.030) | | | extracted comparator, schematic core with the earlier sar_sw; `signoff sim ... testmode --corner tt --samples 3` |
-| Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.143 mV | 0.127 mV | 0.164 mV | extracted; `signoff sim ... comp_noise --corner CORNER` |
-| Controller bench: failures, distinct codes checked | 0, >= 1024 | 0, 1024 | | | RTL, no corners; `make logic_bench` |
-| Controller reset test: outputs unknown after reset, TEST high and low | 0 | 0 | | | RTL in Icarus, no corners; `signoff sim signoff/sar_adc.toml logic_reset` |
-| Controller flow: routing and DRC violations | 0 | 0 | | | routed layout (OpenROAD, slow and fast Liberty); `signoff sim signoff/sar_adc.toml flow` |
-| Controller flow: worst setup and hold slack at slow and fast, 5% derate | >= 0 ns | 18.998 ns, 0.118 ns | | | routed layout with its extracted parasitics; the same run |
-| DAC bit-step ratios, worst C_i/C_0 against 2^i (project row) | 0.1 % | at most 0.00024 %, at ff_hot | | | schematic; `signoff sim ... dac_bitstep` |
-| DAC unit-capacitor sigma, mean of 16 fixed-seed samples' estimates (project row) | 0.667 to 1.0 % | 0.868 % (samples 0.49 to 1.40 %, their sigma 0.25 %) | | | schematic; `signoff sim ... dac_bitstep --corner tt --samples 16` |
-| DAC settling 180 ns after the MSB step, one side's LSB (project row) | 0.25 LSB | | 0.186 LSB | | schematic, the extracted comparator clocked as load; `signoff sim ... dac_settle --corner ss_cold` |
-| Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | extracted; `signoff sim ... comp_decide --corner CORNER`, the skew applied at the self-timed precharge |
-| Decision at -0.5, +0.5, -0.5 mV, held (project row) | correct | correct | correct | correct | extracted; `signoff sim ... comp_decide --corner CORNER` |
-| Comparator systematic offset, no mismatch (project row) | 0.5 mV | 0.073 mV | 0.024 mV | 0.073 mV | extracted; `signoff sim ... comp_offset --samples 0 --corner CORNER` (0.024 mV is half the search's last step) |
-| C(XP) - C(XN), VCDC branch nodes (stretch row, reported) | | 0.06 fF | 0.06 fF | 0.06 fF | extracted; `signoff sim ... comp_balance` (46.6 fF a node at tt, MIM included) |
-| VCDC delay difference per mV, fitted over +-2 mV (stretch row, reported) | | 1135 ps/mV | 1688 ps/mV | 566 ps/mV | extracted; `signoff sim ... comp_delay --corner CORNER`, one corner after another (the background paper reports 69.3 ps/mV at its typical corner) |
-| Sampling: differential error left at the end of S (project row) | 0.25 LSB | 0.0009 | 0.109 | 0.0005 | schematic switches and DAC, extracted comparator load, trtol 1, reltol 5e-5; `signoff sim ... sample --corner CORNER` |
-| Sampling: memory of a previous sample at either extreme (project row) | 0.1 LSB | 0.0012 | 0.0054 | 0.0048 | the same |
+| Power, VDDA + VREF + VCM at 200 kS/s | 4 uW | 0.74 uW | 0.59 uW | 1.24 uW | the same (the row judges tt; the others from the convert runs' logs) |
+| Gain error of the endpoint fit (reported) | | +3.70 % | +3.26 % | +4.13 % | the same |
+| Offset of the endpoint fit (reported) | | -0.018 LSB | -0.016 LSB | -0.021 LSB | the same |
+| Comparator decision at +-1 mV, held to the next evaluation | correct | correct | correct | correct | extracted |
+| Comparator output valid after the clock edge | 150 ns | 14.98 ns | 19.64 ns | 12.55 ns | extracted |
+| Comparator offset sigma, 30 fixed-seed samples | 5 mV | 2.41 mV | | | extracted (the row draws its samples at tt) |
+| Test-mode offset against the direct bench, 3 samples | 1 mV | 0.098 mV, worst of 3 (least 0.049) | | | extracted comparator, schematic core |
+| Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.143 mV | 0.127 mV | 0.164 mV | extracted |
+| Controller bench: failures, distinct codes checked | 0, >= 1024 | 0, 1024 | | | RTL, no corners |
+| Controller reset test: outputs unknown after reset, TEST high and low | 0 | 0 | | | RTL in Icarus, no corners |
+| Controller flow: routing and DRC violations | 0 | 0 | | | routed layout (OpenROAD, slow and fast Liberty) |
+| Controller flow: worst setup and hold slack at slow and fast, 5% derate | >= 0 ns | 19.0 ns, 0.118 ns | | | routed layout with its extracted parasitics |
+| DAC bit-step ratios, worst C_i/C_0 against 2^i (project row) | 0.1 % | 0.00003 % | 0.00004 % | 0.00024 % | schematic |
+| DAC unit-capacitor sigma, mean of 16 fixed-seed samples' estimates (project row) | 0.667 to 1.0 % | 0.868 % | | | schematic (the row draws its samples at tt) |
+| DAC settling 180 ns after the MSB step, one side's LSB (project row) | 0.25 LSB | | 0.186 LSB | | schematic, the extracted comparator clocked as load (the row judges ss_cold) |
+| Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | extracted, the skew applied at the self-timed precharge |
+| Decision at -0.5, +0.5, -0.5 mV, held (project row) | correct | correct | correct | correct | extracted |
+| Comparator systematic offset, no mismatch (project row) | 0.5 mV | 0.073 mV | 0.024 mV | 0.073 mV | extracted (0.024 mV is half the search's last step) |
+| C(XP) - C(XN), VCDC branch nodes (stretch row, reported) | | 0.06 fF | 0.06 fF | 0.06 fF | extracted (46.6 fF a node at tt, MIM included) |
+| VCDC delay difference per mV, fitted over +-2 mV (stretch row, reported) | | 1131 ps/mV | 1687 ps/mV | 561 ps/mV | extracted, the done net held low by the bench (the background paper reports 69.3 ps/mV at its typical corner) |
+| Sampling: differential error left at the end of S (project row) | 0.25 LSB | 0.0008 | 0.103 | 0.0005 | schematic switches and DAC, extracted comparator load; the worst of the three parts of the levels |
+| Sampling: memory of a previous sample at either extreme (project row) | 0.1 LSB | 0.0012 | 0.0043 | 0.0041 | the same |
 | Hold droop over B9..B0, comparator clocked (project row) | 0.25 LSB | 0.122 | 0.161 | 0.084 | the same (0.30 and 2.30 at tt and ff_hot before the self-timed precharge) |
-| SNDR at 1.1 kHz, -1 dBFS, worst of 16 mismatch draws (model, an estimate) | 56 dB (58 stretch at tt) | 59.77 dB | 59.60 dB | 60.11 dB | model from the block decks at each corner; `bash .ci/run` on a clean clone of commit db31288 |
-| DNL, INL: largest magnitudes over the draws (model; DNL a stretch row) | 0.5 LSB at tt | 0.25 LSB, 0.49 LSB | | | the same |
-| Model against transistors: DC codes, largest difference | 1 LSB | 0 | 0 | 1 | model against the schematic core with the extracted comparator; the same run |
-| Noise terms beside SNDR: quantisation, sampling curve, DAC mismatch, comparator, kT/C (model) | | 0.564, 0.206, 0.256, 0.157, 0.084 mV | | | model; `signoff sim signoff/sar_adc.toml model --corner tt` |
+| SNDR at 1.1 kHz, -1 dBFS, worst of 16 mismatch draws (an estimate) | 56 dB (58 stretch at tt) | 59.80 dB | 59.61 dB | 60.11 dB | model from the block decks at each corner |
+| DNL, INL: largest magnitudes over the draws (DNL a stretch row) | 0.5 LSB at tt | 0.25 LSB, 0.49 LSB | | | model |
+| Model against transistors: DC codes, largest difference | 1 LSB | 1 | 0 | 0 | model against the schematic core with the extracted comparator |
+| Noise terms beside SNDR: quantisation, sampling curve, DAC mismatch, comparator, kT/C | | 0.564, 0.208, 0.277, 0.148, 0.084 mV | | | model |
 
 The row dac_unit_sigma holds the kit's capacitor mismatch model to its figure, 1 % / sqrt(W L in um^2), or 0.833 %
 for the 1.2 um x 1.2 um unit. The figure is the draw of cap_cmim in the kit's ngspice capacitor library (section
@@ -146,16 +146,17 @@ separate OpenSTA session). The bench prints ctrl_power_uw = 12.80, the larger of
 
 ## Wall times
 
-On this machine, one ngspice thread a run: convert about 26 minutes a corner (the three in parallel), testmode
-about 4 to 6 minutes a sample with its bisection (about 9 with the earlier staircases), sample about 8 minutes a corner at the default truncation-error bound (its bound is now 1, which costs more), the model's sample-and-hold deck (benches/hold.sp) 95 to 136 s a corner, comp_delay about a minute a corner, dac_bitstep with 16 mismatch samples 52 s on two cores, the other block benches seconds to a minute, `signoff run
-signoff/sar_comp.toml` under a minute, logic_bench about 6 s, logic_reset under a second, the flow 138 s to 179 s on
-two threads. The whole CI (`bash .ci/run` on a clean clone of commit db31288 with an empty HOME, 8 cores) took 46 min 12 s
-and 245 minutes of processor time, with two simulations of another job sharing the machine, and ended SIGNOFF OPEN
-for sar_adc (only sample_droop failed, and it is on signoff/pending) and SIGNOFF PASS for sar_comp; both planted
-faults of sar_adc and both of sar_comp were caught. In that run convert took 35 min a corner, agreement up to
-23 min, sample up to 15 min, the model bench about 6 min a corner, testmode 6 min for its three samples and the
-flow 5 min (doc/datasheet.md, section Run record, lists every bench). The 30 minutes that CI aims at are not met;
-the row ci_wall_time on signoff/pending says why.
+The whole CI (`bash .ci/run` on a clean clone of commit c332e0b with an empty HOME, 8 cores, nothing else running)
+took 34 min 46 s and ended SIGNOFF PASS for sar_adc and SIGNOFF PASS for sar_comp (the model SNDR fell to 15.9 to 16.0 dB under fault_dac_bit7_from_bit5, and logic_failures read 40795 under fault_ctrl_trial_bit); both planted faults of each were
+caught. doc/datasheet.md, section Run record, lists each bench's runs and wall times in that run. The 30 minutes that
+CI aims at are not met; the row ci_wall_time on signoff/pending says why, and doc/design-notes.md (CI: the longest
+benches in series with the queue) records the attempts. On this machine, one ngspice thread a run: convert about
+21 to 23 minutes a corner alone (31 minutes in CI beside the other benches), agreement's three parts of four
+conversions and its block decks about 5 minutes at once alone (17 minutes in CI, its extra decks at nice 5), each part of sample 4 to 6 minutes, the model bench about
+2 minutes a corner with its block decks at once (the sample-and-hold deck 89 to 108 s), testmode about 5 minutes a
+sample, comp_offset about 40 s a sample, comp_delay about a minute a corner, the flow 2 to 5 minutes,
+logic_bench about 6 s, logic_reset under a second, `signoff run signoff/sar_comp.toml` about 10 minutes beside
+sar_adc's run at nice 10.
 
 ## On a fresh machine
 
@@ -168,7 +169,8 @@ KLayout's Python module (klayout.db, with the kit's PCells), Magic and Netgen fo
 Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts under $FLOW_HOME for the controller's flow, Pillow for its
 picture, and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
-signoff/pending, which CI prints; the IP is not signed off while that list holds a row.
+signoff/pending, which CI prints; the IP is not signed off while that list holds a row of a configuration
+(NAME:CHECK). A row with no colon there, such as ci_wall_time, is an open item of the project outside the sign-off.
 
 Other targets: `make typ` (the whole converter at typical, codes against ideal), `make corners` (convert and the
 comparator's 30-sample mismatch run at every corner), `make gds`, `make core`, `make crossings`,

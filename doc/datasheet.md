@@ -3,7 +3,7 @@
 
 # sar_adc: 10-bit 200 kS/s SAR ADC with a time-domain comparator, IHP SG13G2
 
-*Note on this copy:* Generated from the sign-off runs of `bash .ci/run` on a clean clone of commit db31288 (2026-12-24, 46 min 12 s on 8 cores shared with other simulations); the controller's power is that run's flow bench.
+*Note on this copy:* Generated from the sign-off runs of `bash .ci/run` on a clean clone of commit c332e0b (empty HOME, 8 cores, nothing else running): SIGNOFF PASS for sar_adc and for sar_comp, 34 min 46 s in all.
 
 ## Description
 
@@ -66,11 +66,11 @@ high half (208 ns). CMP must be valid 150 ns after CKC rises, which leaves 58 ns
 With TEST high, RST = 0, SMP = 1, UP = DN = 0 (midscale), CKC pulses in every period and TOUT carries CMP captured
 at each falling edge; EOC stays 0 and DOUT holds. A change of TEST takes effect at the start of R.
 
-In the run below, CMP was valid 11.4 to 18.72 ns after the clock edge (row comp_delay, extracted comparator), the longest at ss_cold.
+In the run below, CMP was valid 12.55 to 19.64 ns after the clock edge (row comp_delay, extracted comparator), the longest at ss_cold.
 
 ## Results
 
-Every figure in this section comes from one run of `signoff run signoff/sar_adc.toml`, whose report is dated 2026-12-24 18:41 UTC (the modification time of its report.json, which records no date) and whose verdict is SIGNOFF OPEN. The verdict of each row is signoff's, for the row as a whole; a stretch row gates nothing. The source names the netlist of each cell as the run's records list it: extracted from the layout, or the hand-written schematic; model rows come from the model and the controller's rows from its RTL. The column What is the row's text in the configuration; where it speaks of a schematic comparator, the source gives the netlist that the run simulated.
+Every figure in this section comes from one run of `signoff run signoff/sar_adc.toml`, whose report is dated 2026-12-25 00:59 UTC (the modification time of its report.json, which records no date) and whose verdict is SIGNOFF PASS. The verdict of each row is signoff's, for the row as a whole; a stretch row gates nothing. The source names the netlist of each cell as the run's records list it: extracted from the layout, or the hand-written schematic; model rows come from the model and the controller's rows from its RTL. The column What is the row's text in the configuration; where it speaks of a schematic comparator, the source gives the netlist that the run simulated.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -80,19 +80,19 @@ Every figure in this section comes from one run of `signoff run signoff/sar_adc.
 
 | Row | What | Limit | tt | ss_cold | ff_hot | Verdict | Source |
 |---|---|---|---|---|---|---|---|
-| dc_codes | Transistors, every corner: worst distance of twelve DC codes from their endpoint-fit line | at most 3 LSB | 0.6806 LSB | 0.478 LSB | 0.6911 LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| dc_codes | Transistors, every corner: worst distance of twelve DC codes from their endpoint-fit line | at most 3 LSB | 0.6806 LSB | 0.478 LSB | 0.5302 LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
 | typ_codes | Transistors, typical: twelve DC codes and eight sine samples (behind one fitted aperture delay), worst distance from the DC endpoint-fit line | at most 3 LSB | 0.6806 LSB |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| power | Transistors, typical: analog and reference power at 200 kS/s | at most 4 uW | 0.9311 uW |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| gain_error | Transistors, every corner: gain error of the endpoint-fit line, reported | reported (stretch) | 3.696 % | 3.261 % | 3.913 % | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
-| offset | Transistors, every corner: untrimmed offset of the endpoint-fit line, reported | reported (stretch) | -0.01845 LSB | -0.01627 LSB | -0.01953 LSB | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
-| testmode_offset | Transistors, typical, mismatch samples: test-mode offset against the direct comparator bench | at most 1 mV | 0.1465 (sample 1); 0.0488 (sample 2); 0 (sample 3) mV |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| power | Transistors, typical: analog and reference power at 200 kS/s | at most 4 uW | 0.7404 uW |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| gain_error | Transistors, every corner: gain error of the endpoint-fit line, reported | reported (stretch) | 3.696 % | 3.261 % | 4.13 % | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
+| offset | Transistors, every corner: untrimmed offset of the endpoint-fit line, reported | reported (stretch) | -0.01845 LSB | -0.01627 LSB | -0.02062 LSB | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
+| testmode_offset | Transistors, typical, mismatch samples: test-mode offset against the direct comparator bench | at most 1 mV | 0.0488 (sample 1); 0.0488 (sample 2); 0.0977 (sample 3) mV |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
 | comp_decision | Extracted comparator, every corner: correct decision at +1 mV and -1 mV, held until the next evaluation (1 = all correct) | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
-| comp_delay | Extracted comparator, every corner: output valid after the clock edge, at +-1 mV | at most 150 ns | 14.39 ns | 18.72 ns | 11.4 ns | met | extracted sar_comp |
-| comp_offset_sigma | Schematic comparator, typical, fixed-seed mismatch: offset sigma | at most 5 mV | 3.916 (sigma of 30 samples) mV |  |  | met | extracted sar_comp |
-| comp_noise | Schematic comparator, every corner: input-referred noise, rms, a .noise estimate | at most 0.4 mV | 0.1517 mV | 0.1268 mV | 0.1641 mV | met | extracted sar_comp |
-| model_sndr | Model, every corner: SNDR estimate, 1.1 kHz sine at -1 dBFS | at least 56 dB | 59.77 dB | 59.6 dB | 60.1 dB | met | model |
-| model_agreement | Model against transistors, every corner: DC codes | at most 1 LSB | 0 LSB | 0 LSB | 1 LSB | met | model against the transistors |
-| model_sndr_typ | Stretch, model at typical: SNDR estimate | at least 58 dB (stretch) | 59.77 dB |  |  | reported, gates nothing | model |
+| comp_delay | Extracted comparator, every corner: output valid after the clock edge, at +-1 mV | at most 150 ns | 14.98 ns | 19.64 ns | 12.55 ns | met | extracted sar_comp |
+| comp_offset_sigma | Schematic comparator, typical, fixed-seed mismatch: offset sigma | at most 5 mV | 2.406 (sigma of 30 samples) mV |  |  | met | extracted sar_comp |
+| comp_noise | Schematic comparator, every corner: input-referred noise, rms, a .noise estimate | at most 0.4 mV | 0.1431 mV | 0.1268 mV | 0.1641 mV | met | extracted sar_comp |
+| model_sndr | Model, every corner: SNDR estimate, 1.1 kHz sine at -1 dBFS | at least 56 dB | 59.8 dB | 59.61 dB | 60.11 dB | met | model |
+| model_agreement | Model against transistors, every corner: DC codes | at most 1 LSB | 1 LSB | 0 LSB | 0 LSB | met | model against the transistors |
+| model_sndr_typ | Stretch, model at typical: SNDR estimate | at least 58 dB (stretch) | 59.8 dB |  |  | reported, gates nothing | model |
 | model_dnl | Stretch, model at typical: largest DNL magnitude | at most 0.5 LSB (stretch) | 0.2547 LSB |  |  | reported, gates nothing | model |
 | model_inl | Model at typical: largest INL magnitude, reported | reported (stretch) | 0.494 LSB |  |  | reported, gates nothing | model |
 | logic_failures | Controller RTL, self-checking bench: failed checks | at most 0 | 0 |  |  | met | RTL |
@@ -101,40 +101,36 @@ Every figure in this section comes from one run of `signoff run signoff/sar_adc.
 | flow_violations | Controller through the stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  |  | met | controller through the OpenROAD flow |
 | flow_setup_slack | Controller after routing: worst setup slack at slow and fast, 5% derate | at least 0 ns | 19 ns |  |  | met | controller through the OpenROAD flow |
 | flow_hold_slack | Controller after routing: worst hold slack at slow and fast, 5% derate | at least 0 ns | 0.118 ns |  |  | met | controller through the OpenROAD flow |
+| sample_settle | Schematic switches, array and comparator load, every corner: worst differential error left at the end of S against a long S, over inputs that include the weak-gate region near 0.55 V | at most 0.25 LSB | 0.0008243 (part=1); 0.000768 (part=2); 0.0008192 (part=3) LSB | 0.000809 (part=1); 0.1026 (part=2); 0.06804 (part=3) LSB | 0.0001331 (part=1); 0.0003584 (part=2); 0.000512 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| sample_memory | Schematic switches, array and comparator load, every corner: worst differential change of a sample after a previous sample at either extreme, against one after a sample at VCM | at most 0.1 LSB | 0.000343 (part=1); 0.0006144 (part=2); 0.001229 (part=3) LSB | 0.002355 (part=1); 0.00425 (part=2); 0.002048 (part=3) LSB | 0.003277 (part=1); 0.00384 (part=2); 0.004096 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| sample_droop | Schematic switches, array and comparator load, every corner: worst differential change of the held top plate over B9..B0 with the comparator clocked, the array held at VCM | at most 0.25 LSB | 0.1219 (part=1); 0.1179 (part=2); 0.04429 (part=3) LSB | 0.161 (part=1); 0.139 (part=2); 0.03584 (part=3) LSB | 0.08429 (part=1); 0.02109 (part=2); 0.01075 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
 | dac_ratio | Schematic DAC, every corner, no mismatch: worst \|C_i/C_0 - 2^i\| of the bit steps (unit instances as a binary tree) | at most 0.1 % | 3.449e-05 % | 3.732e-05 % | 0.0002359 % | met | schematic sar_cdac |
-| dac_settling | Schematic DAC and switches, ss_cold: top-plate error 180 ns after the bit-8 step, bits 0..7 on their real VCM gates | at most 0.25 LSB |  | 0.004403 LSB |  | met | schematic sar_sw, sar_cdac |
+| dac_settling | Schematic DAC and switches, comparator clocked as load, ss_cold: top-plate error 180 ns after the bit-8 step against its level two periods later, bits 0..7 on their real VCM gates | at most 0.25 LSB |  | 0.1859 LSB |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
 | comp_hold_skew | Schematic comparator, every corner: decisions held through precharge with the VCDC outputs falling in either order (1 = all correct) | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
 | comp_branch_balance | Comparator netlist as simulated (schematic, or extracted once drawn), every corner: C(XP) - C(XN), the capacitor elements on each VCDC branch node summed, coupling included, reported | reported (stretch) | 0.0625 fF | 0.0625 fF | 0.0625 fF | reported, gates nothing | extracted sar_comp |
-| comp_delay_gain | Extracted comparator, every corner: VCDC output delay difference per mV of differential input, least-squares slope over +-2 mV at CM 0.5 V, reported | reported (stretch) | 1135 ps/mV | 1688 ps/mV | 566.2 ps/mV | reported, gates nothing | extracted sar_comp |
+| comp_delay_gain | Extracted comparator, every corner: VCDC output delay difference per mV of differential input, least-squares slope over +-2 mV at CM 0.5 V, reported | reported (stretch) | 1131 ps/mV | 1687 ps/mV | 561.5 ps/mV | reported, gates nothing | extracted sar_comp |
 | comp_decision_half | Comparator as simulated (schematic, or extracted once drawn), every corner: correct decisions at -0.5, +0.5, -0.5 mV, each after the opposite one, held from the capture edge to the next evaluation (1 = all correct) | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
-| comp_systematic_offset | Comparator as simulated (schematic, or extracted once drawn), every corner, no mismatch: the systematic offset's magnitude | at most 0.5 mV | 0.02441 mV | 0.02441 mV | 0.07324 mV | met | extracted sar_comp |
-| sample_settle | Schematic switches, array and comparator load, every corner: worst differential error left at the end of S against a long S, over inputs that include the weak-gate region near 0.55 V | at most 0.25 LSB | 0.003584 LSB | 0.08187 LSB | 0.0009216 LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| sample_memory | Schematic switches, array and comparator load, every corner: worst differential change of a sample after a previous sample at either extreme, against one after a sample at VCM | at most 0.1 LSB | 0.001946 LSB | 0.00384 LSB | 0.005171 LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| sample_droop | Schematic switches, array and comparator load, every corner: worst differential change of the held top plate over B9..B0 with the comparator clocked, the array held at VCM | at most 0.25 LSB | 0.3007 LSB | 0.1534 LSB | 2.302 LSB | missed, open | extracted sar_comp; schematic sar_sw, sar_cdac |
+| comp_systematic_offset | Comparator as simulated (schematic, or extracted once drawn), every corner, no mismatch: the systematic offset's magnitude | at most 0.5 mV | 0.07324 mV | 0.02441 mV | 0.07324 mV | met | extracted sar_comp |
 | dac_unit_sigma | Schematic DAC, typical, 16 fixed-seed mismatch samples: mean of each sample's unit-capacitor sigma, estimated from its nine bit capacitors by weighted least squares (8 degrees of freedom, about 3% below sigma), against the kit's 1%/sqrt(W L) for the 1.2 x 1.2 um unit (0.833%) within 20% | at least 0.667 and at most 1 % | 0.8683 (mean of 16 samples) % |  |  | met | schematic sar_cdac |
-
-Open rows, with the reason that the project's list of open items gives:
-
-- sample_droop: missed at tt (0.30 LSB) and ff_hot (2.30 LSB), met at ss_cold (0.15) in the last CI run, first attempt: the sampling switches were resized and their own leakage is within the row (droop_idle_lsb 0.21 at ff_hot); the rest is the comparator input pair's gate current, which flows while the held top plate sits well above the discharged tail for the rest of each evaluation (about 3 nA at ff_hot with the plate at 0.95 V); the fix, a tail that turns off once both branches have fallen, belongs to sar_comp and its layout (doc/design-notes.md)
 
 ### The comparator's own sign-off
 
-From one run of `signoff run signoff/sar_comp.toml`, dated 2026-12-24 18:42 UTC, verdict SIGNOFF PASS. It checks the drawn comparator (DRC, LVS, extraction) and runs its row on the extracted netlist.
+From one run of `signoff run signoff/sar_comp.toml`, dated 2026-12-25 00:42 UTC, verdict SIGNOFF PASS. It checks the drawn comparator (DRC, LVS, extraction) and runs its row on the extracted netlist.
 
 | Check | Status | Result |
 |---|---|---|
 | lock | pass | 0 of 2 locked files are missing or changed; 0 locked limits files of this name are not included |
 | drc | pass | no violation |
-| lvs | pass | 56 devices and 6 ports match |
-| pex | pass | 51.3 fF and 0 resistors of wiring in build/signoff/sar_comp/netlists/sar_comp.spice |
+| lvs | pass | 73 devices and 6 ports match |
+| pex | pass | 62.78 fF and 0 resistors of wiring in build/signoff/sar_comp/netlists/sar_comp.spice |
 | spec | pass | 1 (at least 1) at tt; 3 values from 1 to 1; tt, ss_cold, ff_hot |
-| faults | pass | caught by spec:comp_decision: 0 (at least 1) at tt; 3 values from 0 to 0, 3 outside; caught by spec:comp_decision: 0 (at least 1) at tt; 3 values from 0 to 0, 3 outside |
+| faults | pass | caught by spec:comp_decision: 3 of 3 runs gave no value: at tt, the measure tfp found nothing, and other figures rest on it; see /tmp/ciroot3/main/build/signoff/sar_comp/faults/fault_comp_layout_branch/run/spec/comp_decide/tt/run.log; caught by spec:comp_decision: 0 (at least 1) at tt; 3 values from 0 to 0, 3 outside |
 
 | Row | What | Limit | tt | ss_cold | ff_hot | Verdict | Source |
 |---|---|---|---|---|---|---|---|
 | comp_decision | Extracted comparator, every corner: correct decisions at -1, +1, -1 mV, each after the opposite one, held from the capture edge to the next evaluation (1 = all correct) | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
 
-The comparator's drawn area is 333.2 um^2.
+The comparator's drawn area is 388.2 um^2.
 
 ## Curves
 
@@ -163,19 +159,19 @@ Each DC code's distance from the line through the end codes (row dc_codes, limit
 
 ![VCDC output delay difference against the differential input, extracted comparator](datasheet_delay.png)
 
-The time from AP's rise to AN's rise in one evaluation, against the differential input at CM 0.5 V (bench comp_delay, extracted comparator, stretch row comp_delay_gain). The slope is a least-squares fit over +-2 mV: 1135 ps/mV at tt, 1688 ps/mV at ss_cold, 566.2 ps/mV at ff_hot. The background paper, "A 1 V 200-kS/s 10-bit Successive Approximation ADC" (in Korean, title in translation), reports 69.3 ps/mV at its typical corner.
+The time from AP's rise to AN's rise in one evaluation, against the differential input at CM 0.5 V (bench comp_delay, extracted comparator, stretch row comp_delay_gain). The slope is a least-squares fit over +-2 mV: 1131 ps/mV at tt, 1687 ps/mV at ss_cold, 561.5 ps/mV at ff_hot. The background paper, "A 1 V 200-kS/s 10-bit Successive Approximation ADC" (in Korean, title in translation), reports 69.3 ps/mV at its typical corner.
 
 ### Model: output spectrum at 1.1 kHz
 
 ![Model output spectrum, 1.1 kHz sine at -1 dBFS, tt](datasheet_spectrum.png)
 
-The model's output spectrum for a 1.1 kHz sine at -1 dBFS at tt (model bench, an estimate). SNDR, row model_sndr (at least 56 dB): 59.77 dB at tt, 59.6 dB at ss_cold, 60.1 dB at ff_hot.
+The model's output spectrum for a 1.1 kHz sine at -1 dBFS at tt (model bench, an estimate). SNDR, row model_sndr (at least 56 dB): 59.8 dB at tt, 59.61 dB at ss_cold, 60.11 dB at ff_hot.
 
 ### Model: DNL and INL
 
 ![Model DNL and INL, tt](datasheet_linearity.png)
 
-The model's DNL and INL at tt: largest magnitudes 0.2547 LSB and 0.3156 LSB over codes 1 to 1022.
+The model's DNL and INL at tt: largest magnitudes 0.2547 LSB and 0.3135 LSB over codes 1 to 1022.
 
 ### Comparator layout
 
@@ -189,11 +185,11 @@ From the convert bench at each corner (schematic core, extracted comparator), av
 
 | Corner | VDDA (uW) | VREF (uW) | VCM (uW) | Analog and reference (uW) |
 |---|---|---|---|---|
-| tt | 0.789 | 0.1045 | 0.03761 | 0.9311 |
-| ss_cold | 0.5655 | 0.1113 | 0.03879 | 0.7156 |
-| ff_hot | 1.446 | 0.09855 | 0.04117 | 1.586 |
+| tt | 0.6049 | 0.1034 | 0.03206 | 0.7404 |
+| ss_cold | 0.4403 | 0.1104 | 0.03554 | 0.5863 |
+| ff_hot | 1.11 | 0.09736 | 0.03272 | 1.24 |
 
-The controller draws 12.8 uW (flow bench, tt). With it, the IP draws 13.73 uW at tt.
+The controller draws 12.8 uW (flow bench, tt). With it, the IP draws 13.54 uW at tt.
 
 ## Run record
 
@@ -201,22 +197,22 @@ Wall times of the run of `signoff run signoff/sar_adc.toml`, read from the run f
 
 | Bench | Runs | Span | Longest run |
 |---|---|---|---|
-| agreement | 3 | 26 min 33 s | 22 min 48 s (tt) |
-| comp_balance | 3 | 2 s | 1 s (tt) |
-| comp_decide | 3 | 47 s | 31 s (ss_cold) |
-| comp_delay | 3 | 2 min 54 s | 1 min 40 s (ss_cold) |
-| comp_noise | 3 | 56 s | 32 s (ff_hot) |
-| comp_offset | 33 | 22 min 05 s | 47 s (tt_sample_19) |
-| convert | 3 | 35 min 26 s | 35 min 26 s (ff_hot) |
-| dac_bitstep | 19 | 19 min 09 s | 13 s (tt_sample_15) |
-| dac_settle | 1 | 4 min 32 s | 4 min 32 s (ss_cold) |
-| flow | 1 | 5 min 18 s | 5 min 18 s (tt) |
+| agreement | 3 | 18 min 17 s | 17 min 11 s (ss_cold) |
+| comp_balance | 3 | 1 s | 0 s (ff_hot) |
+| comp_decide | 3 | 1 min 45 s | 57 s (ff_hot) |
+| comp_delay | 3 | 1 min 59 s | 1 min 18 s (tt) |
+| comp_noise | 3 | 45 s | 45 s (tt) |
+| comp_offset | 33 | 30 min 30 s | 53 s (tt_sample_3) |
+| convert | 3 | 30 min 49 s | 30 min 49 s (tt) |
+| dac_bitstep | 19 | 2 min 11 s | 10 s (tt_sample_13) |
+| dac_settle | 1 | 1 min 07 s | 1 min 07 s (ss_cold) |
+| flow | 1 | 4 min 55 s | 4 min 55 s (tt) |
 | logic_bench | 1 | 9 s | 9 s (tt) |
 | logic_reset | 1 | 0 s | 0 s (tt) |
-| model | 3 | 6 min 26 s | 6 min 15 s (ss_cold) |
-| sample | 3 | 20 min 13 s | 15 min 26 s (tt) |
-| testmode | 3 | 5 min 50 s | 5 min 50 s (tt_sample_3) |
+| model | 3 | 4 min 01 s | 4 min 01 s (tt) |
+| sample | 9 | 20 min 47 s | 6 min 22 s (tt_part_2) |
+| testmode | 3 | 5 min 15 s | 5 min 15 s (tt_sample_1) |
 
-The first bench started at 2026-12-24 17:56:35 UTC and the last ended at 2026-12-24 18:38:50 UTC.
+The first bench started at 2026-12-25 00:25:01 UTC and the last ended at 2026-12-25 00:57:24 UTC.
 
-The report records 42 min 16 s for its specification check.
+The report records 32 min 24 s for its specification check.

@@ -446,6 +446,15 @@ one deck); the model's block decks run at once; `make check` runs sar_comp's sig
 10. Tried and dropped: comp_offset with steps of up to 2 ns in place of 0.2 ns took 59 s in place of 103 s for
 four samples and the nominal run, but moved one sample's offset from 5.79 to 10.42 mV (`signoff sim
 signoff/sar_adc.toml comp_offset --corner tt --samples 4`), so the steps stay at 0.2 ns.
+*Result:* with the block decks and the agreement's parts at full priority, the load stood near 19 on the 8 cores
+and convert took 29 minutes a corner: that CI run took 38 min 29 s (commit cd73fb4). With the decks that a command
+bench runs beside its first at nice 5 (model/spice.py), convert took 28 minutes and the run 34 min 20 s (commit
+142ba6a); the last one, of commit c332e0b, took 34 min 46 s. The row ci_wall_time on signoff/pending stays open:
+the processor time of a whole run was 245 minutes in the run of commit db31288 (measured, on a shared machine)
+and is about 230 by the sum of the benches' single runs on a quiet one (an estimate), 29 minutes of 8 cores with
+none idle; convert, the locked rows' deck of twenty conversions in one run, took 23 minutes at ff_hot alone
+(`signoff sim signoff/sar_adc.toml convert --corner ff_hot`), and the faults' model runs come after the whole
+run, so even a schedule with no idle core ends near 31 minutes.
 
 ## comp_delay: the losing output no longer rises
 

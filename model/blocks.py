@@ -12,13 +12,12 @@
 """
 
 import dataclasses
-import re
 
 import numpy as np
 
 from . import sar
 from .netlist import NetlistError, number, read
-from .spice import BenchError, Deck, figure, plain_deck, run_deck, values
+from .spice import BenchError, Deck, figure, plain_deck, values
 
 HOLD_POINTS = 13
 UNIT_CELL = "sar_cdac_c1"
@@ -85,10 +84,6 @@ def unit_area_um2(netlist):
 
 def unit_sigma(netlist):
     return MIM_MATCHING_PCT_UM / 100 / np.sqrt(unit_area_um2(netlist))
-
-
-def run(name, header, netlist, folder):
-    return run_deck(plain_deck(f"benches/{name}.sp", header, netlist), name, folder)
 
 
 def run_all(names, header, netlist, folder, beside=False):

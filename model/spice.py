@@ -92,7 +92,8 @@ def run_deck(text, name, folder):
 
 
 def values(log):
-    """Every 'name = number' line of a log, the last one of each name; a garbled number fails."""
+    """Every 'name = number' line of a log, the last one of each name; a line whose value is no number is skipped,
+    so a figure printed only so is missing (figure() fails on it)."""
     found = {}
     for key, raw in VALUE.findall(log):
         try:

@@ -36,7 +36,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - sar_arbiter is a mutex with a metastability filter whose grants set and reset a hold latch.
      - ``comp_decide`` (-1, +1, -1 mV, each after the opposite decision, judged at CK fall plus
        the flop's hold and before the next rise); the planted fault fault_cmp_from_grant.
-     - met on the extracted comparator: correct = 1 at tt, ss_cold and ff_hot, t_valid 13.2 / 18.6 / 12.2 ns (``signoff run signoff/sar_comp.toml``) and at the four crossings; fault_cmp_from_grant is caught (correct = 0 at every corner).
+     - met on the extracted comparator: correct = 1 at tt, ss_cold and ff_hot, t_valid 14.98 / 19.64 / 12.55 ns (``bash .ci/run`` on a clean clone of commit c332e0b) and at the four crossings (doc/crossings.md); fault_cmp_from_grant is caught in the same run.
    * - R3
      - Sine samples judged without the input network's delay
      - At fs/8 the 10 kOhm network's 15 to 50 ns lag is 1 to 3.6 LSB at the zero crossing.
@@ -89,14 +89,14 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - minor
      - Top-plate budget 6 %: the gain still spans +-0.94 V.
      - ``convert`` prints gain_err_pct at every corner; no DC code at the set's ends clips.
-     - gain_err_pct +3.26 to +3.91 % over the three corners (schematic core, extracted comparator; the first complete ``bash .ci/run``); the end codes of the DC set were not read in that run.
+     - met: gain_err_pct +3.70 / +3.26 / +4.13 % at tt / ss_cold / ff_hot, and the DC set's end inputs, -0.897 and +0.899 V, give codes 35 and 989, 37 and 987, 33 and 991, none clipped (schematic core, extracted comparator; the convert runs of ``bash .ci/run`` on a clean clone of commit c332e0b).
    * - R9
      - Two budget sums were wrong
      - The power parts summed to 2.2 uW, not 2.5; a 0.8 mV noise total gives 57.9 dB, not 58.
      - minor
      - Power budget 2.2 uW with 1.8 uW of reserve; DAC mismatch noise 0.3 mV for a 0.78 mV total.
      - The model prints each noise term beside sndr_db.
-     - met: noise_quantisation_mv 0.564, noise_sampling_mv 0.206 / 0.197 / 0.069, noise_dac_mismatch_mv 0.256 / 0.285 / 0.273, noise_comparator_mv 0.157 / 0.131 / 0.170, noise_ktc_mv 0.084 / 0.077 / 0.095 beside sndr_db 59.78 / 59.60 / 60.11 at tt / ss_cold / ff_hot (model, ``signoff sim signoff/sar_adc.toml model``).
+     - met: noise_quantisation_mv 0.564, noise_sampling_mv 0.208 / 0.193 / 0.068, noise_dac_mismatch_mv 0.277 / 0.284 / 0.274, noise_comparator_mv 0.148 / 0.131 / 0.170, noise_ktc_mv 0.084 / 0.077 / 0.095 beside sndr_db 59.80 / 59.61 / 60.11 at tt / ss_cold / ff_hot (model, ``bash .ci/run`` on a clean clone of commit c332e0b).
    * - C1
      - The SNDR model cannot see an odd-order bow of the sampled voltage
      - A bow k (x - x^3) is zero at -0.9, 0 and +0.9 V; 1 LSB of it takes SNDR from about 58 to
@@ -122,7 +122,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - ``comp_decide`` at +-0.5 mV as well as +-1 mV (project row comp_decision_half) and the
        systematic offset (``comp_offset`` without mismatch, project row comp_systematic_offset,
        0.5 mV) on the extracted comparator at every corner; ``comp_balance`` prints C(XP) - C(XN).
-     - met on the extracted comparator: correct_half = 1 at every corner and crossing; systematic offset 0.073 mV at tt, 0.024 at ss_cold, 0.073 at ff_hot (``signoff sim signoff/sar_adc.toml comp_offset``); C(XP) - C(XN) = 0.06 fF of 46.6 fF at tt (``... comp_balance``); fault_comp_layout_branch is caught.
+     - met on the extracted comparator: correct_half = 1 at every corner (``bash .ci/run`` on a clean clone of commit c332e0b) and crossing (doc/crossings.md); systematic offset 0.073 mV at tt, 0.024 at ss_cold, 0.073 at ff_hot, and C(XP) - C(XN) = 0.06 fF at every corner (46.6 fF a node at tt), in the same run; fault_comp_layout_branch is caught in it.
    * - D2
      - Two benches stop working on the flat extraction
      - comp_noise instantiated sar_vcdc and sar_arbiter, which the flat extraction does not hold;
@@ -131,7 +131,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - comp_noise builds its noise instance from sar_comp and holds the branch nodes by net name;
        testmode finds the input pair in the netlist by its connections.
      - ``comp_noise`` at every corner and ``testmode`` (3 samples at tt) on the extracted comparator.
-     - met on the extracted comparator: comp_noise 0.152 / 0.127 / 0.164 mV at tt / ss_cold / ff_hot (``signoff sim signoff/sar_adc.toml comp_noise``); testmode offset_diff_mv 0.03 to 0.15 mV over 3 samples at tt, four input devices found by their connections and drawn alike in both decks (``... testmode --corner tt --samples 3``).
+     - met on the extracted comparator: comp_noise 0.143 / 0.127 / 0.164 mV at tt / ss_cold / ff_hot; testmode offset_diff_mv 0.049, 0.049 and 0.098 mV over its 3 samples at tt, four input devices found by their connections and drawn alike in both decks (``bash .ci/run`` on a clean clone of commit c332e0b).
    * - D3
      - Sampling settles about twice as slowly as budgeted near 0.55 V at ss_cold
      - Both TG devices are below threshold near 0.55 V at ss_cold: -0.72 mV unsettled a side,
@@ -141,14 +141,14 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - ``sample`` (one side, real array and comparator load, 10 kOhm source, inputs through the
        weak-gate region) at every corner and at the crossings: project rows sample_settle
        (0.25 LSB), sample_memory (0.1 LSB), sample_droop (0.25 LSB); ``convert`` again.
-     - settle_err_lsb 0.034 / 0.076 / 0.014 and memory_lsb 0.002 / 0.015 / 0.019 at tt / ss_cold / ff_hot, met; droop_lsb 0.29 / 0.17 / 2.44 at first, missed at tt and ff_hot through the comparator's gate current, now 0.122 / 0.161 / 0.084 after D6's fix (``signoff sim signoff/sar_adc.toml sample --corner CORNER``, schematic switches, extracted comparator, trtol 1, reltol 5e-5); convert with the new switches and the extracted comparator: dc_err_lsb 0.68 / 0.48 / 0.69, code_err_lsb 0.68 at tt, gain +3.70 / +3.26 / +3.91 %, power 0.93 / 0.72 / 1.59 uW at tt / ss_cold / ff_hot (the convert runs of ``bash .ci/run`` on a clean clone of commit db31288, before the self-timed precharge; with it 0.68 / 0.48 / 0.53 LSB and 0.74 / 0.59 / 1.24 uW, commit c332e0b).
+     - met: settle_err_lsb 0.0008 / 0.103 / 0.0005, memory_lsb 0.0012 / 0.0043 / 0.0041 and droop_lsb 0.122 / 0.161 / 0.084 at tt / ss_cold / ff_hot, the worst of the three parts of the levels (``bash .ci/run`` on a clean clone of commit c332e0b; schematic switches, extracted comparator, trtol 1, reltol 5e-5); droop_lsb read 0.29 / 0.17 / 2.44 at first, missed at tt and ff_hot through the comparator's gate current, before D6's fix; convert with the new switches and the extracted comparator: dc_err_lsb 0.68 / 0.48 / 0.69, code_err_lsb 0.68 at tt, gain +3.70 / +3.26 / +3.91 %, power 0.93 / 0.72 / 1.59 uW at tt / ss_cold / ff_hot (the convert runs of ``bash .ci/run`` on a clean clone of commit db31288, before the self-timed precharge; with it 0.68 / 0.48 / 0.53 LSB and 0.74 / 0.59 / 1.24 uW, commit c332e0b).
    * - D4
      - dac_settle reported half the error
      - One side's error was divided by the differential LSB.
      - minor
      - Divided by the single-ended LSB (0.977 mV).
      - ``dac_settle`` at ss_cold: the figure doubles.
-     - fixed: 0.0043 LSB at ss_cold, from 0.0022 (``signoff sim signoff/sar_adc.toml dac_settle --corner ss_cold``).
+     - fixed: the figure doubled, 0.0043 LSB at ss_cold from 0.0022, with the stand-in gate of that time (``signoff sim signoff/sar_adc.toml dac_settle --corner ss_cold``); with the clocked comparator as load (see R4) 0.186 LSB (``bash .ci/run`` on a clean clone of commit c332e0b).
    * - D5
      - Two review tables
      - The review table and the second reading's cases stood in two files.

@@ -1,6 +1,8 @@
 # sar_adc: build, simulate and check. Every target runs from the project's root.
 #   make rtl        the controller's compiled simulation (build/rtl/), from source
 #   make typ        convert at the typical corner: the codes against ideal and the figures
+#   make sweep      64 DC inputs from a fixed seed through the whole-converter run at every corner: conversions run
+#                   through, worst distance from the endpoint-fit line, worst model-against-transistor difference
 #   make corners    convert at every corner, and the comparator's 30 fixed-seed mismatch samples at every corner
 #   make testmode   VIN=START:STOP:STEP sweeps the DC input in test mode and prints the offset of each of SAMPLES
 #                   fixed-seed mismatch samples (signoff draws 2 or more; 0 is the circuit without mismatch)
@@ -30,18 +32,31 @@ PYTHON_EXE ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: typ corners testmode model test check gds core crossings datasheet flow
+.PHONY: typ corners sweep testmode model test check gds core crossings datasheet flow
 typ: rtl gds
 	signoff sim $(CONFIG) convert --corner tt
-	@grep '^#' build/signoff/sar_adc.sim.convert/spec/convert/tt/post.log
+	@grep -E '^(#|[a-z_]+ = )' build/signoff/sar_adc.sim.convert/spec/convert/tt/command.log
 
 # The locked offset row draws its 30 samples at tt; the other corners' sigmas are recorded figures.
 corners: rtl gds
 	signoff sim $(CONFIG) convert
-	@for corner in $(CORNERS); do grep '^#' build/signoff/sar_adc.sim.convert/spec/convert/$$corner/post.log; done
+	@for corner in $(CORNERS); do echo "== $$corner"; \
+	  grep -E '^(#|[a-z_]+ = )' build/signoff/sar_adc.sim.convert/spec/convert/$$corner/command.log; done
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) comp_offset --corner $$corner --samples 30 | grep 'comp_offset_sigma'; \
 	done
+
+# No row uses the bench sweep, so signoff sim reports nothing to judge; the loop fails where a corner's log lacks its
+# figures or a conversion did not run through.
+SWEEP_DIR := build/signoff/sar_adc.sim.sweep/spec/sweep
+sweep: rtl gds
+	-signoff sim $(CONFIG) sweep
+	@for corner in $(CORNERS); do log=$(SWEEP_DIR)/$$corner/command.log; echo "== $$corner ($$log)"; \
+	  grep -E '^(# part|conversions|dc_err_lsb|code_diff_lsb|gain_err_pct|offset_lsb)' $$log || true; done
+	@for corner in $(CORNERS); do log=$(SWEEP_DIR)/$$corner/command.log; \
+	  run=$$(sed -n 's/^conversions_run = //p' $$log); all=$$(sed -n 's/^conversions = //p' $$log); \
+	  grep -q '^code_diff_lsb = ' $$log && [ -n "$$run" ] && [ "$$run" = "$$all" ] || \
+	    { echo "error: the sweep at $$corner did not run through ($$log)" >&2; exit 1; }; done
 
 # A sweep prints offset_sweep_mv, not the row's offset_diff_mv, so signoff sim reports the row unmeasured and exits
 # 1; the loop below fails instead when a sample's log holds no offset.

@@ -1,38 +1,39 @@
 * sar_adc convert: the whole converter on transistors with its controller acting through d_cosim
-* Twelve DC inputs at code centres over +-0.9 V (never on a code edge), then eight samples of a -1 dBFS sine at
-* fs/8. The inputs come through 10 kOhm with 5 ns edges; CLK is 2.4 MHz with 5 ns edges. The post script
-* (model.codes) fits the endpoint line, the aperture delay of the sine samples, and prints the figures and the
-* codes against ideal. Power: VDDA, VREF and VCM over the whole conversions after the first, VCM as VCM x mean |I|.
-
+* Twelve DC inputs, then eight samples of a -1 dBFS sine at fs/8. The inputs come through 10 kOhm with 5 ns
+* edges; CLK is 2.4 MHz with 5 ns edges. Each conversion prints its sampling instant and code, each DC one its
+* input; power is VDDA, VREF and VCM over the whole conversions after the first, VCM as VCM x mean |I|. The bench
+* convert (model.convert) runs this deck in parts at once, each from power-up with its share of the inputs.
 .include ../circuits/sar_core.sp
 .include ctrl_cosim.inc
 
-.param nconv = 20                  $ conversions: twelve DC, then the sine's (the agreement bench runs the DC ones,
-*                                    a third of them a run, with vd0..vd3 set to the third's inputs)
+.param nconv = 20                  $ conversions: the DC ones, then the sine's
+.param ndc = 12                    $ DC conversions before the sine
+.param sine_first = 0              $ the sine sample that the first sine conversion takes
 .param tclk = {1/2.4e6}
 .param tconv = {12*tclk}
 .param ts0 = {5*tclk}              $ first sampling instant: reset releases at 3 periods, then R and S
 .param tchg = {ts0 + 6*tclk}       $ each DC step lands 6 periods after a sampling instant, far from the next
-.param vd0 = -0.897460938          $ code 52
-+ vd1 = 0.899414062                $ code 972
+.param vd0 = -0.940429688          $ code 30, near the lower end of the usable range
++ vd1 = 0.940429688                $ code 993, near the upper end
 + vd2 = -0.733398438               $ code 136
 + vd3 = 0.750976562                $ code 896
-+ vd4 = -0.563476562               $ code 223
-+ vd5 = 0.584960938                $ code 811
++ vd4 = -0.4822                    $ near the transition 255|256 (about -0.4822 V at tt)
++ vd5 = 0.4824                     $ near the transition 767|768 (about +0.4822 V at tt)
 + vd6 = -0.397460938               $ code 308
 + vd7 = 0.415039062                $ code 724
 + vd8 = -0.231445312               $ code 393
 + vd9 = 0.249023438                $ code 639
-+ vd10 = -0.061523438              $ code 480
++ vd10 = 0.0003                    $ near the transition 511|512 (0 V)
 + vd11 = 0.081054688               $ code 553
 .param samp = 0.891251             $ -1 dBFS of the 1.0 V differential peak
 .param fsin = 25k                  $ fs / 8
-.param tsine = {tchg + 11*tconv}   $ the DC steps end and the sine starts at phase 0 (0.39 rad before sample 12)
+.param tsine = {tchg + (ndc-1-sine_first)*tconv}   $ the sine's phase 0, 0.39 rad before sine sample 0
 .csparam sine_amp = {samp}
 .csparam sine_freq = {fsin}
 .csparam sine_t0 = {tsine}
 .csparam tclk_s = {tclk}
 .csparam n_conv = {nconv}
+.csparam n_dc_conv = {ndc}
 
 xcore vinp vinn vref vcm rst smp ckc up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp vdda 0 sar_core
 * The comparator's load is the controller's CMP pin: the input buffer that the place-and-route flow puts on
@@ -87,11 +88,7 @@ save v(smp) v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3
 run
 let half = vecmax(v(vdda))/2
 let vin_diff = v(inp_src) - v(inn_src)
-* the first twelve conversions are the DC ones (fewer where the agreement bench runs a part of them)
-let n_dc = 12
-if n_conv < 12
-  let n_dc = n_conv
-end
+let n_dc = n_dc_conv
 echo "n_dc = $&n_dc"
 let n_sine = n_conv - n_dc
 echo "n_sine = $&n_sine"

@@ -159,8 +159,9 @@ def read_values(text):
     return values
 
 
-def record_from_log(text):
-    """The Record that the convert deck printed: dc_vin_K, code_K, tsmp_K for each conversion K, and the sine."""
+def conversions(text):
+    """What a convert log printed, as (dc_vin, codes, times, sine): the DC inputs dc_vin_K of its first n_dc
+    conversions, then code_K and tsmp_K of every conversion, and the sine (None where it printed no sine sample)."""
     complaint = re.search(r"(?m)^error: .*$", text)
     if complaint:
         raise AnalysisError(f"the convert deck reported: {complaint[0]}")
@@ -173,6 +174,13 @@ def record_from_log(text):
         sine = Sine(values["sine_amp"], values["sine_freq"], values["sine_t0"]) if n_sine else None
     except KeyError as missing:
         raise AnalysisError(f"the convert log lacks {missing.args[0]}") from None
+    return dc_vin, codes, times, sine
+
+
+def record_from_log(text):
+    """The Record that the convert deck printed: dc_vin_K, code_K, tsmp_K for each conversion K, and the sine."""
+    dc_vin, codes, times, sine = conversions(text)
+    n_dc = len(dc_vin)
     return Record(dc_vin, codes[:n_dc], sine, times[n_dc:], codes[n_dc:])
 
 
@@ -188,7 +196,8 @@ def report(record, figures):
         out.append(f"# {kind:<5} {v:+.6f} {int(c):5d} {int(ideal_code(v)):6d} {int(c) - int(ideal_code(v)):+6d}"
                    f"      {c + 0.5 - float(line(v)):+.3f}")
     for name, value in dataclasses.asdict(figures).items():
-        out.append(f"{name} = {value:.6g}")
+        if math.isfinite(value):
+            out.append(f"{name} = {value:.6g}")
     return "\n".join(out)
 
 

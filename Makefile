@@ -3,6 +3,8 @@
 #   make typ        convert at the typical corner: the codes against ideal and the figures
 #   make sweep      64 DC inputs from a fixed seed through the whole-converter run at every corner: conversions run
 #                   through, worst distance from the endpoint-fit line, worst model-against-transistor difference
+#   make transitions  the code transitions at 0 V and +-0.5 V by whole-converter conversions at every corner, each
+#                   against the model's input for it: both inputs and their difference in LSB
 #   make corners    convert at every corner, and the comparator's 30 fixed-seed mismatch samples at every corner
 #   make testmode   VIN=START:STOP:STEP sweeps the DC input in test mode and prints the offset of each of SAMPLES
 #                   fixed-seed mismatch samples (signoff draws 2 or more; 0 is the circuit without mismatch)
@@ -32,7 +34,7 @@ PYTHON_EXE ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: typ corners sweep testmode model test check gds core crossings datasheet flow
+.PHONY: typ corners sweep transitions testmode model test check gds core crossings datasheet flow
 typ: rtl gds
 	signoff sim $(CONFIG) convert --corner tt
 	@grep -E '^(#|[a-z_]+ = )' build/signoff/sar_adc.sim.convert/spec/convert/tt/command.log
@@ -57,6 +59,16 @@ sweep: rtl gds
 	  run=$$(sed -n 's/^conversions_run = //p' $$log); all=$$(sed -n 's/^conversions = //p' $$log); \
 	  grep -q '^code_diff_lsb = ' $$log && [ -n "$$run" ] && [ "$$run" = "$$all" ] || \
 	    { echo "error: the sweep at $$corner did not run through ($$log)" >&2; exit 1; }; done
+
+# No row uses the bench transitions either. Each corner's search runs three whole-converter decks at once, so the
+# corners run in turn (-j 1); the loop fails where a corner's log lacks its figures.
+TRANSITIONS_DIR := build/signoff/sar_adc.sim.transitions/spec/transitions
+transitions: rtl gds
+	-signoff sim -j 1 $(CONFIG) transitions
+	@for corner in $(CORNERS); do log=$(TRANSITIONS_DIR)/$$corner/command.log; echo "== $$corner ($$log)"; \
+	  grep -E '^(# transition|# the model|transition)' $$log || true; done
+	@for corner in $(CORNERS); do log=$(TRANSITIONS_DIR)/$$corner/command.log; \
+	  grep -q '^transition_diff_lsb = ' $$log || { echo "error: no transitions at $$corner ($$log)" >&2; exit 1; }; done
 
 # A sweep prints offset_sweep_mv, not the row's offset_diff_mv, so signoff sim reports the row unmeasured and exits
 # 1; the loop below fails instead when a sample's log holds no offset.

@@ -11,6 +11,8 @@ Each noise term is printed beside sndr_db, input-referred in mV rms:
                    the same converter with a straight-line transfer of the same gain and offset
     dac_mismatch   the worst draw's noiseless error above the nominal converter's
     comparator     the comp_noise estimate at the top plates, referred to the input
+    memory         the comparator's memory of the bit steps: the error of the nominal converter, noiseless, above
+                   that of the same converter without it
     ktc            sqrt(2 k T / C_total), referred to the input
 Where a difference of error powers is below zero (a draw that happens to cancel some quantisation error) the term
 is printed as 0. The worst draw's spectrum and the worst-DNL draw's DNL and INL are written to spectrum.csv and
@@ -87,11 +89,13 @@ def noise_terms(nominal, worst_draw, record):
     nominal_mv = error_mv(nominal, record)
     straight_mv = error_mv(dataclasses.replace(nominal, transfer=straight), record)
     drawn_mv = error_mv(dataclasses.replace(worst_draw.converter, offset=nominal.offset), record)
+    without_memory_mv = error_mv(dataclasses.replace(nominal, memory_down=None, memory_up=None), record)
     return {
         "quantisation": LSB_V / np.sqrt(12) * 1e3,
         "sampling": above(nominal_mv, straight_mv),
         "dac_mismatch": above(drawn_mv, nominal_mv),
         "comparator": nominal.noise / nominal.attenuation * 1e3,
+        "memory": above(nominal_mv, without_memory_mv),
         "ktc": nominal.ktc_rms * 1e3,
     }
 
@@ -112,6 +116,9 @@ def report(nominal, hold, residual, sigma_unit, record, draws, terms):
     print(f"# block figures: C_0 {nominal.p.bits[0] * 1e15:.4f} fF, C_array {nominal.p.array * 1e12:.4f} pF, "
           f"attenuation {nominal.attenuation:.5f} (C_total {nominal.c_total * 1e12:.4f} pF), "
           f"comparator offset {nominal.offset * 1e3:+.4f} mV, noise {nominal.noise * 1e3:.4f} mV rms (estimate)")
+    print(f"# comparator memory of a step, TOPP down / up: " + ", ".join(
+        f"bit {bit} {nominal.memory_down[bit] * 1e3:+.5f} / {nominal.memory_up[bit] * 1e3:+.5f} mV"
+        for bit in blocks.MEMORY_BITS) + f" (bits below {min(blocks.MEMORY_BITS)} scaled by their steps)")
     coef = ", ".join(f"{c:+.6g}" for c in nominal.transfer.coef)
     print(f"# sampling transfer x(vin), powers 0 up: {coef}; fit residual {residual / LSB_V:.4f} LSB rms over "
           f"{hold.vin.size} points")

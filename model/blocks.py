@@ -7,11 +7,15 @@
                     h_j - r_j = a D_j       (a by least squares over the points)
                 and the input that the DAC balances, in DAC volts, is x_j = D_j + r_j / a; the sampling transfer
                 is the polynomial fit of x_j against vin_j.
-    comparator  benches/comp_offset.sp (offset_mv, no mismatch at a corner) and benches/comp_noise.sp (noise_mv,
-                a .noise estimate).
+    comparator  benches/comp_offset.sp (offset_mv, no mismatch at a corner), benches/comp_noise.sp (noise_mv,
+                a .noise estimate) and benches/comp_memory.sp: memory_K_down_mv and memory_K_up_mv, what the first
+                evaluation after a step of bit K (8 or 7) leaves on TOPP - TOPN, where TOPP stepped down or up.
+                Each smaller bit j takes bit 7's scaled by its step, m_j = m_7 2^(j - 7), since the pair's common
+                source is left high by the step.
 """
 
 import dataclasses
+import time
 
 import numpy as np
 
@@ -20,6 +24,7 @@ from .netlist import NetlistError, number, read
 from .spice import BenchError, Deck, figure, plain_deck, values
 
 HOLD_POINTS = 13
+MEMORY_BITS = (8, 7)
 UNIT_CELL = "sar_cdac_c1"
 # cap_cmim matching, sigma(C)/C = 1 % / sqrt(W L / um^2): the kit's MIM capacitor mismatch figure
 MIM_MATCHING_PCT_UM = 1.0
@@ -86,25 +91,52 @@ def unit_sigma(netlist):
     return MIM_MATCHING_PCT_UM / 100 / np.sqrt(unit_area_um2(netlist))
 
 
-def run_all(names, header, netlist, folder, beside=False):
-    """The logs of the block decks benches/NAME.sp, run at once, all but the first beside it (all of them where
-    beside: they run beside another deck of the bench); the first that fails fails them all."""
-    decks = {}
+def run_all(names, header, netlist, folder, beside=False, at_once=None):
+    """The logs of the block decks benches/NAME.sp, run at once (at most at_once of them at a time, each next one
+    started as one ends), all but the first beside it (all of them where beside: they run beside another deck of
+    the bench); the first that fails fails them all."""
+    decks, logs = {}, {}
     try:
         for k, name in enumerate(names):
+            while at_once and len(decks) - len(logs) >= at_once:
+                ended = [n for n, deck in decks.items() if n not in logs and deck.done()]
+                for n in ended:
+                    logs[n] = decks[n].result()
+                if not ended:
+                    time.sleep(1)
             decks[name] = Deck(plain_deck(f"benches/{name}.sp", header, netlist), name, folder,
                                beside=beside or k > 0)
-        return {name: deck.result() for name, deck in decks.items()}
+        for name, deck in decks.items():
+            if name not in logs:
+                logs[name] = deck.result()
+        return {name: logs[name] for name in names}
     finally:
         for deck in decks.values():
             deck.stop()
 
 
-def converter(header, netlist, folder, vstep, temperature, noise=True, order=3, beside=False):
+def read_memory(log):
+    """(m^down, m^up) of bits 0..8 in volts from the comp_memory deck's figures in mV."""
+    found = values(log)
+    down, up = np.zeros(sar.DAC_BITS), np.zeros(sar.DAC_BITS)
+    for bit in MEMORY_BITS:
+        down[bit] = figure(found, f"memory_{bit}_down_mv", "comp_memory") * 1e-3
+        up[bit] = figure(found, f"memory_{bit}_up_mv", "comp_memory") * 1e-3
+    if not (np.all(np.isfinite(down)) and np.all(np.isfinite(up))):
+        raise BenchError(f"the comp_memory deck printed a memory that is no finite number: {down}, {up}")
+    smallest = min(MEMORY_BITS)
+    for bit in range(smallest):
+        down[bit] = down[smallest] * 2.0 ** (bit - smallest)
+        up[bit] = up[smallest] * 2.0 ** (bit - smallest)
+    return down, up
+
+
+def converter(header, netlist, folder, vstep, temperature, noise=True, order=3, beside=False, at_once=None):
     """The nominal converter of this corner (no mismatch) and the block figures it came from. The block decks run
-    at once, each in its own ngspice (all beside another deck of the bench where beside)."""
-    names = ["hold", "comp_offset", "dac_bitstep"] + (["comp_noise"] if noise else [])
-    logs = run_all(names, header, netlist, folder, beside)
+    at once, each in its own ngspice (all beside another deck of the bench where beside, at most at_once at a
+    time where given)."""
+    names = ["hold", "comp_memory", "comp_offset", "dac_bitstep"] + (["comp_noise"] if noise else [])
+    logs = run_all(names, header, netlist, folder, beside, at_once)
     side = read_bitstep(logs["dac_bitstep"])
     hold = read_hold(logs["hold"])
     attenuation, transfer, residual = sampling(hold, side, vstep, order)
@@ -112,5 +144,7 @@ def converter(header, netlist, folder, vstep, temperature, noise=True, order=3, 
     comparator_noise = 0.0
     if noise:
         comparator_noise = figure(values(logs["comp_noise"]), "noise_mv", "comp_noise") * 1e-3
-    model = sar.Converter(side, side, transfer, attenuation, vstep, offset, comparator_noise, temperature)
+    memory_down, memory_up = read_memory(logs["comp_memory"])
+    model = sar.Converter(side, side, transfer, attenuation, vstep, offset, comparator_noise, temperature,
+                          memory_down, memory_up)
     return model, hold, residual

@@ -9,10 +9,13 @@ A decision d moves bit k's bottom plate of the P side by -s * (VREF - VCM) and t
 VCM), with s = +1 for d = 1 and -1 for d = 0, so after the bits down to k are set the DAC holds
     D = sum_k s_k (VREF - VCM) (C_kP / C_arrayP + C_kN / C_arrayN)
 
-Comparator. The bit cycle Bk compares the held input with the DAC, referred to the input; its offset and noise act
-at the top plates, which see the difference through the attenuation C_array / C_total:
-    d_k = [ x - D + (v_os + n_cmp) / attenuation >= 0 ],     code = sum_k d_k 2^k   (k = 9..0)
-Decision 9 (B9) sets bit 8, and so on: the decision of Bk sets bit k-1, and B0's decision sets none.
+Comparator. The bit cycle Bk compares the held input with the DAC, referred to the input; its offset, noise and
+memory act at the top plates, which see the difference through the attenuation C_array / C_total:
+    d_k = [ x - D + (v_os + n_cmp + M_k) / attenuation >= 0 ],     code = sum_k d_k 2^k   (k = 9..0)
+Decision 9 (B9) sets bit 8, and so on: the decision of Bk sets bit k-1, and B0's decision sets none. The first
+evaluation after a step of bit j moves TOPP - TOPN by m_j (m_j^down where the decision was 1 and TOPP stepped
+down, m_j^up where it was 0), and the plates keep it, so Bk decides on the sum over the steps made before it:
+    M_k = sum_{j=k..8} m_j(d_{j+1})
 
 An ideal converter has C_k = 2^k units, C_dummy one unit, attenuation 1 and transfer(vin) = vin, which gives
 code = floor((vin + 1 V) / LSB) with LSB = 2 V / 1024.
@@ -69,6 +72,16 @@ class Converter:
     offset: float = 0.0                    # comparator offset at the top plates
     noise: float = 0.0                     # comparator noise at the top plates, rms
     temperature: float = 300.0
+    memory_down: np.ndarray = None         # m_j^down of bits 0..8, differential at the top plates
+    memory_up: np.ndarray = None           # m_j^up
+
+    def __post_init__(self):
+        for name in ("memory_down", "memory_up"):
+            value = getattr(self, name)
+            value = np.zeros(DAC_BITS) if value is None else np.asarray(value, dtype=float)
+            if value.shape != (DAC_BITS,) or not np.all(np.isfinite(value)):
+                raise ModelError(f"{name} needs {DAC_BITS} finite values, one a bit, got {value!r}")
+            setattr(self, name, value)
 
     @property
     def c_total(self):
@@ -93,14 +106,16 @@ class Converter:
             x = x + rng.normal(0.0, self.ktc_rms, vin.shape)
         steps = self.steps
         dac = np.zeros_like(x)
+        memory = np.zeros_like(x)
         code = np.zeros(vin.shape, dtype=int)
         for k in range(BITS - 1, -1, -1):
             if noisy and rng is not None and self.noise > 0:
                 comparator_noise = rng.normal(0.0, self.noise, vin.shape)
-            decision = x - dac + (self.offset + comparator_noise) / self.attenuation >= 0
+            decision = x - dac + (self.offset + comparator_noise + memory) / self.attenuation >= 0
             code += decision.astype(int) << k
             if k > 0:
                 dac += np.where(decision, 1.0, -1.0) * steps[k - 1]
+                memory += np.where(decision, self.memory_down[k - 1], self.memory_up[k - 1])
         return code
 
 
@@ -211,6 +226,25 @@ def linearity(converter, points_per_lsb=256, span=1.1):
     line = transitions[0] + mean_width * np.arange(CODES - 1)
     inl = (transitions - line) / mean_width
     return Linearity(dnl, inl, int(np.sum(hits[1:-1] == 0)))
+
+
+def transition(converter, code, span=1.1, tolerance=1e-9):
+    """The input in volts at which the noiseless converter's code turns from below `code` to `code` or above: the
+    first point of a ramp over +-span that reaches it, then a bisection to `tolerance`."""
+    if not 0 < code < CODES:
+        raise ModelError(f"no transition below code {code}")
+    ramp = np.linspace(-span, span, 2 ** 14 + 1)
+    reached = np.nonzero(converter.convert(ramp, noisy=False) >= code)[0]
+    if reached.size == 0 or reached[0] == 0:
+        raise ModelError(f"the ramp over +-{span} V does not cross into code {code}")
+    low, high = ramp[reached[0] - 1], ramp[reached[0]]
+    while high - low > tolerance:
+        middle = 0.5 * (low + high)
+        if converter.convert(np.array([middle]), noisy=False)[0] >= code:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
 
 
 def fit_transfer(vin, x, order=3):

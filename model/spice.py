@@ -80,6 +80,9 @@ class Deck:
             raise BenchError(f"{self.name} deck failed ({bad[0].strip() if bad else f'exit {code}'}); see {self.log}")
         return text
 
+    def done(self):
+        return self.process.poll() is not None
+
     def stop(self):
         if self.process.poll() is None:
             self.process.kill()

@@ -160,3 +160,57 @@ def test_a_missing_bit_fails(tmp_path):
     code, output = run_deck(tmp_path, "dac_bitstep.sp", {}, cdac_stub(caps))
     assert code != 0
     assert not re.search(r"(?m)^\s*(unit_sigma_pct|ratio_err_pct) = ", output)
+
+
+# comp_memory: a stand-in core whose plates follow the input and the DAC, and whose evaluations move
+# TOPP - TOPN by KAPPA for every unit that the DAC level Q has moved since the last evaluation (R follows Q
+# while CKC is high), plus a drift of DRIFT_V in every evaluation
+
+KAPPA = 1e-7
+DRIFT_V = 3e-6
+
+
+def memory_stub(kappa=KAPPA, drift=DRIFT_V, top_n="TOPN"):
+    level = " + ".join(f"{2 ** j}*(v(UP{j}) - v(DN{j}))" for j in range(9))
+    ports = " ".join([f"UP{j}" for j in range(8, -1, -1)] + [f"DN{j}" for j in range(8, -1, -1)])
+    swing = (f"(v(SMP) > 0.6 ? {TRACK_GAIN} : {HOLD_GAIN})*(v(VINP) - v(VINN)) + {DAC_SCALE}*v(VREF)*v(Q)/512"
+             f" + {kappa}*v(R) + {drift / 206e-9 / 1e6}*v(W)")
+    return (f".subckt sar_core VINP VINN VREF VCM RST SMP CKC {ports} CMP VDDA VSSA\n"
+            f"bq Q VSSA v = ({level})/1.2\n"
+            "cr R VSSA 1p\n"
+            "br VSSA R i = (v(CKC) > 0.6 ? 1e-3*(v(Q) - v(R)) : 0)\n"
+            "cw W VSSA 1p\n"
+            "bw VSSA W i = (v(CKC) > 0.6 ? 1e-6 : 0)\n"
+            f"btopp TOPP VSSA v = v(VCM) + 0.5*({swing})\n"
+            f"btopn {top_n} VSSA v = v(VCM) - 0.5*({swing})\n"
+            "rcmp CMP VSSA 1meg\n.ends\n"
+            ".subckt sg13g2_buf_1 X A VDD VSS\ncin A VSS 2f\nrx X VSS 1meg\n.ends\n")
+
+
+def run_memory(tmp_path, **stub):
+    return run_deck(tmp_path, "comp_memory.sp", {".include ../circuits/sar_core.sp": ""}, memory_stub(**stub))
+
+
+def test_memory_is_what_the_first_evaluation_after_a_step_moves(tmp_path):
+    code, output = run_memory(tmp_path)
+    assert code == 0, output[-2000:]
+    found = figures(output)
+    # TOPP down by bit 8 moves Q by -256 units, bit 7 by -128; the drift of every evaluation cancels
+    expected = {"memory_8_down_mv": -256, "memory_8_up_mv": 256, "memory_7_down_mv": -128, "memory_7_up_mv": 128}
+    for name, units in expected.items():
+        assert found[name] == pytest.approx(units * KAPPA * 1e3, abs=2e-5), name
+
+
+def test_memory_leaves_out_the_drift_of_every_evaluation(tmp_path):
+    code, output = run_memory(tmp_path, kappa=0.0, drift=10 * DRIFT_V)
+    assert code == 0, output[-2000:]
+    found = figures(output)
+    # 0.03 mV an evaluation, left in, would read as 0.03 mV
+    for name in ("memory_8_down_mv", "memory_8_up_mv", "memory_7_down_mv", "memory_7_up_mv"):
+        assert abs(found[name]) < 1e-4, name
+
+
+def test_memory_fails_without_a_top_plate(tmp_path):
+    code, output = run_memory(tmp_path, top_n="TOPX")
+    assert code != 0
+    assert not re.search(r"(?m)^memory_\w+ = ", output)

@@ -114,6 +114,58 @@ def test_attenuation_and_offset_act_at_the_top_plate():
     assert model.convert(np.array([-3.5 * LSB_V]), noisy=False)[0] == 512
 
 
+def with_memory(bit, down=0.0, up=0.0):
+    memory_down, memory_up = np.zeros(sar.DAC_BITS), np.zeros(sar.DAC_BITS)
+    memory_down[bit], memory_up[bit] = down, up
+    return dataclasses.replace(sar.ideal(), memory_down=memory_down, memory_up=memory_up)
+
+
+def test_the_ideal_transitions_lie_on_their_codes_edges():
+    model = sar.ideal()
+    for code, edge in ((512, 0.0), (768, 0.5), (256, -0.5), (513, LSB_V), (1, -1.0 + LSB_V)):
+        assert sar.transition(model, code) == pytest.approx(edge, abs=1e-8)
+    with pytest.raises(sar.ModelError):
+        sar.transition(model, 0)
+    with pytest.raises(sar.ModelError):
+        sar.transition(model, 768, span=0.4)
+
+
+@pytest.mark.parametrize("memory", [0.25 * LSB_V, -0.4 * LSB_V])
+def test_a_memory_after_topp_stepped_down_moves_the_transitions_above_midscale(memory):
+    model = with_memory(8, down=memory)
+    # B8 decides 767|768 right after bit 8 stepped TOPP down, on x - D + m
+    assert sar.transition(model, 768) == pytest.approx(0.5 - memory, abs=1e-8)
+    # and the plates keep it: B0 decides 512|513 after the same step
+    assert sar.transition(model, 513) == pytest.approx(LSB_V - memory, abs=1e-8)
+    # B9 decides before any step, and below midscale TOPP stepped up
+    assert sar.transition(model, 512) == pytest.approx(0.0, abs=1e-8)
+    assert sar.transition(model, 256) == pytest.approx(-0.5, abs=1e-8)
+    assert sar.transition(model, 511) == pytest.approx(-LSB_V, abs=1e-8)
+
+
+@pytest.mark.parametrize("memory", [0.25 * LSB_V, -0.4 * LSB_V])
+def test_a_memory_after_topp_stepped_up_moves_the_transitions_below_midscale(memory):
+    model = with_memory(8, up=memory)
+    assert sar.transition(model, 256) == pytest.approx(-0.5 - memory, abs=1e-8)
+    assert sar.transition(model, 511) == pytest.approx(-LSB_V - memory, abs=1e-8)
+    assert sar.transition(model, 768) == pytest.approx(0.5, abs=1e-8)
+    assert sar.transition(model, 513) == pytest.approx(LSB_V, abs=1e-8)
+
+
+def test_memories_of_the_steps_add_up_and_act_at_the_top_plates():
+    memory_down, memory_up = np.zeros(sar.DAC_BITS), np.zeros(sar.DAC_BITS)
+    memory_down[8], memory_up[7] = 0.1 * LSB_V, 0.05 * LSB_V
+    model = dataclasses.replace(sar.ideal(), attenuation=0.5, memory_down=memory_down, memory_up=memory_up)
+    # code 512's upper edge: bit 8 stepped TOPP down, bit 7 up; 0.15 LSB at the plates is 0.3 LSB at the input
+    assert sar.transition(model, 513) == pytest.approx(0.7 * LSB_V, abs=1e-8)
+    # 768|769 follows bit 8 down and bit 7 down: bit 7's up memory is not taken
+    assert sar.transition(model, 769) == pytest.approx(0.5 + LSB_V - 0.2 * LSB_V, abs=1e-8)
+    with pytest.raises(sar.ModelError, match="memory_up"):
+        dataclasses.replace(sar.ideal(), memory_up=np.zeros(8))
+    with pytest.raises(sar.ModelError, match="memory_down"):
+        dataclasses.replace(sar.ideal(), memory_down=np.full(9, np.nan))
+
+
 def test_record_is_coherent_and_states_its_bin():
     assert (RECORD.length, RECORD.cycles) == (8192, 45)
     assert RECORD.fin == pytest.approx(1098.63, abs=0.01)
@@ -213,10 +265,14 @@ def fake_decks(monkeypatch, tmp_path, broken=None):
         "hold": hold_log(0.96, np.polynomial.Polynomial([0, 1])),
         "comp_offset": "offset_mv = 0.05\n",
         "comp_noise": "noise_mv = 0.15\n",
+        "comp_memory": "".join(f"memory_{bit}_{way}_mv = {value}\n"
+                               for bit, way, value in ((8, "down", 0.02), (8, "up", -0.01), (7, "down", 0.01),
+                                                       (7, "up", 0.0))),
     }
     if broken:
         logs[broken] = "nothing here\n"
-    monkeypatch.setattr(blocks, "run_all", lambda names, header, net, folder, beside=False: {name: logs[name] for name in names})
+    monkeypatch.setattr(blocks, "run_all", lambda names, header, net, folder, beside=False, at_once=None:
+                        {name: logs[name] for name in names})
     for key, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
                        "SIGNOFF_VREF": "1.0", "SIGNOFF_VCM": "0.5", "SIGNOFF_TEMP": "27"}.items():
         monkeypatch.setenv(key, value)
@@ -237,7 +293,7 @@ def test_model_bench_prints_its_figures_and_writes_its_curves(monkeypatch, tmp_p
     assert (tmp_path / "linearity.csv").read_text().splitlines()[1].startswith("1,")
 
 
-@pytest.mark.parametrize("deck", ["dac_bitstep", "hold", "comp_offset", "comp_noise"])
+@pytest.mark.parametrize("deck", ["dac_bitstep", "hold", "comp_offset", "comp_noise", "comp_memory"])
 def test_model_bench_fails_on_a_deck_without_figures(monkeypatch, tmp_path, capsys, deck):
     fake_decks(monkeypatch, tmp_path, broken=deck)
     assert bench.main([]) != 0
@@ -282,3 +338,63 @@ def test_block_decks_start_together_and_a_failure_stops_them_all(monkeypatch):
         blocks.run_all(["hold", "comp_offset", "comp_noise"], "h", "n", "f")
     assert FakeDeck.started == ["hold", "comp_offset", "comp_noise"]
     assert sorted(FakeDeck.stopped) == ["comp_noise", "comp_offset", "hold"]
+
+
+MEMORY_LOG = "memory_8_down_mv = 0.02\nmemory_8_up_mv = -0.01\nmemory_7_down_mv = 0.008\nmemory_7_up_mv = 0.004\n"
+
+
+def test_memory_log_gives_each_bit_and_scales_the_smaller_ones_by_their_steps():
+    down, up = blocks.read_memory(MEMORY_LOG)
+    assert (down[8], up[8], down[7], up[7]) == pytest.approx((2e-5, -1e-5, 8e-6, 4e-6))
+    assert down[6] == pytest.approx(4e-6) and down[0] == pytest.approx(8e-6 / 128)
+    assert up[5] == pytest.approx(1e-6) and up[0] == pytest.approx(4e-6 / 128)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("memory_7_up_mv", "memory_7_upp_mv"),
+    ("memory_8_down_mv = 0.02", "memory_8_down_mv = garbled"),
+    ("memory_8_up_mv = -0.01", "memory_8_up_mv = nan"),
+])
+def test_memory_log_fails_when_a_figure_is_missing_or_garbled(old, new):
+    with pytest.raises(BenchError, match="comp_memory"):
+        blocks.read_memory(MEMORY_LOG.replace(old, new))
+
+
+def test_model_bench_prints_the_memory_term(monkeypatch, tmp_path, capsys):
+    fake_decks(monkeypatch, tmp_path)
+    assert bench.main(["--fin", "1.1k"]) == 0
+    out = capsys.readouterr().out
+    found = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+    assert 0.0 <= float(found["noise_memory_mv"]) < 0.1
+    assert "bit 8 +0.02000 / -0.01000 mV, bit 7 +0.01000 / +0.00000 mV" in out
+
+
+class CountedDeck:
+    running, most = 0, 0
+
+    def __init__(self, text, name, folder, beside=False):
+        self.name, self.finished = name, False
+        CountedDeck.running += 1
+        CountedDeck.most = max(CountedDeck.most, CountedDeck.running)
+
+    def done(self):
+        return True
+
+    def result(self):
+        if not self.finished:
+            self.finished = True
+            CountedDeck.running -= 1
+        return f"{self.name} log"
+
+    def stop(self):
+        pass
+
+
+@pytest.mark.parametrize("at_once, most", [(None, 4), (2, 2), (1, 1)])
+def test_block_decks_run_at_most_at_once_at_a_time(monkeypatch, at_once, most):
+    monkeypatch.setattr(blocks, "Deck", CountedDeck)
+    monkeypatch.setattr(blocks, "plain_deck", lambda path, header, netlist: path)
+    CountedDeck.running, CountedDeck.most = 0, 0
+    names = ["hold", "comp_memory", "comp_offset", "dac_bitstep"]
+    assert blocks.run_all(names, "h", "n", "f", at_once=at_once) == {name: f"{name} log" for name in names}
+    assert CountedDeck.most == most

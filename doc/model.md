@@ -19,11 +19,20 @@ C_array = C_0 + ... + C_8 + C_dummy. Once the decisions down to bit k have set t
 
 and bit cycle Bk decides
 
-    d_k = [ x - D + (v_os + n_cmp) / a >= 0 ],      code = sum_k d_k 2^k
+    d_k = [ x - D + (v_os + n_cmp + M_k) / a >= 0 ],      code = sum_k d_k 2^k
 
-The decision of Bk sets capacitor k-1; B0's sets none. The comparator's offset v_os and noise n_cmp act at
-the top plates, hence the division by a. An ideal converter (binary capacitors, a = 1, transfer(vin) = vin)
-gives code = floor((vin + 1 V) / LSB).
+The decision of Bk sets capacitor k-1; B0's sets none. The comparator's offset v_os, noise n_cmp and memory M_k
+act at the top plates, hence the division by a. An ideal converter (binary capacitors, a = 1, transfer(vin) =
+vin, no memory) gives code = floor((vin + 1 V) / LSB).
+
+The comparator's memory is the charge that the first evaluation after a step of bit j moves onto the floating
+top plates: m_j^down of TOPP - TOPN where the decision was 1 (TOPP stepped down, TOPN up), m_j^up where it was
+0. The plates keep it, so bit cycle Bk decides on the sum over every step made before it,
+
+    M_k = sum_{j = k..8} m_j(d_{j+1}),      m_j(1) = m_j^down,  m_j(0) = m_j^up
+
+and M_9 = 0. The memory deck measures bits 8 and 7; a smaller bit takes bit 7's scaled by its step,
+m_j = m_7 2^(j - 7), j = 0..6.
 
 ## Block figures
 
@@ -33,6 +42,7 @@ gives code = floor((vin + 1 V) / LSB).
 | Sampling | benches/hold.sp | held TOPP - TOPN, the balancing code and its residue at 13 inputs (below) |
 | Comparator offset | benches/comp_offset.sp | offset_mv, the systematic offset (no mismatch at a corner) |
 | Comparator noise | benches/comp_noise.sp | noise_mv, a .noise estimate at the branch nodes' held operating point |
+| Comparator memory | benches/comp_memory.sp | m_8 and m_7, down and up, from the comparator clocked as in a conversion (below) |
 | Unit capacitor | the sign-off netlist | W and L of the unit, for its mismatch sigma |
 
 From the hold deck's points j: with D_j the DAC voltage of code c_j, the plates see
@@ -74,6 +84,35 @@ gain error, so that the residue stays within a few LSB; any code serves, since t
 
 A read that finds nothing fails the run, which then prints no figure.
 
+### The memory deck
+
+The comparator's tail is off in precharge, so the input pair's common source floats and follows the higher of
+the two plates less a threshold. After a bit step that lowers the higher plate, the source is left at the
+plates' earlier level; the next evaluation pulls it down, and it floats back only to the new level. Through
+the pair's gate-to-source capacitance this moves both plates by a few tenths of a mV, nearly the same on each.
+What differs between the two, the memory, is what the converter sees.
+
+benches/comp_memory.sp holds sar_core (both sampling switches, both arrays, the comparator) with its inputs
+and controls as in the hold deck, and clocks the comparator as a conversion does: CKC high in the second half
+of each bit period from B9 on, the bits stepped one period at a time 3 ns after CKC's falling edge. The
+comparator's decisions do not drive the bits. Four conversions, each from power-up, each with an input that
+brings the evaluation after its last step near balance, as at the transitions that B8 decides near +-0.5 V
+and B7 near +-0.75 V (g = 0.037 as in the hold deck):
+
+| Figure | Unit | Input | Steps |
+|---|---|---|---|
+| memory_8_down_mv | mV | +0.5 V / (1 + g) | bit 8, TOPP down (d9 = 1) |
+| memory_8_up_mv | mV | -0.5 V / (1 + g) | bit 8, TOPP up (d9 = 0) |
+| memory_7_down_mv | mV | +0.75 V / (1 + g) | bits 8 and 7, TOPP down (d9 = d8 = 1) |
+| memory_7_up_mv | mV | -0.75 V / (1 + g) | bits 8 and 7, TOPP up (d9 = d8 = 0) |
+
+Two evaluations follow the last step with no step between them. Each figure is the change of TOPP - TOPN over
+the first (read 1 ns before CKC rises and 1 ns before it falls, the comparator back in precharge) less the
+change over the second, which every evaluation makes. The charge moves as the tail pulls the source down,
+before the branches race, so the evaluation after the step already decides on it: at tt, from 5 ns after CKC
+rises to the decision, the two evaluations' TOPP - TOPN differ by the figure within 0.002 mV. A read
+that finds nothing fails the run, which then prints no figure. The deck takes about a minute a corner.
+
 ## Mismatch, noise and the estimate
 
 The model bench draws 16 fixed-seed converters (seeds 0 to 15). Each unit capacitor of both arrays is drawn
@@ -94,6 +133,7 @@ and INL (endpoint fit of the transitions, codes 1 to 1022).
 | noise_sampling_mv | the fitted transfer's distortion: the nominal converter's noiseless error above that of the same converter with a straight-line transfer |
 | noise_dac_mismatch_mv | the worst draw's noiseless error above the nominal converter's |
 | noise_comparator_mv | the comp_noise estimate, referred to the input |
+| noise_memory_mv | the comparator's memory: the nominal converter's noiseless error above that of the same converter without it |
 | noise_ktc_mv | sqrt(2 k T / C_total), referred to the input |
 | noise_total_mv | the worst draw's error, from its SNDR |
 

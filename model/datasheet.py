@@ -7,7 +7,8 @@ plots in doc/. A required input that is missing or garbled stops the generator. 
 the generator then exits non-zero unless it is allowed to (--allow-missing), so no section is dropped unseen.
 
 Where a figure comes from is read from the run: a bench's cells.spice names each cell it simulated and marks
-those extracted from the layout. The figures of the benches model and agreement come from the model.
+those extracted from the layout. The figures of the bench model come from the model, and code_diff_lsb of the bench
+convert compares the model with the transistors.
 Wall times are read from the run folders' file times: a run starts when signoff writes its command file
 (run.log.cmd or command.log.cmd) and ends with the last file written in its folder.
 """
@@ -26,7 +27,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .codes import AnalysisError, endpoint_line, ideal_code, read_values, record_from_log
+from . import CODES, LSB_V, MIDSCALE
+from .codes import ideal_code, read_values
+from .convert import CSV_HEADER as CONVERSIONS_HEADER, SWEEP_SPAN_V
 from .delay import DelayError, read_sweep
 
 GENERATOR = "model/datasheet.py"
@@ -35,7 +38,9 @@ PNG_LIMIT_BYTES = 100_000
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SPECTRUM_HEADER = ["bin", "freq_hz", "power_dbfs"]
 LINEARITY_HEADER = ["code", "dnl_lsb", "inl_lsb"]
-MODEL_BENCHES = {"model": "model", "agreement": "model against the transistors"}
+MODEL_BENCHES = {"model": "model"}
+# rows of a transistor bench whose figure compares the model with the transistors
+MODEL_FIGURES = {"convert.code_diff_lsb": "model against the transistors"}
 LOGIC_BENCHES = {"logic_bench": "RTL", "logic_reset": "RTL", "flow": "controller through the OpenROAD flow"}
 PLOTS = {
     "dc": "datasheet_dc_error.png",
@@ -255,6 +260,7 @@ class WallTime:
     end: float
     longest: float
     longest_run: str
+    total: float = 0.0
 
 
 def wall_times(run):
@@ -274,7 +280,7 @@ def wall_times(run):
         if spans:
             longest = max(spans, key=lambda span: span[1] - span[0])
             times.append(WallTime(bench, len(spans), min(s[0] for s in spans), max(s[1] for s in spans),
-                                  longest[1] - longest[0], longest[2]))
+                                  longest[1] - longest[0], longest[2], sum(s[1] - s[0] for s in spans)))
     if not times:
         raise MissingInput(f"{spec} holds no bench run")
     return times
@@ -294,30 +300,50 @@ class Convert:
     dc_vin: np.ndarray
     dc_code: np.ndarray
     dc_err_lsb: np.ndarray
+    model_code: np.ndarray
     power_uw: dict
+    gain_err_pct: float
+    offset_lsb: float
+
+    def usable_range(self):
+        """The inputs (V) whose position on the endpoint-fit line lies within the 1024 codes."""
+        per_volt = (1 + self.gain_err_pct / 100) / LSB_V
+        centre = MIDSCALE + self.offset_lsb
+        return (0 - centre) / per_volt, (CODES - centre) / per_volt
 
 
 POWER_NAMES = ("power_vdda_uw", "power_vref_uw", "power_vcm_uw", "power_uw")
+CONVERT_FIGURES = POWER_NAMES + ("gain_err_pct", "offset_lsb")
 
 
 def read_convert(run, corner):
-    """The DC inputs, codes and errors against their endpoint-fit line, and the power split of one corner."""
-    path = Path(run) / "spec" / "convert" / corner / "run.log"
-    text = read_text(path)
+    """The DC inputs, codes, errors against their endpoint-fit line and the model's codes (conversions.csv of the
+    convert bench), its power split, gain and offset (command.log) at one corner."""
+    folder = Path(run) / "spec" / "convert" / corner
+    path = folder / "conversions.csv"
+    lines = read_text(path).splitlines()
+    records = list(csv.reader(lines))
+    if not records or records[0] != CONVERSIONS_HEADER:
+        raise DatasheetError(f"{path} does not begin with {','.join(CONVERSIONS_HEADER)}")
+    dc = [r for r in records[1:] if r and r[0] == "dc"]
+    if len(dc) < 2 or any(len(r) != len(CONVERSIONS_HEADER) for r in records[1:] if r):
+        raise DatasheetError(f"{path} holds fewer than two DC conversions or a line of other fields")
     try:
-        record = record_from_log(text)
-    except AnalysisError as error:
+        vin, code, err, model = (np.array([float(r[k]) for r in dc]) for k in (1, 2, 4, 5))
+    except ValueError as error:
         raise DatasheetError(f"{path}: {error}") from None
-    values = read_values(text)
-    missing = [name for name in POWER_NAMES if name not in values]
+    if not all(np.all(np.isfinite(a)) for a in (vin, code, err, model)):
+        raise DatasheetError(f"{path} holds a value that is not finite")
+    log = folder / "command.log"
+    values = read_values(read_text(log))
+    missing = [name for name in CONVERT_FIGURES if name not in values]
     if missing:
-        raise DatasheetError(f"{path} lacks {', '.join(missing)}")
+        raise DatasheetError(f"{log} lacks {', '.join(missing)}")
+    if not all(math.isfinite(values[name]) for name in CONVERT_FIGURES):
+        raise DatasheetError(f"{log} holds a figure that is not finite")
     power = {name: values[name] for name in POWER_NAMES}
-    if not all(math.isfinite(p) for p in power.values()):
-        raise DatasheetError(f"{path} holds a power that is not finite")
-    line = endpoint_line(record.dc_vin, record.dc_code)
-    error = record.dc_code + 0.5 - line(record.dc_vin)
-    return Convert(record.dc_vin, record.dc_code.astype(int), error, power)
+    return Convert(vin, code.astype(int), err, model.astype(int), power, values["gain_err_pct"],
+                   values["offset_lsb"])
 
 
 @dataclasses.dataclass
@@ -567,11 +593,12 @@ def verdict(row, item, has_values):
     return f"{state}, open" if "pending" in item else state
 
 
-def results_table(config, report, values, run, corners):
-    """One line a row: its limit, the value at each corner, signoff's verdict and where the figures come from."""
+def results_table(config, report, values, run, corners, brief=False):
+    """One line a row: its limit, the value at each corner, signoff's verdict and where the figures come from
+    (brief: without the row's text)."""
     names = [c.name for c in corners]
-    lines = ["| Row | What | Limit | " + " | ".join(names) + " | Verdict | Source |",
-             "|---|---|---|" + "---|" * len(names) + "---|---|"]
+    lines = ["| Row | " + ("" if brief else "What | ") + "Limit | " + " | ".join(names) + " | Verdict | Source |",
+             "|---|" + ("" if brief else "---|") + "---|" + "---|" * len(names) + "---|---|"]
     missing = []
     for row in config.rows:
         cells = {name: [] for name in names}
@@ -582,13 +609,16 @@ def results_table(config, report, values, run, corners):
         has_values = any(cells.values())
         try:
             source = bench_source(run, row.bench, config.cells)
+            if row.figure in MODEL_FIGURES:
+                source = f"{MODEL_FIGURES[row.figure]} ({source})"
         except MissingInput as error:
             source = "no run of bench " + row.bench
             if has_values:
                 missing.append(str(error))
         unit = f" {row.unit}" if row.unit and has_values else ""
         shown = ["; ".join(cells[name]) + (unit if cells[name] else "") for name in names]
-        lines.append(f"| {row.name} | {cell(row.about)} | {row.limit()} | " + " | ".join(shown)
+        lines.append(f"| {row.name} | " + ("" if brief else f"{cell(row.about)} | ") + f"{row.limit()} | "
+                     + " | ".join(shown)
                      + f" | {verdict(row, report.items.get(row.name), has_values)} | {source} |")
     return lines, missing
 
@@ -599,6 +629,7 @@ class Writer:
     def __init__(self, out, plots):
         self.out, self.plots = Path(out), Path(plots)
         self.lines, self.missing, self.drawings = [], [], []
+        self.readme = None
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -622,9 +653,162 @@ class Writer:
             else:
                 draw(path)
         self.out.write_text("\n".join(self.lines).rstrip("\n") + "\n")
+        if self.readme is not None:
+            write_readme(*self.readme)
 
 
-def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_missing=False, note=None, root="."):
+def input_range(writer, converts):
+    """The nominal full scale beside the usable range and the effective LSB of each corner, and the codes of the
+    end inputs."""
+    add = writer.add
+    add("### Input range", "")
+    if converts is None:
+        writer.absent("the input range", "there is no convert run")
+        return
+    ranges = {name: c.usable_range() for name, c in converts.items()}
+    worst = min(ranges, key=lambda name: min(-ranges[name][0], ranges[name][1]))
+    half = min(-ranges[worst][0], ranges[worst][1])
+    effective = LSB_V / (1 + converts[worst].gain_err_pct / 100)
+    add(f"The nominal full scale is 2.0 Vpp differential (1 LSB = {LSB_V * 1e3:.3f} mV). The top plates' "
+        "parasitic capacitance gives the converter a gain above one (row gain_error), so its 1024 codes span a "
+        f"smaller input: the usable range, where the endpoint-fit line stays within the codes, is +-{half:.3f} V at "
+        f"the worst corner, {worst}, where one code is {effective * 1e3:.3f} mV of input (the effective LSB). From "
+        "the convert bench at each corner (schematic switches and DAC, extracted comparator):", "")
+    add("| Corner | Gain error (%) | Offset (LSB) | Usable range (V) | Effective LSB (mV) | Lowest and highest DC "
+        "input: codes |", "|---|---|---|---|---|---|")
+    for name, convert in converts.items():
+        low, high = ranges[name]
+        ends = [int(np.argmin(convert.dc_vin)), int(np.argmax(convert.dc_vin))]
+        codes = ", ".join(f"{convert.dc_vin[k]:+.4f} V: {convert.dc_code[k]}" for k in ends)
+        add(f"| {name} | {convert.gain_err_pct:+.2f} | {convert.offset_lsb:+.3f} | {low:+.4f} to {high:+.4f} | "
+            f"{LSB_V / (1 + convert.gain_err_pct / 100) * 1e3:.4f} | {codes} |")
+    clipped = [name for name, c in converts.items() if np.any((c.dc_code <= 0) | (c.dc_code >= CODES - 1))]
+    add("", ("No DC code clips at any corner." if not clipped else
+             f"A DC code clips at {', '.join(clipped)}."), "")
+
+
+def command_figures(folder, names):
+    """name = number lines of a command bench's log, for each figure of names; a missing one fails."""
+    log = Path(folder) / "command.log"
+    values = read_values(read_text(log))
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise DatasheetError(f"{log} gives no {', '.join(missing)}")
+    return values, datetime.datetime.fromtimestamp(log.stat().st_mtime, datetime.timezone.utc)
+
+
+SWEEP_FIGURES = ("conversions", "conversions_run", "dc_err_lsb", "code_diff_lsb", "gain_err_pct")
+
+
+def sweep_section(writer, sweep_run, corners):
+    add = writer.add
+    add("### Robustness sweep", "")
+    if sweep_run is None:
+        writer.absent("the robustness sweep", "no run of `make sweep` was given")
+        return
+    try:
+        found = {name: command_figures(Path(sweep_run) / "spec" / "sweep" / name, SWEEP_FIGURES)
+                 for name in corners}
+    except MissingInput as error:
+        writer.absent("the robustness sweep", error, "Run `make sweep`.")
+        return
+    dates = sorted(date for _, date in found.values())
+    add(f"`make sweep` converts 64 DC inputs drawn from a fixed seed, uniform over +-{SWEEP_SPAN_V} V, through the "
+        "same whole-converter run as the convert bench (schematic switches and DAC, extracted comparator, the "
+        "controller's RTL), in parts of eight at once, each from power-up; the model of the same corner converts "
+        f"the same inputs. Its run of {dates[0].strftime('%Y-%m-%d %H:%M UTC')}"
+        + (f" to {dates[-1].strftime('%Y-%m-%d %H:%M UTC')}" if dates[-1] != dates[0] else "") + ":", "")
+    add("| Corner | Conversions run through | Worst distance from the endpoint-fit line (LSB) | Worst model against "
+        "transistors (LSB) | Gain error (%) |", "|---|---|---|---|---|")
+    for name, (values, _) in found.items():
+        add(f"| {name} | {int(values['conversions_run'])} of {int(values['conversions'])} | "
+            f"{fmt(values['dc_err_lsb'])} | {int(values['code_diff_lsb'])} | {values['gain_err_pct']:+.2f} |")
+    stopped = [name for name, (v, _) in found.items() if v["conversions_run"] < v["conversions"]]
+    add("", ("Every conversion ran through at every corner." if not stopped
+             else f"Conversions stopped at {', '.join(stopped)}; see signoff/pending."), "")
+
+
+TRANSITION_FIGURES = ()
+
+
+def transitions_section(writer, transitions_run, corners):
+    add = writer.add
+    add("### Code transitions at 0 V and +-0.5 V", "")
+    writer.absent("the code transitions", "the transitions bench is not built yet")
+
+
+def power_section(writer, converts, run, corner):
+    add = writer.add
+    add("## Power", "")
+    if converts is None:
+        writer.absent("the power split", "there is no convert run", "No power is given.")
+        return
+    add("From the convert bench at each corner (schematic switches and DAC, extracted comparator), averaged over "
+        "the conversions at 200 kS/s after each part's first; VCM counts as VCM times its mean current. The row "
+        f"power holds the analog and reference power to 4 uW at {corner}.", "")
+    add("| Corner | VDDA (uW) | VREF (uW) | VCM (uW) | Analog and reference (uW) |", "|---|---|---|---|---|")
+    for name, convert in converts.items():
+        p = convert.power_uw
+        add(f"| {name} | {fmt(p['power_vdda_uw'])} | {fmt(p['power_vref_uw'])} | {fmt(p['power_vcm_uw'])} "
+            f"| {fmt(p['power_uw'])} |")
+    add("")
+    try:
+        ctrl, where = read_ctrl_power(run)
+    except MissingInput as error:
+        writer.absent("the controller's power (ctrl_power_uw of the flow bench)", error,
+                      "The IP's total is not given.")
+        return
+    p = converts[corner].power_uw
+    total = p["power_uw"] + ctrl
+    add(f"The IP at {corner}, 200 kS/s:", "")
+    add("| Part | Power (uW) | Corner | Source |", "|---|---|---|---|")
+    add(f"| Analog core (VDDA) | {fmt(p['power_vdda_uw'])} | {corner} | convert bench, transistors |",
+        f"| References (VREF and VCM) | {fmt(p['power_vref_uw'] + p['power_vcm_uw'])} | {corner} | convert bench, "
+        "transistors |",
+        f"| Controller | {fmt(ctrl)} | typical Liberty (1.2 V, 25 C) | flow bench ({where}): the routed netlist "
+        "with its parasitics, activity from a gate-level simulation |",
+        f"| IP total | {fmt(total)} | | the lines above |", "")
+
+
+def read_ci_record(path):
+    """wall_s and cpu_min that .ci/run wrote, or None where no record was given."""
+    if path is None:
+        return None
+    values = read_values(read_text(path))
+    if "wall_s" not in values or "cpu_min" not in values:
+        raise DatasheetError(f"{path} gives no wall_s or cpu_min")
+    return values
+
+
+README_BEGIN = "<!-- results: written by model/datasheet.py (make datasheet) from the run that the datasheet names -->"
+README_END = "<!-- end of results -->"
+
+
+def readme_results(config, report, values, run, comp_config, comp_report, comp_values, comp_run):
+    lines = [README_BEGIN, "",
+             f"From the run of `signoff run {config.path.as_posix()}` dated {report.date.strftime('%Y-%m-%d %H:%M UTC')}, "
+             f"SIGNOFF {report.verdict}" + (f", and of `signoff run {comp_config.path.as_posix()}` dated "
+                                            f"{comp_report.date.strftime('%Y-%m-%d %H:%M UTC')}, SIGNOFF "
+                                            f"{comp_report.verdict}" if comp_report else "")
+             + ". doc/datasheet.md gives each figure with its row's text, and the curves.", ""]
+    table, _ = results_table(config, report, values, run, config.corners, brief=True)
+    lines += table + [""]
+    if comp_report:
+        table, _ = results_table(comp_config, comp_report, comp_values, comp_run, comp_config.corners, brief=True)
+        lines += table + [""]
+    return lines + [README_END]
+
+
+def write_readme(path, lines):
+    text = read_text(path)
+    begin, end = text.find(README_BEGIN), text.find(README_END)
+    if begin < 0 or end < begin:
+        raise DatasheetError(f"{path} lacks the marked lines of its results")
+    Path(path).write_text(text[:begin] + "\n".join(lines) + text[end + len(README_END):])
+
+
+def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_missing=False, note=None, root=".",
+             sweep_run=None, transitions_run=None, ci_record=None, readme=None):
     """Write the datasheet and its plots; returns what was missing. Raises DatasheetError when it can't."""
     config = read_config(config_path, root)
     comp_config = read_config(comp_config_path, root)
@@ -673,10 +857,12 @@ def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_mis
         add(*[f"- {item['name']}: {item['pending']}" for item in open_rows], "")
 
     add("### The comparator's own sign-off", "")
+    comp_report = comp_values = None
     try:
         comp_report = read_report(comp_run)
         comp_values = read_values_csv(comp_run)
     except MissingInput as error:
+        comp_report = None
         writer.absent(f"the run of `signoff run {comp_config.path.as_posix()}`", error)
     else:
         add(f"From one run of `signoff run {comp_config.path.as_posix()}`, dated "
@@ -710,11 +896,16 @@ def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_mis
         add("Each DC code's distance from the line through the end codes (row dc_codes, limit +-3 LSB), from the "
             "convert bench at each corner: schematic switches and DAC, extracted comparator, the controller's RTL. "
             f"The codes at {names[0]}:", "")
-        add("| Input (V) | Code | Ideal | Error against the fit (LSB) |", "|---|---|---|---|")
+        add("| Input (V) | Code | Ideal | Error against the fit (LSB) | Model's code |", "|---|---|---|---|---|")
         tt = converts[names[0]]
-        for vin, code, err in sorted(zip(tt.dc_vin, tt.dc_code, tt.dc_err_lsb)):
-            add(f"| {vin:+.6f} | {code} | {int(ideal_code(vin))} | {err:+.3f} |")
-        add("")
+        for vin, code, err, model in sorted(zip(tt.dc_vin, tt.dc_code, tt.dc_err_lsb, tt.model_code)):
+            add(f"| {vin:+.6f} | {code} | {int(ideal_code(vin))} | {err:+.3f} | {model} |")
+        add("", "The model's code is that of the model of the same corner (from its block decks, no noise, no "
+            "mismatch) for the input that the transistors sampled (row model_agreement).", "")
+
+    input_range(writer, converts)
+    sweep_section(writer, sweep_run, names)
+    transitions_section(writer, transitions_run, names)
 
     add("### Comparator delay difference against input", "")
     try:
@@ -767,28 +958,7 @@ def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_mis
     else:
         writer.absent("the layout picture", f"{layout} is missing", "Run `make gds` to draw it.")
 
-    add("## Power", "")
-    if converts is None:
-        writer.absent("the power split", "there is no convert run", "No power is given.")
-    else:
-        add(f"From the convert bench at each corner (schematic core, extracted comparator), averaged over the "
-            "conversions at 200 kS/s; VCM counts as VCM times its mean current. The limit is 4 uW at "
-            f"{names[0]} (row power).", "")
-        add("| Corner | VDDA (uW) | VREF (uW) | VCM (uW) | Analog and reference (uW) |", "|---|---|---|---|---|")
-        for name, convert in converts.items():
-            p = convert.power_uw
-            add(f"| {name} | {fmt(p['power_vdda_uw'])} | {fmt(p['power_vref_uw'])} | {fmt(p['power_vcm_uw'])} "
-                f"| {fmt(p['power_uw'])} |")
-        add("")
-        try:
-            ctrl, where = read_ctrl_power(run)
-        except MissingInput as error:
-            writer.absent("the controller's power (ctrl_power_uw of the flow bench)", error,
-                          "The total with the controller is not given.")
-        else:
-            analog = converts[names[0]].power_uw["power_uw"]
-            add(f"The controller draws {fmt(ctrl)} uW (flow bench, {where}). With it, the IP draws "
-                f"{fmt(analog + ctrl)} uW at {names[0]}.", "")
+    power_section(writer, converts, run, names[0])
 
     add("## Run record", "")
     try:
@@ -805,10 +975,25 @@ def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_mis
             add(f"| {t.bench} | {t.runs} | {duration(t.end - t.start)} | {duration(t.longest)} ({t.longest_run}) |")
         add("", f"The first bench started at {utc(min(t.start for t in times))} and the last ended at "
             f"{utc(max(t.end for t in times))}.", "")
+        total = sum(t.total for t in times)
+        add(f"The runs' wall times add up to {duration(total)} ({total / 60:.1f} minutes); a command bench that runs "
+            "decks at once uses more than one core a run, so this is no processor time.", "")
+        try:
+            ci = read_ci_record(ci_record)
+        except MissingInput as error:
+            writer.absent("CI's record of its wall and processor time", error)
+            ci = None
+        if ci is not None:
+            add(f"CI (`bash .ci/run`, the check of both configurations after pytest) printed a wall time of "
+                f"{duration(ci['wall_s'])} and {ci['cpu_min']:.1f} processor-minutes (user and system time of every "
+                "process that the check started and waited for).", "")
         spec_seconds = report.checks.get("spec", {}).get("seconds")
         if spec_seconds is not None:
             add(f"The report records {duration(float(spec_seconds))} for its specification check.", "")
 
+    if readme is not None:
+        writer.readme = (readme, readme_results(config, report, values, run, comp_config, comp_report, comp_values,
+                                                comp_run))
     if writer.missing:
         add("## Missing from this datasheet", "", *[f"- {entry}" for entry in writer.missing], "")
     if not writer.missing or allow_missing:
@@ -827,10 +1012,16 @@ def main(argv=None):
     parser.add_argument("--allow-missing", action="store_true",
                         help="write the datasheet even where a section's input is absent, and say so in it")
     parser.add_argument("--note", help="a sentence on where this copy's runs came from, printed under the title")
+    parser.add_argument("--sweep-run", default="build/signoff/sar_adc.sim.sweep", help="run folder of make sweep")
+    parser.add_argument("--transitions-run", default="build/signoff/sar_adc.sim.transitions",
+                        help="run folder of make transitions")
+    parser.add_argument("--ci-record", default="build/ci_record", help="the wall and processor time that CI wrote")
+    parser.add_argument("--readme", default="README.md", help="the README whose marked results it rewrites")
     args = parser.parse_args(argv)
     try:
         missing = generate(args.run, args.comp_run, args.config, args.comp_config, args.out, args.plots,
-                           args.allow_missing, args.note)
+                           args.allow_missing, args.note, sweep_run=args.sweep_run,
+                           transitions_run=args.transitions_run, ci_record=args.ci_record, readme=args.readme)
     except DatasheetError as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
         return 2

@@ -23,11 +23,11 @@ def case(tmp_path):
     for folder in sorted((adc / "spec").glob("*/*")):
         for path in folder.iterdir():
             os.utime(path, (T0, T0))
-    for name, start, end in (("convert/tt", 0, 600), ("convert/ss_cold", 10, 1210),
-                             ("comp_delay/tt", 5, 65), ("comp_delay/ss_cold", 5, 95)):
+    for name, log, start, end in (("convert/tt", "command.log", 0, 600), ("convert/ss_cold", "command.log", 10, 1210),
+                                  ("comp_delay/tt", "run.log", 5, 65), ("comp_delay/ss_cold", "run.log", 5, 95)):
         folder = adc / "spec" / name
-        os.utime(folder / "run.log.cmd", (T0 + start, T0 + start))
-        os.utime(folder / "run.log", (T0 + end, T0 + end))
+        os.utime(folder / f"{log}.cmd", (T0 + start, T0 + start))
+        os.utime(folder / log, (T0 + end, T0 + end))
     os.utime(adc / "report.json", (T0 + 1300, T0 + 1300))
     (root / "doc").mkdir()
     shutil.copy(LAYOUT, root / "doc")
@@ -35,6 +35,7 @@ def case(tmp_path):
 
 
 def generate(root, **options):
+    options = {"sweep_run": root / "sweep", "ci_record": root / "ci_record", "readme": root / "README.md"} | options
     return datasheet.generate(root / "runs/sar_adc", root / "runs/sar_comp", "signoff/adc.toml", "signoff/comp.toml",
                               root / "doc/datasheet.md", root / "doc", root=root, **options)
 
@@ -58,19 +59,39 @@ def test_convert_error_and_power_split(case):
     assert convert.dc_err_lsb[5] == pytest.approx(1.0, abs=1e-6)
     others = [e for k, e in enumerate(convert.dc_err_lsb) if k != 5]
     assert max(abs(e) for e in others) < 1e-6
+    assert convert.model_code[3] == convert.dc_code[3] + 1
     assert convert.power_uw == {"power_vdda_uw": 0.8, "power_vref_uw": 0.1, "power_vcm_uw": 0.04, "power_uw": 0.94}
+    assert convert.gain_err_pct == 3.7
+
+
+def test_usable_range_from_the_gain_and_offset():
+    convert = datasheet.Convert(None, None, None, None, {}, 4.0, 0.0)
+    low, high = convert.usable_range()
+    assert high == pytest.approx(1.0 / 1.04) and low == pytest.approx(-1.0 / 1.04)
+    convert.offset_lsb = 10.0
+    low, high = convert.usable_range()
+    assert high == pytest.approx((1024 - 522) * datasheet.LSB_V / 1.04)
+    assert low == pytest.approx(-522 * datasheet.LSB_V / 1.04)
 
 
 def test_convert_garbled_or_missing_fails(case):
-    log = case / "runs/sar_adc/spec/convert/tt/run.log"
-    text = log.read_text()
+    folder = case / "runs/sar_adc/spec/convert/tt"
+    log, table = folder / "command.log", folder / "conversions.csv"
+    text, rows = log.read_text(), table.read_text()
     log.write_text(text.replace("power_vref_uw", "power_vrf_uw"))
     with pytest.raises(DatasheetError, match="power_vref_uw"):
         datasheet.read_convert(case / "runs/sar_adc", "tt")
-    log.write_text(text.replace("code_7 = ", "code_7 = x"))
-    with pytest.raises(DatasheetError, match="code_7"):
+    log.write_text(text.replace("gain_err_pct = 3.7", "gain_err_pct = nan"))
+    with pytest.raises(DatasheetError, match="not finite"):
         datasheet.read_convert(case / "runs/sar_adc", "tt")
-    log.unlink()
+    log.write_text(text)
+    table.write_text(rows.replace(",150,", ",x,"))
+    with pytest.raises(DatasheetError, match="conversions.csv"):
+        datasheet.read_convert(case / "runs/sar_adc", "tt")
+    table.write_text(rows.replace("kind,", "sort,"))
+    with pytest.raises(DatasheetError, match="begin"):
+        datasheet.read_convert(case / "runs/sar_adc", "tt")
+    table.unlink()
     with pytest.raises(MissingInput):
         datasheet.read_convert(case / "runs/sar_adc", "tt")
 
@@ -144,6 +165,16 @@ def test_source_from_the_runs_cell_list(case):
         datasheet.bench_source(run, "sample", cells)
 
 
+def test_the_agreement_row_names_the_model_and_the_transistors(case):
+    run = case / "runs/sar_adc"
+    config = datasheet.Config(Path("c.toml"), ["sar_sw", "sar_comp"], [], [
+        datasheet.Row("model_agreement", "convert.code_diff_lsb", "", "LSB", max=1)])
+    corners = [datasheet.Corner("tt", "tt", 1.2, 27, "typical")]
+    report = datasheet.read_report(run)
+    lines, _ = datasheet.results_table(config, report, [], run, corners)
+    assert lines[2].endswith("| model against the transistors (extracted sar_comp; schematic sar_sw) |")
+
+
 def test_wall_times_pick_the_longest_run_in_either_order(case):
     times = {t.bench: t for t in datasheet.wall_times(case / "runs/sar_adc")}
     assert times["convert"].runs == 2
@@ -151,10 +182,11 @@ def test_wall_times_pick_the_longest_run_in_either_order(case):
     assert (times["convert"].longest, times["convert"].longest_run) == (pytest.approx(1200), "ss_cold")
     assert (times["comp_delay"].longest, times["comp_delay"].longest_run) == (pytest.approx(90), "ss_cold")
     folder = case / "runs/sar_adc/spec/convert/tt"
-    os.utime(folder / "run.log", (T0 + 2000, T0 + 2000))
+    os.utime(folder / "command.log", (T0 + 2000, T0 + 2000))
     times = {t.bench: t for t in datasheet.wall_times(case / "runs/sar_adc")}
     assert (times["convert"].longest, times["convert"].longest_run) == (pytest.approx(2000), "tt")
-    (folder / "run.log.cmd").unlink()
+    assert times["convert"].total == pytest.approx(2000 + 1200)
+    (folder / "command.log.cmd").unlink()
     with pytest.raises(MissingInput, match="command file"):
         datasheet.wall_times(case / "runs/sar_adc")
 
@@ -190,7 +222,8 @@ def test_report_date_and_garbled_report(case):
 
 # the whole document
 
-def test_complete_run_writes_every_section(case):
+def test_complete_run_writes_every_section(case, monkeypatch):
+    monkeypatch.setattr(datasheet, "transitions_section", lambda writer, run, corners: None)
     assert generate(case) == []
     text = (case / "doc/datasheet.md").read_text()
     assert text.startswith("<!-- Generated by model/datasheet.py (`make datasheet`)")
@@ -198,15 +231,43 @@ def test_complete_run_writes_every_section(case):
     assert "| dc_codes | Transistors, every corner: DC codes \\| endpoint fit | at most 3 LSB | 1 LSB | 1 LSB | met " \
            "| extracted sar_comp; schematic sar_sw |" in text
     assert "| model_sndr | Model, every corner: SNDR estimate | at least 56 dB | 57.5 dB | 56.5 dB | met | model |" in text
-    assert "The controller draws 0.25 uW (flow bench, tt). With it, the IP draws 1.19 uW at tt." in text
+    assert "| Controller | 0.25 | typical Liberty (1.2 V, 25 C) |" in text
+    assert "| IP total | 1.19 | |" in text
+    assert "is +-0.964 V at the worst corner, tt, where one code is 1.883 mV" in text
+    assert "No DC code clips at any corner." in text
+    assert "| tt | 64 of 64 | 0.81 | 1 | +3.71 |" in text and "| ss_cold | 60 of 64 | 0.62 | 0 | +3.25 |" in text
+    assert "Conversions stopped at ss_cold" in text
+    assert "printed a wall time of 25 min 00 s and 140.5 processor-minutes" in text
     assert "1000 ps/mV at tt, 1500 ps/mV at ss_cold" in text
     assert "| convert | 2 | 20 min 10 s | 20 min 00 s (ss_cold) |" in text
     assert "Missing" not in text
     for name in datasheet.PLOTS.values():
         assert 0 < (case / "doc" / name).stat().st_size < datasheet.PNG_LIMIT_BYTES
+    readme = (case / "README.md").read_text()
+    assert "stale" not in readme and readme.endswith("<!-- end of results -->\n\n## After\n")
+    assert "| dc_codes | at most 3 LSB | 1 LSB | 1 LSB | met | extracted sar_comp; schematic sar_sw |" in readme
 
 
-def test_missing_model_files_fail_unless_allowed(case):
+def test_worst_range_is_the_narrower_in_either_order(case, monkeypatch):
+    monkeypatch.setattr(datasheet, "transitions_section", lambda writer, run, corners: None)
+    log = case / "runs/sar_adc/spec/convert/ss_cold/command.log"
+    log.write_text(log.read_text().replace("gain_err_pct = 0", "gain_err_pct = 4.2"))
+    generate(case)
+    assert "at the worst corner, ss_cold," in (case / "doc/datasheet.md").read_text()
+    log.write_text(log.read_text().replace("gain_err_pct = 4.2", "gain_err_pct = 1.0"))
+    generate(case)
+    assert "at the worst corner, tt," in (case / "doc/datasheet.md").read_text()
+
+
+def test_readme_without_its_marks_fails(case, monkeypatch):
+    monkeypatch.setattr(datasheet, "transitions_section", lambda writer, run, corners: None)
+    (case / "README.md").write_text("# no marks\n")
+    with pytest.raises(DatasheetError, match="marked lines"):
+        generate(case)
+
+
+def test_missing_model_files_fail_unless_allowed(case, monkeypatch):
+    monkeypatch.setattr(datasheet, "transitions_section", lambda writer, run, corners: None)
     stale = case / "doc" / datasheet.PLOTS["spectrum"]
     stale.write_bytes(b"stale")
     (case / "runs/sar_adc/spec/model/tt/spectrum.csv").unlink()
@@ -222,8 +283,10 @@ def test_missing_model_files_fail_unless_allowed(case):
 
 def test_command_exit_codes(case, monkeypatch):
     monkeypatch.chdir(case)
+    monkeypatch.setattr(datasheet, "transitions_section", lambda writer, run, corners: None)
     arguments = ["--run", "runs/sar_adc", "--comp-run", "runs/sar_comp", "--config", "signoff/adc.toml",
-                 "--comp-config", "signoff/comp.toml", "--out", "doc/datasheet.md", "--plots", "doc"]
+                 "--comp-config", "signoff/comp.toml", "--out", "doc/datasheet.md", "--plots", "doc",
+                 "--sweep-run", "sweep", "--ci-record", "ci_record", "--readme", "README.md"]
     (case / "runs/sar_adc/spec/flow/tt/command.log").write_text("violations = 0\n")
     assert datasheet.main(arguments) == 1
     assert datasheet.main(arguments + ["--allow-missing"]) == 0

@@ -1,1 +1,0 @@
-cd . && ngspice -b run.sp

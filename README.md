@@ -31,37 +31,8 @@ extracted cells and not among the schematic ones. Corners: tt 1.2 V 27 C; ss_col
 ff_hot ff 1.32 V 70 C, bcs passives. doc/datasheet.md, which `make datasheet` generates from that run, holds every
 figure with its limit, source and verdict.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| DC codes: worst distance from the endpoint-fit line | +-3 LSB | 0.68 | 0.48 | 0.53 | schematic core, extracted comparator |
-| Codes, typical: 12 DC and 8 sine samples (aperture fitted) | 3 LSB | 0.68 | | | the same |
-| Power, VDDA + VREF + VCM at 200 kS/s | 4 uW | 0.74 uW | 0.59 uW | 1.24 uW | the same (the row judges tt; the others from the convert runs' logs) |
-| Gain error of the endpoint fit (reported) | | +3.70 % | +3.26 % | +4.13 % | the same |
-| Offset of the endpoint fit (reported) | | -0.018 LSB | -0.016 LSB | -0.021 LSB | the same |
-| Comparator decision at +-1 mV, held to the next evaluation | correct | correct | correct | correct | extracted |
-| Comparator output valid after the clock edge | 150 ns | 14.98 ns | 19.64 ns | 12.55 ns | extracted |
-| Comparator offset sigma, 30 fixed-seed samples | 5 mV | 2.41 mV | | | extracted (the row draws its samples at tt) |
-| Test-mode offset against the direct bench, 3 samples | 1 mV | 0.098 mV, worst of 3 (least 0.049) | | | extracted comparator, schematic core |
-| Comparator input-referred noise (.noise estimate) | 0.4 mV rms | 0.143 mV | 0.127 mV | 0.164 mV | extracted |
-| Controller bench: failures, distinct codes checked | 0, >= 1024 | 0, 1024 | | | RTL, no corners |
-| Controller reset test: outputs unknown after reset, TEST high and low | 0 | 0 | | | RTL in Icarus, no corners |
-| Controller flow: routing and DRC violations | 0 | 0 | | | routed layout (OpenROAD, slow and fast Liberty) |
-| Controller flow: worst setup and hold slack at slow and fast, 5% derate | >= 0 ns | 19.0 ns, 0.118 ns | | | routed layout with its extracted parasitics |
-| DAC bit-step ratios, worst C_i/C_0 against 2^i (project row) | 0.1 % | 0.00003 % | 0.00004 % | 0.00024 % | schematic |
-| DAC unit-capacitor sigma, mean of 16 fixed-seed samples' estimates (project row) | 0.667 to 1.0 % | 0.868 % | | | schematic (the row draws its samples at tt) |
-| DAC settling 180 ns after the MSB step, one side's LSB (project row) | 0.25 LSB | | 0.186 LSB | | schematic, the extracted comparator clocked as load (the row judges ss_cold) |
-| Decision held with precharge skew of either sign (project row) | correct | correct | correct | correct | extracted, the skew applied at the self-timed precharge |
-| Decision at -0.5, +0.5, -0.5 mV, held (project row) | correct | correct | correct | correct | extracted |
-| Comparator systematic offset, no mismatch (project row) | 0.5 mV | 0.073 mV | 0.024 mV | 0.073 mV | extracted (0.024 mV is half the search's last step) |
-| C(XP) - C(XN), VCDC branch nodes (stretch row, reported) | | 0.06 fF | 0.06 fF | 0.06 fF | extracted (46.6 fF a node at tt, MIM included) |
-| VCDC delay difference per mV, fitted over +-2 mV (stretch row, reported) | | 1131 ps/mV | 1687 ps/mV | 561 ps/mV | extracted, the done net held low by the bench (the background paper reports 69.3 ps/mV at its typical corner) |
-| Sampling: differential error left at the end of S (project row) | 0.25 LSB | 0.0008 | 0.103 | 0.0005 | schematic switches and DAC, extracted comparator load; the worst of the three parts of the levels |
-| Sampling: memory of a previous sample at either extreme (project row) | 0.1 LSB | 0.0012 | 0.0043 | 0.0041 | the same |
-| Hold droop over B9..B0, comparator clocked (project row) | 0.25 LSB | 0.122 | 0.161 | 0.084 | the same (0.30 and 2.30 at tt and ff_hot before the self-timed precharge) |
-| SNDR at 1.1 kHz, -1 dBFS, worst of 16 mismatch draws (an estimate) | 56 dB (58 stretch at tt) | 59.80 dB | 59.61 dB | 60.11 dB | model from the block decks at each corner |
-| DNL, INL: largest magnitudes over the draws (DNL a stretch row) | 0.5 LSB at tt | 0.25 LSB, 0.49 LSB | | | model |
-| Model against transistors: DC codes, largest difference | 1 LSB | 1 | 0 | 0 | model against the schematic core with the extracted comparator |
-| Noise terms beside SNDR: quantisation, sampling curve, DAC mismatch, comparator, kT/C | | 0.564, 0.208, 0.277, 0.148, 0.084 mV | | | model |
+<!-- results: written by model/datasheet.py (make datasheet) from the run that the datasheet names -->
+<!-- end of results -->
 
 The row dac_unit_sigma holds the kit's capacitor mismatch model to its figure, 1 % / sqrt(W L in um^2), or 0.833 %
 for the 1.2 um x 1.2 um unit. The figure is the draw of cap_cmim in the kit's ngspice capacitor library (section

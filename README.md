@@ -5,8 +5,9 @@ top-plate sampling through CMOS transmission gates, a Vcm-based binary capacitor
 time-domain comparator (a voltage-controlled delay converter whose branch delays are set by the DAC outputs,
 followed by an arbiter latch that holds its decision). A SystemVerilog controller on sg13g2_stdcell runs the
 12-clock conversion (reset, sample, ten bit cycles at 2.4 MHz) and has a comparator test mode for the
-production tester. Supply 1.08 to 1.32 V, 0 to 70 C; VREF = 1.0 V and VCM = 0.5 V come from outside; full scale
-is 2.0 Vpp differential (1 LSB = 1.953 mV); the analog and reference power budget is 4 uW.
+production tester. Supply 1.08 to 1.32 V, 0 to 70 C; VREF = 1.0 V and VCM = 0.5 V come from outside; the nominal
+full scale is 2.0 Vpp differential (1 LSB = 1.953 mV), and the usable range a few percent narrower (see Results);
+the analog and reference power limit is 4 uW.
 
 ```
             +---------------- sar_core (transistors, VDDA) -----------------+
@@ -21,18 +22,23 @@ CLK, RST_N, TEST --->  12-cycle sequencer, SAR register, test mode --> DOUT[9:0]
 
 ## Results
 
-Every figure below comes from one run, `bash .ci/run` on a clean clone of commit c332e0b with an empty HOME on 8
-cores (CI: the sign-off runs of both configurations), unless its row names another. The comparator is
-**extracted** from its layout (layout/sar_comp.py) in every bench of both configurations; the switches, the DAC and
-the rest of the core are **schematic** (hand-written SPICE with estimated wire loads), with the controller's RTL
-acting through d_cosim where the whole core runs; **model** marks the behavioural model's figures. signoff prints
-"met on the schematic" for every row of this configuration of kind models; its run records list sar_comp among the
-extracted cells and not among the schematic ones. Corners: tt 1.2 V 27 C; ss_cold ss 1.08 V 0 C, wcs passives;
-ff_hot ff 1.32 V 70 C, bcs passives. doc/datasheet.md, which `make datasheet` generates from that run, holds every
-figure with its limit, source and verdict.
+The table below is written by the datasheet generator (`make datasheet`, model/datasheet.py) from the last CI run
+of both sign-off configurations; doc/datasheet.md holds every figure with its row's text, the curves, the input
+range, the power of each part of the IP, the robustness sweep, the code transitions and the run record. The
+comparator is **extracted** from its layout (layout/sar_comp.py) in every bench of both configurations; the
+switches, the DAC and the rest of the core are **schematic** (hand-written SPICE with estimated wire loads), with the
+controller's RTL acting through d_cosim where the whole core runs; **model** marks the behavioural model's figures.
+signoff prints "met on the schematic" for every row of the configuration of kind models; its run records list
+sar_comp among the extracted cells. Corners: tt 1.2 V 27 C; ss_cold ss 1.08 V 0 C, wcs passives; ff_hot ff 1.32 V
+70 C, bcs passives.
 
 <!-- results: written by model/datasheet.py (make datasheet) from the run that the datasheet names -->
 <!-- end of results -->
+
+The nominal full scale is 2.0 Vpp differential (1 LSB = 1.953 mV). The top plates' parasitic capacitance gives the
+converter a gain of a few percent above one, so the usable input range is somewhat narrower and one code is
+somewhat less than 1.953 mV of input; the datasheet (section Input range) gives both from the measured gain at
+each corner.
 
 The row dac_unit_sigma holds the kit's capacitor mismatch model to its figure, 1 % / sqrt(W L in um^2), or 0.833 %
 for the 1.2 um x 1.2 um unit. The figure is the draw of cap_cmim in the kit's ngspice capacitor library (section
@@ -40,10 +46,8 @@ for the 1.2 um x 1.2 um unit. The figure is the draw of cap_cmim in the kit's ng
 matching coefficient KCMIM but gives no value. Each sample's estimate comes from its nine bit capacitors by weighted
 least squares with 8 degrees of freedom, so the mean of the estimates lies about 3 % below sigma (0.807 % expected).
 
-The droop row is met at every corner since the comparator returns to precharge once it has decided (doc/design-notes.md).
-dac_settle loads the plate with the extracted comparator, clocked as in a conversion, and is met at every crossing
-(doc/crossings.md). The crossings
-of the specification's ranges that no locked corner holds (`make crossings`) are recorded in doc/crossings.md.
+The crossings of the specification's ranges that no locked corner holds (`make crossings`) are recorded in
+doc/crossings.md.
 
 ## Model
 
@@ -54,8 +58,24 @@ attenuation of the DAC from the residues on the balancing codes), the comparator
 kT/C of the array, and each unit capacitor's mismatch drawn with 16 fixed seeds at the kit's 1 % / sqrt(W L). The
 bench `model` prints sndr_db (the worst draw, an estimate), dnl_lsb and inl_lsb (the worst of the draws) and each
 noise term beside sndr_db; `make model FIN=1.1k` runs it at typical and names the record (8192 samples at
-200 kS/s, input bin 45, 1098.63 Hz). The bench `agreement` compares the model's DC codes with the transistor
-converter's at each corner.
+200 kS/s, input bin 45, 1098.63 Hz).
+
+## Whole converter
+
+The bench `convert` (model/convert.py) runs the whole converter on transistors, sar_core with the controller's RTL
+through d_cosim, at each corner: benches/convert.sp holds twelve DC inputs and eight samples of a -1 dBFS sine at
+fs/8, and the bench runs it as five parts of four conversions at once, each from power-up with its share of the
+inputs, while the model's block decks of the same corner run beside them. It prints the locked figures (dc_err_lsb
+against the endpoint-fit line, code_err_lsb with the sine samples behind one fitted aperture delay, gain_err_pct,
+offset_lsb, power_uw and its parts) and code_diff_lsb, the largest difference between the model's code and the
+transistors' for the DC inputs that the transistors sampled. The DC set ends near the usable range (+-0.9404 V) and
+holds inputs near the code transitions at 0 V and +-0.5 V, where the comparator's memory of the previous bit step
+shows. The deck still runs alone, all its conversions in one transient: `signoff sim signoff/sar_adc.toml
+convert_whole --corner tt`.
+
+`make sweep` sends 64 DC inputs drawn from a fixed seed over +-0.95 V through the same run, in eight parts of eight
+at every corner, and prints how many conversions ran through, the worst distance from the endpoint-fit line and the
+worst difference between model and transistors; the datasheet gives its last result.
 
 ## Comparator layout
 
@@ -117,17 +137,12 @@ separate OpenSTA session). The bench prints ctrl_power_uw = 12.80, the larger of
 
 ## Wall times
 
-The whole CI (`bash .ci/run` on a clean clone of commit c332e0b with an empty HOME, 8 cores, nothing else running)
-took 34 min 46 s and ended SIGNOFF PASS for sar_adc and SIGNOFF PASS for sar_comp (the model SNDR fell to 15.9 to 16.0 dB under fault_dac_bit7_from_bit5, and logic_failures read 40795 under fault_ctrl_trial_bit); both planted faults of each were
-caught. doc/datasheet.md, section Run record, lists each bench's runs and wall times in that run. The 30 minutes that
-CI aims at are not met; the row ci_wall_time on signoff/pending says why, and doc/design-notes.md (CI: the longest
-benches in series with the queue) records the attempts. On this machine, one ngspice thread a run: convert about
-21 to 23 minutes a corner alone (31 minutes in CI beside the other benches), agreement's three parts of four
-conversions and its block decks about 5 minutes at once alone (17 minutes in CI, its extra decks at nice 5), each part of sample 4 to 6 minutes, the model bench about
-2 minutes a corner with its block decks at once (the sample-and-hold deck 89 to 108 s), testmode about 5 minutes a
-sample, comp_offset about 40 s a sample, comp_delay about a minute a corner, the flow 2 to 5 minutes,
-logic_bench about 6 s, logic_reset under a second, `signoff run signoff/sar_comp.toml` about 10 minutes beside
-sar_adc's run at nice 10.
+CI prints, at its end, its wall time and its processor time (user and system time of every process that the check
+started and waited for) and writes both to build/ci_record; the datasheet's run record gives them for the run it
+was written from, with each bench's runs and wall times. CI aims at 30 minutes on 8 cores and 150 processor-minutes,
+so that a machine with two cores ends inside the 120 minutes that CI may run; signoff/pending lists what is missed.
+One ngspice thread serves each run. The whole-converter runs dominate: convert runs its five parts and its block
+decks at once at each corner, and `make sweep`, `make transitions` and `make crossings` run outside CI.
 
 ## On a fresh machine
 
@@ -160,7 +175,7 @@ it fails where a section's input is absent, unless `ALLOW_MISSING=1`, which writ
 | rtl/ | sar_ctrl (SystemVerilog), its d_cosim wrapper, the build rules |
 | flow/ | the controller's OpenROAD flow: the script, its configuration, constraints, tracks and slack report |
 | benches/ | ngspice decks, the logic bench and the reset test |
-| model/ | Python: conversion analysis, offset extractor, test-mode bench, netlist reader, branch-capacitance bench, delay-gain fit, datasheet generator, the model and its block-deck reader, agreement bench, flow report reader |
+| model/ | Python: conversion analysis, offset extractor, test-mode bench, netlist reader, branch-capacitance bench, delay-gain fit, datasheet generator, the model and its block-deck reader, the whole-converter bench, flow report reader |
 | signoff/ | sign-off configuration, the equal copy of the locked limits, the list of open items |
 | doc/ | review table, design notes, the model's description, the datasheet and its plots (generated by model/datasheet.py) |
 | crossings/ | the configuration of the crossings, run outside CI |

@@ -2,7 +2,8 @@
 
 The model (model/sar.py) is a 10-bit Vcm-based differential SAR conversion whose parameters come from
 block decks run at the sign-off corner (model/blocks.py). Two command benches use it: `model`, which
-estimates SNDR, DNL and INL, and `agreement`, which compares its DC codes with the transistor converter's.
+estimates SNDR, DNL and INL, and `convert`, the whole-converter run on transistors, which compares the model's DC
+codes with the transistors'.
 `make model FIN=1.1k` runs the model bench at typical and prints its figures.
 
 ## Equations
@@ -103,9 +104,8 @@ the datasheet.
 
 ## Agreement
 
-The agreement bench runs benches/convert.sp with its twelve DC conversions alone (`.param nconv = 12`) on the
-transistor converter, the comparator as signoff simulates it, and the model of the same corner with no noise
-and no mismatch, the systematic offset included, on the inputs that the deck printed at its sampling instants:
-code_diff_lsb is the largest |code_model - code_transistors|. The block decks
-run while the convert deck does, two ngspice runs of one thread each, so that the bench takes the convert
-deck's time.
+The bench convert (model/convert.py) runs benches/convert.sp on the transistor converter, the comparator as
+signoff simulates it, in five parts at once, and the model of the same corner with no noise and no mismatch, the
+systematic offset included, on the DC inputs that the parts printed at their sampling instants: code_diff_lsb is
+the largest |code_model - code_transistors|. The model's block decks run beside the parts, so that the bench
+takes the time of its longest part.

@@ -7,7 +7,8 @@ conversions (model.convert.part_deck, each deck from power-up, its inputs in ris
 transition, all at once: a grid of COARSE_POINTS inputs COARSE_STEP_LSB apart about v_model, moved on by its
 width while it holds no transition, then FINE_POINTS inputs in the step that holds it, FINE_STEP_LSB apart. The
 transition lies between the highest input that gives a code below c and the next, which gives c or above;
-v_transistors is the middle of that interval.
+v_transistors is the middle of that interval. Each deck must print, at its sampling instants, the inputs that
+it was given.
     difference_lsb = (v_model - v_transistors) / LSB
 The bench prints each transition's v_transistors, v_model and difference, and whether the model lies within
 AGREE_LSB of the transistors at each. A deck that stops fails the bench.
@@ -31,6 +32,8 @@ FINE_STEP_LSB = COARSE_STEP_LSB / (FINE_POINTS + 1)
 MOVES = 2
 AGREE_LSB = 0.1
 AT_ONCE = 3
+# the deck prints each input at its sampling instant to six digits; the search keeps the inputs it wrote
+INPUT_TOLERANCE_V = 2e-6
 
 
 @dataclasses.dataclass
@@ -83,9 +86,9 @@ def next_grid(search):
     low, high = bracket(search.inputs, search.codes, search.code)
     search.low, search.high = low, high
     if low is not None and high is not None:
-        if high - low <= FINE_STEP_LSB * LSB_V * (1 + 1e-6):
+        if high - low <= 1.5 * FINE_STEP_LSB * LSB_V:
             return None
-        if high - low <= COARSE_STEP_LSB * LSB_V * (1 + 1e-6):
+        if high - low <= 1.5 * COARSE_STEP_LSB * LSB_V:
             return fine_grid(low)
         raise BenchError(f"the grid about {search.name} left an interval of {(high - low) / LSB_V:.3f} LSB")
     if low is None and high is None:
@@ -113,7 +116,12 @@ def convert_grids(grids, header, netlist, folder, stage):
                 print(f"# the search for {code - 1}|{code} failed at stage {stage}: {error}")
                 failures.append(str(error))
                 continue
-            found[code] = (list(result.dc_vin), [int(round(c)) for c in result.dc_code])
+            printed = np.asarray(result.dc_vin, float)
+            if printed.shape != (len(grids[code]),) or np.any(np.abs(printed - grids[code]) > INPUT_TOLERANCE_V):
+                print(f"# the search for {code - 1}|{code} printed the inputs {list(printed)}, not {grids[code]}")
+                failures.append(f"the deck for {code - 1}|{code} converted other inputs than it was given")
+                continue
+            found[code] = (list(grids[code]), [int(round(c)) for c in result.dc_code])
         if failures:
             raise BenchError(f"{len(failures)} of {len(decks)} decks failed: {failures[0]}")
         return found

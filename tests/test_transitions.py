@@ -11,8 +11,9 @@ from model.spice import BenchError
 
 
 def part_log(inputs, codes):
+    """A convert deck's log, its inputs printed to six digits as ngspice prints them."""
     lines = [f"n_dc = {len(inputs)}", "n_sine = 0", "sine_amp = 0.891251", "sine_freq = 25000", "sine_t0 = 1e-6"]
-    lines += [f"dc_vin_{k} = {v!r}" for k, v in enumerate(inputs)]
+    lines += [f"dc_vin_{k} = {v:.6g}" for k, v in enumerate(inputs)]
     lines += [f"code_{k} = {c}" for k, c in enumerate(codes)]
     lines += [f"tsmp_{k} = {2e-6 + 5e-6 * k}" for k in range(len(inputs))]
     lines += [f"{name} = 0.5" for name in convert.POWER]
@@ -23,8 +24,8 @@ class Converter:
     """Decks of a converter whose transition below each code lies at edges[code]; the codes around it are
     code - 1 and code. started lists each deck's inputs; broken names a code whose deck fails."""
 
-    def __init__(self, edges, broken=None, garbled=None):
-        self.edges, self.broken, self.garbled, self.started = edges, broken, garbled, []
+    def __init__(self, edges, broken=None, garbled=None, moved=0.0):
+        self.edges, self.broken, self.garbled, self.moved, self.started = edges, broken, garbled, moved, []
 
     def install(self, monkeypatch):
         owner = self
@@ -38,7 +39,7 @@ class Converter:
                 if self.code == owner.broken:
                     raise BenchError("transition deck failed (timestep too small)")
                 codes = [self.code if v >= owner.edges[self.code] else self.code - 1 for v in self.inputs]
-                log = part_log(self.inputs, codes)
+                log = part_log([v + owner.moved for v in self.inputs], codes)
                 if self.code == owner.garbled:
                     log = log.replace("code_1 = ", "code_1 = x")
                 return log
@@ -59,7 +60,7 @@ def run_search(monkeypatch, model, edges, **faults):
     return searches, converter
 
 
-@pytest.mark.parametrize("offset_lsb", [0.0, 0.13, -0.37, 0.49])
+@pytest.mark.parametrize("offset_lsb", [0.0, 0.13, -0.37, 0.49, 0.02, -0.23])
 def test_a_transition_inside_the_first_grid_is_found_to_the_fine_step(monkeypatch, offset_lsb):
     model = {512: 0.0, 768: 0.4822, 256: -0.4822}
     edges = {code: v + offset_lsb * LSB_V for code, v in model.items()}
@@ -98,6 +99,11 @@ def test_a_deck_that_stops_fails_the_search_once_the_others_have_ended(monkeypat
                    broken=768)
     out = capsys.readouterr().out
     assert "767|768 failed at stage 0" in out and "255|256" not in out
+
+
+def test_a_deck_that_converts_other_inputs_fails_the_search(monkeypatch):
+    with pytest.raises(BenchError, match="other inputs"):
+        run_search(monkeypatch, {512: 0.0}, {512: 0.0}, moved=10e-6)
 
 
 def test_a_garbled_code_fails_the_search(monkeypatch):

@@ -146,6 +146,28 @@ the datasheet.
 
 The bench convert (model/convert.py) runs benches/convert.sp on the transistor converter, the comparator as
 signoff simulates it, in five parts at once, and the model of the same corner with no noise and no mismatch, the
-systematic offset included, on the DC inputs that the parts printed at their sampling instants: code_diff_lsb is
+systematic offset and the memory included, on the DC inputs that the parts printed at their sampling instants: code_diff_lsb is
 the largest |code_model - code_transistors|. The model's block decks run beside the parts, so that the bench
 takes the time of its longest part.
+
+## Transitions
+
+The bench transitions (model/transitions.py, `make transitions`; no row uses it) finds the code transitions
+511|512, 767|768 and 255|256 on the transistor converter and compares each with the model's. The model of the
+corner (its block decks, no noise, no mismatch) gives the input v_model at which its code turns to the upper
+code. Each transition then gets a convert deck of its own from power-up (model/convert.py, part_deck), the three
+at once: five inputs 0.25 LSB apart about v_model, in rising order; a grid that holds no transition is moved on
+by its width, at most twice; then four inputs 0.05 LSB apart in the step that holds it. The transition lies
+between the highest input that gives a lower code and the next one, and the bench takes the middle of that
+0.05 LSB interval.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| transition_L_U_transistors_v | V | the transistors' transition between codes L and U |
+| transition_L_U_model_v | V | the model's |
+| transition_L_U_diff_lsb | LSB | model less transistors, within 0.025 LSB of the true difference |
+| transitions_agreeing | | the transitions at which the model lies within 0.1 LSB of the transistors |
+| transition_diff_lsb | LSB | the largest magnitude of the differences |
+
+A deck that stops, a code that is missing or garbled, or codes that cross a transition twice fail the bench;
+a model more than 0.1 LSB away is printed as such.

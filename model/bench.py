@@ -115,7 +115,7 @@ def write_csv(folder, spectrum, linearity, record):
 def report(nominal, hold, residual, sigma_unit, record, draws, terms):
     print(f"# block figures: C_0 {nominal.p.bits[0] * 1e15:.4f} fF, C_array {nominal.p.array * 1e12:.4f} pF, "
           f"attenuation {nominal.attenuation:.5f} (C_total {nominal.c_total * 1e12:.4f} pF), "
-          f"comparator offset {nominal.offset * 1e3:+.4f} mV, noise {nominal.noise * 1e3:.4f} mV rms (estimate)")
+          f"comparator offset {-nominal.offset * 1e3:+.4f} mV (the input at which its decision turns), noise {nominal.noise * 1e3:.4f} mV rms (estimate)")
     print(f"# comparator memory of a step, TOPP down / up: " + ", ".join(
         f"bit {bit} {nominal.memory_down[bit] * 1e3:+.5f} / {nominal.memory_up[bit] * 1e3:+.5f} mV"
         for bit in blocks.MEMORY_BITS) + f" (bits below {min(blocks.MEMORY_BITS)} scaled by their steps)")
@@ -133,7 +133,7 @@ def report(nominal, hold, residual, sigma_unit, record, draws, terms):
           f"({record.fin:.2f} Hz), -1 dBFS, coherent, no window")
     for d in draws:
         print(f"# draw seed {d.seed:2d}: sndr {d.spectrum.sndr_db:.2f} dB, dnl {d.linearity.dnl_lsb:.3f} LSB, "
-              f"inl {d.linearity.inl_lsb:.3f} LSB, offset {d.converter.offset * 1e3:+.2f} mV, "
+              f"inl {d.linearity.inl_lsb:.3f} LSB, offset {-d.converter.offset * 1e3:+.2f} mV, "
               f"missing codes {d.linearity.missing}")
     low = worst(draws, lambda d: d.spectrum.sndr_db, highest=False)
     dnl = worst(draws, lambda d: d.linearity.dnl_lsb)

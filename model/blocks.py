@@ -7,7 +7,8 @@
                     h_j - r_j = a D_j       (a by least squares over the points)
                 and the input that the DAC balances, in DAC volts, is x_j = D_j + r_j / a; the sampling transfer
                 is the polynomial fit of x_j against vin_j.
-    comparator  benches/comp_offset.sp (offset_mv, no mismatch at a corner), benches/comp_noise.sp (noise_mv,
+    comparator  benches/comp_offset.sp (offset_mv, no mismatch at a corner: the input at which the decision turns
+                from 0 to 1, so the comparator adds its negative, v_os = -offset_mv), benches/comp_noise.sp (noise_mv,
                 a .noise estimate) and benches/comp_memory.sp: memory_K_down_mv and memory_K_up_mv, what the first
                 evaluation after a step of bit K (8 or 7) leaves on TOPP - TOPN, where TOPP stepped down or up.
                 Each smaller bit j takes bit 7's scaled by its step, m_j = m_7 2^(j - 7), since the pair's common
@@ -140,7 +141,7 @@ def converter(header, netlist, folder, vstep, temperature, noise=True, order=3, 
     side = read_bitstep(logs["dac_bitstep"])
     hold = read_hold(logs["hold"])
     attenuation, transfer, residual = sampling(hold, side, vstep, order)
-    offset = figure(values(logs["comp_offset"]), "offset_mv", "comp_offset") * 1e-3
+    offset = -figure(values(logs["comp_offset"]), "offset_mv", "comp_offset") * 1e-3
     comparator_noise = 0.0
     if noise:
         comparator_noise = figure(values(logs["comp_noise"]), "noise_mv", "comp_noise") * 1e-3

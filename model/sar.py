@@ -69,7 +69,7 @@ class Converter:
     transfer: np.polynomial.Polynomial     # vin -> held input in DAC volts
     attenuation: float = 1.0               # C_array / C_total of a side: top-plate parasitics
     vstep: float = 0.5                     # VREF - VCM
-    offset: float = 0.0                    # comparator offset at the top plates
+    offset: float = 0.0                    # comparator offset at the top plates, added to its input
     noise: float = 0.0                     # comparator noise at the top plates, rms
     temperature: float = 300.0
     memory_down: np.ndarray = None         # m_j^down of bits 0..8, differential at the top plates

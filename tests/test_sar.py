@@ -398,3 +398,16 @@ def test_block_decks_run_at_most_at_once_at_a_time(monkeypatch, at_once, most):
     names = ["hold", "comp_memory", "comp_offset", "dac_bitstep"]
     assert blocks.run_all(names, "h", "n", "f", at_once=at_once) == {name: f"{name} log" for name in names}
     assert CountedDeck.most == most
+
+
+@pytest.mark.parametrize("offset_mv", [0.5, -0.3])
+def test_the_deck_offset_is_where_the_model_turns_at_midscale(monkeypatch, tmp_path, offset_mv):
+    # comp_offset prints the input at which its decision turns from 0 to 1; the model turns there too, at the top
+    # plates, which see the input attenuated
+    fake_decks(monkeypatch, tmp_path)
+    logs = blocks.run_all(["hold", "comp_memory", "comp_offset", "dac_bitstep"], "h", "n", tmp_path)
+    logs["comp_offset"] = f"offset_mv = {offset_mv}\n"
+    monkeypatch.setattr(blocks, "run_all", lambda names, *args, **kwargs: {name: logs[name] for name in names})
+    model, _, _ = blocks.converter("h", "n", tmp_path, 0.5, 300.0, noise=False)
+    assert model.offset == pytest.approx(-offset_mv * 1e-3)
+    assert sar.transition(model, 512) == pytest.approx(offset_mv * 1e-3 / 0.96, abs=1e-8)

@@ -41,7 +41,7 @@ m_j = m_7 2^(j - 7), j = 0..6.
 |---|---|---|
 | DAC | benches/dac_bitstep.sp | C_0 and the ratios C_k / C_0 (the dummy is one unit, C_0) |
 | Sampling | benches/hold.sp | held TOPP - TOPN, the balancing code and its residue at 13 inputs (below) |
-| Comparator offset | benches/comp_offset.sp | offset_mv, the systematic offset (no mismatch at a corner) |
+| Comparator offset | benches/comp_offset.sp | offset_mv, the systematic offset (no mismatch at a corner): the input at which the decision turns from 0 to 1, so v_os = -offset_mv |
 | Comparator noise | benches/comp_noise.sp | noise_mv, a .noise estimate at the branch nodes' held operating point |
 | Comparator memory | benches/comp_memory.sp | m_8 and m_7, down and up, from the comparator clocked as in a conversion (below) |
 | Unit capacitor | the sign-off netlist | W and L of the unit, for its mismatch sigma |

@@ -115,7 +115,8 @@ def write_csv(folder, spectrum, linearity, record):
 def report(nominal, hold, residual, sigma_unit, record, draws, terms):
     print(f"# block figures: C_0 {nominal.p.bits[0] * 1e15:.4f} fF, C_array {nominal.p.array * 1e12:.4f} pF, "
           f"attenuation {nominal.attenuation:.5f} (C_total {nominal.c_total * 1e12:.4f} pF), "
-          f"comparator offset {-nominal.offset * 1e3:+.4f} mV (the input at which its decision turns), noise {nominal.noise * 1e3:.4f} mV rms (estimate)")
+          f"comparator offset {-nominal.offset * 1e3:+.4f} mV (the input at which its decision turns), "
+          f"noise {nominal.noise * 1e3:.4f} mV rms (estimate)")
     print(f"# comparator memory of a step, TOPP down / up: " + ", ".join(
         f"bit {bit} {nominal.memory_down[bit] * 1e3:+.5f} / {nominal.memory_up[bit] * 1e3:+.5f} mV"
         for bit in blocks.MEMORY_BITS) + f" (bits below {min(blocks.MEMORY_BITS)} scaled by their steps)")

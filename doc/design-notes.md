@@ -500,3 +500,67 @@ gmin and source stepping failed, the transient operating point started and finis
 search a log for failures (model/spice.py, with tests). Every deck starts with its supplies at 0 V, so no latch
 is powered at that point and the supplies' ramp sets each one, as after a direct solution; any other failed or
 partial sequence still fails the bench.
+
+## Model: the comparator's memory of the bit steps (E3)
+
+*Failed:* the model could not see the comparator's memory. From the dac_settle note above (0.19 mV on one plate
+after a step from VREF back to VCM), the release review expected every decision after the MSB step to see the
+input shifted by about 0.19 mV, so that codes 511 and 512 (and those at +-0.5 V) widen by about 0.1 LSB.
+*Cause:* the pair's common source is common to both plates, so nearly all of the charge that the first
+evaluation after a step moves is common mode; dac_settle holds its other input at a reference plate and reads
+one plate alone. With both arrays stepped as in a conversion (scratch decks of the memory deck's bit-8 case
+printing each plate, extracted comparator), each plate moved 0.42, 0.38 and 0.36 mV at tt, ss_cold and ff_hot over the
+evaluation after the bit-8 step, and TOPP - TOPN moved 0.005 to 0.006 mV, with the same sign whichever plate
+stepped down. That part follows the extraction's wiring from the source to INN (0.298 fF) and to INP
+(0.258 fF): 0.04 fF times the source's fall of about 0.2 V over 1.25 pF is 0.006 mV. On a whole conversion of
+code 512, the evaluations moved TOPP - TOPN by about 0.01 mV in all.
+*Fix:* the block deck benches/comp_memory.sp clocks the comparator as a conversion does and prints the memory
+of the bit-8 and bit-7 steps each way (doc/model.md); the model adds the memory of every step to each later
+decision and prints noise_memory_mv. At tt (`signoff sim signoff/sar_adc.toml model --corner tt`): memory
++0.0058 / +0.0057 mV for bit 8 down / up, +0.0023 / +0.0023 mV for bit 7, noise_memory_mv 0.0000; SNDR 59.80 dB
+before and 59.81 dB after, DNL 0.255 and 0.259 LSB, INL 0.494 and 0.491 LSB. The transitions at +-0.5 V move by
+0.003 LSB.
+
+## comp_memory: the deck's options undone by its reset
+
+*Failed:* the first cuts of the memory deck stopped on 'timestep too small': at tt at the bit-8 step itself
+(1 ns after CKC's falling edge with 2 ns edges, trouble with vvcm's branch), and, with the step 3 ns after the
+edge and 5 ns edges, at ss_cold 16 ns into the evaluation after the step, as the self-timed precharge ended it
+(trouble with node vinn). The figures did not change at all with the deck's `option trtol=1 reltol=5e-5`.
+*Cause:* the option stood before the loop, and each `reset` after alterparam restores the header's options, so
+every case ran at reltol 1e-4 and the default truncation-error bound: the NaN of the notes above. With those
+options one of four scratch runs at ss_cold with the deck's gain parameter moved (0.030 to 0.044) stopped again.
+*Fix:* the option is set after each reset. The deck then ran through at every corner and in all four moved runs
+at ss_cold, in 60 to 70 s a corner; its figures agree within 0.0001 mV with reltol 1e-5 and with steps of at
+most 10 ns in place of 20.
+
+## transitions: the fine interval read a hair wider than its step
+
+*Failed:* in the first run at tt that went through, the search for 255|256 repeated its fine grid until it
+stopped with 'no transition within 2 moves of the grid'.
+*Cause:* the search took the inputs that the convert deck prints at its sampling instants, to six digits; the
+interval came out 98.0 uV against a step of 97.66 uV, so it was taken as unfinished.
+*Fix:* the search keeps the inputs that it wrote, fails a deck that printed others (more than 2 uV away), and
+takes an interval of up to 1.5 steps as the step; its test decks print their inputs to six digits.
+
+## transitions: 'timestep too small' in a search deck at tt (E4)
+
+*Failed:* the first run at tt stopped in the coarse deck of 767|768 on 'timestep too small' at 20.64 us, in B1
+of its fourth conversion (input +0.48307 V), with the cause unrecorded; the bench failed there, as it should.
+*Cause:* the whole-converter transient's stop on new inputs (E4), mended apart from this bench.
+*Fix:* none in this bench. A scratch copy with '.option rshunt=1e12' in the sign-off options ran through at tt;
+the later runs of the bench itself, on the inputs of the corrected model, ran through at every corner.
+
+## Model: the comparator's offset with the wrong sign
+
+*Failed:* at ff_hot the transitions bench found 767|768 0.125 LSB from the model's, and at every corner the
+model's 511|512 lay on the other side of 0 V from the transistors': -0.072, -0.028 and -0.072 mV at tt, ss_cold
+and ff_hot against +0.075 (the scratch run with rshunt), +0.021 and +0.075 mV.
+*Cause:* comp_offset prints the input at which the decision turns from 0 to 1, and the model added that figure
+to the comparator's input, where the comparator adds its negative.
+*Fix:* the model takes v_os = -offset_mv (model/blocks.py, with a test). Recomputed from the same block decks, the
+model's 511|512 lies at +0.075, +0.021 and +0.074 mV, within 0.001 LSB of the middle of the transistors'
+intervals. The worst draw's SNDR at tt moved from 59.81 to 59.78 dB, since each draw's offset is drawn about
+the systematic one. `make transitions` then ran through at every corner in 16 min 48 s (45 processor-minutes):
+the model lies within 0.1 LSB of the transistors at all nine transitions, the worst 0.075 LSB (767|768 and
+255|256 at ss_cold and ff_hot), each difference found to 0.05 LSB.

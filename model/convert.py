@@ -171,12 +171,13 @@ def combine(results, parts):
 
 
 def start_parts(parts, header, netlist, folder, prefix="convert"):
-    """Each part's deck started at once, all but the first at the niceness of a deck beside another."""
+    """Each part's deck started at once. The parts are the whole-converter run itself, so none runs at the niceness
+    of a deck beside another: under load a niced part falls behind every other bench and holds up the run."""
     decks = []
     try:
         for k, part in enumerate(parts):
             deck = part_deck(header, netlist, part.dc, part.sine_first, part.sine_count)
-            decks.append(Deck(deck, f"{prefix}_{k}", folder, beside=k > 0))
+            decks.append(Deck(deck, f"{prefix}_{k}", folder))
     except BaseException:
         for deck in decks:
             deck.stop()

@@ -78,6 +78,18 @@ rrstn rstn_src rst_n 50
 vtest test_src 0 0
 rtest test_src test 50
 
+* Step control: a source on a resistor alone, with an edge every nanosecond through the first 40 ns after each
+* rise of CLK, so that no step of a comparator decision exceeds 1 ns. A Newton step that failed over a longer
+* step there left a NaN that every shorter retry started from, and the run stopped on 'timestep too small'.
+vstep stepmark 0 pwl(0 0 {tclk/2} 0
++ {tclk/2+1n} 1 {tclk/2+2n} 0 {tclk/2+3n} 1 {tclk/2+4n} 0 {tclk/2+5n} 1 {tclk/2+6n} 0 {tclk/2+7n} 1 {tclk/2+8n} 0
++ {tclk/2+9n} 1 {tclk/2+10n} 0 {tclk/2+11n} 1 {tclk/2+12n} 0 {tclk/2+13n} 1 {tclk/2+14n} 0 {tclk/2+15n} 1 {tclk/2+16n} 0
++ {tclk/2+17n} 1 {tclk/2+18n} 0 {tclk/2+19n} 1 {tclk/2+20n} 0 {tclk/2+21n} 1 {tclk/2+22n} 0 {tclk/2+23n} 1 {tclk/2+24n} 0
++ {tclk/2+25n} 1 {tclk/2+26n} 0 {tclk/2+27n} 1 {tclk/2+28n} 0 {tclk/2+29n} 1 {tclk/2+30n} 0 {tclk/2+31n} 1 {tclk/2+32n} 0
++ {tclk/2+33n} 1 {tclk/2+34n} 0 {tclk/2+35n} 1 {tclk/2+36n} 0 {tclk/2+37n} 1 {tclk/2+38n} 0 {tclk/2+39n} 1 {tclk/2+40n} 0
++ {tclk} 0) r=0
+rstep stepmark 0 1k
+
 * Steps of at most 50 ns in the quiet halves; the edges set their own steps.
 .tran 5n {ts0 + (nconv-1)*tconv + 11*tclk} 0 50n
 

@@ -117,6 +117,14 @@ def draw_probe(instance, device):
     return f"@n.{instance}.{device}.nsg13_lv_nmos[delvto]"
 
 
+def step_control():
+    """A source on a resistor alone with an edge every nanosecond through the first 40 ns after each rise of CLK, as
+    in the convert deck: a Newton step that failed over a longer step of a comparator decision left a NaN that every
+    shorter retry started from, and the run stopped on 'timestep too small'."""
+    edges = " ".join(f"{PERIOD_S / 2 + k * 1e-9:.10g} {k % 2}" for k in range(41))
+    return f"vstep stepmark 0 pwl(0 0 {edges} {PERIOD_S:.10g} 0) r=0\nrstep stepmark 0 1k"
+
+
 def core_circuit(header, netlist, inputs):
     """The whole core in test mode, its controller through d_cosim, with the two input sources given."""
     return f"""* sar_adc test mode, TEST high
@@ -139,6 +147,7 @@ vrstn rstn_src 0 pwl(0 0 {1.25 * PERIOD_S:.10g} 0 {1.25 * PERIOD_S + 5e-9:.10g} 
 rrstn rstn_src rst_n 50
 vtest test_src 0 {{vdd}}
 rtest test_src test 50
+{step_control()}
 """
 
 

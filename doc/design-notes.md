@@ -500,3 +500,40 @@ gmin and source stepping failed, the transient operating point started and finis
 search a log for failures (model/spice.py, with tests). Every deck starts with its supplies at 0 V, so no latch
 is powered at that point and the supplies' ramp sets each one, as after a direct solution; any other failed or
 partial sequence still fails the bench.
+
+## convert: 'timestep too small' in a comparator decision on other inputs
+*Failed:* convert decks of four conversions from power-up on DC inputs that no bench used stopped with 'timestep
+too small' (timestep 6.25e-20 s, 'cause unrecorded'). The part -0.950195312, -0.500976562, -0.000976562 and
++0.499023438 V stopped at tt at 11.0591 us, in B0 of its second conversion; the part +0.950195312, -0.499023438,
++0.000976562 and +0.500976562 V stopped at ss_cold at 9.8128 us, in B3 of its second conversion (scratch parts of
+the deck as the agreement bench writes it, `signoff sim` at each corner). The same parts with the exact binary code
+centres in place of the nine-decimal inputs ran through. Each stop came 17.4 and 21.1 ns after a rise of CLK, in an
+evaluation at -1.2 and +0.3 mV with the previous decision 1 held: the VCDC branches at 0.5 to 0.6 V, the outputs
+starting to rise, and the accepted steps grown to 1.5 and 2.3 ns. With `set ngdebug` ngspice reported 'node cmp is
+nan' (cmp is the first node of the core in its matrix), and after the stop every device of the core read NaN. The
+ss_cold part with its first input moved by 1 to 12 nV stopped in 3 of 12 more runs, at 12.31 and 16.06 us, again 21
+to 22 ns after a rise of CLK.
+*Cause:* no node loses its DC path. At the stop the only comparator node between two off devices is the done gate's
+stack node x2_md2 (QL and RB high, at 1.07 V), and at a 2 ns step its capacitance of about 0.3 fF alone stamps
+1.5e-7 S, 1e5 times what '.option rshunt=1e12' adds. A 1e18 Ohm resistor to ground from x2_md2, or from a DAC
+driver node far from the comparator, let the tt part run through, while 1 TOhm on VREF, whose source holds it, left
+the stop at 11.0591 us: any change of the matrix at a free node moves the trajectory, as 1 nV at an input does.
+With rshunt=1e12 the moved ss_cold part still stopped in 1 of 12 runs (16.064 us), so rshunt only moves the stops.
+A Newton iteration fails over a step of 1.5 ns or more while the comparator regenerates, and leaves a NaN from
+which every shorter retry starts; a restart from the accepted node voltages runs through (above, the NaN at clock
+edges). As ngspice's transient loop and its OSDI loader are written, a retry after a failed iteration takes the
+kit's PSP devices from the last iterate, where the built-in devices predict from the accepted history. trtol is
+already 1 in the whole-core decks, since ngspice lowers it to 1 wherever XSPICE devices are present, so setting it
+changes nothing.
+*Fix:* a step-control source in the convert deck, a source on a resistor alone with an edge every nanosecond
+through the first 40 ns after each rise of CLK, so that no step of a decision exceeds 1 ns; the test-mode bench
+gives its core decks the same source. The hold deck keeps the comparator's clock low and makes no decision. With it
+the moved ss_cold part ran through in all 13 runs (0 to 12 nV, against 4 stops in 13 without it), and both parts
+above ran through: codes 7, 246, 511, 776 and 0.7375 uW at tt, 1014, 248, 512, 776 and 0.5843 uW at ss_cold. The
+part -0.754882812, -0.489257812, -0.354492188 and +0.481445312 V ran through with codes 111, 252, 323, 767 at tt,
+112, 253, 324, 766 at ss_cold and 109, 251, 323, 768 at ff_hot. The convert deck's own first four inputs at tt gave
+codes 35, 989, 122, 910 before and after, and 0.71523 against 0.71515 uW. The whole deck at tt (`signoff sim
+signoff/sar_adc.toml convert --corner tt`) gave the twelve DC codes of the last CI run, dc_err_lsb 0.681 and 0.7402
+uW, and the test-mode bench at tt gave offset_diff_mv 0.0488 and 0.0488 for samples 1 and 2, as in that run. The
+cost is processor time: that part took 80535 Newton iterations over 25488 time points against 65283 over
+17933 (+23 %; device evaluation is 85 % of the time), 164 s against 143 s on the shared machine (`rusage all`).

@@ -1,8 +1,10 @@
 """Figures of the controller's OpenROAD run, read from its reports after routing.
 
 python3 -m model.flow_report REPORTS_DIR LOGS_DIR prints violations, setup_slack_ns, hold_slack_ns
-(worst of the slow and fast corners) and ctrl_power_uw, and exits 1 when a report is missing or
-cannot be read.
+(worst of the slow and fast corners), the power at the typical Liberty corner with the activity of
+the gate-level run (ctrl_power_uw, its share of annotated pins and its groups), and exits 1 when a
+report is missing or cannot be read, when the gate-level run did not convert, or when fewer than
+MIN_ANNOTATED_PCT of the pins carried annotated activity.
 """
 
 import math
@@ -12,6 +14,9 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
+POWER_GROUPS = ("sequential", "combinational", "clock", "macro", "pad", "total")
+MIN_ANNOTATED_PCT = 90.0
+MIN_CONVERSIONS = 200
 
 # Global density and chip-area coverage rules of the kit's deck hold for the whole chip and its fill,
 # not for a block without fill.
@@ -129,6 +134,102 @@ def power(finish):
     return found
 
 
+def _section(report, heading, following=None):
+    parts = re.split(rf"^{heading}\s*$", report, flags=re.M)
+    if len(parts) != 2:
+        raise ReportError(f"the activity report has no single {heading} section")
+    body = parts[1]
+    if following:
+        body = re.split(rf"^{following}\s*$", body, flags=re.M)[0]
+    return body
+
+
+def annotated_share(report):
+    """Percentage of the design's pins whose activity came from the VCD, from report_activity_annotation."""
+    counts = {}
+    for line in _section(report, "report_activity_annotation", "report_power").splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"(\w+)\s+(\d+)", line.strip())
+        if not match or match[1] in counts:
+            raise ReportError(f"unread line in the activity annotation: {line!r}")
+        counts[match[1]] = int(match[2])
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise ReportError("the activity annotation lacks its vcd or unannotated count")
+    pins = sum(counts.values())
+    if pins == 0:
+        raise ReportError("the activity annotation counts no pin")
+    return 100.0 * counts["vcd"] / pins
+
+
+def power_groups(report):
+    """{group: (internal, switching, leakage, total)} in watts, from report_power at one corner."""
+    body = _section(report, "report_power")
+    found = {}
+    for name, *numbers in re.findall(r"^(\w+)((?:\s+\S+){4})\s+\S+%\s*$", body, re.M):
+        key = name.lower()
+        if key not in POWER_GROUPS or key in found:
+            raise ReportError(f"unexpected or repeated power group {name}")
+        try:
+            row = tuple(float(value) for value in numbers[0].split())
+        except ValueError:
+            raise ReportError(f"unread power of group {name}: {numbers[0].strip()!r}") from None
+        if not all(math.isfinite(value) and value >= 0 for value in row):
+            raise ReportError(f"power of group {name} is negative or not finite")
+        if abs(sum(row[:3]) - row[3]) > 1e-4 * row[3] + 1e-12:
+            raise ReportError(f"the parts of group {name} do not add up to its total")
+        found[key] = row
+    missing = [group for group in POWER_GROUPS if group not in found]
+    if missing:
+        raise ReportError(f"the power report lacks group {', '.join(missing)}")
+    for column in range(4):
+        parts = sum(found[group][column] for group in POWER_GROUPS[:-1])
+        if abs(parts - found["total"][column]) > 1e-4 * found["total"][column] + 1e-12:
+            raise ReportError("the power groups do not add up to the total")
+    return found
+
+
+def activity_run(log):
+    """(conversions, failures) of the gate-level run that wrote the VCD."""
+    found = {}
+    for name in ("conversions", "failures"):
+        counts = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+        if len(counts) != 1 or not counts[0].isdigit():
+            raise ReportError(f"the gate-level run did not print '{name}' once as a count")
+        found[name] = int(counts[0])
+    return found["conversions"], found["failures"]
+
+
+def typical_power(report, as_read, log):
+    """Figures of the power at typical with the gate-level activity: lines, and the annotated share. report holds
+    OpenSTA's reading with the Liberty's default input groups restricted (model.liberty), as_read its reading of
+    the Liberty as it stands, a reported figure."""
+    conversions, failures = activity_run(log)
+    if failures or conversions < MIN_CONVERSIONS:
+        raise ReportError(f"the gate-level run converted {conversions} times with {failures} failures; "
+                          f"its activity is not that of {MIN_CONVERSIONS} correct conversions")
+    share = annotated_share(report)
+    if abs(annotated_share(as_read) - share) > 1e-9:
+        raise ReportError("the two power readings annotated different shares of the pins")
+    groups = power_groups(report)
+    as_read_total = power_groups(as_read)["total"][3]
+    dynamic = {group: (groups[group][0] + groups[group][1]) * 1e6 for group in POWER_GROUPS[:-1]}
+    if dynamic["macro"] or dynamic["pad"] or groups["macro"][2] or groups["pad"][2]:
+        raise ReportError("the power report gives a macro or pad power to a design of standard cells")
+    lines = [
+        f"# typical (1.2 V, 25 C), the Liberty's default input groups restricted, activity of {conversions} "
+        f"conversions from the gate-level VCD: {share:.1f} % of the pins annotated",
+        f"ctrl_power_uw = {groups['total'][3] * 1e6:.2f}",
+        f"ctrl_power_annotated_pct = {share:.1f}",
+        f"ctrl_power_clock_uw = {dynamic['clock']:.3f}",
+        f"ctrl_power_sequential_uw = {dynamic['sequential']:.3f}",
+        f"ctrl_power_combinational_uw = {dynamic['combinational']:.3f}",
+        f"ctrl_power_leakage_uw = {groups['total'][2] * 1e6:.3f}",
+        f"ctrl_power_liberty_as_read_uw = {as_read_total * 1e6:.2f}",
+    ]
+    return lines, share
+
+
 def figures(reports, logs):
     reports, logs = Path(reports), Path(logs)
     finish = read(reports / "6_finish.rpt")
@@ -139,6 +240,8 @@ def figures(reports, logs):
     layout, density = layout_drc(read(reports / "6_drc.lyrdb"))
     slack = corner_slack(read(reports / "6_corner_slack.rpt"))
     watts = power(finish)
+    typical, share = typical_power(read(reports / "6_activity_power.rpt"),
+                                   read(reports / "6_activity_power_as_read.rpt"), read(logs / "6_activity.log"))
     lines = [
         f"# router DRC {drc}, antenna nets {nets} and pins {pins}, slew {wires['slew']}, "
         f"capacitance {wires['cap']}, fanout {wires['fanout']}, KLayout DRC {layout} "
@@ -146,14 +249,15 @@ def figures(reports, logs):
     ]
     for corner in CORNERS:
         lines.append(f"# {corner}: setup slack {slack[corner][0]:.3f} ns, hold slack {slack[corner][1]:.3f} ns, "
-                     f"power {watts[corner] * 1e6:.2f} uW")
+                     f"power {watts[corner] * 1e6:.2f} uW with the flow's default activity")
     lines += [
         f"violations = {drc + nets + sum(wires.values()) + layout}",
         f"setup_slack_ns = {min(slack[c][0] for c in CORNERS):.3f}",
         f"hold_slack_ns = {min(slack[c][1] for c in CORNERS):.3f}",
-        f"ctrl_power_uw = {max(watts[c] for c in CORNERS) * 1e6:.2f}",
     ]
-    return lines
+    lines += typical
+    lines += [f"ctrl_power_default_{corner}_uw = {watts[corner] * 1e6:.2f}" for corner in CORNERS]
+    return lines, share
 
 
 def main(argv):
@@ -161,11 +265,15 @@ def main(argv):
         print("usage: python3 -m model.flow_report REPORTS_DIR LOGS_DIR", file=sys.stderr)
         return 2
     try:
-        lines = figures(argv[1], argv[2])
+        lines, share = figures(argv[1], argv[2])
     except ReportError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
+    if share < MIN_ANNOTATED_PCT:
+        print(f"flow_report: only {share:.1f} % of the pins carried annotated activity, under "
+              f"{MIN_ANNOTATED_PCT:.0f} %", file=sys.stderr)
+        return 1
     return 0
 
 

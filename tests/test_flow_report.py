@@ -91,6 +91,103 @@ def test_corner_slack_fails_on_garbage(body):
         flow_report.corner_slack(body)
 
 
+ACTIVITY = (CASES / "activity_power.rpt").read_text()
+AS_READ = (CASES / "activity_power_as_read.rpt").read_text()
+RUN = (CASES / "activity.log").read_text()
+
+
+def annotation(vcd, unannotated, report=ACTIVITY):
+    return report.replace("vcd          1029\nunannotated     0", f"vcd          {vcd}\nunannotated     {unannotated}")
+
+
+def test_annotated_share_of_the_pins():
+    assert flow_report.annotated_share(ACTIVITY) == pytest.approx(100.0)
+    assert flow_report.annotated_share(annotation(37, 992)) == pytest.approx(100 * 37 / 1029)
+    assert flow_report.annotated_share(annotation(992, 37)) == pytest.approx(100 * 992 / 1029)
+
+
+@pytest.mark.parametrize("report", [
+    ACTIVITY.replace("report_activity_annotation\n", ""),           # no annotation section
+    ACTIVITY.replace("unannotated     0\n", ""),                    # no unannotated count
+    ACTIVITY.replace("vcd          1029", "vcd          many"),     # garbled count
+    ACTIVITY.replace("vcd          1029", "vcd 1029\nvcd 1029"),    # repeated
+    annotation(0, 0),
+])
+def test_annotated_share_fails_on_garbage(report):
+    with pytest.raises(ReportError):
+        flow_report.annotated_share(report)
+
+
+def test_power_groups_at_typical():
+    groups = flow_report.power_groups(ACTIVITY)
+    assert groups["clock"] == pytest.approx((1.567886e-06, 1.825150e-06, 8.076887e-09, 3.401113e-06))
+    assert groups["sequential"][3] == pytest.approx(3.745365e-06)
+    assert groups["total"][3] == pytest.approx(8.668559e-06)
+    assert flow_report.power_groups(AS_READ)["sequential"][3] == pytest.approx(7.642993e-06)
+
+
+@pytest.mark.parametrize("report", [
+    ACTIVITY.replace("report_power\n", ""),                                          # no power section
+    ACTIVITY.replace("Pad                  0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%\n", ""),
+    ACTIVITY.replace("3.745365e-06  43.2%", "n/a  43.2%"),                           # garbled total
+    ACTIVITY.replace("3.745365e-06  43.2%", "7.490730e-06  43.2%"),                  # parts that don't add up
+    ACTIVITY.replace("8.668559e-06 100.0%", "1.733712e-05 100.0%"),                  # groups that don't add up
+    ACTIVITY.replace("Clock ", "Clock  1.0e-06"),                                       # a fifth number
+    ACTIVITY + "Clock 1 1 1 3 1.0%\n",                                                # repeated group
+])
+def test_power_groups_fail_on_garbage(report):
+    with pytest.raises(ReportError):
+        flow_report.power_groups(report)
+
+
+def test_typical_power_splits_the_total():
+    lines, share = flow_report.typical_power(ACTIVITY, AS_READ, RUN)
+    found = figures_of(lines)
+    assert share == pytest.approx(100.0)
+    assert found["ctrl_power_uw"] == pytest.approx(8.67)
+    assert found["ctrl_power_annotated_pct"] == pytest.approx(100.0)
+    assert found["ctrl_power_clock_uw"] == pytest.approx(3.393)          # internal and switching, no leakage
+    assert found["ctrl_power_sequential_uw"] == pytest.approx(3.719)
+    assert found["ctrl_power_combinational_uw"] == pytest.approx(1.495)
+    assert found["ctrl_power_leakage_uw"] == pytest.approx(0.061)
+    assert found["ctrl_power_liberty_as_read_uw"] == pytest.approx(12.61)
+    parts = sum(found[f"ctrl_power_{name}_uw"] for name in ("clock", "sequential", "combinational", "leakage"))
+    assert parts == pytest.approx(found["ctrl_power_uw"], abs=0.01)
+
+
+def test_typical_power_takes_each_reading_from_its_own_report():
+    found = figures_of(flow_report.typical_power(AS_READ, ACTIVITY, RUN)[0])
+    assert (found["ctrl_power_uw"], found["ctrl_power_liberty_as_read_uw"]) == (12.61, 8.67)
+
+
+def test_two_readings_of_different_annotation_fail():
+    with pytest.raises(ReportError):
+        flow_report.typical_power(ACTIVITY, annotation(1000, 29, AS_READ), RUN)
+
+
+@pytest.mark.parametrize("log", [
+    RUN.replace("failures = 0", "failures = 3"),               # the netlist did not convert
+    RUN.replace("conversions = 200", "conversions = 199"),     # too short a record
+    RUN.replace("conversions = 200\n", ""),                    # no count
+    RUN.replace("failures = 0", "failures = none"),            # garbled count
+    RUN + "failures = 0\n",                                    # printed twice
+    "",
+])
+def test_typical_power_fails_on_a_run_that_did_not_convert(log):
+    with pytest.raises(ReportError):
+        flow_report.typical_power(ACTIVITY, AS_READ, log)
+
+
+def test_typical_power_fails_on_macro_power():
+    report = ACTIVITY.replace("Macro                0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00",
+                              "Macro                1.000000e-06 0.000000e+00 0.000000e+00 1.000000e-06")
+    report = report.replace("Total                5.689671e-06", "Total                6.689671e-06")
+    report = report.replace("8.668559e-06 100.0%", "9.668559e-06 100.0%")
+    flow_report.power_groups(report)
+    with pytest.raises(ReportError, match="macro"):
+        flow_report.typical_power(report, AS_READ, RUN)
+
+
 def test_power_reads_each_corner_total():
     watts = flow_report.power(text("finish.rpt"))
     assert watts["slow"] == pytest.approx(8.61e-6)
@@ -107,10 +204,13 @@ def test_power_fails_without_a_corner_or_a_section():
         flow_report.power(finish.replace("1.28e-05", "n/a"))
 
 
-def flow_tree(tmp_path, slack="corner_slack.rpt"):
+def flow_tree(tmp_path, slack="corner_slack.rpt", activity=ACTIVITY, as_read=AS_READ):
     reports, logs = tmp_path / "reports", tmp_path / "logs"
     reports.mkdir()
     logs.mkdir()
+    (reports / "6_activity_power.rpt").write_text(activity)
+    (reports / "6_activity_power_as_read.rpt").write_text(as_read)
+    shutil.copy(CASES / "activity.log", logs / "6_activity.log")
     shutil.copy(CASES / "route_drc.rpt", reports / "5_route_drc.rpt")
     shutil.copy(CASES / "finish.rpt", reports / "6_finish.rpt")
     shutil.copy(CASES / "drc.lyrdb", reports / "6_drc.lyrdb")
@@ -124,24 +224,37 @@ def figures_of(lines):
 
 
 def test_figures_sum_violations_and_take_the_worst_corner(tmp_path):
-    found = figures_of(flow_report.figures(*flow_tree(tmp_path)))
+    lines, share = flow_report.figures(*flow_tree(tmp_path))
+    found = figures_of(lines)
     # 3 router DRC + 2 antenna nets + 1 slew + 2 capacitance + 1 KLayout
-    assert found == {"violations": 9, "setup_slack_ns": 18.998, "hold_slack_ns": 0.118, "ctrl_power_uw": 12.8}
+    assert (found["violations"], found["setup_slack_ns"], found["hold_slack_ns"]) == (9, 18.998, 0.118)
+    assert (found["ctrl_power_uw"], found["ctrl_power_annotated_pct"], share) == (8.67, 100.0, 100.0)
+    assert (found["ctrl_power_default_slow_uw"], found["ctrl_power_default_fast_uw"]) == (8.61, 12.8)
 
 
 def test_figures_take_the_worst_corner_in_either_order(tmp_path):
     swapped = "corner slow setup 19.7500 hold 0.1184\ncorner fast setup 18.9982 hold 0.4210\n"
-    found = figures_of(flow_report.figures(*flow_tree(tmp_path, swapped)))
+    found = figures_of(flow_report.figures(*flow_tree(tmp_path, swapped))[0])
     assert (found["setup_slack_ns"], found["hold_slack_ns"]) == (18.998, 0.118)
 
 
 def test_figures_keep_the_sign_of_a_negative_slack(tmp_path):
     negative = "corner slow setup -0.2500 hold 0.1184\ncorner fast setup 18.9982 hold -0.0300\n"
-    found = figures_of(flow_report.figures(*flow_tree(tmp_path, negative)))
+    found = figures_of(flow_report.figures(*flow_tree(tmp_path, negative))[0])
     assert (found["setup_slack_ns"], found["hold_slack_ns"]) == (-0.25, -0.03)
 
 
-@pytest.mark.parametrize("missing", ["5_route_drc.rpt", "6_finish.rpt", "6_drc.lyrdb", "6_corner_slack.rpt"])
+@pytest.mark.parametrize("vcd, unannotated, code", [(1029, 0, 0), (927, 102, 0), (926, 103, 1), (37, 992, 1)])
+def test_a_share_under_90_percent_fails_after_printing(tmp_path, capsys, vcd, unannotated, code):
+    reports, logs = flow_tree(tmp_path, activity=annotation(vcd, unannotated),
+                              as_read=annotation(vcd, unannotated, AS_READ))
+    assert flow_report.main(["flow_report", str(reports), str(logs)]) == code
+    found = figures_of(capsys.readouterr().out.splitlines())
+    assert found["ctrl_power_annotated_pct"] == pytest.approx(100 * vcd / 1029, abs=0.05)
+
+
+@pytest.mark.parametrize("missing", ["5_route_drc.rpt", "6_finish.rpt", "6_drc.lyrdb", "6_corner_slack.rpt",
+                                     "6_activity_power.rpt", "6_activity_power_as_read.rpt"])
 def test_a_missing_report_fails_and_prints_no_figure(tmp_path, capsys, missing):
     reports, logs = flow_tree(tmp_path)
     (reports / missing).unlink()
@@ -149,8 +262,9 @@ def test_a_missing_report_fails_and_prints_no_figure(tmp_path, capsys, missing):
     assert "=" not in capsys.readouterr().out
 
 
-def test_a_missing_log_fails(tmp_path, capsys):
+@pytest.mark.parametrize("missing", ["5_2_route.log", "6_activity.log"])
+def test_a_missing_log_fails(tmp_path, capsys, missing):
     reports, logs = flow_tree(tmp_path)
-    (logs / "5_2_route.log").unlink()
+    (logs / missing).unlink()
     assert flow_report.main(["flow_report", str(reports), str(logs)]) == 1
     assert capsys.readouterr().out == ""

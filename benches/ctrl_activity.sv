@@ -1,0 +1,128 @@
+// ctrl_activity: the routed controller in normal conversion, for its switching activity. Around it
+// the behavioural sample-and-hold, DAC and comparator of logic_bench, random inputs from a fixed seed,
+// test low. The VCD holds every pin of every cell over whole conversions. Each code is checked
+// against the ideal one, so a netlist that does not convert gives no activity.
+
+`timescale 1ns / 1ps
+
+module ctrl_activity;
+
+  localparam real T_CLK = 1000.0 / 2.4;
+  localparam real T_CMP = 140.0;
+  localparam real LSB   = 2.0 / 1024.0;
+
+  int unsigned conversions = 200;
+  int unsigned seed = 32'h1F0A_5C3D;
+  string       vcd = "ctrl_activity.vcd";
+  string       stimulus = "";
+
+  logic       clk, rst_n, test, cmp;
+  logic       rst, smp, ckc, eoc, tout;
+  logic [8:0] up, dn;
+  logic [9:0] dout;
+
+  sar_ctrl dut (
+      .clk(clk), .rst_n(rst_n), .test(test), .cmp(cmp),
+      .rst(rst), .smp(smp), .ckc(ckc), .up(up), .dn(dn), .dout(dout), .eoc(eoc), .tout(tout)
+  );
+
+  function automatic int unsigned rnd();
+    seed ^= seed << 13;
+    seed ^= seed >> 17;
+    seed ^= seed << 5;
+    return seed;
+  endfunction
+
+  function automatic int ideal_code(input real v);
+    real x;
+    x = $floor((v + 1.0) / LSB);
+    if (x < 0.0) return 0;
+    if (x > 1023.0) return 1023;
+    return $rtoi(x);
+  endfunction
+
+  initial begin
+    clk = 1'b1;
+    forever #(T_CLK / 2.0) clk = ~clk;
+  end
+
+  // behavioural analog core
+  real vin = 0.0;
+  real vheld = 0.0;
+  real vdac = 0.0;
+
+  always @(rst or smp or vin) begin
+    if (rst === 1'b1) vheld = 0.0;
+    else if (smp === 1'b1) vheld = vin;
+  end
+
+  always @(up or dn) begin
+    vdac = 0.0;
+    for (int i = 0; i < 9; i++) vdac += (real'(dn[i] === 1'b1) - real'(up[i] === 1'b1)) * (2.0 ** i) * LSB;
+  end
+
+  initial cmp = 1'b0;
+  always @(posedge ckc) begin : comparator
+    logic d;
+    d = ((vheld - vdac) >= 0.0);
+    cmp <= #(T_CMP) d;
+  end
+
+  // a new input each time sampling starts, uniform over the 2 V of full scale on a grid of LSB/1024
+  always @(posedge smp) begin
+    #10;
+    vin = -1.0 + real'(rnd() % (1024 * 1024)) * (LSB / 1024.0);
+  end
+
+  // the inputs' changes from time 0, for a transistor-level run of the same stimulus
+  int stimulus_file = 0;
+  initial if ($value$plusargs("stimulus=%s", stimulus)) stimulus_file = $fopen(stimulus, "w");
+  always @(clk or rst_n or test or cmp)
+    if (stimulus_file != 0) $fdisplay(stimulus_file, "%0.3f %b %b %b %b", $realtime, clk, rst_n, test, cmp);
+
+  // code check at the end of each conversion
+  int  held_code = 0;
+  int  checked = 0;
+  int  failures = 0;
+  bit  print_codes = 1'b0;
+  bit  recording = 1'b0;
+  always @(negedge smp) held_code = ideal_code(vheld);
+  always @(posedge eoc) begin
+    #(T_CLK / 4.0);
+    if (dout !== 10'(held_code)) begin
+      failures++;
+      if (failures <= 10) $display("FAIL t=%0.1f ns: dout=%0d, expected %0d", $realtime, dout, held_code);
+    end
+    checked++;
+    if (print_codes && recording) $display("code_%0d = %0d", checked, dout);
+  end
+
+  initial begin
+    void'($value$plusargs("conversions=%d", conversions));
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("vcd=%s", vcd));
+    print_codes = $test$plusargs("codes");
+
+    rst_n = 1'b0;
+    test  = 1'b0;
+    #(3.3 * T_CLK);
+    rst_n = 1'b1;
+
+    // The record starts in the high half of the S period after the first conversion, where nothing
+    // switches, and holds whole periods, so that each edge is counted once.
+    @(posedge eoc);
+    #(0.75 * T_CLK);
+    checked = 0;
+    recording = 1'b1;
+    $dumpfile(vcd);
+    $dumpvars(2, dut);
+    #(12 * conversions * T_CLK);
+    $dumpflush;
+    $display("record_start_ns = %0.3f", $realtime - 12 * conversions * T_CLK);
+    $display("record_end_ns = %0.3f", $realtime);
+    $display("conversions = %0d", checked);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

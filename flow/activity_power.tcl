@@ -1,0 +1,26 @@
+# Power of the routed controller at one Liberty corner, with the switching activity of a gate-level VCD.
+# Environment: RESULTS (the flow's results), LIBERTY, VCD, SCOPE (the design's instance in the VCD),
+# REPORT (the report written); INSTANCES, when set, names a second report of every instance's power.
+foreach name {RESULTS LIBERTY VCD SCOPE REPORT} {
+  if {![info exists ::env($name)]} {
+    puts stderr "activity_power: $name is not set"
+    exit 1
+  }
+}
+
+read_db $::env(RESULTS)/6_final.odb
+read_liberty $::env(LIBERTY)
+read_sdc $::env(RESULTS)/6_final.sdc
+read_spef $::env(RESULTS)/6_final.spef
+read_vcd -scope $::env(SCOPE) $::env(VCD)
+
+sta::redirect_file_begin $::env(REPORT)
+puts "report_activity_annotation"
+report_activity_annotation
+puts "report_power"
+report_power -digits 6
+sta::redirect_file_end
+
+if {[info exists ::env(INSTANCES)]} {
+  report_power -instances [get_cells *] -digits 6 > $::env(INSTANCES)
+}

@@ -16,6 +16,8 @@
 #                   prints a sentence on where the runs came from under its title)
 #   make flow       the controller through the kit's stock OpenROAD flow (build/flow/): violations, slack, power,
 #                   and the routed layout's picture doc/sar_ctrl_layout.png
+#   make ctrl_energy  outside CI, after the flow: the routed controller on transistors over a few conversions
+#                   against OpenSTA's power reading of the same stimulus (tens of minutes)
 #   make check      the README's check: pytest, then the whole sign-off run of every configuration in signoff/: the
 #                   converter's in front, the others at once beside it at a lower priority (nice 10), so that
 #                   they take the cores that its longest benches leave; their output follows the converter's
@@ -30,7 +32,7 @@ PYTHON_EXE ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: typ corners testmode model test check gds core crossings datasheet flow
+.PHONY: typ corners testmode model test check gds core crossings datasheet flow ctrl_energy
 typ: rtl gds
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^#' build/signoff/sar_adc.sim.convert/spec/convert/tt/post.log
@@ -66,9 +68,16 @@ datasheet:
 	python3 -m model.datasheet $(if $(filter 1,$(ALLOW_MISSING)),--allow-missing) $(if $(NOTE),--note "$$NOTE")
 # doc/sar_ctrl_layout.png is the flow's own picture of the routed layout, reduced in size and colours
 FLOW_REPORTS := build/flow/reports/ihp-sg13g2/sar_ctrl/base
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/sar_ctrl/base
 flow:
 	bash flow/run_flow.sh
 	python3 -c 'from PIL import Image; Image.open("$(FLOW_REPORTS)/final_routing.webp.png").convert("RGB").resize((600, 600), Image.LANCZOS).quantize(colors=32).save("doc/sar_ctrl_layout.png", optimize=True)'
+
+ENERGY_RUN := build/ctrl_energy/spec/ctrl_energy/tt
+ctrl_energy:
+	test -f $(FLOW_RESULTS)/6_final.odb || bash flow/run_flow.sh
+	signoff sim flow/ctrl_energy.toml ctrl_energy --corner tt --out build/ctrl_energy
+	@grep -E '^(#|energy|sta|power|flop|liberty)' $(ENERGY_RUN)/command.log
 
 # Every configuration in signoff/ (the included limits files aside); each run ends with its own verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

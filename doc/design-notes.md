@@ -500,3 +500,90 @@ gmin and source stepping failed, the transient operating point started and finis
 search a log for failures (model/spice.py, with tests). Every deck starts with its supplies at 0 V, so no latch
 is powered at that point and the supplies' ramp sets each one, as after a direct solution; any other failed or
 partial sequence still fails the bench.
+
+## Controller power: the fast corner's figure with the flow's default activity
+
+*Failed:* the flow bench printed ctrl_power_uw = 12.80, the larger of OpenROAD's two report_power figures in the
+flow's final report: the fast Liberty corner (1.32 V, -40 C) with the flow's default switching activity, which no
+simulation had set. The datasheet took it for the typical one.
+*Cause:* model/flow_report.py read the flow's own power section, and nothing of a conversion reached it.
+*Fix:* after routing, the flow script runs the routed netlist (6_final.v on the kit's Verilog models) in Icarus
+around the behavioural core of the logic bench, test low, over 200 conversions of random inputs from a fixed seed,
+and checks every code (benches/ctrl_activity.sv); OpenSTA reads its VCD into the routed database with its SPEF and
+the kit's typical Liberty, 1.2 V and 25 C (flow/activity_power.tcl). The bench prints ctrl_power_uw at typical,
+ctrl_power_annotated_pct (under 90 % it exits 1), the clock, sequential and combinational groups (internal and
+switching) and the leakage, and keeps the flow's figures as ctrl_power_default_slow_uw and _fast_uw. The steps
+take about 1.5 s of the flow's 106 s. The Liberty is the kit's under $PDK_ROOT (revision 0.1.4); the flow
+platform's copy (0.1.3) has other pin capacitances and read 12.37 against 12.56 uW on a trial VCD.
+
+## Controller power: a VCD of the design's nets annotated only its ports
+
+*Failed:* the first gate-level VCD, `$dumpvars(1, dut)`, gave OpenSTA activity on 37 of the 1,029 pins, the ports.
+*Cause:* read_vcd takes each variable as the pin of its scope's path. The wires of the design's module match no
+pin but the ports; each cell's pins are the port variables of that cell's own scope, one level down.
+*Fix:* `$dumpvars(2, dut)`: all 1,029 pins annotated.
+
+## Controller power: no delays in the gate-level run
+
+*Failed:* OpenSTA's SDF of the routed design at typical (write_sdf) did not load in Icarus ($sdf_annotate with
+-gspecify): 'Invalid DELAYFILE format', 'Chosen value not defined' for its triples without a typical value,
+'Invalid/malformed COND', and 687 unknown nets without -ginterconnect.
+*Cause:* Icarus's SDF reader takes less than OpenSTA writes.
+*Fix:* the run has no delays (the kit's Verilog models give zero in their specify blocks), and it checks each
+code against the ideal one and fails on any miss, so a race between levels of the clock tree would show: 200 of
+200 codes are right. Its VCD holds no glitches. The transistor run below has them and agrees with OpenSTA on the
+combinational group within 0.2 %, so they add little here.
+
+## Controller power: three inputs in four above full scale
+
+*Failed:* the energy bench's three conversions gave codes 1023, 1023 and 134.
+*Cause:* the random input took 2^21 steps of LSB/1024, 4 V, from -1 V, so three inputs in four lay above +1 V.
+*Fix:* 2^20 steps. Of the 200 codes of the flow bench's run, one is 1023; ctrl_power_uw moved from 8.61 to 8.67.
+
+## Controller power: the flops' default internal-power groups counted on top
+
+*Failed:* with the VCD of 200 conversions, OpenSTA read 12.61 uW at typical, 7.64 uW of it in the sequential
+group, about 150 nW a flop.
+*Cause:* in the kit's typical Liberty the CLK pin of sg13g2_dfrbpq_1 has six internal-power groups with a `when`
+over D, RESET_B and Q, which cover every state that a flop reaches with RESET_B high, and a seventh without one.
+The seventh holds the rise table of (D * RESET_B * Q) and the fall table of (D * RESET_B * !Q), 10.7 and 20.3 fJ at
+0.0966 ns, a default for the states that no condition covers. OpenSTA's internal power of an input pin sums its
+groups, each weighted by its condition's probability and a group without one by 1, so every flop gets the default
+on top of the conditional groups: 15.5 fJ a clock transition, 74 nW at 4.8 M transitions a second, 3.8 uW for the
+51 flops. The D and RESET_B pins of the flop, GATE of the clock gate, S of mux2, A_N of nand2b and B_N of nor2b
+carry the same kind of default, 57 input pins of the library in all.
+*First fix, withdrawn:* a copy of the Liberty without those defaults. On a trial of one conversion against
+transistors its combinational group fell 7 % below them (6.08 against 6.56 pJ), since the conditions of mux2's S,
+(A0 * A1) and (!A0 * !A1), and the single ones of nand2b and nor2b leave states in which only the default holds.
+*Fix:* the flow script writes a copy of the kit's Liberty in which each such default has the condition that none
+of the others holds, `!((c1) + (c2) + ...)` (model/liberty.py), and ctrl_power_uw is OpenSTA's reading of that
+copy: 8.67 uW (clock 3.393, sequential 3.719, combinational 1.495, leakage 0.061), 100 % of the pins annotated.
+The Liberty as it stands is still read and printed as ctrl_power_liberty_as_read_uw, 12.61 uW
+(`signoff sim signoff/sar_adc.toml flow`). The controller's budget of 3.0 uW at typical is not met yet.
+*Result:* `make ctrl_energy` (outside CI, 30 minutes) ran the routed netlist on transistors at tt (1.2 V, 27 C):
+the kit's cells extracted from their layout by Magic (capacitance), the SPEF's 938 fF of wiring, ground and
+coupling kept, each input through a buf_4 and each output loaded with 10 fF as the constraints set, over three
+conversions of the gate-level stimulus (codes 914, 682 and 134, the same on both), and OpenSTA read that run's VCD:
+
+| Energy a conversion, pJ | transistors | OpenSTA, Liberty as read | OpenSTA, defaults restricted |
+|---|---|---|---|
+| Clock | 16.52 | 17.02 | 17.01 |
+| Sequential | 16.52 | 38.14 | 18.65 |
+| Combinational | 7.87 | 8.11 | 7.89 |
+| Total | 40.91 (8.18 uW) | 63.27 (+54.7 %) | 43.54 (+6.4 %) |
+
+The transistors' figure is the right one; the restricted reading is 6.4 % above it and the Liberty as read 54.7 %.
+What is left lies in the flops' conditional tables. A single sg13g2_dfrbpq_1 in the same bench, its clock an ideal
+ramp of 0.0966 ns, draws 8.60 and 12.82 fJ on a rise and a fall while it holds 1, against the file's 10.68 and
+20.76 fJ for (D * RESET_B * Q), and 8.67 and 12.70 fJ while it holds 0, against 10.44 and 10.37 fJ for
+(!D * RESET_B * !Q). A clock cycle draws 21.4 fJ in either state; the conditional groups give 31.4 and 20.8 fJ,
+and 62.4 and 51.8 fJ with the default added.
+
+## ctrl_energy: the kit's schematic cells
+
+*Failed:* the first trial of the single flop on the kit's schematic SPICE drew 7.2 and 12.0 fJ on a clock rise and
+fall, holding 1.
+*Cause:* the schematic has no wiring of the cell's layout.
+*Fix:* flow/ctrl_energy.toml lists every cell of the routed netlist with `parasitics = "c"`, so signoff extracts
+each from the kit's layout: 8.6 and 12.8 fJ. A cell that the flow starts to use must join that list; the bench
+names it and fails.

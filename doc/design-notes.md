@@ -512,9 +512,10 @@ around the behavioural core of the logic bench, test low, over 200 conversions o
 and checks every code (benches/ctrl_activity.sv); OpenSTA reads its VCD into the routed database with its SPEF and
 the kit's typical Liberty, 1.2 V and 25 C (flow/activity_power.tcl). The bench prints ctrl_power_uw at typical,
 ctrl_power_annotated_pct (under 90 % it exits 1), the clock, sequential and combinational groups (internal and
-switching) and the leakage, and keeps the flow's figures as ctrl_power_default_slow_uw and _fast_uw. The steps
-take about 1.5 s of the flow's 106 s. The Liberty is the kit's under $PDK_ROOT (revision 0.1.4); the flow
-platform's copy (0.1.3) has other pin capacitances and read 12.37 against 12.56 uW on a trial VCD.
+switching) and the leakage, and keeps the flow's figures as ctrl_power_default_slow_uw and _fast_uw. The steps take
+about 1.5 s; the whole bench took 78 to 108 s on this machine, shared with other jobs. The Liberty is the kit's
+under $PDK_ROOT (revision 0.1.4); the flow platform's copy (0.1.3) has other pin capacitances and read 12.37 against
+12.56 uW on a trial VCD.
 
 ## Controller power: a VCD of the design's nets annotated only its ports
 

@@ -35,6 +35,7 @@ from .delay import DelayError, read_sweep
 GENERATOR = "model/datasheet.py"
 COMMAND = "make datasheet"
 PNG_LIMIT_BYTES = 100_000
+IP_POWER_UW = 4.0
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SPECTRUM_HEADER = ["bin", "freq_hz", "power_dbfs"]
 LINEARITY_HEADER = ["code", "dnl_lsb", "inl_lsb"]
@@ -768,6 +769,13 @@ def power_section(writer, converts, run, corner):
         f"| Controller | {fmt(ctrl)} | typical Liberty (1.2 V, 25 C) | flow bench ({where}): the routed netlist "
         "with its parasitics, activity from a gate-level simulation |",
         f"| IP total | {fmt(total)} | | the lines above |", "")
+    add(f"The specification opens with a draw of at most {IP_POWER_UW:g} uW from the 1.2 V supply; the IP's total "
+        + ("is within it." if total <= IP_POWER_UW else f"exceeds it by {fmt(total - IP_POWER_UW)} uW, and "
+           "signoff/pending lists it.")
+        + " The controller's figure is OpenSTA's reading of the kit's typical Liberty, with each input pin's "
+        "internal-power group that has no condition applied only in the states that its conditional groups leave; "
+        "a transistor-level run of the routed netlist (`make ctrl_energy`, doc/design-notes.md) settled that reading.",
+        "")
 
 
 def read_ci_record(path):

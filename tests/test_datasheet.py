@@ -232,7 +232,7 @@ def test_complete_run_writes_every_section(case, monkeypatch):
            "| extracted sar_comp; schematic sar_sw |" in text
     assert "| model_sndr | Model, every corner: SNDR estimate | at least 56 dB | 57.5 dB | 56.5 dB | met | model |" in text
     assert "| Controller | 0.25 | typical Liberty (1.2 V, 25 C) |" in text
-    assert "| IP total | 1.19 | |" in text
+    assert "| IP total | 1.19 | |" in text and "the IP's total is within it." in text
     assert "is +-0.964 V at the worst corner, tt, where one code is 1.883 mV" in text
     assert "No DC code clips at any corner." in text
     assert "| tt | 64 of 64 | 0.81 | 1 | +3.71 |" in text and "| ss_cold | 60 of 64 | 0.62 | 0 | +3.25 |" in text
@@ -292,3 +292,11 @@ def test_command_exit_codes(case, monkeypatch):
     assert datasheet.main(arguments + ["--allow-missing"]) == 0
     (case / "runs/sar_adc/spec/values.csv").write_text("garbled\n")
     assert datasheet.main(arguments + ["--allow-missing"]) == 2
+
+
+def test_an_ip_total_over_the_opening_limit_is_said_so(case, monkeypatch):
+    monkeypatch.setattr(datasheet, "transitions_section", lambda writer, run, corners: None)
+    (case / "runs/sar_adc/spec/flow/tt/command.log").write_text("violations = 0\nctrl_power_uw = 8.67\n")
+    generate(case)
+    text = (case / "doc/datasheet.md").read_text()
+    assert "| IP total | 9.61 | |" in text and "exceeds it by 5.61 uW" in text

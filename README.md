@@ -117,21 +117,20 @@ arrive within a quarter period of CLK's rising edge, and every output but CKC se
 falling edge. flow/corner_slack.tcl writes the worst setup and hold slack of each corner on the extracted
 routing, and model/flow_report.py reads the reports after routing.
 
-The last run (`signoff sim signoff/sar_adc.toml flow`, the same figures by `make flow`) routed 330 cells (fillers
-aside) on a 138.7 um x 138.7 um block, 47% of its core, with no violation: router DRC 0, antenna 0, slew,
-capacitance and fanout 0, and KLayout's minimal deck 0 apart from its 15 global density and chip-area coverage
-items, which apply to the whole chip with its fill and are not judged on a block.
-
-| Figure, routed layout with extracted parasitics | slow | fast |
-|---|---|---|
-| Worst setup slack, 5% derate | 18.998 ns | 19.589 ns |
-| Worst hold slack, 5% derate | 0.280 ns | 0.118 ns |
-| Power at 2.4 MHz, the flow's default switching activity (reported, no row) | 8.61 uW | 12.80 uW |
-
-The worst setup paths are the output budgets (a DOUT flop to its port uses about 1.0 ns of its 20 ns at slow);
-the CMP path has 56.6 ns of slack at slow (report_checks from cmp on the routed database and its SPEF, in a
-separate OpenSTA session). The bench prints ctrl_power_uw = 12.80, the larger of the two corners. One run of
-`bash flow/run_flow.sh` took 138 s to 179 s of wall time on this machine with two threads, shared with other jobs.
+The bench then simulates the routed netlist (6_final.v on the kit's sg13g2_stdcell Verilog models, in Icarus)
+through 200 conversions of inputs drawn from a fixed seed around a behavioural comparator and DAC
+(benches/ctrl_activity.sv), writes a VCD of every net, and reads that activity into OpenSTA's power analysis of the
+routed database with its SPEF at the kit's typical Liberty corner (1.2 V, 25 C), flow/activity_power.tcl. It prints
+ctrl_power_uw with its clock, sequential, combinational and leakage parts and the share of pins whose activity came
+from the VCD (ctrl_power_annotated_pct; under 90 % the bench fails). OpenSTA adds an input pin's internal-power group
+that has no condition to its conditional groups in every state, which counts the flops' clock energy twice; the
+bench reads a copy of the Liberty in which each such group applies only in the states that the conditional groups
+leave (model/liberty.py), and prints the reading of the Liberty as it stands beside it. `make ctrl_energy` (outside
+CI, about half an hour) settles that reading once: the routed netlist on the kit's cells extracted from their
+layouts, with the SPEF's wiring, over three conversions in ngspice at tt, against OpenSTA's reading of the same
+stimulus (doc/design-notes.md, Controller power). The datasheet gives the figures, the IP's total at tt and the
+routing's slack at slow and fast; the flow's own power figures with its default activity stay printed as reported
+figures.
 
 ![sar_ctrl routed, the flow's own picture](doc/sar_ctrl_layout.png)
 

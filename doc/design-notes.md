@@ -689,3 +689,14 @@ intervals. The worst draw's SNDR at tt moved from 59.81 to 59.78 dB, since each 
 the systematic one. `make transitions` then ran through at every corner in 16 min 48 s (45 processor-minutes):
 the model lies within 0.1 LSB of the transistors at all nine transitions, the worst 0.075 LSB (767|768 and
 255|256 at ss_cold and ff_hot), each difference found to 0.05 LSB.
+
+## convert: its parts held back by their niceness under CI's load
+
+*Failed:* in a trial of the whole check on a clean clone (`bash .ci/run` at nice 10 beside other simulations),
+the convert bench took 26 min 24 s at ss_cold, against 2.5 minutes alone (`signoff sim signoff/sar_adc.toml
+convert --corner ss_cold`), and ended last.
+*Cause:* its parts after the first ran at nice 5, as the decks beside a command bench's first deck do, so under a
+load of about 20 on 8 cores they took only what every other bench left, while the whole bench waits for its
+slowest part.
+*Fix:* the five parts run at full priority (model/convert.py); only the model's block decks beside them are
+niced.

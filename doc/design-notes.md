@@ -672,9 +672,12 @@ takes an interval of up to 1.5 steps as the step; its test decks print their inp
 
 *Failed:* the first run at tt stopped in the coarse deck of 767|768 on 'timestep too small' at 20.64 us, in B1
 of its fourth conversion (input +0.48307 V), with the cause unrecorded; the bench failed there, as it should.
-*Cause:* the whole-converter transient's stop on new inputs (E4), mended apart from this bench.
-*Fix:* none in this bench. A scratch copy with '.option rshunt=1e12' in the sign-off options ran through at tt;
-the later runs of the bench itself, on the inputs of the corrected model, ran through at every corner.
+*Cause:* the whole-converter transient's stop on new inputs (E4; convert: 'timestep too small' in a comparator
+decision on other inputs, above).
+*Fix:* none in this bench: the search decks are the convert deck's, whose step control now holds every decision
+to steps of 1 ns. Before that came in, a scratch copy with '.option rshunt=1e12' in the sign-off options ran
+through at tt, and the bench on the inputs of the corrected model ran through at every corner; with it, the same
+figures to the last digit.
 
 ## Model: the comparator's offset with the wrong sign
 
@@ -686,6 +689,7 @@ to the comparator's input, where the comparator adds its negative.
 *Fix:* the model takes v_os = -offset_mv (model/blocks.py, with a test). Recomputed from the same block decks, the
 model's 511|512 lies at +0.075, +0.021 and +0.074 mV, within 0.001 LSB of the middle of the transistors'
 intervals. The worst draw's SNDR at tt moved from 59.81 to 59.78 dB, since each draw's offset is drawn about
-the systematic one. `make transitions` then ran through at every corner in 16 min 48 s (45 processor-minutes):
+the systematic one. `make transitions` then ran through at every corner in 18 min 16 s (50 processor-minutes),
+the corners in turn, each on three cores:
 the model lies within 0.1 LSB of the transistors at all nine transitions, the worst 0.075 LSB (767|768 and
 255|256 at ss_cold and ff_hot), each difference found to 0.05 LSB.

@@ -690,6 +690,6 @@ to the comparator's input, where the comparator adds its negative.
 model's 511|512 lies at +0.075, +0.021 and +0.074 mV, within 0.001 LSB of the middle of the transistors'
 intervals. The worst draw's SNDR at tt moved from 59.81 to 59.78 dB, since each draw's offset is drawn about
 the systematic one. `make transitions` then ran through at every corner in 18 min 16 s (50 processor-minutes),
-the corners in turn, each on three cores:
-the model lies within 0.1 LSB of the transistors at all nine transitions, the worst 0.075 LSB (767|768 and
-255|256 at ss_cold and ff_hot), each difference found to 0.05 LSB.
+the corners in turn, each on three cores. The model lies within 0.1 LSB of the transistors at all nine
+transitions, the worst 0.075 LSB (767|768 and 255|256 at ss_cold and ff_hot), each difference found to
+0.05 LSB.

@@ -729,13 +729,42 @@ def sweep_section(writer, sweep_run, corners):
              else f"Conversions stopped at {', '.join(stopped)}; see signoff/pending."), "")
 
 
-TRANSITION_FIGURES = ()
+TRANSITION_NAMES = ("511_512", "767_768", "255_256")
 
 
 def transitions_section(writer, transitions_run, corners):
     add = writer.add
     add("### Code transitions at 0 V and +-0.5 V", "")
-    writer.absent("the code transitions", "the transitions bench is not built yet")
+    if transitions_run is None:
+        writer.absent("the code transitions", "no run of `make transitions` was given")
+        return
+    names = [f"transition_{t}_{kind}" for t in TRANSITION_NAMES for kind in ("transistors_v", "model_v", "diff_lsb")]
+    try:
+        found = {c: command_figures(Path(transitions_run) / "spec" / "transitions" / c, names) for c in corners}
+    except MissingInput as error:
+        writer.absent("the code transitions", error, "Run `make transitions`.")
+        return
+    dates = sorted(date for _, date in found.values())
+    add("`make transitions` finds the input of each code transition at 0 V and +-0.5 V on the transistors "
+        "(schematic switches and DAC, extracted comparator, the controller's RTL) to 0.05 LSB by whole-converter "
+        "conversions, and the model's input for the same transition (its block decks at the corner, no noise, no "
+        f"mismatch, the comparator's offset and memory included). Its run of {dates[0].strftime('%Y-%m-%d %H:%M UTC')}"
+        + (f" to {dates[-1].strftime('%Y-%m-%d %H:%M UTC')}" if dates[-1] != dates[0] else "") + ":", "")
+    add("| Corner | Transition | Transistors (V) | Model (V) | Model less transistors (LSB) |", "|---|---|---|---|---|")
+    missed = []
+    for corner, (values, _) in found.items():
+        for t in TRANSITION_NAMES:
+            diff = values[f"transition_{t}_diff_lsb"]
+            if abs(diff) > TRANSITION_AGREE_LSB:
+                missed.append(f"{t.replace('_', '|')} at {corner}")
+            add(f"| {corner} | {cell(t.replace('_', '|'))} | {values[f'transition_{t}_transistors_v']:+.6f} | "
+                f"{values[f'transition_{t}_model_v']:+.6f} | {diff:+.3f} |")
+    add("", (f"The model lies within {TRANSITION_AGREE_LSB} LSB of the transistors at every transition and corner."
+             if not missed else f"The model lies more than {TRANSITION_AGREE_LSB} LSB from the transistors at "
+             f"{', '.join(missed)}; signoff/pending lists it."), "")
+
+
+TRANSITION_AGREE_LSB = 0.1
 
 
 def power_section(writer, converts, run, corner):

@@ -689,10 +689,10 @@ to the comparator's input, where the comparator adds its negative.
 *Fix:* the model takes v_os = -offset_mv (model/blocks.py, with a test). Recomputed from the same block decks, the
 model's 511|512 lies at +0.075, +0.021 and +0.074 mV, within 0.001 LSB of the middle of the transistors'
 intervals. The worst draw's SNDR at tt moved from 59.81 to 59.78 dB, since each draw's offset is drawn about
-<<<<<<< HEAD
-the systematic one. `make transitions` then ran through at every corner in 16 min 48 s (45 processor-minutes):
-the model lies within 0.1 LSB of the transistors at all nine transitions, the worst 0.075 LSB (767|768 and
-255|256 at ss_cold and ff_hot), each difference found to 0.05 LSB.
+the systematic one. `make transitions` then ran through at every corner in 18 min 16 s (50 processor-minutes),
+the corners in turn, each on three cores. The model lies within 0.1 LSB of the transistors at all nine
+transitions, the worst 0.075 LSB (767|768 and 255|256 at ss_cold and ff_hot), each difference found to
+0.05 LSB.
 
 ## convert: its parts held back by their niceness under CI's load
 
@@ -704,9 +704,3 @@ load of about 20 on 8 cores they took only what every other bench left, while th
 slowest part.
 *Fix:* the five parts run at full priority (model/convert.py); only the model's block decks beside them are
 niced.
-=======
-the systematic one. `make transitions` then ran through at every corner in 18 min 16 s (50 processor-minutes),
-the corners in turn, each on three cores. The model lies within 0.1 LSB of the transistors at all nine
-transitions, the worst 0.075 LSB (767|768 and 255|256 at ss_cold and ff_hot), each difference found to
-0.05 LSB.
->>>>>>> memory

@@ -14,18 +14,18 @@
 .param ts0 = {5*tclk}              $ first sampling instant: reset releases at 3 periods, then R and S
 .param tchg = {ts0 + 6*tclk}       $ each DC step lands 6 periods after a sampling instant, far from the next
 * DC inputs: code centres, both ends near the usable range, and three beside the transitions that
-* `make transitions` found on the transistors, whose places at ss_cold and ff_hot move with the gain
+* `make transitions` found on the transistors (the input less the transition, at tt, ss_cold and ff_hot)
 .param vd0 = -0.940429688          $ code 30, near the lower end of the usable range
 + vd1 = 0.940429688                $ code 993, near the upper end
 + vd2 = -0.733398438               $ code 136
 + vd3 = 0.750976562                $ code 896
-+ vd4 = -0.4822                    $ 0.21 LSB above 255|256 at tt (1.0, -0.9 at ss_cold, ff_hot)
-+ vd5 = 0.4824                     $ 0.13 LSB below 767|768 at tt (0.9, -0.9 at ss_cold, ff_hot)
++ vd4 = -0.4822                    $ 255|256: +0.21, +1.0, -0.9 LSB
++ vd5 = 0.4824                     $ 767|768: -0.13, -0.9, +0.9 LSB
 + vd6 = -0.397460938               $ code 308
 + vd7 = 0.415039062                $ code 724
 + vd8 = -0.231445312               $ code 393
 + vd9 = 0.249023438                $ code 639
-+ vd10 = 0.0003                    $ 0.14 LSB above 511|512 at tt (0.12, 0.14 at ss_cold, ff_hot)
++ vd10 = 0.0003                    $ 511|512: +0.14, +0.12, +0.14 LSB
 + vd11 = 0.081054688               $ code 553
 .param samp = 0.891251             $ -1 dBFS of the 1.0 V differential peak
 .param fsin = 25k                  $ fs / 8

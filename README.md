@@ -55,10 +55,13 @@ model/sar.py is the behavioural model, a Vcm-based SAR conversion whose paramete
 sign-off corner (doc/model.md gives its equations): the DAC's bit capacitors from the bit-step deck, the sampling
 transfer as a cubic fitted to the sample-and-hold deck's thirteen inputs (benches/hold.sp, with the top plates'
 attenuation of the DAC from the residues on the balancing codes), the comparator's offset and its .noise estimate,
-kT/C of the array, and each unit capacitor's mismatch drawn with 16 fixed seeds at the kit's 1 % / sqrt(W L). The
+the comparator's memory of each bit step from a deck that clocks sar_core as a conversion does
+(benches/comp_memory.sp), kT/C of the array, and each unit capacitor's mismatch drawn with 16 fixed seeds at the kit's 1 % / sqrt(W L). The
 bench `model` prints sndr_db (the worst draw, an estimate), dnl_lsb and inl_lsb (the worst of the draws) and each
 noise term beside sndr_db; `make model FIN=1.1k` runs it at typical and names the record (8192 samples at
-200 kS/s, input bin 45, 1098.63 Hz).
+200 kS/s, input bin 45, 1098.63 Hz). `make transitions` finds the code transitions at 0 V and +-0.5 V on the
+transistors at every corner, to 0.05 LSB by whole-converter conversions, against the model's (model/transitions.py);
+the datasheet gives its last result.
 
 ## Whole converter
 

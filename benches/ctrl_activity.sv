@@ -47,26 +47,7 @@ module ctrl_activity;
   end
 
   // behavioural analog core
-  real vin = 0.0;
-  real vheld = 0.0;
-  real vdac = 0.0;
-
-  always @(rst or smp or vin) begin
-    if (rst === 1'b1) vheld = 0.0;
-    else if (smp === 1'b1) vheld = vin;
-  end
-
-  always @(up or dn) begin
-    vdac = 0.0;
-    for (int i = 0; i < 9; i++) vdac += (real'(dn[i] === 1'b1) - real'(up[i] === 1'b1)) * (2.0 ** i) * LSB;
-  end
-
-  initial cmp = 1'b0;
-  always @(posedge ckc) begin : comparator
-    logic d;
-    d = ((vheld - vdac) >= 0.0);
-    cmp <= #(T_CMP) d;
-  end
+  `include "analog_core.svh"
 
   // a new input each time sampling starts, uniform over the 2 V of full scale on a grid of LSB/1024
   always @(posedge smp) begin

@@ -32,7 +32,7 @@ logs=$work/logs/ihp-sg13g2/sar_ctrl/base
 kit=${PDK_ROOT:?flow: PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell
 power=$work/power
 mkdir -p "$power"
-if ! iverilog -g2012 -s ctrl_activity -o "$power/ctrl_activity.vvp" benches/ctrl_activity.sv "$results/6_final.v" \
+if ! iverilog -g2012 -I benches -s ctrl_activity -o "$power/ctrl_activity.vvp" benches/ctrl_activity.sv "$results/6_final.v" \
         "$kit/verilog/sg13g2_stdcell.v" "$kit/verilog/sg13g2_udp.v" > "$power/compile.log" 2>&1; then
     tail -n 20 "$power/compile.log" >&2
     echo "flow: the routed netlist does not compile in Icarus (build/flow/power/compile.log)" >&2

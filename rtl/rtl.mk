@@ -18,7 +18,7 @@ RTL_BUILD    := build/rtl
 KIT_VERILOG  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 RTL_SRC      := rtl/sar_ctrl.sv
 RTL_KIT      := $(KIT_VERILOG)/sg13g2_udp.v $(RTL_BUILD)/sg13g2_lgcp_1.v
-IVFLAGS      := -g2012 -Wall
+IVFLAGS      := -g2012 -Wall -I benches
 
 .PHONY: rtl logic_bench logic_reset
 
@@ -40,7 +40,7 @@ $(RTL_BUILD)/sar_ctrl.vvp: rtl/sar_ctrl_cosim.sv $(RTL_SRC) $(RTL_KIT)
 	$(IVERILOG) $(IVFLAGS) -s sar_ctrl_cosim -o $@.tmp rtl/sar_ctrl_cosim.sv $(RTL_SRC) $(RTL_KIT)
 	mv $@.tmp $@
 
-$(RTL_BUILD)/logic_bench.vvp: benches/logic_bench.sv $(RTL_SRC) $(RTL_KIT)
+$(RTL_BUILD)/logic_bench.vvp: benches/logic_bench.sv benches/analog_core.svh $(RTL_SRC) $(RTL_KIT)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) $(IVFLAGS) -s logic_bench -o $@.tmp benches/logic_bench.sv $(RTL_SRC) $(RTL_KIT)
 	mv $@.tmp $@

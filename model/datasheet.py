@@ -717,8 +717,7 @@ def sweep_section(writer, sweep_run, corners):
     add(f"`make sweep` converts 64 DC inputs drawn from a fixed seed, uniform over +-{SWEEP_SPAN_V} V, through the "
         "same whole-converter run as the convert bench (schematic switches and DAC, extracted comparator, the "
         "controller's RTL), in parts of eight at once, each from power-up; the model of the same corner converts "
-        f"the same inputs. Its run of {dates[0].strftime('%Y-%m-%d %H:%M UTC')}"
-        + (f" to {dates[-1].strftime('%Y-%m-%d %H:%M UTC')}" if dates[-1] != dates[0] else "") + ":", "")
+        f"the same inputs. Its last run, whose corners ended by {dates[-1].strftime('%Y-%m-%d %H:%M UTC')}:", "")
     add("| Corner | Conversions run through | Worst distance from the endpoint-fit line (LSB) | Worst model against "
         "transistors (LSB) | Gain error (%) |", "|---|---|---|---|---|")
     for name, (values, _) in found.items():
@@ -748,8 +747,8 @@ def transitions_section(writer, transitions_run, corners):
     add("`make transitions` finds the input of each code transition at 0 V and +-0.5 V on the transistors "
         "(schematic switches and DAC, extracted comparator, the controller's RTL) to 0.05 LSB by whole-converter "
         "conversions, and the model's input for the same transition (its block decks at the corner, no noise, no "
-        f"mismatch, the comparator's offset and memory included). Its run of {dates[0].strftime('%Y-%m-%d %H:%M UTC')}"
-        + (f" to {dates[-1].strftime('%Y-%m-%d %H:%M UTC')}" if dates[-1] != dates[0] else "") + ":", "")
+        f"mismatch, the comparator's offset and memory included). Its last run, whose corners ended by "
+        f"{dates[-1].strftime('%Y-%m-%d %H:%M UTC')}:", "")
     add("| Corner | Transition | Transistors (V) | Model (V) | Model less transistors (LSB) |", "|---|---|---|---|---|")
     missed = []
     for corner, (values, _) in found.items():

@@ -33,6 +33,48 @@ sar_comp among the extracted cells. Corners: tt 1.2 V 27 C; ss_cold ss 1.08 V 0 
 70 C, bcs passives.
 
 <!-- results: written by model/datasheet.py (make datasheet) from the run that the datasheet names -->
+
+From the run of `signoff run signoff/sar_adc.toml` dated 2026-12-25 06:47 UTC, SIGNOFF PASS, and of `signoff run signoff/sar_comp.toml` dated 2026-12-25 06:43 UTC, SIGNOFF PASS. doc/datasheet.md gives each figure with its row's text, and the curves.
+
+| Row | Limit | tt | ss_cold | ff_hot | Verdict | Source |
+|---|---|---|---|---|---|---|
+| dc_codes | at most 3 LSB | 0.7219 LSB | 0.5902 LSB | 0.7479 LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| typ_codes | at most 3 LSB | 0.7219 LSB |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| power | at most 4 uW | 0.7295 uW |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| gain_error | reported (stretch) | 3.738 % | 3.323 % | 4.154 % | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
+| offset | reported (stretch) | 0 LSB | 0 LSB | 0 LSB | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
+| testmode_offset | at most 1 mV | 0.0488 (sample 1); 0.0488 (sample 2); 0.0488 (sample 3) mV |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| comp_decision | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
+| comp_delay | at most 150 ns | 14.98 ns | 19.64 ns | 12.55 ns | met | extracted sar_comp |
+| comp_offset_sigma | at most 5 mV | 2.406 (sigma of 30 samples) mV |  |  | met | extracted sar_comp |
+| comp_noise | at most 0.4 mV | 0.1431 mV | 0.1268 mV | 0.1641 mV | met | extracted sar_comp |
+| model_sndr | at least 56 dB | 59.78 dB | 59.63 dB | 60.06 dB | met | model |
+| model_agreement | at most 1 LSB | 0 LSB | 1 LSB | 1 LSB | met | model against the transistors (extracted sar_comp; schematic sar_sw, sar_cdac) |
+| model_sndr_typ | at least 58 dB (stretch) | 59.78 dB |  |  | reported, gates nothing | model |
+| model_dnl | at most 0.5 LSB (stretch) | 0.2587 LSB |  |  | reported, gates nothing | model |
+| model_inl | reported (stretch) | 0.494 LSB |  |  | reported, gates nothing | model |
+| logic_failures | at most 0 | 0 |  |  | met | RTL |
+| logic_coverage | at least 1024 | 1024 |  |  | met | RTL |
+| logic_reset | at most 0 | 0 |  |  | met | RTL |
+| flow_violations | at most 0 | 0 |  |  | met | controller through the OpenROAD flow |
+| flow_setup_slack | at least 0 ns | 19 ns |  |  | met | controller through the OpenROAD flow |
+| flow_hold_slack | at least 0 ns | 0.118 ns |  |  | met | controller through the OpenROAD flow |
+| sample_settle | at most 0.25 LSB | 0.0008243 (part=1); 0.000768 (part=2); 0.0008192 (part=3) LSB | 0.000809 (part=1); 0.1026 (part=2); 0.06804 (part=3) LSB | 0.0001331 (part=1); 0.0003584 (part=2); 0.000512 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| sample_memory | at most 0.1 LSB | 0.000343 (part=1); 0.0006144 (part=2); 0.001229 (part=3) LSB | 0.002355 (part=1); 0.00425 (part=2); 0.002048 (part=3) LSB | 0.003277 (part=1); 0.00384 (part=2); 0.004096 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| sample_droop | at most 0.25 LSB | 0.1219 (part=1); 0.1179 (part=2); 0.04429 (part=3) LSB | 0.161 (part=1); 0.139 (part=2); 0.03584 (part=3) LSB | 0.08429 (part=1); 0.02109 (part=2); 0.01075 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| dac_ratio | at most 0.1 % | 3.449e-05 % | 3.732e-05 % | 0.0002359 % | met | schematic sar_cdac |
+| dac_settling | at most 0.25 LSB |  | 0.1859 LSB |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| comp_hold_skew | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
+| comp_branch_balance | reported (stretch) | 0.0625 fF | 0.0625 fF | 0.0625 fF | reported, gates nothing | extracted sar_comp |
+| comp_delay_gain | reported (stretch) | 1131 ps/mV | 1687 ps/mV | 561.5 ps/mV | reported, gates nothing | extracted sar_comp |
+| comp_decision_half | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
+| comp_systematic_offset | at most 0.5 mV | 0.07324 mV | 0.02441 mV | 0.07324 mV | met | extracted sar_comp |
+| dac_unit_sigma | at least 0.667 and at most 1 % | 0.8683 (mean of 16 samples) % |  |  | met | schematic sar_cdac |
+
+| Row | Limit | tt | ss_cold | ff_hot | Verdict | Source |
+|---|---|---|---|---|---|---|
+| comp_decision | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
+
 <!-- end of results -->
 
 The nominal full scale is 2.0 Vpp differential (1 LSB = 1.953 mV). The top plates' parasitic capacitance gives the

@@ -3,7 +3,7 @@
 
 # sar_adc: 10-bit 200 kS/s SAR ADC with a time-domain comparator, IHP SG13G2
 
-*Note on this copy:* Generated from the sign-off runs of `bash .ci/run` on a clean clone of commit c332e0b (empty HOME, 8 cores, nothing else running): SIGNOFF PASS for sar_adc and for sar_comp, 34 min 46 s in all.
+*Note on this copy:* written from the run of `bash .ci/run` on a clean clone of commit f3f24b3 (empty HOME, 8 cores, nothing else running); the robustness sweep and the code transitions from `make sweep` and `make transitions` on commit b032b66, whose benches and circuits are the same.
 
 ## Description
 
@@ -70,7 +70,7 @@ In the run below, CMP was valid 12.55 to 19.64 ns after the clock edge (row comp
 
 ## Results
 
-Every figure in this section comes from one run of `signoff run signoff/sar_adc.toml`, whose report is dated 2026-12-25 00:59 UTC (the modification time of its report.json, which records no date) and whose verdict is SIGNOFF PASS. The verdict of each row is signoff's, for the row as a whole; a stretch row gates nothing. The source names the netlist of each cell as the run's records list it: extracted from the layout, or the hand-written schematic; model rows come from the model and the controller's rows from its RTL. The column What is the row's text in the configuration; where it speaks of a schematic comparator, the source gives the netlist that the run simulated.
+Every figure in this section comes from one run of `signoff run signoff/sar_adc.toml`, whose report is dated 2026-12-25 06:47 UTC (the modification time of its report.json, which records no date) and whose verdict is SIGNOFF PASS. The verdict of each row is signoff's, for the row as a whole; a stretch row gates nothing. The source names the netlist of each cell as the run's records list it: extracted from the layout, or the hand-written schematic; model rows come from the model and the controller's rows from its RTL. The column What is the row's text in the configuration; where it speaks of a schematic comparator, the source gives the netlist that the run simulated.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -80,20 +80,20 @@ Every figure in this section comes from one run of `signoff run signoff/sar_adc.
 
 | Row | What | Limit | tt | ss_cold | ff_hot | Verdict | Source |
 |---|---|---|---|---|---|---|---|
-| dc_codes | Transistors, every corner: worst distance of twelve DC codes from their endpoint-fit line | at most 3 LSB | 0.6806 LSB | 0.478 LSB | 0.5302 LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| typ_codes | Transistors, typical: twelve DC codes and eight sine samples (behind one fitted aperture delay), worst distance from the DC endpoint-fit line | at most 3 LSB | 0.6806 LSB |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| power | Transistors, typical: analog and reference power at 200 kS/s | at most 4 uW | 0.7404 uW |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| gain_error | Transistors, every corner: gain error of the endpoint-fit line, reported | reported (stretch) | 3.696 % | 3.261 % | 4.13 % | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
-| offset | Transistors, every corner: untrimmed offset of the endpoint-fit line, reported | reported (stretch) | -0.01845 LSB | -0.01627 LSB | -0.02062 LSB | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
-| testmode_offset | Transistors, typical, mismatch samples: test-mode offset against the direct comparator bench | at most 1 mV | 0.0488 (sample 1); 0.0488 (sample 2); 0.0977 (sample 3) mV |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| dc_codes | Transistors, every corner: worst distance of twelve DC codes from their endpoint-fit line | at most 3 LSB | 0.7219 LSB | 0.5902 LSB | 0.7479 LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| typ_codes | Transistors, typical: twelve DC codes and eight sine samples (behind one fitted aperture delay), worst distance from the DC endpoint-fit line | at most 3 LSB | 0.7219 LSB |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| power | Transistors, typical: analog and reference power at 200 kS/s | at most 4 uW | 0.7295 uW |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| gain_error | Transistors, every corner: gain error of the endpoint-fit line, reported | reported (stretch) | 3.738 % | 3.323 % | 4.154 % | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
+| offset | Transistors, every corner: untrimmed offset of the endpoint-fit line, reported | reported (stretch) | 0 LSB | 0 LSB | 0 LSB | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
+| testmode_offset | Transistors, typical, mismatch samples: test-mode offset against the direct comparator bench | at most 1 mV | 0.0488 (sample 1); 0.0488 (sample 2); 0.0488 (sample 3) mV |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
 | comp_decision | Extracted comparator, every corner: correct decision at +1 mV and -1 mV, held until the next evaluation (1 = all correct) | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
 | comp_delay | Extracted comparator, every corner: output valid after the clock edge, at +-1 mV | at most 150 ns | 14.98 ns | 19.64 ns | 12.55 ns | met | extracted sar_comp |
 | comp_offset_sigma | Schematic comparator, typical, fixed-seed mismatch: offset sigma | at most 5 mV | 2.406 (sigma of 30 samples) mV |  |  | met | extracted sar_comp |
 | comp_noise | Schematic comparator, every corner: input-referred noise, rms, a .noise estimate | at most 0.4 mV | 0.1431 mV | 0.1268 mV | 0.1641 mV | met | extracted sar_comp |
-| model_sndr | Model, every corner: SNDR estimate, 1.1 kHz sine at -1 dBFS | at least 56 dB | 59.8 dB | 59.61 dB | 60.11 dB | met | model |
-| model_agreement | Model against transistors, every corner: DC codes | at most 1 LSB | 1 LSB | 0 LSB | 0 LSB | met | model against the transistors |
-| model_sndr_typ | Stretch, model at typical: SNDR estimate | at least 58 dB (stretch) | 59.8 dB |  |  | reported, gates nothing | model |
-| model_dnl | Stretch, model at typical: largest DNL magnitude | at most 0.5 LSB (stretch) | 0.2547 LSB |  |  | reported, gates nothing | model |
+| model_sndr | Model, every corner: SNDR estimate, 1.1 kHz sine at -1 dBFS | at least 56 dB | 59.78 dB | 59.63 dB | 60.06 dB | met | model |
+| model_agreement | Model against transistors, every corner: the DC codes of the whole-converter run against the model's codes for the same inputs | at most 1 LSB | 0 LSB | 1 LSB | 1 LSB | met | model against the transistors (extracted sar_comp; schematic sar_sw, sar_cdac) |
+| model_sndr_typ | Stretch, model at typical: SNDR estimate | at least 58 dB (stretch) | 59.78 dB |  |  | reported, gates nothing | model |
+| model_dnl | Stretch, model at typical: largest DNL magnitude | at most 0.5 LSB (stretch) | 0.2587 LSB |  |  | reported, gates nothing | model |
 | model_inl | Model at typical: largest INL magnitude, reported | reported (stretch) | 0.494 LSB |  |  | reported, gates nothing | model |
 | logic_failures | Controller RTL, self-checking bench: failed checks | at most 0 | 0 |  |  | met | RTL |
 | logic_coverage | Controller RTL, self-checking bench: distinct output codes checked | at least 1024 | 1024 |  |  | met | RTL |
@@ -115,7 +115,7 @@ Every figure in this section comes from one run of `signoff run signoff/sar_adc.
 
 ### The comparator's own sign-off
 
-From one run of `signoff run signoff/sar_comp.toml`, dated 2026-12-25 00:42 UTC, verdict SIGNOFF PASS. It checks the drawn comparator (DRC, LVS, extraction) and runs its row on the extracted netlist.
+From one run of `signoff run signoff/sar_comp.toml`, dated 2026-12-25 06:43 UTC, verdict SIGNOFF PASS. It checks the drawn comparator (DRC, LVS, extraction) and runs its row on the extracted netlist.
 
 | Check | Status | Result |
 |---|---|---|
@@ -124,7 +124,7 @@ From one run of `signoff run signoff/sar_comp.toml`, dated 2026-12-25 00:42 UTC,
 | lvs | pass | 73 devices and 6 ports match |
 | pex | pass | 62.78 fF and 0 resistors of wiring in build/signoff/sar_comp/netlists/sar_comp.spice |
 | spec | pass | 1 (at least 1) at tt; 3 values from 1 to 1; tt, ss_cold, ff_hot |
-| faults | pass | caught by spec:comp_decision: 3 of 3 runs gave no value: at tt, the measure tfp found nothing, and other figures rest on it; see /tmp/ciroot3/main/build/signoff/sar_comp/faults/fault_comp_layout_branch/run/spec/comp_decide/tt/run.log; caught by spec:comp_decision: 0 (at least 1) at tt; 3 values from 0 to 0, 3 outside |
+| faults | pass | caught by spec:comp_decision: 3 of 3 runs gave no value: at tt, the measure tfp found nothing, and other figures rest on it; see /tmp/cirun/main/build/signoff/sar_comp/faults/fault_comp_layout_branch/run/spec/comp_decide/tt/run.log; caught by spec:comp_decision: 0 (at least 1) at tt; 3 values from 0 to 0, 3 outside |
 
 | Row | What | Limit | tt | ss_cold | ff_hot | Verdict | Source |
 |---|---|---|---|---|---|---|---|
@@ -140,20 +140,64 @@ The comparator's drawn area is 388.2 um^2.
 
 Each DC code's distance from the line through the end codes (row dc_codes, limit +-3 LSB), from the convert bench at each corner: schematic switches and DAC, extracted comparator, the controller's RTL. The codes at tt:
 
-| Input (V) | Code | Ideal | Error against the fit (LSB) |
-|---|---|---|---|
-| -0.897461 | 35 | 52 | +0.000 |
-| -0.733398 | 122 | 136 | -0.105 |
-| -0.563477 | 213 | 223 | +0.681 |
-| -0.397461 | 301 | 308 | +0.539 |
-| -0.231445 | 389 | 393 | +0.398 |
-| -0.061523 | 479 | 480 | +0.183 |
-| +0.081055 | 554 | 553 | -0.515 |
-| +0.249023 | 644 | 639 | +0.307 |
-| +0.415039 | 732 | 724 | +0.165 |
-| +0.584961 | 822 | 811 | -0.050 |
-| +0.750977 | 910 | 896 | -0.192 |
-| +0.899414 | 989 | 972 | +0.000 |
+| Input (V) | Code | Ideal | Error against the fit (LSB) | Model's code |
+|---|---|---|---|---|
+| -0.940430 | 12 | 30 | +0.000 | 12 |
+| -0.733398 | 122 | 136 | +0.037 | 122 |
+| -0.482200 | 256 | 265 | +0.616 | 256 |
+| -0.397461 | 301 | 308 | +0.607 | 301 |
+| -0.231445 | 389 | 393 | +0.430 | 389 |
+| +0.000300 | 512 | 512 | +0.341 | 512 |
+| +0.081055 | 554 | 553 | -0.551 | 554 |
+| +0.249023 | 644 | 639 | +0.234 | 644 |
+| +0.415039 | 732 | 724 | +0.056 | 732 |
+| +0.482400 | 767 | 758 | -0.722 | 767 |
+| +0.750977 | 910 | 896 | -0.374 | 910 |
+| +0.940430 | 1011 | 993 | +0.000 | 1011 |
+
+The model's code is that of the model of the same corner (from its block decks, no noise, no mismatch) for the input that the transistors sampled (row model_agreement).
+
+### Input range
+
+The nominal full scale is 2.0 Vpp differential (1 LSB = 1.953 mV). The top plates' parasitic capacitance gives the converter a gain above one (row gain_error), so its 1024 codes span a smaller input: the usable range, where the endpoint-fit line stays within the codes, is +-0.960 V at the worst corner, ff_hot, where one code is 1.875 mV of input (the effective LSB). From the convert bench at each corner (schematic switches and DAC, extracted comparator):
+
+| Corner | Gain error (%) | Offset (LSB) | Usable range (V) | Effective LSB (mV) | Lowest and highest DC input: codes |
+|---|---|---|---|---|---|
+| tt | +3.74 | +0.000 | -0.9640 to +0.9640 | 1.8827 | -0.9404 V: 12, +0.9404 V: 1011 |
+| ss_cold | +3.32 | +0.000 | -0.9678 to +0.9678 | 1.8903 | -0.9404 V: 14, +0.9404 V: 1009 |
+| ff_hot | +4.15 | +0.000 | -0.9601 to +0.9601 | 1.8752 | -0.9404 V: 10, +0.9404 V: 1013 |
+
+No DC code clips at any corner.
+
+### Robustness sweep
+
+`make sweep` converts 64 DC inputs drawn from a fixed seed, uniform over +-0.95 V, through the same whole-converter run as the convert bench (schematic switches and DAC, extracted comparator, the controller's RTL), in parts of eight at once, each from power-up; the model of the same corner converts the same inputs. Its last run, whose corners ended by 2026-12-25 06:27 UTC:
+
+| Corner | Conversions run through | Worst distance from the endpoint-fit line (LSB) | Worst model against transistors (LSB) | Gain error (%) |
+|---|---|---|---|---|
+| tt | 64 of 64 | 0.7464 | 1 | +3.69 |
+| ss_cold | 64 of 64 | 0.6238 | 1 | +3.27 |
+| ff_hot | 64 of 64 | 0.6215 | 1 | +4.12 |
+
+Every conversion ran through at every corner.
+
+### Code transitions at 0 V and +-0.5 V
+
+`make transitions` finds the input of each code transition at 0 V and +-0.5 V on the transistors (schematic switches and DAC, extracted comparator, the controller's RTL) to 0.05 LSB by whole-converter conversions, and the model's input for the same transition (its block decks at the corner, no noise, no mismatch, the comparator's offset and memory included). Its last run, whose corners ended by 2026-12-25 06:30 UTC:
+
+| Corner | Transition | Transistors (V) | Model (V) | Model less transistors (LSB) |
+|---|---|---|---|---|
+| tt | 511\|512 | +0.000026 | +0.000075 | +0.025 |
+| tt | 767\|768 | +0.482659 | +0.482708 | +0.025 |
+| tt | 255\|256 | -0.482618 | -0.482569 | +0.025 |
+| ss_cold | 511\|512 | +0.000070 | +0.000021 | -0.025 |
+| ss_cold | 767\|768 | +0.484172 | +0.484318 | +0.075 |
+| ss_cold | 255\|256 | -0.484136 | -0.484283 | -0.075 |
+| ff_hot | 511\|512 | +0.000025 | +0.000074 | +0.025 |
+| ff_hot | 767\|768 | +0.480664 | +0.480517 | -0.075 |
+| ff_hot | 255\|256 | -0.480527 | -0.480381 | +0.075 |
+
+The model lies within 0.1 LSB of the transistors at every transition and corner.
 
 ### Comparator delay difference against input
 
@@ -165,13 +209,13 @@ The time from AP's rise to AN's rise in one evaluation, against the differential
 
 ![Model output spectrum, 1.1 kHz sine at -1 dBFS, tt](datasheet_spectrum.png)
 
-The model's output spectrum for a 1.1 kHz sine at -1 dBFS at tt (model bench, an estimate). SNDR, row model_sndr (at least 56 dB): 59.8 dB at tt, 59.61 dB at ss_cold, 60.11 dB at ff_hot.
+The model's output spectrum for a 1.1 kHz sine at -1 dBFS at tt (model bench, an estimate). SNDR, row model_sndr (at least 56 dB): 59.78 dB at tt, 59.63 dB at ss_cold, 60.06 dB at ff_hot.
 
 ### Model: DNL and INL
 
 ![Model DNL and INL, tt](datasheet_linearity.png)
 
-The model's DNL and INL at tt: largest magnitudes 0.2547 LSB and 0.3135 LSB over codes 1 to 1022.
+The model's DNL and INL at tt: largest magnitudes 0.2587 LSB and 0.3156 LSB over codes 1 to 1022.
 
 ### Comparator layout
 
@@ -181,15 +225,24 @@ The comparator as drawn by its layout script (`make gds`), the cell that every b
 
 ## Power
 
-From the convert bench at each corner (schematic core, extracted comparator), averaged over the conversions at 200 kS/s; VCM counts as VCM times its mean current. The limit is 4 uW at tt (row power).
+From the convert bench at each corner (schematic switches and DAC, extracted comparator), averaged over the conversions at 200 kS/s after each part's first; VCM counts as VCM times its mean current. The row power holds the analog and reference power to 4 uW at tt.
 
 | Corner | VDDA (uW) | VREF (uW) | VCM (uW) | Analog and reference (uW) |
 |---|---|---|---|---|
-| tt | 0.6049 | 0.1034 | 0.03206 | 0.7404 |
-| ss_cold | 0.4403 | 0.1104 | 0.03554 | 0.5863 |
-| ff_hot | 1.11 | 0.09736 | 0.03272 | 1.24 |
+| tt | 0.6013 | 0.09588 | 0.03226 | 0.7295 |
+| ss_cold | 0.4357 | 0.1024 | 0.03542 | 0.5735 |
+| ff_hot | 1.106 | 0.09044 | 0.03305 | 1.23 |
 
-The controller draws 12.8 uW (flow bench, tt). With it, the IP draws 13.54 uW at tt.
+The IP at tt, 200 kS/s:
+
+| Part | Power (uW) | Corner | Source |
+|---|---|---|---|
+| Analog core (VDDA) | 0.6013 | tt | convert bench, transistors |
+| References (VREF and VCM) | 0.1281 | tt | convert bench, transistors |
+| Controller | 8.67 | typical Liberty (1.2 V, 25 C) | flow bench (tt): the routed netlist with its parasitics, activity from a gate-level simulation |
+| IP total | 9.399 | | the lines above |
+
+The specification opens with a draw of at most 4 uW from the 1.2 V supply; the IP's total exceeds it by 5.399 uW, and signoff/pending lists it. The controller's figure is OpenSTA's reading of the kit's typical Liberty, with each input pin's internal-power group that has no condition applied only in the states that its conditional groups leave; a transistor-level run of the routed netlist (`make ctrl_energy`, doc/design-notes.md) settled that reading.
 
 ## Run record
 
@@ -197,22 +250,25 @@ Wall times of the run of `signoff run signoff/sar_adc.toml`, read from the run f
 
 | Bench | Runs | Span | Longest run |
 |---|---|---|---|
-| agreement | 3 | 18 min 17 s | 17 min 11 s (ss_cold) |
-| comp_balance | 3 | 1 s | 0 s (ff_hot) |
-| comp_decide | 3 | 1 min 45 s | 57 s (ff_hot) |
-| comp_delay | 3 | 1 min 59 s | 1 min 18 s (tt) |
-| comp_noise | 3 | 45 s | 45 s (tt) |
-| comp_offset | 33 | 30 min 30 s | 53 s (tt_sample_3) |
-| convert | 3 | 30 min 49 s | 30 min 49 s (tt) |
-| dac_bitstep | 19 | 2 min 11 s | 10 s (tt_sample_13) |
-| dac_settle | 1 | 1 min 07 s | 1 min 07 s (ss_cold) |
-| flow | 1 | 4 min 55 s | 4 min 55 s (tt) |
-| logic_bench | 1 | 9 s | 9 s (tt) |
+| comp_balance | 3 | 0 s | 0 s (ss_cold) |
+| comp_decide | 3 | 1 min 39 s | 58 s (ss_cold) |
+| comp_delay | 3 | 39 s | 28 s (ff_hot) |
+| comp_noise | 3 | 51 s | 31 s (tt) |
+| comp_offset | 33 | 13 min 38 s | 52 s (tt_sample_4) |
+| convert | 3 | 11 min 41 s | 11 min 41 s (ss_cold) |
+| dac_bitstep | 19 | 1 min 14 s | 4 s (tt_sample_15) |
+| dac_settle | 1 | 18 s | 18 s (ss_cold) |
+| flow | 1 | 2 min 15 s | 2 min 15 s (tt) |
+| logic_bench | 1 | 4 s | 4 s (tt) |
 | logic_reset | 1 | 0 s | 0 s (tt) |
-| model | 3 | 4 min 01 s | 4 min 01 s (tt) |
-| sample | 9 | 20 min 47 s | 6 min 22 s (tt_part_2) |
-| testmode | 3 | 5 min 15 s | 5 min 15 s (tt_sample_1) |
+| model | 3 | 2 min 50 s | 2 min 49 s (ss_cold) |
+| sample | 9 | 4 min 22 s | 2 min 23 s (tt_part_2) |
+| testmode | 3 | 8 min 59 s | 8 min 59 s (tt_sample_2) |
 
-The first bench started at 2026-12-25 00:25:01 UTC and the last ended at 2026-12-25 00:57:24 UTC.
+The first bench started at 2026-12-25 06:31:33 UTC and the last ended at 2026-12-25 06:46:30 UTC.
 
-The report records 32 min 24 s for its specification check.
+The runs' wall times add up to 117 min 59 s (118.0 minutes); a command bench that runs decks at once uses more than one core a run, so this is no processor time.
+
+CI (`bash .ci/run`, the check of both configurations after pytest) printed a wall time of 16 min 18 s and 122.0 processor-minutes (user and system time of every process that the check started and waited for).
+
+The report records 14 min 58 s for its specification check.

@@ -455,6 +455,9 @@ and is about 230 by the sum of the benches' single runs on a quiet one (an estim
 none idle; convert, the locked rows' deck of twenty conversions in one run, took 23 minutes at ff_hot alone
 (`signoff sim signoff/sar_adc.toml convert --corner ff_hot`), and the faults' model runs come after the whole
 run, so even a schedule with no idle core ends near 31 minutes.
+*Later:* once convert ran its conversions as five parts at once at full priority and the agreement bench was
+gone, CI took 16 min 18 s and 122.0 processor-minutes (`bash .ci/run` on a clean clone of commit f3f24b3, 8 cores,
+nothing else running), and the row left signoff/pending.
 
 ## comp_delay: the losing output no longer rises
 

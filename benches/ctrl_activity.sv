@@ -26,28 +26,8 @@ module ctrl_activity;
       .rst(rst), .smp(smp), .ckc(ckc), .up(up), .dn(dn), .dout(dout), .eoc(eoc), .tout(tout)
   );
 
-  function automatic int unsigned rnd();
-    seed ^= seed << 13;
-    seed ^= seed >> 17;
-    seed ^= seed << 5;
-    return seed;
-  endfunction
-
-  function automatic int ideal_code(input real v);
-    real x;
-    x = $floor((v + 1.0) / LSB);
-    if (x < 0.0) return 0;
-    if (x > 1023.0) return 1023;
-    return $rtoi(x);
-  endfunction
-
-  initial begin
-    clk = 1'b1;
-    forever #(T_CLK / 2.0) clk = ~clk;
-  end
-
-  // behavioural analog core
-  `include "analog_core.svh"
+  // clock, generator, ideal code and behavioural analog core
+  `include "bench_common.svh"
 
   // a new input each time sampling starts, uniform over the 2 V of full scale on a grid of LSB/1024
   always @(posedge smp) begin

@@ -70,12 +70,8 @@ module logic_bench;
     end
   endtask
 
-  function automatic int unsigned rnd();
-    seed ^= seed << 13;
-    seed ^= seed >> 17;
-    seed ^= seed << 5;
-    return seed;
-  endfunction
+  // ---- Clock (periods run falling edge to falling edge), generator, ideal code, behavioural analog core ----
+  `include "bench_common.svh"
 
   // A random input on a grid of LSB/1024, so that floor() and the comparisons are exact.
   function automatic real rnd_vin(input real lo, input real hi);
@@ -83,23 +79,6 @@ module logic_bench;
     n = int'((hi - lo) / (LSB / 1024.0));
     return lo + real'(rnd() % (n + 1)) * (LSB / 1024.0);
   endfunction
-
-  function automatic int ideal_code(input real v);
-    real x;
-    x = $floor((v + 1.0) / LSB);
-    if (x < 0.0) return 0;
-    if (x > 1023.0) return 1023;
-    return $rtoi(x);
-  endfunction
-
-  // ---- Clock (periods run falling edge to falling edge) ----
-  initial begin
-    clk = 1'b1;
-    forever #(T_CLK / 2.0) clk = ~clk;
-  end
-
-  // ---- Behavioural analog core ----
-  `include "analog_core.svh"
 
   // ---- Reference model of the sequence ----
   int  exp_phase = PH_R;    // phase of the current period

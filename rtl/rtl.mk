@@ -40,7 +40,7 @@ $(RTL_BUILD)/sar_ctrl.vvp: rtl/sar_ctrl_cosim.sv $(RTL_SRC) $(RTL_KIT)
 	$(IVERILOG) $(IVFLAGS) -s sar_ctrl_cosim -o $@.tmp rtl/sar_ctrl_cosim.sv $(RTL_SRC) $(RTL_KIT)
 	mv $@.tmp $@
 
-$(RTL_BUILD)/logic_bench.vvp: benches/logic_bench.sv benches/analog_core.svh $(RTL_SRC) $(RTL_KIT)
+$(RTL_BUILD)/logic_bench.vvp: benches/logic_bench.sv benches/bench_common.svh $(RTL_SRC) $(RTL_KIT)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) $(IVFLAGS) -s logic_bench -o $@.tmp benches/logic_bench.sv $(RTL_SRC) $(RTL_KIT)
 	mv $@.tmp $@

@@ -128,8 +128,8 @@ layout/sar_comp.py draws sar_comp with klayout.db on the kit's PCells (`make gds
 build/gds/sar_comp.gds and the picture doc/sar_comp_layout.png, which the same script generates; `make core` then
 runs its sign-off, `signoff run signoff/sar_comp.toml` (DRC, LVS, extraction and comp_decision on the extracted
 comparator at every corner, with two planted faults), and re-runs comp_decide, comp_offset and comp_noise of the IP
-on the extracted comparator. Its last run: SIGNOFF PASS, DRC zero, LVS match, comp_decision 1 at every corner,
-t_valid 14.98 / 19.66 / 12.56 ns at tt / ss_cold / ff_hot, both faults caught, in 1 min 15 s.
+on the extracted comparator. The results above and the datasheet's section "The comparator's own sign-off" give
+its last run.
 
 ![sar_comp layout, drawn by layout/sar_comp.py](doc/sar_comp_layout.png)
 
@@ -137,13 +137,14 @@ The block is 14.04 um x 27.65 um (388 um^2). From the bottom: the tails, the inp
 B, B over A) with dummies, the cross-coupled pair, the output inverters and precharge devices, then the arbiter
 in two rows (mutex and filters, grant gates and hold latch) with the buffer and the clock input inverter at the
 right, and on top a third row with the done gate (strips of four and three columns under the Metal3 risers of
-SB, QLB, QL and RB) and the clock NOR that ends each evaluation once the hold latch has the decision. The branch capacitors (MIM, 5 um x 5 um) lie over the pair on Metal5 and TopMetal1, their plates on VSS.
+SB, QLB, QL and RB) and the clock NOR that ends each evaluation once the hold latch has the decision. The branch
+capacitors (MIM, 5 um x 5 um) lie over the pair on Metal5 and TopMetal1, their plates on VSS.
 Everything on the branch nodes XP and XN, the outputs AP and AN and the arbiter's halves is a mirror image about
 the vertical axis; the branch nodes' crossings that a cross-quad needs run between grounded Metal2 shields, and the
 clock reaches the tails and precharge gates through mirror-image wiring. The extraction gives 8.27 fF of wiring on
-XP and 8.21 fF on XN. The done gate's inputs load the hold latch and the set and reset lines unequally (QL 3.4 fF,
-QLB 4.8 fF, SB 2.7 fF, RB 3.6 fF of wiring); these only carry a decision that the mutex has already taken, and the
-systematic offset is unchanged at 0.073 mV at tt.
+XP and 8.21 fF on XN (`signoff extract signoff/sar_comp.toml sar_comp`). The done gate's inputs load the hold latch
+and the set and reset lines unequally (QL 3.4 fF, QLB 4.8 fF, SB 2.7 fF, RB 3.6 fF of wiring); these only carry a
+decision that the mutex has already taken, and row comp_systematic_offset holds the effect on the offset.
 
 Two kit rules that are easy to miss in a hand-placed block are drawn to: substrate ties on the VSS rails keep
 every N+ area within 20 um of a tie (LU.b), and the spacing beside wide Metal1 to Metal5 follows the wide-metal

@@ -1,5 +1,6 @@
 """Known answers for the reader of the routed netlist and its SPEF (model.routed) on a small design."""
 
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -9,7 +10,10 @@ from model.routed import RoutedError
 
 CASES = Path(__file__).parent / "cases" / "routed"
 VERILOG = (CASES / "tiny.v").read_text()
-SPEF = (CASES / "tiny.spef").read_text()
+_generator = importlib.util.spec_from_file_location("tiny_spef", CASES / "tiny_spef.py")
+tiny_spef = importlib.util.module_from_spec(_generator)
+_generator.loader.exec_module(tiny_spef)
+SPEF = tiny_spef.text()
 CELLS = (CASES / "cells.spice").read_text()
 
 

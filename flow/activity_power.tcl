@@ -19,6 +19,8 @@ puts "report_activity_annotation"
 report_activity_annotation
 puts "report_power"
 report_power -digits 6
+puts "report_net clk"
+report_net -digits 6 clk
 sta::redirect_file_end
 
 if {[info exists ::env(INSTANCES)]} {

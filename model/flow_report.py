@@ -1,9 +1,11 @@
 """Figures of the controller's OpenROAD run, read from its reports after routing.
 
 python3 -m model.flow_report REPORTS_DIR LOGS_DIR prints violations, setup_slack_ns, hold_slack_ns
-(worst of the slow and fast corners), the power at the typical Liberty corner with the activity of
-the gate-level run (ctrl_power_uw, its share of annotated pins and its groups), and exits 1 when a
-report is missing or cannot be read, when the gate-level run did not convert, or when fewer than
+(worst of the slow and fast corners), the same for the clock-gating checks alone (the enable pin of every
+clock-gate cell), the power at the typical Liberty corner with the activity of the gate-level run
+(ctrl_power_uw, its share of annotated pins and its groups), the capacitance that the clock input presents and
+the power that it takes from the clock's driver, and exits 1 when a report is missing or cannot be read, when a
+clock-gate cell's enable was not checked at a corner, when the gate-level run did not convert, or when fewer than
 MIN_ANNOTATED_PCT of the pins carried annotated activity.
 """
 
@@ -17,6 +19,8 @@ CORNERS = ("slow", "fast")
 POWER_GROUPS = ("sequential", "combinational", "clock", "macro", "pad", "total")
 MIN_ANNOTATED_PCT = 90.0
 MIN_CONVERSIONS = 200
+VDD_TYPICAL_V = 1.2
+F_CLK_HZ = 2.4e6
 
 # Global density and chip-area coverage rules of the kit's deck hold for the whole chip and its fill,
 # not for a block without fill.
@@ -96,7 +100,7 @@ def corner_slack(report):
     """{corner: (setup_ns, hold_ns)} from the flow's own per-corner report."""
     found = {}
     for line in report.splitlines():
-        if not line.strip():
+        if not line.strip() or line.startswith("gating "):
             continue
         match = re.fullmatch(r"corner (\S+) setup (\S+) hold (\S+)", line.strip())
         if not match:
@@ -112,6 +116,54 @@ def corner_slack(report):
     if missing:
         raise ReportError(f"the slack report lacks corner {', '.join(missing)}")
     return found
+
+
+def gating(report):
+    """{corner: (setup_ns, hold_ns, enables)} of the clock-gating checks, from the lines 'gating CORNER pins N setup
+    S checks N hold H checks N' of the per-corner report; every clock-gate cell's enable must have been checked."""
+    found = {}
+    for line in report.splitlines():
+        if not line.startswith("gating "):
+            continue
+        match = re.fullmatch(r"gating (\S+) pins (\d+) setup (\S+) checks (\d+) hold (\S+) checks (\d+)", line.strip())
+        if not match:
+            raise ReportError(f"unread line in the slack report: {line!r}")
+        corner, pins = match[1], int(match[2])
+        if corner in found:
+            raise ReportError(f"the slack report gives the clock-gating checks at {corner} twice")
+        if pins == 0:
+            raise ReportError(f"no clock-gate cell at {corner}")
+        if int(match[4]) != pins or int(match[6]) != pins:
+            raise ReportError(f"at {corner} {match[4]} setup and {match[6]} hold checks on {pins} clock-gate enables")
+        try:
+            setup, hold = float(match[3]), float(match[5])
+        except ValueError as error:
+            raise ReportError(f"unread slack in {line!r}") from error
+        if not (math.isfinite(setup) and math.isfinite(hold)) or max(abs(setup), abs(hold)) > 1e6:
+            raise ReportError(f"no constrained clock-gating check in {line!r}")
+        found[corner] = (setup, hold, pins)
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise ReportError(f"the slack report gives no clock-gating checks at {', '.join(missing)}")
+    if len({found[corner][2] for corner in CORNERS}) != 1:
+        raise ReportError("the corners count different clock-gate enables")
+    return found
+
+
+def clock_input(report):
+    """Capacitance of the clock input's net in farads (pins and wiring, the larger of its rise and fall figures),
+    from the 'report_net clk' section of the activity report."""
+    body = _section(report, "report_net clk")
+    totals = re.findall(r"^\s*Total capacitance: (\S+)\s*$", body, re.M)
+    if len(totals) != 1:
+        raise ReportError("the clock net's report has no single total capacitance")
+    try:
+        values = [float(value) for value in re.split(r"(?<=\d)-", totals[0])]
+    except ValueError:
+        raise ReportError(f"unread capacitance {totals[0]!r} of the clock net") from None
+    if not 1 <= len(values) <= 2 or not all(math.isfinite(v) and v > 0 for v in values):
+        raise ReportError(f"unread capacitance {totals[0]!r} of the clock net")
+    return max(values) * 1e-12
 
 
 def power(finish):
@@ -164,7 +216,7 @@ def annotated_share(report):
 
 def power_groups(report):
     """{group: (internal, switching, leakage, total)} in watts, from report_power at one corner."""
-    body = _section(report, "report_power")
+    body = _section(report, "report_power", "report_net clk")
     found = {}
     for name, *numbers in re.findall(r"^(\w+)((?:\s+\S+){4})\s+\S+%\s*$", body, re.M):
         key = name.lower()
@@ -216,6 +268,7 @@ def typical_power(report, as_read, log):
     dynamic = {group: (groups[group][0] + groups[group][1]) * 1e6 for group in POWER_GROUPS[:-1]}
     if dynamic["macro"] or dynamic["pad"] or groups["macro"][2] or groups["pad"][2]:
         raise ReportError("the power report gives a macro or pad power to a design of standard cells")
+    c_clk = clock_input(report)
     lines = [
         f"# typical (1.2 V, 25 C), the Liberty's default input groups restricted, activity of {conversions} "
         f"conversions from the gate-level VCD: {share:.1f} % of the pins annotated",
@@ -226,6 +279,9 @@ def typical_power(report, as_read, log):
         f"ctrl_power_combinational_uw = {dynamic['combinational']:.3f}",
         f"ctrl_power_leakage_uw = {groups['total'][2] * 1e6:.3f}",
         f"ctrl_power_liberty_as_read_uw = {as_read_total * 1e6:.2f}",
+        f"# the clock input, a load on the clock's driver outside the figures above: C V^2 f at 1.2 V, 2.4 MHz",
+        f"ctrl_clk_input_ff = {c_clk * 1e15:.1f}",
+        f"ctrl_clk_input_uw = {c_clk * VDD_TYPICAL_V ** 2 * F_CLK_HZ * 1e6:.3f}",
     ]
     return lines, share
 
@@ -238,7 +294,9 @@ def figures(reports, logs):
     nets, pins = antennas(route_log)
     wires = electrical(finish)
     layout, density = layout_drc(read(reports / "6_drc.lyrdb"))
-    slack = corner_slack(read(reports / "6_corner_slack.rpt"))
+    slack_report = read(reports / "6_corner_slack.rpt")
+    slack = corner_slack(slack_report)
+    gates = gating(slack_report)
     watts = power(finish)
     typical, share = typical_power(read(reports / "6_activity_power.rpt"),
                                    read(reports / "6_activity_power_as_read.rpt"), read(logs / "6_activity.log"))
@@ -250,10 +308,15 @@ def figures(reports, logs):
     for corner in CORNERS:
         lines.append(f"# {corner}: setup slack {slack[corner][0]:.3f} ns, hold slack {slack[corner][1]:.3f} ns, "
                      f"power {watts[corner] * 1e6:.2f} uW with the flow's default activity")
+        lines.append(f"# {corner}: clock-gating checks on {gates[corner][2]} enables, setup slack "
+                     f"{gates[corner][0]:.3f} ns, hold slack {gates[corner][1]:.3f} ns")
     lines += [
         f"violations = {drc + nets + sum(wires.values()) + layout}",
         f"setup_slack_ns = {min(slack[c][0] for c in CORNERS):.3f}",
         f"hold_slack_ns = {min(slack[c][1] for c in CORNERS):.3f}",
+        f"gating_setup_slack_ns = {min(gates[c][0] for c in CORNERS):.3f}",
+        f"gating_hold_slack_ns = {min(gates[c][1] for c in CORNERS):.3f}",
+        f"gating_enables = {gates[CORNERS[0]][2]}",
     ]
     lines += typical
     lines += [f"ctrl_power_default_{corner}_uw = {watts[corner] * 1e6:.2f}" for corner in CORNERS]

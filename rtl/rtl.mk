@@ -5,7 +5,8 @@
 #   make logic_bench    builds and runs benches/logic_bench.sv; prints failures and codes_checked
 #   make logic_reset    builds and runs benches/logic_reset.sv; prints unknown_outputs
 #
-# Icarus compiles the kit's own clock-gate model (sg13g2_lgcp_1), cut from the kit's
+# Icarus compiles the kit's own models of the cells that the RTL instantiates (the clock gate
+# sg13g2_lgcp_1, the clock inverter sg13g2_inv_1 and the flop sg13g2_dfrbp_1), cut from the kit's
 # sg13g2_stdcell.v at build time so that no kit file is copied into the project (the whole file
 # would bury the log in Icarus' notes on its timing paths). Each compiled image is written under a
 # temporary name and moved into place only when the compiler succeeds, so a failed build leaves no
@@ -17,20 +18,21 @@ VVP          ?= vvp
 RTL_BUILD    := build/rtl
 KIT_VERILOG  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 RTL_SRC      := rtl/sar_ctrl.sv
-RTL_KIT      := $(KIT_VERILOG)/sg13g2_udp.v $(RTL_BUILD)/sg13g2_lgcp_1.v
+RTL_CELLS    := sg13g2_lgcp_1 sg13g2_inv_1 sg13g2_dfrbp_1
+RTL_KIT      := $(KIT_VERILOG)/sg13g2_udp.v $(RTL_CELLS:%=$(RTL_BUILD)/%.v)
 IVFLAGS      := -g2012 -Wall -I benches
 
 .PHONY: rtl logic_bench logic_reset
 
 rtl: $(RTL_BUILD)/sar_ctrl.vvp
 
-# The kit cell's model, cut from the kit file, with the controller's timescale (1 ns / 100 ps) in place of
+# A kit cell's model, cut from the kit file, with the controller's timescale (1 ns / 100 ps) in place of
 # the kit file's 1 ns / 10 ps, which would set the co-simulation's tick (rtl/sar_ctrl_cosim.sv). The
-# cell's model has no delay but in its specify block, which Icarus ignores without -gspecify.
-$(RTL_BUILD)/sg13g2_lgcp_1.v: $(KIT_VERILOG)/sg13g2_stdcell.v
+# cells' models have no delay but in their specify blocks, which Icarus ignores without -gspecify.
+$(RTL_BUILD)/sg13g2_%.v: $(KIT_VERILOG)/sg13g2_stdcell.v
 	@mkdir -p $(RTL_BUILD)
 	( echo '`timescale 1ns/100ps'; \
-	  awk '/^module sg13g2_lgcp_1 /,/^endmodule/' $< ) > $@.tmp
+	  awk '/^module sg13g2_$* /,/^endmodule/' $< ) > $@.tmp
 	grep -q '^endmodule' $@.tmp
 	mv $@.tmp $@
 

@@ -1,8 +1,8 @@
 // sar_ctrl: sequencer, successive-approximation register and test mode of the 10-bit SAR ADC.
 //
 // One conversion is 12 periods of clk (2.4 MHz, 5.0 us). A period runs from one falling edge of
-// clk to the next; every output except ckc is a flop clocked on the falling edge, so the outputs
-// change only there. Period by period (architecture, section "Sequence"):
+// clk to the next; every output except ckc is a flop output that changes only on the falling edge.
+// Period by period (architecture, section "Sequence"):
 //
 //   R      rst = 1, smp = 0, up = dn = 0, no ckc pulse     (top and bottom plates to VCM)
 //   S      rst = 0, smp = 1, up = dn = 0, no ckc pulse     (smp falls at its end: sampling instant)
@@ -13,22 +13,33 @@
 // period to settle. After B0, dout <= d9..d0 (d9 the MSB, offset binary) and eoc is high for one
 // period (the next R); conversions run back to back.
 //
-// ckc is clk gated by the kit's clock-gate cell, whose enable (ckc_en_q) is a falling-edge flop:
-// it changes only while clk is low, so ckc never carries a runt pulse.
+// ckc is clk gated by the kit's clock-gate cell, whose enable (ckc_en_q) is a flop output: it
+// changes only while clk is low, so ckc never carries a runt pulse.
 //
-// Test mode: test passes a two-flop synchroniser and is taken into tmode_q only on the edge that
-// starts R, so every conversion after a change starts with R and S. With tmode_q = 1 every period
-// has rst = 0, smp = 1 (the top plates track the input), up = dn = 0 (DAC at midscale) and one
-// ckc pulse; tout is cmp captured on each falling edge; eoc = 0 and dout holds. Outside test mode
-// tout is 0, except in the R period right after test mode ends, where it shows the last decision.
+// Test mode: test passes a two-flop synchroniser (test sampled at the edges that end B2 and B1)
+// and is taken into tmode_q only on the edge that starts R, so every conversion after a change
+// starts with R and S. With tmode_q = 1 every period has rst = 0, smp = 1 (the top plates track
+// the input), up = dn = 0 (DAC at midscale) and one ckc pulse; tout is cmp captured on each
+// falling edge; eoc = 0 and dout holds; a counter keeps the 12-period frame, so that test mode
+// ends at the start of an R as it began. Outside test mode tout is 0, except in the R period
+// right after test mode ends, where it shows the last decision.
 //
 // Reset: rst_n asserts asynchronously; a two-flop synchroniser releases it on a falling edge of
 // clk. Under reset the outputs are those of R (rst = 1, all else 0); ckc is 0 once clk has been
 // low under reset (the clock-gate latch then holds a 0 enable). The first conversion after reset
 // is in normal mode; a test level held through reset takes effect at the second R.
 //
-// Synthesis: falling-edge flops with asynchronous reset, no latch but the clock-gate cell, no
-// initial block.
+// Power: clock only what changes. The flops' clock pins, not their outputs, took most of the
+// controller's power while every flop was clocked in every period, so each register group has
+// its own branch: the kit's clock-gate cell on clk, whose enable, computed in the period, lets
+// the high half of clk through, and one inverter behind it, so that the group's rising-edge
+// flops take the falling edge of clk. No register holds what another does: the decisions d9..d1
+// are dn[8:0] (no separate SAR register), and in a normal conversion the period is read from the
+// flops themselves (smp, ckc_en and the capacitors already set), with no phase counter; only
+// test mode, which sets no capacitor, counts its periods.
+//
+// Synthesis: rising-edge flops with asynchronous reset behind explicit clock-gate and inverter
+// cells (and rst's flop, a kit cell too), no latch but the clock-gate cells, no initial block.
 
 `timescale 1ns / 100ps
 
@@ -47,109 +58,163 @@ module sar_ctrl (
     output logic       tout    // test mode: one comparator decision a period
 );
 
-  // Phase of the current period: R, S, then B9 (2) .. B0 (11).
-  localparam logic [3:0] PH_R  = 4'd0;
-  localparam logic [3:0] PH_S  = 4'd1;
-  localparam logic [3:0] PH_B9 = 4'd2;
-  localparam logic [3:0] PH_B0 = 4'd11;
+  localparam logic [3:0] TC_B2 = 4'd9;   // test-mode frame: R = 0, S = 1, B9 = 2 .. B0 = 11
+  localparam logic [3:0] TC_B0 = 4'd11;
 
-  // ---- Reset synchroniser: asynchronous assertion, release on a falling edge ----
-  logic [1:0] rsync_q;
-  always_ff @(negedge clk or negedge rst_n) begin
+  logic [1:0] rsync_q;   // reset synchroniser
+  logic       arst_n;    // internal reset, active low
+  logic [1:0] tsync_q;   // test synchroniser
+  logic       smp_q, ckc_en_q, eoc_q, tmode_q;
+  logic [8:0] up_q, dn_q;
+  logic [9:0] dout_q;
+  logic [3:0] tc_q;      // period of the test-mode frame
+  logic       tout_q;
+
+  assign arst_n = rsync_q[1];
+
+  // ---- The period, read from the flops ----
+  // In a normal conversion exactly one of rst, smp and ckc_en is high; the capacitors set so far
+  // are a thermometer from bit 8 down: none in B9, bits 8..k in Bk.
+  logic [8:0] set;       // capacitor i driven to VREF or VSS
+  logic       in_bits;   // a bit period of a normal conversion
+  logic       p_r, p_s;  // R, S of a normal conversion (p_r also for a state with no period)
+  logic [9:0] p_b;       // p_b[k]: Bk of a normal conversion
+  logic       last;      // the period ends its frame: the next one is R
+
+  assign set     = up_q | dn_q;
+  assign in_bits = !tmode_q && ckc_en_q && !smp_q;
+  assign p_r     = !tmode_q && !smp_q && !ckc_en_q;
+  assign p_s     = !tmode_q && smp_q;
+  assign p_b     = {10{in_bits}} & {~set[8], set[8:1] & ~set[7:0], set[0]};
+  assign last    = tmode_q ? (tc_q >= TC_B0) : p_b[0];
+
+  // ---- Frame group: rst, smp, ckc_en, eoc and the mode ----
+  // Clocked at the edges that end R, S and B0 (test mode: B0 of its frame) and while eoc is high:
+  // where one of them changes. Three edges of twelve.
+  logic tmode_d;
+  logic en_frame, gclk_frame, clk_frame;
+
+  assign tmode_d  = last ? tsync_q[1] : tmode_q;
+  assign en_frame = !arst_n || eoc_q || last || p_r || p_s;
+
+  sg13g2_lgcp_1 u_cg_frame (.GCLK(gclk_frame), .CLK(clk), .GATE(en_frame));
+  sg13g2_inv_1  u_ci_frame (.Y(clk_frame), .A(gclk_frame));
+
+  // rst is high under reset (the plates at VCM, as in R): the Q_N of a kit flop whose reset clears Q, so that
+  // it comes straight from a flop like every other output, not through an inverter behind one.
+  sg13g2_dfrbp_1 u_rst (.Q(), .Q_N(rst), .CLK(clk_frame), .D(!(!tmode_d && last)), .RESET_B(arst_n));
+
+  always_ff @(posedge clk_frame or negedge arst_n) begin
+    if (!arst_n) begin
+      tmode_q  <= 1'b0;
+      smp_q    <= 1'b0;
+      ckc_en_q <= 1'b0;
+      eoc_q    <= 1'b0;
+    end else begin
+      tmode_q  <= tmode_d;
+      smp_q    <= tmode_d || p_r;
+      ckc_en_q <= tmode_d || p_s;
+      eoc_q    <= p_b[0];
+    end
+  end
+
+  // ---- Synchroniser group: the reset and test synchronisers ----
+  // Clocked while the reset is being released and at the edges that end B2 and B1 (the same
+  // periods of the test-mode frame), which sample test for the next R: two edges of twelve.
+  logic en_sync, gclk_sync, clk_sync;
+
+  assign en_sync = !arst_n || (tmode_q ? (tc_q >= TC_B2 && tc_q < TC_B0) : (p_b[2] || p_b[1]));
+
+  sg13g2_lgcp_1 u_cg_sync (.GCLK(gclk_sync), .CLK(clk), .GATE(en_sync));
+  sg13g2_inv_1  u_ci_sync (.Y(clk_sync), .A(gclk_sync));
+
+  always_ff @(posedge clk_sync or negedge rst_n) begin
     if (!rst_n) rsync_q <= 2'b00;
     else        rsync_q <= {rsync_q[0], 1'b1};
   end
-  logic arst_n;  // internal reset, active low
-  assign arst_n = rsync_q[1];
 
-  // ---- Test synchroniser: two flops ----
-  logic [1:0] tsync_q;
-  always_ff @(negedge clk or negedge arst_n) begin
+  always_ff @(posedge clk_sync or negedge arst_n) begin
     if (!arst_n) tsync_q <= 2'b00;
     else         tsync_q <= {tsync_q[0], test};
   end
 
-  // ---- Sequencer state ----
-  logic [3:0] phase_q;   // phase of the current period
-  logic       tmode_q;   // test mode of the current period
-  logic [9:0] sar_q;     // decided bits and the trial bit of the current period
+  // ---- Capacitor groups: up and dn of bits 8..6, 5..3 and 2..0 ----
+  // Bit i is set at the edge that ends B(i+1) and returned to VCM at the end of B0 (or at any
+  // edge outside the bit periods that finds it set, which a normal conversion never does). Each
+  // group of three is clocked at its bits' four edges of twelve: a clock gate costs about what
+  // a flop clocked every period does, so three gates clocking six flops four times a conversion
+  // draw less than nine gates clocking two flops twice.
+  logic [8:0] dec, clr;
+  logic [2:0] en_cap, gclk_cap, clk_cap;
 
-  logic [3:0] phase_d;   // phase of the next period
-  logic       tmode_d;   // test mode of the next period
-  logic       is_bit;    // the current period is a bit period of a normal conversion
-  logic [9:0] bit_oh;    // one-hot: the bit decided in the current period (B9 -> bit 9)
-  logic [9:0] sar_dec;   // sar_q with the current decision written in
+  assign dec = p_b[9:1] & ~set;
+  assign clr = set & {9{p_b[0] || !in_bits}};
 
-  assign phase_d = (phase_q == PH_B0) ? PH_R : phase_q + 4'd1;
-  // The synchronised test level is taken only on the edge that starts R.
-  assign tmode_d = (phase_d == PH_R) ? tsync_q[1] : tmode_q;
-  assign is_bit  = !tmode_q && (phase_q >= PH_B9);
+  for (genvar g = 0; g < 3; g++) begin : g_cap
+    assign en_cap[g] = |(dec[3*g +: 3] | clr[3*g +: 3]);
 
-  always_comb begin
-    for (int k = 0; k < 10; k++) bit_oh[k] = is_bit && (phase_q == PH_B0 - 4'(k));
-  end
+    sg13g2_lgcp_1 u_cg_cap (.GCLK(gclk_cap[g]), .CLK(clk), .GATE(en_cap[g]));
+    sg13g2_inv_1  u_ci_cap (.Y(clk_cap[g]), .A(gclk_cap[g]));
 
-  // Classic SAR register: the trial bit k was set at the start of Bk; a 0 decision clears it.
-  assign sar_dec = (sar_q & ~bit_oh) | (cmp ? bit_oh : 10'd0);
-
-  always_ff @(negedge clk or negedge arst_n) begin
-    if (!arst_n) begin
-      phase_q <= PH_R;
-      tmode_q <= 1'b0;
-      sar_q   <= 10'd0;
-    end else begin
-      phase_q <= phase_d;
-      tmode_q <= tmode_d;
-      if (phase_q == PH_S) sar_q <= 10'b10_0000_0000;        // trial bit 9 for B9
-      else if (is_bit)     sar_q <= sar_dec | (bit_oh >> 1);  // decide bit k, try bit k-1
+    for (genvar i = 3*g; i < 3*g + 3; i++) begin : g_bit
+      always_ff @(posedge clk_cap[g] or negedge arst_n) begin
+        if (!arst_n) begin
+          up_q[i] <= 1'b0;
+          dn_q[i] <= 1'b0;
+        end else if (dec[i]) begin
+          up_q[i] <= !cmp;
+          dn_q[i] <= cmp;
+        end else if (clr[i]) begin
+          up_q[i] <= 1'b0;
+          dn_q[i] <= 1'b0;
+        end
+      end
     end
   end
 
-  // ---- Registered outputs (all change on the falling edge) ----
-  logic       rst_q, smp_q, ckc_en_q, eoc_q, tout_q;
-  logic [8:0] up_q, dn_q;
-  logic [9:0] dout_q;
+  // ---- Result group: dout ----
+  // Clocked once a conversion, at the edge that ends B0: d9..d1 are dn[8:0], d0 is cmp. Two
+  // inverters share the branch, five flops each, within the kit's fanout limit of eight.
+  logic       gclk_dout;
+  logic [1:0] clk_dout;
 
-  always_ff @(negedge clk or negedge arst_n) begin
+  sg13g2_lgcp_1 u_cg_dout (.GCLK(gclk_dout), .CLK(clk), .GATE(p_b[0]));
+  sg13g2_inv_1  u_ci_dout_lo (.Y(clk_dout[0]), .A(gclk_dout));
+  sg13g2_inv_1  u_ci_dout_hi (.Y(clk_dout[1]), .A(gclk_dout));
+
+  always_ff @(posedge clk_dout[0] or negedge arst_n) begin
+    if (!arst_n) dout_q[4:0] <= 5'd0;
+    else         dout_q[4:0] <= {dn_q[3:0], cmp};
+  end
+
+  always_ff @(posedge clk_dout[1] or negedge arst_n) begin
+    if (!arst_n) dout_q[9:5] <= 5'd0;
+    else         dout_q[9:5] <= dn_q[8:4];
+  end
+
+  // ---- Test group: the test-mode frame counter and tout ----
+  // Clocked only in test mode and on the one edge after it that clears tout: in normal
+  // conversions it is never clocked, and the counter rests at 0, the R of the next entry.
+  logic en_test, gclk_test, clk_test;
+
+  assign en_test = tmode_q || tout_q;
+
+  sg13g2_lgcp_1 u_cg_test (.GCLK(gclk_test), .CLK(clk), .GATE(en_test));
+  sg13g2_inv_1  u_ci_test (.Y(clk_test), .A(gclk_test));
+
+  always_ff @(posedge clk_test or negedge arst_n) begin
     if (!arst_n) begin
-      rst_q    <= 1'b1;    // reset holds the plates at VCM, as in R
-      smp_q    <= 1'b0;
-      ckc_en_q <= 1'b0;
-      up_q     <= 9'd0;
-      dn_q     <= 9'd0;
-      dout_q   <= 10'd0;
-      eoc_q    <= 1'b0;
-      tout_q   <= 1'b0;
+      tc_q   <= 4'd0;
+      tout_q <= 1'b0;
     end else begin
-      rst_q    <= !tmode_d && (phase_d == PH_R);
-      smp_q    <= tmode_d || (phase_d == PH_S);
-      ckc_en_q <= tmode_d || (phase_d >= PH_B9);
-      // A decision in Bk (k >= 1) sets capacitor k-1; R and test mode return every bit to VCM.
-      if (tmode_d || phase_d == PH_R) begin
-        up_q <= 9'd0;
-        dn_q <= 9'd0;
-      end else begin
-        for (int i = 0; i < 9; i++) begin
-          if (bit_oh[i+1]) begin
-            dn_q[i] <= cmp;
-            up_q[i] <= !cmp;
-          end
-        end
-      end
-      if (is_bit && phase_q == PH_B0) dout_q <= sar_dec;
-      eoc_q  <= is_bit && (phase_q == PH_B0);
+      tc_q   <= (!tmode_q || tc_q >= TC_B0) ? 4'd0 : tc_q + 4'd1;
       tout_q <= tmode_q && cmp;
     end
   end
 
-  // ---- Comparator clock: the kit's latch-based clock gate ----
-  sg13g2_lgcp_1 u_ckc_gate (
-      .GCLK(ckc),
-      .CLK (clk),
-      .GATE(ckc_en_q)
-  );
+  // ---- Comparator clock ----
+  sg13g2_lgcp_1 u_ckc_gate (.GCLK(ckc), .CLK(clk), .GATE(ckc_en_q));
 
-  assign rst  = rst_q;
   assign smp  = smp_q;
   assign up   = up_q;
   assign dn   = dn_q;

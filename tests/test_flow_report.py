@@ -91,6 +91,49 @@ def test_corner_slack_fails_on_garbage(body):
         flow_report.corner_slack(body)
 
 
+GATING = ("gating slow pins 8 setup 206.565903 checks 8 hold 208.944824 checks 8\n"
+          "gating fast pins 8 setup 207.633896 checks 8 hold 208.575684 checks 8\n")
+
+
+def test_gating_reads_both_corners_and_their_enables():
+    gates = flow_report.gating(text("corner_slack.rpt"))
+    assert gates["slow"] == pytest.approx((206.565903, 208.944824, 8))
+    assert gates["fast"] == pytest.approx((207.633896, 208.575684, 8))
+
+
+def test_gating_takes_the_worst_corner_in_either_order(tmp_path):
+    slack = "corner slow setup 19.1 hold 0.3\ncorner fast setup 19.6 hold 0.1\n"
+    for a, b in [(-1.5, 3.0), (3.0, -1.5)]:
+        body = slack + (f"gating slow pins 8 setup {a} checks 8 hold {b} checks 8\n"
+                        f"gating fast pins 8 setup {b} checks 8 hold {a} checks 8\n")
+        folder = tmp_path / f"order{a}"
+        folder.mkdir()
+        found = figures_of(flow_report.figures(*flow_tree(folder, body))[0])
+        assert (found["gating_setup_slack_ns"], found["gating_hold_slack_ns"]) == (-1.5, -1.5)
+
+
+@pytest.mark.parametrize("body", [
+    "gating slow pins 8 setup 206.5 checks 8 hold 208.9 checks 8\n",                      # fast missing
+    GATING.replace("pins 8 setup 206.565903 checks 8", "pins 8 setup 206.565903 checks 7"),  # an enable unchecked
+    GATING.replace("hold 208.575684 checks 8", "hold 208.575684 checks 0"),
+    GATING.replace("pins 8", "pins 0").replace("checks 8", "checks 0"),                     # no clock gate
+    GATING.replace("setup 207.633896", "setup nan"),                                         # no constrained check
+    GATING.replace("setup 207.633896", "setup 1e30"),
+    GATING.replace("fast pins 8", "fast pins 9").replace("checks 8 hold 208.575684 checks 8",
+                                                          "checks 9 hold 208.575684 checks 9"),  # corners disagree
+    GATING.replace("gating fast pins 8 setup", "gating fast pins 8 setp"),                  # unread line
+    GATING + GATING.splitlines()[0] + "\n",                                                 # a corner twice
+    "",
+])
+def test_gating_fails_on_garbage(body):
+    with pytest.raises(ReportError):
+        flow_report.gating("corner slow setup 19.1 hold 0.3\ncorner fast setup 19.6 hold 0.1\n" + body)
+
+
+def test_corner_slack_passes_over_the_gating_lines():
+    assert flow_report.corner_slack(text("corner_slack.rpt"))["fast"] == pytest.approx((19.75, 0.1184))
+
+
 ACTIVITY = (CASES / "activity_power.rpt").read_text()
 AS_READ = (CASES / "activity_power_as_read.rpt").read_text()
 RUN = (CASES / "activity.log").read_text()
@@ -98,6 +141,25 @@ RUN = (CASES / "activity.log").read_text()
 
 def annotation(vcd, unannotated, report=ACTIVITY):
     return report.replace("vcd          1029\nunannotated     0", f"vcd          {vcd}\nunannotated     {unannotated}")
+
+
+def test_clock_input_takes_the_larger_total():
+    assert flow_report.clock_input(ACTIVITY) == pytest.approx(64.222e-15)
+    assert flow_report.clock_input(ACTIVITY.replace("0.053137-0.064222", "0.064222-0.053137")) == \
+        pytest.approx(64.222e-15)
+    assert flow_report.clock_input(ACTIVITY.replace("0.053137-0.064222", "0.032")) == pytest.approx(32e-15)
+
+
+@pytest.mark.parametrize("report", [
+    ACTIVITY.split("report_net clk")[0],                                  # no section
+    ACTIVITY.replace(" Total capacitance: 0.053137-0.064222\n", ""),      # no total
+    ACTIVITY.replace("0.053137-0.064222", "n/a"),
+    ACTIVITY.replace("0.053137-0.064222", "0.0-0.0"),
+    ACTIVITY.replace("0.053137-0.064222", "0.05-0.06-0.07"),
+])
+def test_clock_input_fails_on_garbage(report):
+    with pytest.raises(ReportError):
+        flow_report.clock_input(report)
 
 
 def test_annotated_share_of_the_pins():
@@ -133,7 +195,7 @@ def test_power_groups_at_typical():
     ACTIVITY.replace("3.745365e-06  43.2%", "7.490730e-06  43.2%"),                  # parts that don't add up
     ACTIVITY.replace("8.668559e-06 100.0%", "1.733712e-05 100.0%"),                  # groups that don't add up
     ACTIVITY.replace("Clock ", "Clock  1.0e-06"),                                       # a fifth number
-    ACTIVITY + "Clock 1 1 1 3 1.0%\n",                                                # repeated group
+    ACTIVITY.replace("report_net clk", "Clock 1 1 1 3 1.0%\nreport_net clk", 1),       # repeated group
 ])
 def test_power_groups_fail_on_garbage(report):
     with pytest.raises(ReportError):
@@ -230,16 +292,19 @@ def test_figures_sum_violations_and_take_the_worst_corner(tmp_path):
     assert (found["violations"], found["setup_slack_ns"], found["hold_slack_ns"]) == (9, 18.998, 0.118)
     assert (found["ctrl_power_uw"], found["ctrl_power_annotated_pct"], share) == (8.67, 100.0, 100.0)
     assert (found["ctrl_power_default_slow_uw"], found["ctrl_power_default_fast_uw"]) == (8.61, 12.8)
+    assert (found["gating_setup_slack_ns"], found["gating_hold_slack_ns"], found["gating_enables"]) == \
+        (206.566, 208.576, 8)
+    assert (found["ctrl_clk_input_ff"], found["ctrl_clk_input_uw"]) == (64.2, 0.222)
 
 
 def test_figures_take_the_worst_corner_in_either_order(tmp_path):
-    swapped = "corner slow setup 19.7500 hold 0.1184\ncorner fast setup 18.9982 hold 0.4210\n"
+    swapped = "corner slow setup 19.7500 hold 0.1184\ncorner fast setup 18.9982 hold 0.4210\n" + GATING
     found = figures_of(flow_report.figures(*flow_tree(tmp_path, swapped))[0])
     assert (found["setup_slack_ns"], found["hold_slack_ns"]) == (18.998, 0.118)
 
 
 def test_figures_keep_the_sign_of_a_negative_slack(tmp_path):
-    negative = "corner slow setup -0.2500 hold 0.1184\ncorner fast setup 18.9982 hold -0.0300\n"
+    negative = "corner slow setup -0.2500 hold 0.1184\ncorner fast setup 18.9982 hold -0.0300\n" + GATING
     found = figures_of(flow_report.figures(*flow_tree(tmp_path, negative))[0])
     assert (found["setup_slack_ns"], found["hold_slack_ns"]) == (-0.25, -0.03)
 

@@ -42,13 +42,18 @@ def test_the_controller_as_written_has_no_unknown_output(tmp_path):
 
 
 def test_dout_left_out_of_reset_counts_its_ten_bits_in_each_of_four_cases(tmp_path):
-    result = run_bench(tmp_path, without_line(RTL.read_text(), "      dout_q   <= 10'd0;\n"))
+    text = RTL.read_text()
+    for half in ("4:0", "9:5"):
+        reset = f"if (!arst_n) dout_q[{half}] <= 5'd0;"
+        assert text.count(reset) == 1
+        text = text.replace(reset, f"if (!arst_n) dout_q[{half}] <= dout_q[{half}];")
+    result = run_bench(tmp_path, text)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout) == 40
 
 
 def test_tout_left_out_of_reset_counts_one_bit_in_each_case(tmp_path):
-    result = run_bench(tmp_path, without_line(RTL.read_text(), "      tout_q   <= 1'b0;\n"))
+    result = run_bench(tmp_path, without_line(RTL.read_text(), "      tout_q <= 1'b0;\n"))
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout) == 4
 

@@ -707,3 +707,52 @@ load of about 20 on 8 cores they took only what every other bench left, while th
 slowest part.
 *Fix:* the five parts run at full priority (model/convert.py); only the model's block decks beside them are
 niced.
+
+## Controller power: every flop clocked in every period
+
+*Failed:* the controller drew 8.67 uW at typical (flow bench, restricted Liberty reading, 200 gate-level
+conversions): 3.39 uW in the clock tree and 3.72 uW in the flops, against a budget of 3.0 uW (architecture,
+Budgets). 52 flops took every edge of a 2.4 MHz clock while their outputs changed about 0.1 times a period; the flow
+added one clock inverter a flop and twelve clock buffers.
+*Cause:* one clock for everything. A flop's clock pin takes about 32 fJ an edge whether its output moves or not,
+and the register held its information twice (a SAR register beside the DAC-control flops, a phase counter beside
+rst, smp and ckc_en).
+*Fix:* rtl/sar_ctrl.sv, each register group behind its own clock gate (the kit's sg13g2_lgcp_1 on clk) and one
+inverter: the frame (rst, smp, ckc_en, eoc, the mode) at three edges of twelve, the synchronisers at two, the
+capacitors in three groups of three bits at four, the result at one, the test-mode counter only in test mode. The
+decisions d9..d1 are dn[8:0], and the period of a normal conversion is read from smp, ckc_en and the capacitors
+already set, so the SAR register and the phase counter are gone: 42 flops. First cut (a gate and an inverter a
+capacitor, nine in all, and the flow as it stood): 4.56 uW, 3.23 uW of it in the clock. A disabled clock gate
+costs 38 nW of internal power at its clock pin, about what a flop clocked every period costs, so the capacitors
+went into three groups (six flops a gate, four edges a conversion) and the synchronisers into their own group.
+The outputs of one run of the sequence were compared, every output at every clock and input change, with those of
+the controller before the change (commit 3192a96) in an Icarus bench outside the project over 400,000 random
+changes of cmp, test and rst_n, away from the clock edges, at three seeds: no difference.
+
+## Controller power: the flow's clock tree and its cloned inverters
+
+*Failed:* with the gated RTL the routed netlist held 18 inverters for the nine capacitor groups, 10 for dout, 9
+for the frame and 5 for the test group, and 46 clock buffers: a tree of three on clk and one of three on each
+gated net of two to ten flops.
+*Cause:* the flow runs repair_clock_inverters before CTS, which clones a clock inverter next to every flop that it
+drives, and TritonCTS builds an H-tree with a root and two leaf buffers on any clock net of more than one sink,
+with delay buffers to balance the gated branches; the port buffers and a core at 40 % utilisation lengthened every
+clock net (132 um a sink on average).
+*Fix:* flow/config.mk and flow/pre_cts.tcl: the branch inverters are dont_touch before CTS (no clones), CTS is
+pointed at ckc, which has no sink, so it builds no tree (clk drives the eight clock gates, each inverter at most
+eight flops, within the Liberty's fanout limit; dout's ten flops have two inverters), the inputs are buffered
+(the comparator drives one cell input) and the outputs are not, and the core is at 65 % utilisation. Trials on the
+same RTL: no clone and a tree of buf_1 2.90 uW; CTS on clk alone 2.63 uW; no tree 1.97 uW. The flow bench now
+reads 1.92 uW, 0.65 uW of it in the clock (the gates and their inverters), with 0 violations and the clock-gating
+checks met at slow and fast. Without buffers the clock input's net, 68 fF of pins and wiring, is charged by the
+clock's driver: 0.24 uW at 1.2 V and 2.4 MHz, printed as ctrl_clk_input_uw beside the controller's figure. With
+another seed and 300 conversions the reading was 1.96 uW.
+
+## Controller: rst from an inverter behind a flop
+
+*Failed:* in the routed netlist the output rst came from an inverter: synthesis stored !rst in a flop that resets
+to 0, since the kit's reset flops clear Q.
+*Cause:* rst must be 1 under reset; the flow's synthesis maps a flop that resets to 1 onto a clearing flop and an
+inverter.
+*Fix:* rst is the Q_N of an explicit sg13g2_dfrbp_1 whose reset clears Q. Every output of the routed netlist is
+now driven by a flop (ckc by its clock gate); the check was a script over 6_final.v outside the project.

@@ -11,9 +11,9 @@ count. The model of the corner (model.blocks, no noise, no mismatch) converts th
 printed at their sampling instants:
     code_diff_lsb = max over the DC inputs of |code_model - code_transistors|
 
-A sixth part, the restart part, runs beside them: two DC inputs back to back, then CLK held low in the R that
-follows for STOP_PERIODS periods (100 us), then one more DC input, the first conversion after the restart. It is
-judged against the endpoint-fit line of the twelve DC codes and takes no part in the figures above:
+A sixth part, the restart part, runs beside them: one DC input, then CLK held low in the R that follows for
+STOP_PERIODS periods (100 us), then another DC input, the first conversion after the restart. It is judged
+against the endpoint-fit line of the twelve DC codes and takes no part in the figures above:
     restart_err_lsb = |code_after + 0.5 - line(vin_after)|
 and the analog core's supplies in the stop, each a mean over the window that leaves out its first STANDBY_SETTLE
 periods (VCM as mean |I|, as the power figures count it):
@@ -54,8 +54,9 @@ STAIRCASE = re.compile(r"(?ims)^(vdc([pn])\s+\S+\s+\S+\s+)pwl\(.*?\)[ \t]*$")
 # at every corner (the model of the last sign-off run), so that the code after the restart has one right answer.
 # The input before the stop is near the lower end and the one after it in the upper half, 1.48 V apart: whatever the
 # long R leaves of the previous sample or DAC state then shows as a large error.
-RESTART_DC = (0.2164, -0.918, 0.5624)
-RESTART_BEFORE = 2                  # conversions before the stop
+# One conversion before the stop keeps the part to about two thirds of a four-conversion part's processor time.
+RESTART_DC = (-0.918, 0.5624)
+RESTART_BEFORE = 1                  # conversions before the stop
 STOP_PERIODS = 240                  # 100 us at 2.4 MHz, a whole number of periods
 # The window leaves out the stop's first 40 us. After the last edge the comparator's tail node and the arbiter's
 # stacked nodes, each between devices that are off, settle by leakage alone, over about 10 us at tt and longer

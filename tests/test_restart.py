@@ -35,28 +35,28 @@ def deck():
     return convert.restart_deck("/h/header.spice", NETLIST)
 
 
-def test_the_clock_stops_low_at_the_end_of_conversion_1_for_240_periods(deck):
+def test_the_clock_stops_low_at_the_end_of_conversion_0_for_240_periods(deck):
     points = source(deck, "vclk")
     times = np.array([t for t, _ in points])
     assert np.all(np.diff(times) > 0)
     rising = [t for (t, v), (_, w) in zip(points, points[1:]) if v == "0" and w == "{vdd}"]
-    assert rising[:27] == pytest.approx([(n + 0.5) * TCLK for n in range(27)])
-    assert rising[27:] == pytest.approx([(n + 0.5) * TCLK + 100e-6 for n in range(27, 40)])
-    stop = [(t, v) for t, v in points if 27 * TCLK < t < 27.5 * TCLK + 100e-6]
-    assert stop == [(pytest.approx(27 * TCLK + 5e-9), "0")]
+    assert rising[:15] == pytest.approx([(n + 0.5) * TCLK for n in range(15)])
+    assert rising[15:] == pytest.approx([(n + 0.5) * TCLK + 100e-6 for n in range(15, 28)])
+    stop = [(t, v) for t, v in points if 15 * TCLK < t < 15.5 * TCLK + 100e-6]
+    assert stop == [(pytest.approx(15 * TCLK + 5e-9), "0")]
     assert re.search(r"(?m)^vclk clk_src 0 pwl\(", deck) and not re.search(r"(?m)^vclk .*pulse", deck)
 
 
 def test_the_step_control_edges_follow_every_clock_rise_and_none_fall_in_the_stop(deck):
     points = source(deck, "vstep")
     assert not re.search(r"(?m)^\+? ?.*\) r=0", deck)
-    rises = [(n + 0.5) * TCLK for n in range(27)] + [(n + 0.5) * TCLK + 100e-6 for n in range(27, 40)]
+    rises = [(n + 0.5) * TCLK for n in range(15)] + [(n + 0.5) * TCLK + 100e-6 for n in range(15, 28)]
     expected = [(0.0, "0")]
     for t in rises:
         expected += [(t, "0")] + [(t + k * 1e-9, str(k % 2)) for k in range(1, 41)]
     assert [v for _, v in points] == [v for _, v in expected]
     assert [t for t, _ in points] == pytest.approx([t for t, _ in expected], abs=1e-15)
-    assert not [t for t, _ in points if 27 * TCLK < t < 27.5 * TCLK + 100e-6]
+    assert not [t for t, _ in points if 15 * TCLK < t < 15.5 * TCLK + 100e-6]
 
 
 def test_the_inputs_and_the_end_move_with_the_stop(deck):
@@ -65,20 +65,20 @@ def test_the_inputs_and_the_end_move_with_the_stop(deck):
     assert re.search(r"(?m)^\.tran 5n \{ts0 \+ \(nconv-1\)\*tconv \+ 11\*tclk \+ tstop\} 0 50n$", deck)
     p = source(deck, "vdcp")
     n = source(deck, "vdcn")
-    assert [float(v) for _, v in p] == [0.1082, 0.1082, -0.459, -0.459, 0.2812, 0.2812, 0]
-    assert [float(v) for _, v in n] == [-0.1082, -0.1082, 0.459, 0.459, -0.2812, -0.2812, 0]
-    # each step 6 periods after a sampling instant: 5, 17, then 29 + 240 periods
-    assert [t / TCLK for t, _ in p[1::2]] == pytest.approx([11, 23, 35 + 240])
+    assert [float(v) for _, v in p] == [-0.459, -0.459, 0.2812, 0.2812, 0]
+    assert [float(v) for _, v in n] == [0.459, 0.459, -0.2812, -0.2812, 0]
+    # each step 6 periods after a sampling instant: 5, then 17 + 240 periods
+    assert [t / TCLK for t, _ in p[1::2]] == pytest.approx([11, 23 + 240])
     assert [t for t, _ in n] == pytest.approx([t for t, _ in p])
 
 
 def test_the_standby_window_leaves_out_the_first_96_periods_and_ends_before_the_next_rise(deck):
     csparams = dict(re.findall(r"(?m)^\.csparam (standby_\w+) = (\{.*?\})$", deck))
-    assert seconds(csparams["standby_from"]) == pytest.approx(123 * TCLK)
-    assert seconds(csparams["standby_to"]) == pytest.approx(27 * TCLK + 100e-6)
-    assert seconds(csparams["standby_mid"]) == pytest.approx((123 + 267) / 2 * TCLK)
+    assert seconds(csparams["standby_from"]) == pytest.approx(111 * TCLK)
+    assert seconds(csparams["standby_to"]) == pytest.approx(15 * TCLK + 100e-6)
+    assert seconds(csparams["standby_mid"]) == pytest.approx((111 + 255) / 2 * TCLK)
     control = deck.split(".control", 1)[1]
-    assert "meas tran standby_start when v(eoc)=$&half rise=2" in control
+    assert "meas tran standby_start when v(eoc)=$&half rise=1" in control
     for name, signal in (("standby_idda", "i(vdda)"), ("standby_iref", "i(vvref)"), ("standby_icm", "icm_abs")):
         assert f"meas tran {name} avg {signal} from=$&standby_from to=$&standby_to" in control
     assert control.index("let icm_abs") < control.index("standby_icm")
@@ -91,8 +91,8 @@ def test_the_other_parts_keep_their_deck():
     assert re.search(r"(?m)^\+ \{tclk\} 0\) r=0$", deck)
 
 
-@pytest.mark.parametrize("before, settle, complaint", [(0, 48, "stop after 0"), (3, 48, "stop after 3"),
-                                                       (2, 240, "no window"), (2, 0, "no window")])
+@pytest.mark.parametrize("before, settle, complaint", [(0, 48, "stop after 0"), (2, 48, "stop after 2"),
+                                                       (1, 240, "no window"), (1, 0, "no window")])
 def test_restart_deck_refuses_a_stop_it_cannot_place(before, settle, complaint):
     with pytest.raises(BenchError, match=complaint):
         convert.restart_deck("h", NETLIST, before=before, settle_periods=settle)
@@ -115,6 +115,7 @@ def test_restart_deck_needs_the_sources_it_moves(monkeypatch, old, new, complain
 def test_the_figures_of_a_known_log():
     restart = convert.read_restart(LOG)
     assert (restart.vin_before, restart.code_before, restart.vin, restart.code) == (-0.918, 24, 0.5624, 810)
+    assert restart.window_s == pytest.approx((111 * TCLK, 255 * TCLK + 31e-9))
     assert restart.current_na == pytest.approx({"vdda": 2.0, "vref": 0.5, "vcm": 0.25})
     assert restart.power_uw == pytest.approx((1.2 * 2.0 + 1.0 * 0.5 + 0.5 * 0.25) * 1e-3)
     assert restart.halves_na["vdda"] == pytest.approx((2.1, 1.9))
@@ -136,17 +137,17 @@ def test_a_supply_that_takes_current_counts_negative():
 
 
 @pytest.mark.parametrize("old, new, complaint", [
-    ("from=  5.125000e-05 to=  1.112810e-04\nstandby_iref", "from=  3.125000e-05 to=  1.112810e-04\nstandby_iref",
+    ("from=  4.625000e-05 to=  1.062810e-04\nstandby_iref", "from=  3.125000e-05 to=  1.062810e-04\nstandby_iref",
      "standby_idda from"),
-    ("standby_icm         =  2.500000e-10 from=  5.125000e-05 to=  1.112810e-04",
-     "standby_icm         =  2.500000e-10 from=  5.125000e-05 to=  1.125000e-04", "standby_icm from"),
-    ("standby_idda_late   =  -1.900000e-09 from=  8.125000e-05",
-     "standby_idda_late   =  -1.900000e-09 from=  5.125000e-05", "standby_idda_late from"),
-    ("standby_icm_early   =  2.400000e-10 from=  5.125000e-05 to=  8.128100e-05",
-     "standby_icm_early   =  2.400000e-10 from=  5.125000e-05 to=  1.112810e-04", "standby_icm_early from"),
-    ("standby_start       =  1.125800e-05", "standby_start       =  6.125800e-06", "did not start"),
-    ("tsmp_2 = 1.120953e-04", "tsmp_2 = 1.209533e-05", "periods after"),
-    ("dc_vin_2 = 0.5624", "dc_vin_2 = 0.2812", "not its inputs"),
+    ("standby_icm         =  2.500000e-10 from=  4.625000e-05 to=  1.062810e-04",
+     "standby_icm         =  2.500000e-10 from=  4.625000e-05 to=  1.075000e-04", "standby_icm from"),
+    ("standby_idda_late   =  -1.900000e-09 from=  7.625000e-05",
+     "standby_idda_late   =  -1.900000e-09 from=  4.625000e-05", "standby_idda_late from"),
+    ("standby_icm_early   =  2.400000e-10 from=  4.625000e-05 to=  7.628100e-05",
+     "standby_icm_early   =  2.400000e-10 from=  4.625000e-05 to=  1.062810e-04", "standby_icm_early from"),
+    ("standby_start       =  6.258000e-06", "standby_start       =  1.125800e-05", "did not start"),
+    ("tsmp_1 = 1.070953e-04", "tsmp_1 = 7.095333e-06", "periods after"),
+    ("dc_vin_1 = 0.5624", "dc_vin_1 = 0.2812", "not its inputs"),
 ])
 def test_a_wrong_window_stop_or_input_fails(old, new, complaint):
     assert old in LOG
@@ -155,14 +156,14 @@ def test_a_wrong_window_stop_or_input_fails(old, new, complaint):
 
 
 @pytest.mark.parametrize("old, new, error, complaint", [
-    ("standby_iref        =  -5.000000e-10 from=  5.125000e-05 to=  1.112810e-04\n", "", BenchError, "standby_iref"),
-    ("standby_icm_late    =  2.600000e-10 from=  8.125000e-05 to=  1.112810e-04\n", "", BenchError, "standby_icm_late"),
+    ("standby_iref        =  -5.000000e-10 from=  4.625000e-05 to=  1.062810e-04\n", "", BenchError, "standby_iref"),
+    ("standby_icm_late    =  2.600000e-10 from=  7.625000e-05 to=  1.062810e-04\n", "", BenchError, "standby_icm_late"),
     ("standby_iref        =  -5.000000e-10", "standby_iref        =  -5.0.0e-10", BenchError, "-5.0.0e-10"),
     ("standby_vcm_v = 0.5\n", "", BenchError, "standby_vcm_v"),
     ("standby_vref_v = 1\n", "standby_vref_v = one\n", BenchError, "standby_vref_v"),
     ("tclk_s = 4.166666667e-07\n", "", BenchError, "tclk_s"),
-    ("code_2 = 810\n", "", AnalysisError, "code_2"),
-    ("n_dc = 3", "n_dc = 2", BenchError, "printed 2 DC inputs"),
+    ("code_1 = 810\n", "", AnalysisError, "code_1"),
+    ("n_dc = 2", "n_dc = 1", BenchError, "printed 1 DC inputs"),
     ("standby_icm         =  2.5", "standby_icm         =  -2.5", BenchError, "VCM below zero"),
     ("standby_icm_early   =  2.4", "standby_icm_early   =  -2.4", BenchError, "VCM below zero"),
 ])
@@ -174,7 +175,7 @@ def test_a_missing_or_garbled_line_fails(old, new, error, complaint):
 
 def test_an_error_line_of_the_deck_fails():
     with pytest.raises(AnalysisError, match="ends 9"):
-        convert.read_restart(LOG + "error: conversion 2 ends 9 periods after its sampling instant, not 10\n")
+        convert.read_restart(LOG + "error: conversion 1 ends 9 periods after its sampling instant, not 10\n")
 
 
 @pytest.mark.parametrize("vin, code, expected", [(0.25, 640, 1.0), (0.25, 638, 1.0), (0.25, 639, 0.0), (0.25, 641, 2.0),

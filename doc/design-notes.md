@@ -756,3 +756,44 @@ to 0, since the kit's reset flops clear Q.
 inverter.
 *Fix:* rst is the Q_N of an explicit sg13g2_dfrbp_1 whose reset clears Q. Every output of the routed netlist is
 now driven by a flop (ckc by its clock gate); the check was a script over 6_final.v outside the project.
+
+## convert: the standby window held the comparator's settling
+
+*Failed:* the first cut of the restart part averaged the supplies from 20 us into the 100 us stop. In a scratch
+run of the part's deck alone at tt with its supply currents written out (schematic switches and DAC, extracted
+comparator), VCM's mean |I| was 0.057 nA 1 to 2 us into the stop, 0.082 nA over 20 to 40 us and 0.084 nA over
+each 20 us from 40 to 100 us; VDDA's current 2.961, 2.963 and 2.966 nA.
+*Cause:* after the last edge the comparator's tail node (x1.s: 0.612 V 5 us into the stop, 0.561 V at 20 us,
+0.554 V at 60 us) and the arbiter's stacked nodes, each between devices that are off, settle by leakage alone,
+and the current that the top plates draw from VCM through the reset switches follows the tail node.
+*Fix:* the window leaves out the stop's first 40 us and ends at its end, and the bench prints VDDA's and VCM's
+current over each half of the window beside the figures. At tt (`signoff sim signoff/sar_adc.toml convert
+--corner tt`) the halves read 2.96577 and 2.9659 nA, and 0.083869 and 0.083917 nA.
+
+## convert: the standby current at ss_cold depends on the conversions before the stop
+
+*Failed:* at ss_cold the restart part with two conversions before the stop (+0.2164 V, then -0.918 V) gave
+VDDA 0.509 nA and VCM 0.452 nA, and with one (-0.918 V) 0.226 and 0.099 nA (`signoff sim
+signoff/sar_adc.toml convert --corner ss_cold`, code 26 before the stop in both, the halves of the window within
+0.1 %). At tt and ff_hot the two histories give the same figures to four digits (2.966 and 0.0839 nA at tt,
+111.78 and 2.918 nA at ff_hot, the second from a scratch run of the part's deck alone).
+*Cause:* at 0 C the arbiter's stacked nodes and the VCDC's tail keep what the earlier evaluations left for far
+longer than the stop: 70 us into it the arbiter's x2.md1 sat at 1.084 V after one conversion and 0.969 V after
+two, and the top plates 2.6 uV above VCM and 11.6 uV below it (scratch runs of both decks at ss_cold with every
+node saved). The reset switches carry the difference as VCM's current.
+*Fix:* none in the circuit, since the currents are below 1 nA either way. The rows standby_current and
+standby_power report tt and ff_hot, where the figure does not depend on the history; the bench's ss_cold
+figure is the state after its one conversion, not a settled leakage.
+
+## convert: the restart part's processor time
+
+*Failed:* the first restart part (two conversions before the stop) took 138 s of processor time at ss_cold
+against 157 s for a part of four conversions (each deck alone in ngspice), and the bench's wall time at
+ss_cold rose from 169 s without it to 194 s with it (`signoff sim signoff/sar_adc.toml convert --corner
+ss_cold`, on 8 cores shared with other work).
+*Cause:* its 40 clocked periods cost nearly as much as a part's 52, while the 240 quiet periods of the stop
+cost little, and the bench already runs nine decks (five parts and four block decks) on eight cores, so a deck
+added slows the others for as long as it runs.
+*Fix:* one conversion before the stop, 28 clocked periods. Run back to back with the bench without the part, the
+bench took 191 s at ss_cold against 188 s, the restart part ending 108 s after the start and the five parts
+172 to 189 s after it.

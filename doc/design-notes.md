@@ -746,7 +746,11 @@ same RTL: no clone and a tree of buf_1 2.90 uW; CTS on clk alone 2.63 uW; no tre
 reads 1.92 uW, 0.65 uW of it in the clock (the gates and their inverters), with 0 violations and the clock-gating
 checks met at slow and fast. Without buffers the clock input's net, 68 fF of pins and wiring, is charged by the
 clock's driver: 0.24 uW at 1.2 V and 2.4 MHz, printed as ctrl_clk_input_uw beside the controller's figure. With
-another seed and 300 conversions the reading was 1.96 uW.
+another seed and 300 conversions the reading was 1.96 uW. `make ctrl_energy` on the gated controller (three
+conversions on the kit's extracted cells with the SPEF's wiring, tt): 9.417 pJ a conversion, 1.883 uW, against
+which OpenSTA's restricted reading of the same stimulus is 3.4 % high and the Liberty as read 40.6 % high. Its
+gate-level bench had lacked the include path of the controller benches' shared file since that file was made, and
+now has it.
 
 ## Controller: rst from an inverter behind a flop
 

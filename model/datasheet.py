@@ -406,24 +406,41 @@ def read_linearity(path):
     return code, dnl, inl
 
 
-def read_ctrl_power(run):
-    """ctrl_power_uw as the flow bench printed it in one of its logs."""
+def read_flow(run):
+    """Every 'name = number' figure that the flow bench printed, and its run folder's name; ctrl_power_uw must be
+    among them."""
     folders = run_folders(run, "flow")
     if not folders:
         raise MissingInput("the run holds no folder of bench flow, so the controller's power is absent")
     for folder in folders:
         for log in sorted(folder.glob("*.log")):
-            for line in read_text(log).splitlines():
-                match = re.match(r"^\s*ctrl_power_uw\s*=\s*(\S+)\s*$", line)
-                if match:
-                    try:
-                        value = float(match[1])
-                    except ValueError:
-                        raise DatasheetError(f"{log}: ctrl_power_uw is no number: {match[1]!r}") from None
-                    if not math.isfinite(value) or value < 0:
-                        raise DatasheetError(f"{log}: ctrl_power_uw is {value}")
-                    return value, folder.name
+            lines = read_text(log).splitlines()
+            if not any(re.match(r"^\s*ctrl_power_uw\s*=", line) for line in lines):
+                continue
+            found = {}
+            for line in lines:
+                match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+                if not match:
+                    continue
+                try:
+                    value = float(match[2])
+                except ValueError:
+                    raise DatasheetError(f"{log}: {match[1]} is no number: {match[2]!r}") from None
+                if not math.isfinite(value):
+                    raise DatasheetError(f"{log}: {match[1]} is {value}")
+                found[match[1]] = value
+            if "ctrl_power_uw" not in found:
+                raise DatasheetError(f"{log}: ctrl_power_uw is no number")
+            if found["ctrl_power_uw"] < 0:
+                raise DatasheetError(f"{log}: ctrl_power_uw is {found['ctrl_power_uw']}")
+            return found, folder.name
     raise MissingInput("the flow bench's logs print no ctrl_power_uw")
+
+
+def read_ctrl_power(run):
+    """ctrl_power_uw as the flow bench printed it in one of its logs."""
+    found, where = read_flow(run)
+    return found["ctrl_power_uw"], where
 
 
 # plots
@@ -766,6 +783,19 @@ def transitions_section(writer, transitions_run, corners):
 TRANSITION_AGREE_LSB = 0.1
 
 
+# The controller before its clock gating: the flow bench of the clean-clone CI run on commit f3f24b3 (rtl/sar_ctrl.sv
+# as at commit 3192a96, 52 flops on one clock), read as the flow bench reads it now.
+CTRL_BEFORE = {"ctrl_power_clock_uw": 3.393, "ctrl_power_sequential_uw": 3.719,
+               "ctrl_power_combinational_uw": 1.495, "ctrl_power_leakage_uw": 0.061, "ctrl_power_uw": 8.67}
+CTRL_BEFORE_RUN = "the flow bench of CI on commit f3f24b3, before the clock gating"
+CTRL_SPLIT = (("ctrl_power_clock_uw", "Clock (clock gates, their inverters, any clock buffer)"),
+              ("ctrl_power_sequential_uw", "Sequential (flops)"),
+              ("ctrl_power_combinational_uw", "Combinational"),
+              ("ctrl_power_leakage_uw", "Leakage"),
+              ("ctrl_power_uw", "Total"))
+CTRL_ROW_UW = 3.0
+
+
 def power_section(writer, converts, run, corner):
     add = writer.add
     add("## Power", "")
@@ -782,11 +812,15 @@ def power_section(writer, converts, run, corner):
             f"| {fmt(p['power_uw'])} |")
     add("")
     try:
-        ctrl, where = read_ctrl_power(run)
+        flow, where = read_flow(run)
     except MissingInput as error:
         writer.absent("the controller's power (ctrl_power_uw of the flow bench)", error,
                       "The IP's total is not given.")
         return
+    missing = [name for name, _ in CTRL_SPLIT + (("ctrl_clk_input_uw", ""),) if name not in flow]
+    if missing:
+        raise DatasheetError(f"the flow bench's log ({where}) gives no {', '.join(missing)}")
+    ctrl, clock_input = flow["ctrl_power_uw"], flow["ctrl_clk_input_uw"]
     p = converts[corner].power_uw
     total = p["power_uw"] + ctrl
     add(f"The IP at {corner}, 200 kS/s:", "")
@@ -796,14 +830,125 @@ def power_section(writer, converts, run, corner):
         "transistors |",
         f"| Controller | {fmt(ctrl)} | typical Liberty (1.2 V, 25 C) | flow bench ({where}): the routed netlist "
         "with its parasitics, activity from a gate-level simulation |",
-        f"| IP total | {fmt(total)} | | the lines above |", "")
+        f"| IP total | {fmt(total)} | | the lines above |",
+        f"| Clock input, drawn from the clock's driver | {fmt(clock_input)} | typical Liberty | flow bench: "
+        "C V^2 f of the clock net's pins and wiring at 1.2 V, 2.4 MHz |",
+        f"| IP total with its clock input | {fmt(total + clock_input)} | | |", "")
     add(f"The specification opens with a draw of at most {IP_POWER_UW:g} uW from the 1.2 V supply; the IP's total "
-        + ("is within it." if total <= IP_POWER_UW else f"exceeds it by {fmt(total - IP_POWER_UW)} uW, and "
-           "signoff/pending lists it.")
-        + " The controller's figure is OpenSTA's reading of the kit's typical Liberty, with each input pin's "
+        + ("is within it" if total <= IP_POWER_UW else f"exceeds it by {fmt(total - IP_POWER_UW)} uW")
+        + (", with its clock input too." if total + clock_input <= IP_POWER_UW else
+           f", and with its clock input it exceeds it by {fmt(total + clock_input - IP_POWER_UW)} uW.")
+        + ("" if total + clock_input <= IP_POWER_UW else " signoff/pending lists it.")
+        + f" The project row ctrl_power holds the controller to {CTRL_ROW_UW:g} uW (architecture, Budgets). The "
+        "controller's figure is OpenSTA's reading of the kit's typical Liberty, with each input pin's "
         "internal-power group that has no condition applied only in the states that its conditional groups leave; "
         "a transistor-level run of the routed netlist (`make ctrl_energy`, doc/design-notes.md) settled that reading.",
         "")
+    add("The controller's power by OpenSTA's groups (internal and switching power; leakage apart), now and before "
+        "its registers were clocked by group:", "")
+    add(f"| Group | Now (uW, {where}) | Before (uW, {CTRL_BEFORE_RUN}) |", "|---|---|---|")
+    for name, text in CTRL_SPLIT:
+        add(f"| {text} | {fmt(flow[name])} | {fmt(CTRL_BEFORE[name])} |")
+    add("")
+
+
+STANDBY_FIGURES = ("standby_vdda_na", "standby_vref_na", "standby_vcm_na", "standby_current_na", "standby_uw")
+CTRL_STANDBY = {"tt": "ctrl_standby_tt_nw", "ff_hot": "ctrl_standby_ff_hot_nw"}
+HOLD_PERIODS = 10           # B9..B0, over which the sample bench measures its droop
+T_CLK_US = 1 / 2.4
+
+
+def read_droop(run, corners):
+    """(corner, droop_lsb, droop_idle_lsb) of the sample bench at the corner of the largest idle droop, each the
+    worst over that corner's parts."""
+    found = {}
+    for corner in corners:
+        for folder in sorted((Path(run) / "spec" / "sample").glob(f"{corner}_part_*")):
+            values = read_values(read_text(folder / "run.log"))
+            for name in ("droop_lsb", "droop_idle_lsb"):
+                if name not in values or not math.isfinite(values[name]):
+                    raise DatasheetError(f"{folder / 'run.log'} gives no {name}")
+            droop, idle = found.get(corner, (0.0, 0.0))
+            found[corner] = (max(droop, abs(values["droop_lsb"])), max(idle, abs(values["droop_idle_lsb"])))
+    if not found:
+        raise MissingInput("the run holds no part of bench sample")
+    corner = max(found, key=lambda c: found[c][1])
+    return (corner, *found[corner])
+
+
+def standby_section(writer, run, corners, rows):
+    """The standby current at each corner, the first code after a restart, and how to use the standby."""
+    add = writer.add
+    add("## Standby", "")
+    names = [c.name for c in corners]
+    vdd = {c.name: c.vdd for c in corners}
+    try:
+        analog = {name: command_figures(Path(run) / "spec" / "convert" / name,
+                                        STANDBY_FIGURES + ("restart_err_lsb",))[0] for name in names}
+    except MissingInput as error:
+        writer.absent("the standby figures of the convert bench", error, "No standby current is given.")
+        return
+    try:
+        flow, where = read_flow(run)
+    except MissingInput as error:
+        writer.absent("the controller's standby leakage (flow bench)", error)
+        flow, where = {}, None
+    add("With CLK held low in R the IP draws leakage alone. The analog core's figures come from the restart part of "
+        "the convert bench: a transient of the whole converter (schematic switches and DAC, extracted comparator) "
+        "that holds CLK low for 100 us in R and averages each supply's current over the last 60 us of the stop "
+        "(VCM as its mean |I|). The controller's come from the flow bench: the routed netlist on the kit's cells "
+        "(transistors, schematic cells) with CLK stopped in R at the same corner, VDD's mean current; the kit has no "
+        "Liberty at ff_hot's 70 C.", "")
+    add("| Corner | VDDA (nA) | VREF (nA) | VCM (nA) | Analog core (nA) | Analog core (uW) | Controller (nA) "
+        "| IP (nA) | IP (uW) |", "|---|---|---|---|---|---|---|---|---|")
+    for name in names:
+        a = analog[name]
+        key = CTRL_STANDBY.get(name)
+        if key and key in flow:
+            ctrl_nw = flow[key]
+            ctrl_na = ctrl_nw / vdd[name]
+            ip = f"{fmt(a['standby_current_na'] + ctrl_na)} | {fmt(a['standby_uw'] + ctrl_nw / 1000)}"
+            ctrl = fmt(ctrl_na)
+        else:
+            ctrl, ip = "not measured", "- | -"
+        add(f"| {name} | {fmt(a['standby_vdda_na'])} | {fmt(a['standby_vref_na'])} | {fmt(a['standby_vcm_na'])} "
+            f"| {fmt(a['standby_current_na'])} | {fmt(a['standby_uw'])} | {ctrl} | {ip} |")
+    add("")
+    if "ctrl_standby_liberty_nw" in flow:
+        add(f"OpenSTA's reading of the controller's leakage in the same state at the typical Liberty (1.2 V, 25 C) is "
+            f"{fmt(flow['ctrl_standby_liberty_nw'])} nW ({where}). The rows standby_current, standby_power and the "
+            "controller's standby rows report tt and ff_hot; at ss_cold the analog core's leakage depends on what it "
+            "converted before the stop, since at 0 C its stacked nodes keep their charge far longer than 100 us "
+            "(doc/design-notes.md).", "")
+    restart = rows.get("restart_code")
+    add("The first conversion after the restart lies "
+        + ", ".join(f"{fmt(analog[n]['restart_err_lsb'])} LSB at {n}" for n in names)
+        + " from the endpoint-fit line of the DC codes"
+        + (f" (row restart_code, {restart.limit()} like row dc_codes)." if restart else
+           "; the configuration has no row restart_code to judge it."), "")
+    add("How to use it: hold CLK low from the falling edge that starts R, the edge at which EOC rises and DOUT takes "
+        "the last code, for as long as the pause lasts; rst_n stays high and TEST low. R then simply lasts until "
+        "CLK rises again: its next falling edge ends R, and S samples the input as in any conversion, so the first "
+        "code after the pause is valid. In R the top and bottom plates are held at VCM, so nothing waits on a held "
+        "charge. Do not stop CLK in S or in B9..B0: the sample then waits on the top plates, which leak.", "")
+    droop_row = rows.get("sample_droop")
+    try:
+        if droop_row is None or droop_row.max is None:
+            raise MissingInput("the configuration has no row sample_droop with a limit")
+        worst, droop, idle = read_droop(run, names)
+    except MissingInput as error:
+        writer.absent("the sample bench's droop", error, "No hold time is given.")
+        return
+    hold_us = HOLD_PERIODS * T_CLK_US
+    rate = idle / hold_us
+    add(f"How long a held sample may wait: the sample bench (row sample_droop, schematic switches and array) finds "
+        f"{fmt(droop)} LSB of droop over B9..B0 ({fmt(hold_us)} us) at {worst}, its worst corner, with the "
+        "comparator clocked, and "
+        f"{fmt(idle)} LSB with it idle, as when CLK stops low. Taken as leakage at a steady rate, {fmt(rate)} LSB/us, "
+        f"a clock stopped in a hold period for t adds about {fmt(rate)} t LSB; to stay within the row's "
+        f"{droop_row.max:g} LSB the stop should not exceed about {fmt(max(0.0, droop_row.max - droop) / rate)} us at "
+        f"{worst} near full scale. This "
+        "is an estimate from those two figures, not a simulation of a stopped clock in a hold period.", "")
 
 
 def read_ci_record(path):
@@ -995,6 +1140,7 @@ def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_mis
         writer.absent("the layout picture", f"{layout} is missing", "Run `make gds` to draw it.")
 
     power_section(writer, converts, run, names[0])
+    standby_section(writer, run, corners, {row.name: row for row in config.rows})
 
     add("## Run record", "")
     try:

@@ -45,7 +45,8 @@ def generate(root, **options):
 
 def test_config_reads_included_rows_in_order():
     config = datasheet.read_config("signoff/adc.toml", CASE)
-    assert [row.name for row in config.rows] == ["dc_codes", "power", "model_sndr", "comp_delay", "comp_delay_gain"]
+    assert [row.name for row in config.rows] == ["dc_codes", "power", "model_sndr", "comp_delay", "comp_delay_gain",
+                                                  "restart_code", "sample_droop"]
     assert [c.name for c in config.corners] == ["tt", "ss_cold"]
     assert config.rows[0].limit() == "at most 3 LSB"
     assert config.rows[2].limit() == "at least 56 dB"
@@ -232,7 +233,17 @@ def test_complete_run_writes_every_section(case, monkeypatch):
            "| extracted sar_comp; schematic sar_sw |" in text
     assert "| model_sndr | Model, every corner: SNDR estimate | at least 56 dB | 57.5 dB | 56.5 dB | met | model |" in text
     assert "| Controller | 0.25 | typical Liberty (1.2 V, 25 C) |" in text
-    assert "| IP total | 1.19 | |" in text and "the IP's total is within it." in text
+    assert "| IP total | 1.19 | |" in text and "the IP's total is within it, with its clock input too." in text
+    assert "| Clock input, drawn from the clock's driver | 0.2 |" in text
+    assert "| IP total with its clock input | 1.39 | |" in text
+    assert "| Clock (clock gates, their inverters, any clock buffer) | 0.1 | 3.393 |" in text
+    assert "| Total | 0.25 | 8.67 |" in text
+    assert "| tt | 3 | 0 | 0.1 | 3.1 | 0.0036 | 30 | 33.1 | 0.0396 |" in text
+    assert "| ss_cold | 0.2 | 0 | 0.1 | 0.3 | 0.0003 | not measured | - | - |" in text
+    assert "0.25 LSB at tt, 0.5 LSB at ss_cold from the endpoint-fit line" in text
+    assert "typical Liberty (1.2 V, 25 C) is 30 nW" in text
+    assert "0.08 LSB of droop over B9..B0 (4.167 us) at ss_cold" in text and "0.19 LSB with it idle" in text
+    assert "0.0456 LSB/us" in text and "should not exceed about 3.728 us at ss_cold" in text
     assert "is +-0.964 V at the worst corner, tt, where one code is 1.883 mV" in text
     assert "No DC code clips at any corner." in text
     assert "| tt | 64 of 64 | 0.81 | 1 | +3.71 |" in text and "| ss_cold | 60 of 64 | 0.62 | 0 | +3.25 |" in text
@@ -295,10 +306,51 @@ def test_command_exit_codes(case, monkeypatch):
 
 
 def test_an_ip_total_over_the_opening_limit_is_said_so(case, monkeypatch):
-    (case / "runs/sar_adc/spec/flow/tt/command.log").write_text("violations = 0\nctrl_power_uw = 8.67\n")
+    log = case / "runs/sar_adc/spec/flow/tt/command.log"
+    log.write_text(log.read_text().replace("ctrl_power_uw = 0.25", "ctrl_power_uw = 8.67"))
     generate(case)
     text = (case / "doc/datasheet.md").read_text()
     assert "| IP total | 9.61 | |" in text and "exceeds it by 5.61 uW" in text
+    assert "with its clock input it exceeds it by 5.81 uW" in text
+
+
+def test_an_ip_total_within_the_limit_alone_but_not_with_its_clock_input(case, monkeypatch):
+    log = case / "runs/sar_adc/spec/flow/tt/command.log"
+    log.write_text(log.read_text().replace("ctrl_power_uw = 0.25", "ctrl_power_uw = 2.9"))
+    generate(case)
+    text = (case / "doc/datasheet.md").read_text()
+    assert "| IP total | 3.84 | |" in text and "is within it, and with its clock input it exceeds it by 0.04 uW" in text
+
+
+def test_a_flow_log_without_the_power_split_or_with_a_garbled_figure_fails(case):
+    log = case / "runs/sar_adc/spec/flow/tt/command.log"
+    text = log.read_text()
+    log.write_text(text.replace("ctrl_power_leakage_uw = 0.02\n", ""))
+    with pytest.raises(DatasheetError, match="ctrl_power_leakage_uw"):
+        generate(case)
+    log.write_text(text.replace("ctrl_clk_input_uw = 0.2", "ctrl_clk_input_uw = lots"))
+    with pytest.raises(DatasheetError, match="no number"):
+        datasheet.read_flow(case / "runs/sar_adc")
+
+
+def test_droop_takes_the_corner_of_the_largest_idle_droop_in_either_order(case):
+    run = case / "runs/sar_adc"
+    assert datasheet.read_droop(run, ["tt", "ss_cold"]) == ("ss_cold", 0.08, 0.19)
+    assert datasheet.read_droop(run, ["ss_cold", "tt"]) == ("ss_cold", 0.08, 0.19)
+    (run / "spec/sample/tt_part_1/run.log").write_text("droop_lsb = 0.01\ndroop_idle_lsb = 0.3\n")
+    assert datasheet.read_droop(run, ["tt", "ss_cold"]) == ("tt", 0.01, 0.3)
+    (run / "spec/sample/ss_cold_part_2/run.log").write_text("droop_lsb = 0.01\n")
+    with pytest.raises(DatasheetError, match="droop_idle_lsb"):
+        datasheet.read_droop(run, ["tt", "ss_cold"])
+    with pytest.raises(MissingInput):
+        datasheet.read_droop(run, ["ff_hot"])
+
+
+def test_a_convert_log_without_its_standby_figures_fails(case):
+    log = case / "runs/sar_adc/spec/convert/ss_cold/command.log"
+    log.write_text(log.read_text().replace("standby_vcm_na = 0.1\n", ""))
+    with pytest.raises(DatasheetError, match="standby_vcm_na"):
+        generate(case)
 
 
 def test_a_transition_log_without_a_figure_fails_and_a_missing_one_is_missing(case):

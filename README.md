@@ -7,7 +7,8 @@ followed by an arbiter latch that holds its decision). A SystemVerilog controlle
 12-clock conversion (reset, sample, ten bit cycles at 2.4 MHz) and has a comparator test mode for the
 production tester. Supply 1.08 to 1.32 V, 0 to 70 C; VREF = 1.0 V and VCM = 0.5 V come from outside; the nominal
 full scale is 2.0 Vpp differential (1 LSB = 1.953 mV), and the usable range a few percent narrower (see Results);
-the analog and reference power limit is 4 uW.
+the IP draws at most 4 uW from its 1.2 V supply, analog, references and controller together (the datasheet's
+section Power), and with its clock held low between bursts of conversions only its leakage (section Standby).
 
 ```
             +---------------- sar_core (transistors, VDDA) -----------------+
@@ -17,7 +18,7 @@ VREF, VCM ->|                  +-- sar_comp: sar_vcdc -> sar_arbiter --> CMP |--
             +----^-----^-----------^------------^---------------------------+  |
                  RST   SMP         CKC          UP[8:0] DN[8:0]                |
             +----+-----+-----------+------------+----------- sar_ctrl (RTL) --+<-+
-CLK, RST_N, TEST --->  12-cycle sequencer, SAR register, test mode --> DOUT[9:0], EOC, TOUT
+CLK, RST_N, TEST --->  12-cycle sequencer, register groups on gated clocks, test mode --> DOUT[9:0], EOC, TOUT
 ```
 
 ## Results
@@ -110,7 +111,11 @@ the datasheet gives its last result.
 The bench `convert` (model/convert.py) runs the whole converter on transistors, sar_core with the controller's RTL
 through d_cosim, at each corner: benches/convert.sp holds twelve DC inputs and eight samples of a -1 dBFS sine at
 fs/8, and the bench runs it as five parts of four conversions at once, each from power-up with its share of the
-inputs, while the model's block decks of the same corner run beside them. It prints the locked figures (dc_err_lsb
+inputs, while the model's block decks of the same corner run beside them. A sixth part beside them, the restart
+part, converts one input, holds CLK low for 100 us in R and then converts another: it prints the first code after
+the restart against the endpoint-fit line (restart_err_lsb, project row restart_code) and the analog core's
+standby currents over the last 60 us of the stop (standby_*; rows standby_current and standby_power at tt and
+ff_hot). It prints the locked figures (dc_err_lsb
 against the endpoint-fit line, code_err_lsb with the sine samples behind one fitted aperture delay, gain_err_pct,
 offset_lsb, power_uw and its parts) and code_diff_lsb, the largest difference between the model's code and the
 transistors' for the DC inputs that the transistors sampled. The DC set ends near the usable range (+-0.9404 V) and
@@ -153,30 +158,44 @@ judged there; the project has no measurement of its own for them, since it write
 
 ## Controller
 
-flow/run_flow.sh (`make flow`, and the bench flow) takes rtl/sar_ctrl.sv through the kit's stock OpenROAD flow
-for ihp-sg13g2 under $FLOW_HOME, from synthesis (read_slang) to the routed layout and KLayout's minimal DRC deck,
-in build/flow/. flow/config.mk sets the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a hold
-margin of 0.1 ns, clock-tree clusters of at most 8 sinks, the routing tracks of flow/tracks.tcl, the layer
-adjustment of flow/fastroute.tcl and fillers without decap cells. flow/sar_ctrl.sdc sets CLK at 2.4 MHz and a 5%
-derate, early and late; CMP is valid 150 ns after CKC rises and is captured at CLK's falling edge, TEST and RST_N
-arrive within a quarter period of CLK's rising edge, and every output but CKC settles within 20 ns of CLK's
-falling edge. flow/corner_slack.tcl writes the worst setup and hold slack of each corner on the extracted
-routing, and model/flow_report.py reads the reports after routing.
+rtl/sar_ctrl.sv clocks only what changes. Each register group sits behind its own kit clock gate (sg13g2_lgcp_1 on
+CLK, whose enable is computed in the period) and one inverter, so that its rising-edge flops take CLK's falling
+edge: the frame (rst, smp, ckc_en, eoc and the mode) at three edges of twelve, the reset and test synchronisers at
+two, the DAC-control flops in three groups of three bits at four, the result once a conversion, and the test-mode
+frame counter only in test mode. The decisions d9..d1 are dn[8:0] and the period of a normal conversion is read
+from the flops themselves, so the controller has no SAR register and no phase counter; every output comes straight
+from a flop (rst from the Q_N of a kit flop) and changes only on CLK's falling edge. The RTL's comments give the
+reason for each group.
+
+flow/run_flow.sh (`make flow`, and the bench flow) takes the RTL through the kit's stock OpenROAD flow for
+ihp-sg13g2 under $FLOW_HOME, from synthesis (read_slang) to the routed layout and KLayout's minimal DRC deck, in
+build/flow/. flow/config.mk sets the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a hold margin
+of 0.1 ns, a core at 65 % utilisation so that the clock nets stay short, buffered inputs and unbuffered outputs,
+no clock tree (CLK drives the eight clock gates, each inverter at most eight flops; CTS is pointed at ckc, which has
+no sink, and flow/pre_cts.tcl keeps the branch inverters from being cloned next to every flop), the routing tracks
+of flow/tracks.tcl, the layer adjustment of flow/fastroute.tcl and fillers without decap cells. flow/sar_ctrl.sdc
+sets CLK at 2.4 MHz and a 5% derate, early and late; CMP is valid 150 ns after CKC rises and is captured at CLK's
+falling edge, TEST and RST_N arrive within a quarter period of CLK's rising edge, and every output but CKC settles
+within 20 ns of CLK's falling edge. flow/corner_slack.tcl writes the worst setup and hold slack of each corner on
+the extracted routing and the same for the clock-gating checks alone (the enable of every clock gate, each
+counted), and model/flow_report.py reads the reports after routing.
 
 The bench then simulates the routed netlist (6_final.v on the kit's sg13g2_stdcell Verilog models, in Icarus)
 through 200 conversions of inputs drawn from a fixed seed around a behavioural comparator and DAC
 (benches/ctrl_activity.sv), writes a VCD of every net, and reads that activity into OpenSTA's power analysis of the
 routed database with its SPEF at the kit's typical Liberty corner (1.2 V, 25 C), flow/activity_power.tcl. It prints
-ctrl_power_uw with its clock, sequential, combinational and leakage parts and the share of pins whose activity came
-from the VCD (ctrl_power_annotated_pct; under 90 % the bench fails). OpenSTA adds an input pin's internal-power group
-that has no condition to its conditional groups in every state, which counts the flops' clock energy twice; the
-bench reads a copy of the Liberty in which each such group applies only in the states that the conditional groups
-leave (model/liberty.py), and prints the reading of the Liberty as it stands beside it. `make ctrl_energy` (outside
-CI, about half an hour) settles that reading once: the routed netlist on the kit's cells extracted from their
-layouts, with the SPEF's wiring, over three conversions in ngspice at tt, against OpenSTA's reading of the same
-stimulus (doc/design-notes.md, Controller power). The datasheet gives the figures, the IP's total at tt and the
-routing's slack at slow and fast; the flow's own power figures with its default activity stay printed as reported
-figures.
+ctrl_power_uw (project row ctrl_power, at most 3.0 uW, the controller's budget in the architecture) with its clock,
+sequential, combinational and leakage parts, the share of pins whose activity came from the VCD
+(ctrl_power_annotated_pct; under 90 % the bench fails), and the clock input's capacitance and the power that it
+draws from the clock's driver (ctrl_clk_input_uw), which no cell of the IP pays. OpenSTA adds an input pin's
+internal-power group that has no condition to its conditional groups in every state, which counts the flops' clock
+energy twice; the bench reads a copy of the Liberty in which each such group applies only in the states that the
+conditional groups leave (model/liberty.py), and prints the reading of the Liberty as it stands beside it. `make
+ctrl_energy` (outside CI, about half an hour) settles that reading once: the routed netlist on the kit's cells
+extracted from their layouts, with the SPEF's wiring, over three conversions in ngspice at tt, against OpenSTA's
+reading of the same stimulus (doc/design-notes.md, Controller power). The datasheet gives the figures, the split
+before and after the clock gating, the IP's total at tt and the routing's slack at slow and fast; the flow's own
+power figures with its default activity stay printed as reported figures.
 
 ![sar_ctrl routed, the flow's own picture](doc/sar_ctrl_layout.png)
 
@@ -186,7 +205,7 @@ CI prints, at its end, its wall time and its processor time (user and system tim
 started and waited for) and writes both to build/ci_record; the datasheet's run record gives them for the run it
 was written from, with each bench's runs and wall times. CI aims at 30 minutes on 8 cores and 150 processor-minutes,
 so that a machine with two cores ends inside the 120 minutes that CI may run; signoff/pending lists what is missed.
-One ngspice thread serves each run. The whole-converter runs dominate: convert runs its five parts and its block
+One ngspice thread serves each run. The whole-converter runs dominate: convert runs its six parts and its block
 decks at once at each corner, and `make sweep`, `make transitions` and `make crossings` run outside CI.
 
 ## On a fresh machine

@@ -199,6 +199,16 @@ power figures with its default activity stay printed as reported figures.
 
 ![sar_ctrl routed, the flow's own picture](doc/sar_ctrl_layout.png)
 
+## Standby
+
+Between bursts of conversions the IP's user may hold CLK low from the falling edge that starts R (the edge at
+which EOC rises and DOUT takes the last code); R then lasts until CLK runs again, S samples as in any conversion,
+and the first code is valid. With the plates held at VCM in R nothing waits on a held charge; CLK should not stop
+in S or in B9..B0, where the sample leaks off the top plates. The convert bench's restart part measures the analog
+core's leakage and the first code after a 100 us stop at every corner, and the flow bench the controller's leakage
+in the same state; the datasheet's section Standby gives the currents at tt and ff_hot, the restart's code error
+and an estimate of how long a held sample may wait.
+
 ## Wall times
 
 CI prints, at its end, its wall time and its processor time (user and system time of every process that the check

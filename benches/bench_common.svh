@@ -2,9 +2,10 @@
 // analog core (the held input, the Vcm-based DAC and a comparator that evaluates on the rising edge of ckc and
 // holds its decision); the including module declares T_CLK, LSB, T_CMP, seed, clk, rst, smp, ckc, up, dn and cmp
 
+bit clock_stopped = 1'b0;   // holds clk low from its next edge on
 initial begin
   clk = 1'b1;
-  forever #(T_CLK / 2.0) clk = ~clk;
+  forever #(T_CLK / 2.0) clk = clock_stopped ? 1'b0 : ~clk;
 end
 
 function automatic int unsigned rnd();

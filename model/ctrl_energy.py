@@ -48,7 +48,8 @@ def gate_level(folder):
     """The routed netlist in Icarus over CONVERSIONS conversions: (VCD, stimulus file, figures of its log)."""
     kit = KIT / "verilog"
     image = folder / "ctrl_activity.vvp"
-    run(["iverilog", "-g2012", "-s", "ctrl_activity", "-o", str(image), str(ROOT / "benches/ctrl_activity.sv"),
+    run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-s", "ctrl_activity", "-o", str(image),
+         str(ROOT / "benches/ctrl_activity.sv"),
          str(RESULTS / "6_final.v"), str(kit / "sg13g2_stdcell.v"), str(kit / "sg13g2_udp.v")],
         folder / "ctrl_activity.compile.log", folder)
     vcd, stimulus = folder / "ctrl_activity.vcd", folder / "ctrl_activity.stimulus"

@@ -87,13 +87,13 @@ def waveforms(stimulus_text, vdd):
     return {name: " ".join(f"{t:.4f}n {v:g}" for t, v in pts) for name, pts in points.items()}
 
 
-def netlist(folder, cells_path):
+def netlist(folder, cells_path, config="flow/ctrl_energy.toml"):
     design = routed.read_verilog((RESULTS / "6_final.v").read_text())
     parasitics = routed.read_spef((RESULTS / "6_final.spef").read_text(), design)
     cells = Path(cells_path).read_text()
     missing = sorted({inst.cell for inst in design.instances} - set(parse(cells)))
     if missing:
-        raise BenchError(f"the routed netlist uses {', '.join(missing)}, which flow/ctrl_energy.toml does not list")
+        raise BenchError(f"the routed netlist uses {', '.join(missing)}, which {config} does not list")
     text, ports = routed.spice_subcircuit(design, parasitics, cells)
     (folder / "sar_ctrl_routed.spice").write_text(text)
     return design, ports, sum(parasitics.totals.values())

@@ -9,7 +9,7 @@ work=$root/build/flow
 export TMPDIR=/tmp
 export PROJECT_ROOT=$root
 
-for tool in yosys openroad klayout make iverilog vvp; do
+for tool in yosys openroad klayout make iverilog vvp ngspice signoff; do
     command -v "$tool" >/dev/null || { echo "flow: $tool is not installed" >&2; exit 1; }
 done
 [ -f "${FLOW_HOME:-}/Makefile" ] || { echo "flow: no ORFS Makefile under FLOW_HOME" >&2; exit 1; }
@@ -49,15 +49,35 @@ fi
 typical=$kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 python3 -m model.liberty "$typical" "$power/typical_defaults_restricted.lib"
 power_reading() {
-    if ! RESULTS=$results LIBERTY=$1 VCD=$power/ctrl_activity.vcd SCOPE=ctrl_activity/dut REPORT=$2 \
+    if ! env RESULTS="$results" LIBERTY="$1" VCD="$4" SCOPE=ctrl_activity/dut REPORT="$2" ${5:+CLOCK_STOPPED=1} \
             openroad -exit -no_init flow/activity_power.tcl > "$3" 2>&1; then
         tail -n 20 "$3" >&2
         echo "flow: OpenSTA's power analysis failed ($3)" >&2
         exit 1
     fi
 }
-power_reading "$power/typical_defaults_restricted.lib" "$reports/6_activity_power.rpt" "$logs/6_activity_power.log"
-power_reading "$typical" "$reports/6_activity_power_as_read.rpt" "$logs/6_activity_power_as_read.log"
+power_reading "$power/typical_defaults_restricted.lib" "$reports/6_activity_power.rpt" "$logs/6_activity_power.log" \
+    "$power/ctrl_activity.vcd"
+power_reading "$typical" "$reports/6_activity_power_as_read.rpt" "$logs/6_activity_power_as_read.log" \
+    "$power/ctrl_activity.vcd"
 echo "flow: wall time $(( $(date +%s) - start )) s"
 
-python3 -m model.flow_report "$reports" "$logs"
+# standby: the clock stopped low in R after a conversion (model/ctrl_standby.py runs the same state on transistors)
+if ! vvp -n "$power/ctrl_activity.vvp" +conversions=1 +standby_ns=10000 +vcd="$power/ctrl_standby.vcd" \
+        > "$logs/6_standby.log" 2>&1; then
+    tail -n 20 "$logs/6_standby.log" >&2
+    echo "flow: the gate-level run into the stopped state failed" >&2
+    exit 1
+fi
+power_reading "$power/typical_defaults_restricted.lib" "$reports/6_standby_power.rpt" "$logs/6_standby_power.log" \
+    "$power/ctrl_standby.vcd" stopped
+standby=$root/build/ctrl_standby
+standby_start=$(date +%s)
+if ! signoff sim -j 2 flow/ctrl_standby.toml ctrl_standby --out "$standby" > "$logs/6_standby_spice.log" 2>&1; then
+    tail -n 20 "$logs/6_standby_spice.log" >&2
+    echo "flow: the stopped state on transistors failed (${logs#"$root"/}/6_standby_spice.log)" >&2
+    exit 1
+fi
+echo "flow: stopped state on transistors, wall time $(( $(date +%s) - standby_start )) s"
+
+python3 -m model.flow_report "$reports" "$logs" "$standby"

@@ -1,10 +1,15 @@
 """Figures of the controller's OpenROAD run, read from its reports after routing.
 
-python3 -m model.flow_report REPORTS_DIR LOGS_DIR prints violations, setup_slack_ns, hold_slack_ns
-(worst of the slow and fast corners), the power at the typical Liberty corner with the activity of
-the gate-level run (ctrl_power_uw, its share of annotated pins and its groups), and exits 1 when a
-report is missing or cannot be read, when the gate-level run did not convert, or when fewer than
-MIN_ANNOTATED_PCT of the pins carried annotated activity.
+python3 -m model.flow_report REPORTS_DIR LOGS_DIR STANDBY_DIR prints violations, setup_slack_ns,
+hold_slack_ns (worst of the slow and fast corners), the power at the typical Liberty corner with the
+activity of the gate-level run (ctrl_power_uw, its share of annotated pins and its groups), and the
+standby power with the clock stopped low in R: at the typical Liberty corner from the gate-level VCD of
+that state (ctrl_standby_liberty_nw, with the window's internal and switching power), and on transistors
+at each corner of STANDBY_CORNERS from the logs of the bench ctrl_standby in STANDBY_DIR (the --out
+folder of its signoff sim). It exits 1 when a report or log is missing or cannot be read, when a
+gate-level run did not convert, when fewer than MIN_ANNOTATED_PCT of the pins carried annotated
+activity, when the stopped state's window holds activity, or when the transistors did not stop in the
+state that the Liberty reading holds.
 """
 
 import math
@@ -17,6 +22,10 @@ CORNERS = ("slow", "fast")
 POWER_GROUPS = ("sequential", "combinational", "clock", "macro", "pad", "total")
 MIN_ANNOTATED_PCT = 90.0
 MIN_CONVERSIONS = 200
+STANDBY_CORNERS = ("tt", "ff_hot")
+# A window of the stopped state holds no transition, so its internal and switching power are zero; one flop's clock
+# edge in a window of 10 us would be about 2 % of the leakage.
+MAX_STANDBY_DYNAMIC = 1e-3
 
 # Global density and chip-area coverage rules of the kit's deck hold for the whole chip and its fill,
 # not for a block without fill.
@@ -230,8 +239,80 @@ def typical_power(report, as_read, log):
     return lines, share
 
 
-def figures(reports, logs):
-    reports, logs = Path(reports), Path(logs)
+def _printed(log, name, what):
+    found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise ReportError(f"{what} did not print '{name}' once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ReportError(f"{what} printed {name} as {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise ReportError(f"{what} printed {name} as {found[0]!r}")
+    return value
+
+
+def standby_run(log):
+    """(conversions, code, window in ns) of the gate-level run into the stopped state; a failed code fails."""
+    conversions, failures = activity_run(log)
+    if failures or conversions < 1:
+        raise ReportError(f"the stopped state's gate-level run converted {conversions} times with {failures} "
+                          f"failures")
+    what = "the stopped state's gate-level run"
+    start, end = _printed(log, "standby_start_ns", what), _printed(log, "standby_end_ns", what)
+    code = _printed(log, "standby_code", what)
+    if not end > start:
+        raise ReportError(f"the stopped state's window runs from {start} to {end} ns")
+    if code != int(code) or not 0 <= code < 1024:
+        raise ReportError(f"the stopped state's gate-level run printed code {code}")
+    return conversions, int(code), end - start
+
+
+def standby_liberty(report, log):
+    """Figures of the stopped state at typical from its VCD: lines, and (conversions, code) of its run."""
+    conversions, code, window = standby_run(log)
+    share = annotated_share(report)
+    if share < MIN_ANNOTATED_PCT:
+        raise ReportError(f"only {share:.1f} % of the pins carried the stopped state's activity, under "
+                          f"{MIN_ANNOTATED_PCT:.0f} %")
+    internal, switching, leakage, _ = power_groups(report)["total"]
+    if not leakage > 0:
+        raise ReportError("the stopped state's reading gives no leakage")
+    if internal + switching > MAX_STANDBY_DYNAMIC * leakage:
+        raise ReportError(f"the stopped state's window holds activity: {internal * 1e9:.3f} nW internal and "
+                          f"{switching * 1e9:.3f} nW switching power beside {leakage * 1e9:.3f} nW of leakage")
+    lines = [
+        f"# stopped state, typical (1.2 V, 25 C): clock low in R at the end of conversion {conversions} (code {code}), "
+        f"{window:.0f} ns of the gate-level VCD, {share:.1f} % of the pins annotated",
+        f"ctrl_standby_liberty_nw = {leakage * 1e9:.2f}",
+        f"ctrl_standby_internal_nw = {internal * 1e9:.3f}",
+        f"ctrl_standby_switching_nw = {switching * 1e9:.3f}",
+    ]
+    return lines, (conversions, code)
+
+
+def standby_transistors(logs, state):
+    """Lines of the stopped state on transistors, from {corner: log} of the bench ctrl_standby; each corner's run
+    must have stopped after as many conversions and with the code of state, the Liberty reading's."""
+    lines = []
+    for corner in STANDBY_CORNERS:
+        if corner not in logs:
+            raise ReportError(f"no log of the transistors' stopped state at {corner}")
+        what = f"the transistors' stopped state at {corner}"
+        log = logs[corner]
+        power = _printed(log, "standby_nw", what)
+        ran = (_printed(log, "standby_conversions", what), _printed(log, "standby_code", what))
+        if ran != state:
+            raise ReportError(f"{what} followed {ran[0]:.0f} conversions to code {ran[1]:.0f}, the Liberty "
+                              f"reading {state[0]} to code {state[1]}")
+        if not power > 0:
+            raise ReportError(f"{what} draws {power} nW")
+        lines.append(f"ctrl_standby_{corner}_nw = {power:.2f}")
+    return lines
+
+
+def figures(reports, logs, standby):
+    reports, logs, standby = Path(reports), Path(logs), Path(standby)
     finish = read(reports / "6_finish.rpt")
     route_log = read(logs / "5_2_route.log")
     drc = route_drc(read(reports / "5_route_drc.rpt"), route_log)
@@ -257,15 +338,18 @@ def figures(reports, logs):
     ]
     lines += typical
     lines += [f"ctrl_power_default_{corner}_uw = {watts[corner] * 1e6:.2f}" for corner in CORNERS]
+    stopped, state = standby_liberty(read(reports / "6_standby_power.rpt"), read(logs / "6_standby.log"))
+    runs = {corner: read(standby / "spec/ctrl_standby" / corner / "command.log") for corner in STANDBY_CORNERS}
+    lines += stopped + standby_transistors(runs, state)
     return lines, share
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m model.flow_report REPORTS_DIR LOGS_DIR", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: python3 -m model.flow_report REPORTS_DIR LOGS_DIR STANDBY_DIR", file=sys.stderr)
         return 2
     try:
-        lines, share = figures(argv[1], argv[2])
+        lines, share = figures(argv[1], argv[2], argv[3])
     except ReportError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1

@@ -205,9 +205,14 @@ def test_power_fails_without_a_corner_or_a_section():
 
 
 def flow_tree(tmp_path, slack="corner_slack.rpt", activity=ACTIVITY, as_read=AS_READ):
-    reports, logs = tmp_path / "reports", tmp_path / "logs"
+    reports, logs, standby = tmp_path / "reports", tmp_path / "logs", tmp_path / "standby"
     reports.mkdir()
     logs.mkdir()
+    for corner in flow_report.STANDBY_CORNERS:
+        (standby / "spec/ctrl_standby" / corner).mkdir(parents=True)
+        shutil.copy(CASES / f"standby_{corner}.log", standby / "spec/ctrl_standby" / corner / "command.log")
+    shutil.copy(CASES / "standby_power.rpt", reports / "6_standby_power.rpt")
+    shutil.copy(CASES / "standby.log", logs / "6_standby.log")
     (reports / "6_activity_power.rpt").write_text(activity)
     (reports / "6_activity_power_as_read.rpt").write_text(as_read)
     shutil.copy(CASES / "activity.log", logs / "6_activity.log")
@@ -216,7 +221,7 @@ def flow_tree(tmp_path, slack="corner_slack.rpt", activity=ACTIVITY, as_read=AS_
     shutil.copy(CASES / "drc.lyrdb", reports / "6_drc.lyrdb")
     shutil.copy(CASES / "route.log", logs / "5_2_route.log")
     (reports / "6_corner_slack.rpt").write_text(slack if "\n" in slack else text(slack))
-    return reports, logs
+    return reports, logs, standby
 
 
 def figures_of(lines):
@@ -246,25 +251,151 @@ def test_figures_keep_the_sign_of_a_negative_slack(tmp_path):
 
 @pytest.mark.parametrize("vcd, unannotated, code", [(1029, 0, 0), (927, 102, 0), (926, 103, 1), (37, 992, 1)])
 def test_a_share_under_90_percent_fails_after_printing(tmp_path, capsys, vcd, unannotated, code):
-    reports, logs = flow_tree(tmp_path, activity=annotation(vcd, unannotated),
-                              as_read=annotation(vcd, unannotated, AS_READ))
-    assert flow_report.main(["flow_report", str(reports), str(logs)]) == code
+    reports, logs, standby = flow_tree(tmp_path, activity=annotation(vcd, unannotated),
+                                       as_read=annotation(vcd, unannotated, AS_READ))
+    assert flow_report.main(["flow_report", str(reports), str(logs), str(standby)]) == code
     found = figures_of(capsys.readouterr().out.splitlines())
     assert found["ctrl_power_annotated_pct"] == pytest.approx(100 * vcd / 1029, abs=0.05)
 
 
 @pytest.mark.parametrize("missing", ["5_route_drc.rpt", "6_finish.rpt", "6_drc.lyrdb", "6_corner_slack.rpt",
-                                     "6_activity_power.rpt", "6_activity_power_as_read.rpt"])
+                                     "6_activity_power.rpt", "6_activity_power_as_read.rpt", "6_standby_power.rpt"])
 def test_a_missing_report_fails_and_prints_no_figure(tmp_path, capsys, missing):
-    reports, logs = flow_tree(tmp_path)
+    reports, logs, standby = flow_tree(tmp_path)
     (reports / missing).unlink()
-    assert flow_report.main(["flow_report", str(reports), str(logs)]) == 1
+    assert flow_report.main(["flow_report", str(reports), str(logs), str(standby)]) == 1
     assert "=" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("missing", ["5_2_route.log", "6_activity.log"])
+@pytest.mark.parametrize("missing", ["5_2_route.log", "6_activity.log", "6_standby.log"])
 def test_a_missing_log_fails(tmp_path, capsys, missing):
-    reports, logs = flow_tree(tmp_path)
+    reports, logs, standby = flow_tree(tmp_path)
     (logs / missing).unlink()
-    assert flow_report.main(["flow_report", str(reports), str(logs)]) == 1
+    assert flow_report.main(["flow_report", str(reports), str(logs), str(standby)]) == 1
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("corner", flow_report.STANDBY_CORNERS)
+def test_a_missing_transistor_run_fails(tmp_path, capsys, corner):
+    reports, logs, standby = flow_tree(tmp_path)
+    (standby / "spec/ctrl_standby" / corner / "command.log").unlink()
+    assert flow_report.main(["flow_report", str(reports), str(logs), str(standby)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_the_report_needs_the_standby_folder(tmp_path, capsys):
+    reports, logs, _ = flow_tree(tmp_path)
+    assert flow_report.main(["flow_report", str(reports), str(logs)]) == 2
+
+
+STANDBY = (CASES / "standby_power.rpt").read_text()
+STANDBY_RUN = (CASES / "standby.log").read_text()
+STANDBY_TT = (CASES / "standby_tt.log").read_text()
+STANDBY_FF = (CASES / "standby_ff_hot.log").read_text()
+
+
+def test_standby_at_typical_is_the_leakage_of_the_stopped_state():
+    lines, state = flow_report.standby_liberty(STANDBY, STANDBY_RUN)
+    found = figures_of(lines)
+    assert found["ctrl_standby_liberty_nw"] == pytest.approx(60.0)
+    assert (found["ctrl_standby_internal_nw"], found["ctrl_standby_switching_nw"]) == (0.0, 0.0)
+    assert state == (1, 454)
+
+
+def standby_report(internal=0.0, switching=0.0):
+    """The stopped state's report with some internal and switching power in its sequential group."""
+    dynamic = f"{internal:.6e} {switching:.6e}"
+    report = STANDBY.replace("Sequential           0.000000e+00 0.000000e+00 2.500000e-08 2.500000e-08",
+                             f"Sequential           {dynamic} 2.500000e-08 {2.5e-8 + internal + switching:.6e}")
+    return report.replace("Total                0.000000e+00 0.000000e+00 6.000000e-08 6.000000e-08",
+                          f"Total                {dynamic} 6.000000e-08 {6e-8 + internal + switching:.6e}")
+
+
+@pytest.mark.parametrize("internal, switching", [(1.2e-9, 0.0), (0.0, 1.2e-9), (3e-11, 4e-11)])
+def test_a_standby_window_with_activity_fails(internal, switching):
+    report = standby_report(internal, switching)
+    flow_report.power_groups(report)
+    with pytest.raises(ReportError, match="activity"):
+        flow_report.standby_liberty(report, STANDBY_RUN)
+
+
+def test_a_standby_window_with_activity_below_a_thousandth_of_the_leakage_passes():
+    lines, _ = flow_report.standby_liberty(standby_report(2e-11, 2e-11), STANDBY_RUN)
+    found = figures_of(lines)
+    assert (found["ctrl_standby_internal_nw"], found["ctrl_standby_switching_nw"]) == (0.02, 0.02)
+
+
+@pytest.mark.parametrize("report", [
+    annotation(37, 992, STANDBY),
+    annotation(900, 129, STANDBY),
+    STANDBY.replace("report_power\n", ""),
+    STANDBY.replace("2.500000e-08 2.500000e-08", "n/a 2.500000e-08"),
+    STANDBY.replace("6.000000e-08 6.000000e-08", "0.000000e+00 0.000000e+00").replace(
+        "2.500000e-08 2.500000e-08", "0.000000e+00 0.000000e+00").replace(
+        "3.500000e-08 3.500000e-08", "0.000000e+00 0.000000e+00"),
+    "",
+])
+def test_a_garbled_or_unannotated_standby_report_fails(report):
+    with pytest.raises(ReportError):
+        flow_report.standby_liberty(report, STANDBY_RUN)
+
+
+@pytest.mark.parametrize("log", [
+    STANDBY_RUN.replace("failures = 0", "failures = 1"),
+    STANDBY_RUN.replace("conversions = 1", "conversions = 0"),
+    STANDBY_RUN.replace("standby_end_ns = 17083.322", "standby_end_ns = 7083.322"),
+    STANDBY_RUN.replace("standby_code = 454\n", ""),
+    STANDBY_RUN.replace("standby_code = 454", "standby_code = 45.4"),
+    STANDBY_RUN.replace("standby_start_ns = 7083.322", "standby_start_ns = soon"),
+    STANDBY_RUN + "standby_code = 454\n",
+    "",
+])
+def test_a_garbled_standby_run_fails(log):
+    with pytest.raises(ReportError):
+        flow_report.standby_liberty(STANDBY, log)
+
+
+def test_standby_on_transistors_at_each_corner():
+    found = figures_of(flow_report.standby_transistors({"tt": STANDBY_TT, "ff_hot": STANDBY_FF}, (1, 454)))
+    assert found == {"ctrl_standby_tt_nw": 59.04, "ctrl_standby_ff_hot_nw": 612.5}
+
+
+def test_standby_on_transistors_keeps_each_corner_apart():
+    found = figures_of(flow_report.standby_transistors({"tt": STANDBY_FF, "ff_hot": STANDBY_TT}, (1, 454)))
+    assert found == {"ctrl_standby_tt_nw": 612.5, "ctrl_standby_ff_hot_nw": 59.04}
+
+
+@pytest.mark.parametrize("state", [(1, 455), (2, 454)])
+def test_standby_on_transistors_in_another_state_fails(state):
+    with pytest.raises(ReportError, match="Liberty"):
+        flow_report.standby_transistors({"tt": STANDBY_TT, "ff_hot": STANDBY_FF}, state)
+
+
+@pytest.mark.parametrize("log", [
+    STANDBY_TT.replace("standby_nw = 59.040\n", ""),
+    STANDBY_TT.replace("standby_nw = 59.040", "standby_nw = nan"),
+    STANDBY_TT.replace("standby_nw = 59.040", "standby_nw = -59.040"),
+    STANDBY_TT.replace("standby_code = 454\n", ""),
+    STANDBY_TT + "standby_nw = 59.040\n",
+    "",
+])
+def test_a_garbled_transistor_log_fails(log):
+    with pytest.raises(ReportError):
+        flow_report.standby_transistors({"tt": log, "ff_hot": STANDBY_FF}, (1, 454))
+    with pytest.raises(ReportError):
+        flow_report.standby_transistors({"tt": STANDBY_TT, "ff_hot": log}, (1, 454))
+
+
+def test_a_missing_corner_fails():
+    with pytest.raises(ReportError, match="ff_hot"):
+        flow_report.standby_transistors({"tt": STANDBY_TT}, (1, 454))
+
+
+def test_figures_end_with_the_standby_figures(tmp_path):
+    lines, _ = flow_report.figures(*flow_tree(tmp_path))
+    found = figures_of(lines)
+    assert (found["ctrl_standby_liberty_nw"], found["ctrl_standby_tt_nw"], found["ctrl_standby_ff_hot_nw"]) == (
+        60.0, 59.04, 612.5)
+    names = [line.split(" = ")[0] for line in lines if not line.startswith("#")]
+    assert names[-5:] == ["ctrl_standby_liberty_nw", "ctrl_standby_internal_nw", "ctrl_standby_switching_nw",
+                          "ctrl_standby_tt_nw", "ctrl_standby_ff_hot_nw"]

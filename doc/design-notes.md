@@ -707,3 +707,58 @@ load of about 20 on 8 cores they took only what every other bench left, while th
 slowest part.
 *Fix:* the five parts run at full priority (model/convert.py); only the model's block decks beside them are
 niced.
+
+## Controller standby: the stopped clock read at its SDC clock's rate
+
+*Failed:* OpenSTA's first reading of the stopped state, the routed design at typical with its constraints and the
+10 us gate-level VCD of the clock held low in R after two conversions, gave 4.42 uW of internal and 1.78 uW of
+switching power beside 59.6 nW of leakage, for a window that holds no transition. read_vcd warned that the pin clk
+of clock CLK has no VCD transitions.
+*Cause:* OpenSTA gives every pin of a clock network its SDC clock's rate unless an activity has propagated to it,
+and it never seeds the clock's own pin from the VCD. Deleting the clock after read_vcd crashed report_power.
+*Fix:* with CLOCK_STOPPED set, flow/activity_power.tcl reads no constraints and defines a virtual clock on no pin,
+which read_vcd needs. Every pin then takes the VCD's activity: on the same VCD, 0 internal and 0 switching power
+and 59.18 nW of leakage. The flow bench fails when the window's internal and switching power exceed a thousandth
+of its leakage (model/flow_report.py).
+
+## Controller standby: a clocked prefix too slow for CI
+
+*Failed:* the first transistor run of the stopped state, two conversions from reset at 2.4 MHz with the supplies
+ramped from 0 and reltol 1e-4, had not ended after the 10 minutes that flow/ctrl_standby.toml allows. Its first
+3 us alone took 181 s (2,176 time points, 8,250 Newton iterations, three quarters of the time in the devices'
+evaluation).
+*Cause:* each clock edge costs a few hundred Newton iterations of all 3,028 transistors (PSP through OSDI, about
+16 ms an iteration), whatever the time between edges, so a time-compressed stimulus would save little.
+*Fix:* the run stops after one conversion, and in the bench's standby mode the clock rests low under reset. The
+supplies are on from the start, under reset, and the configuration sets reltol 1e-3 and KLU. The run at tt took
+9,263 iterations over 2,023 time points in 159 s and read 59.143 nW; reltol 1e-4 read 59.135 nW over the same
+part of the hold in 389 s (with 0.5 ns source edges). With the supplies' ramp, reltol 1e-3 stops with 'timestep
+too small' in the ramp. Trapezoidal integration rings on the group supplies (+-12 uA that cancel).
+*Also failed:* with source edges of 1 and 2 ns in place of the energy bench's 0.05 ns, reltol 1e-3 stopped with
+'timestep too small' inside a clock edge, after steps of 0.2 to 0.4 ns had grown while the input ramped (compare
+the NaN at clock edges above; no NaN was looked for here). trtol 7 or 30, SPARSE or KLU, rshunt 1e14 and a
+netlist without the SPEF's capacitance stopped as well. A step-control source (0.1 ns steps for 2.5 ns after
+each input change) ran through at twice the cost. With 0.05 ns edges the ramp is over in one or two steps, and
+its end, a breakpoint, restarts the step small. Both corners ran through with one conversion and with two.
+*Result:* `bash flow/run_flow.sh`, the stopped state at the end of the first conversion after reset (code 454):
+ctrl_standby_liberty_nw = 59.35 at the typical Liberty corner (1.2 V, 25 C), and on the kit's schematic cells
+ctrl_standby_tt_nw = 59.14 and ctrl_standby_ff_hot_nw = 2109.74. The kit's fast Liberty (1.32 V, -40 C) reads
+129.8 nW on the same VCD. The transistor runs add about 5.5 processor-minutes and 160 s of wall time to the flow
+bench (two corners at once).
+
+## Controller standby: the supply current settles for microseconds
+
+*Failed:* a hold of 1 us after the clock's last edge read 62.1 nW at tt over its second half.
+*Cause:* the supply current decays for microseconds after the last edge. In a hold of 57 us it read 66.4 nW over
+0.2 to 0.5 us, 60.2 nW over 1 to 2 us, 59.1 nW over 5 to 10 us and 59.0 to 59.1 nW over each 10 us after that.
+The nodes that hold it were not traced.
+*Fix:* the hold is 10 us, and its mean is taken over the second half.
+
+## ctrl_energy: the gate-level bench's include file not found
+
+*Failed:* the energy bench's compile of benches/ctrl_activity.sv, run from the bench's own folder, stops on
+'Include file bench_common.svh not found'.
+*Cause:* the gate-level benches share benches/bench_common.svh, and model/ctrl_energy.py gave Icarus no include
+folder.
+*Fix:* `-I benches`, as the flow script and the standby bench give it. `make ctrl_energy` (30 minutes) has not been
+run since.

@@ -743,8 +743,8 @@ its end, a breakpoint, restarts the step small. Both corners ran through with on
 *Result:* `bash flow/run_flow.sh`, the stopped state at the end of the first conversion after reset (code 454):
 ctrl_standby_liberty_nw = 59.35 at the typical Liberty corner (1.2 V, 25 C), and on the kit's schematic cells
 ctrl_standby_tt_nw = 59.14 and ctrl_standby_ff_hot_nw = 2109.74. The kit's fast Liberty (1.32 V, -40 C) reads
-129.8 nW on the same VCD. The transistor runs add about 5.5 processor-minutes and 160 s of wall time to the flow
-bench (two corners at once).
+129.8 nW on the same VCD. The transistor runs add about 5 processor-minutes (4.8 and 5.5 in two runs) and 140 to
+160 s of wall time to the flow bench (two corners at once).
 
 ## Controller standby: the supply current settles for microseconds
 

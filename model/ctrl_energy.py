@@ -99,20 +99,27 @@ def netlist(folder, cells_path, config="flow/ctrl_energy.toml"):
     return design, ports, sum(parasitics.totals.values())
 
 
-def transistor_deck(header, cells, design, ports, pwl, start_ns, end_ns, vdd):
-    outputs = [routed.spice_node(bit) for bit, direction in design.ports if direction == "output"]
-    dout = [routed.spice_node(f"dout[{bit}]") for bit in range(10)]
-    lines = [f"ctrl_energy: the routed controller on the kit's cells, {CONVERSIONS} conversions",
-             f".include {header}", f".include {cells}", ".include sar_ctrl_routed.spice", "",
-             "* supplies ramp from 0 under reset"]
+def harness(title, header, cells, design, pwl, supply_comment, supply):
+    """The first lines of a deck of the routed controller: its includes, each power group's supply (and the driving
+    cells'), each input from its PWL through the constraints' driving cell and each output loaded as they load it."""
+    lines = [title, f".include {header}", f".include {cells}", ".include sar_ctrl_routed.spice", "", supply_comment]
     for group in routed.GROUPS + ("drive",):
-        lines.append(f"v{group} vdd_{group} 0 pwl(0 0 100n {vdd})")
+        lines.append(f"v{group} vdd_{group} 0 {supply}")
     lines += ["", "* inputs through the driving cell of the constraints"]
     for name in INPUTS:
         lines.append(f"vsource_{name} source_{name} 0 pwl({pwl[name]})")
         lines.append(f"xdrive_{name} {routed.spice_node(name)} source_{name} vdd_drive 0 {DRIVER}")
     lines += ["", "* output loads of the constraints"]
-    lines += [f"cload_{node} {node} 0 {LOAD_F:g}" for node in outputs]
+    lines += [f"cload_{routed.spice_node(bit)} {routed.spice_node(bit)} 0 {LOAD_F:g}"
+              for bit, direction in design.ports if direction == "output"]
+    return lines
+
+
+def transistor_deck(header, cells, design, ports, pwl, start_ns, end_ns, vdd):
+    outputs = [routed.spice_node(bit) for bit, direction in design.ports if direction == "output"]
+    dout = [routed.spice_node(f"dout[{bit}]") for bit in range(10)]
+    lines = harness(f"ctrl_energy: the routed controller on the kit's cells, {CONVERSIONS} conversions", header,
+                    cells, design, pwl, "* supplies ramp from 0 under reset", f"pwl(0 0 100n {vdd})")
     saved = [f"i(v{group})" for group in routed.GROUPS] + [f"v({node})" for node in dout]
     lines += ["", "xdut " + " ".join(ports[:-1]) + " 0 sar_ctrl_routed", "",
               ".save " + " ".join(saved), f".tran 0.1n {end_ns + 1:.3f}n 0 20n"]

@@ -72,17 +72,9 @@ def level_name(bit):
 def transistor_deck(header, cells, design, ports, pwl, stop_ns, vdd):
     outputs = [bit for bit, direction in design.ports if direction == "output"]
     start, end = stop_ns + HOLD_NS / 2, stop_ns + HOLD_NS
-    lines = [f"ctrl_standby: the routed controller on the kit's cells, clock stopped after conversion {CONVERSIONS}",
-             f".include {header}", f".include {cells}", ".include sar_ctrl_routed.spice", "",
-             "* supplies on from the start, under reset"]
-    for group in routed.GROUPS + ("drive",):
-        lines.append(f"v{group} vdd_{group} 0 {vdd}")
-    lines += ["", "* inputs through the driving cell of the constraints"]
-    for name in INPUTS:
-        lines.append(f"vsource_{name} source_{name} 0 pwl({pwl[name]})")
-        lines.append(f"xdrive_{name} {routed.spice_node(name)} source_{name} vdd_drive 0 {ctrl_energy.DRIVER}")
-    lines += ["", "* output loads of the constraints"]
-    lines += [f"cload_{routed.spice_node(bit)} {routed.spice_node(bit)} 0 {ctrl_energy.LOAD_F:g}" for bit in outputs]
+    lines = ctrl_energy.harness(f"ctrl_standby: the routed controller on the kit's cells, clock stopped after "
+                                f"conversion {CONVERSIONS}", header, cells, design, pwl,
+                                "* supplies on from the start, under reset", f"{vdd}")
     saved = [f"i(v{group})" for group in routed.GROUPS] + [f"v({routed.spice_node(bit)})" for bit in outputs]
     lines += ["", "xdut " + " ".join(ports[:-1]) + " 0 sar_ctrl_routed", "",
               ".save " + " ".join(saved), f".tran 0.1n {end:.3f}n 0 200n"]

@@ -180,16 +180,19 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - The controller's power was mislabelled and never simulated
      - The datasheet's 12.8 uW was OpenROAD's figure at the fast Liberty corner with default activity, added to
        the analog power at tt; at typical with a gate-level VCD the Liberty as read gives about 12.6 uW, part of it
-       counted twice.
+       counted twice; the controller alone was then more than twice its 3.0 uW budget (architecture, Budgets).
      - major
      - The flow bench simulates the routed netlist through 200 conversions, reads the VCD of every net into
        OpenSTA at the typical Liberty corner with the SPEF, and prints ctrl_power_uw, its parts and the annotated
        share (under 90 % it fails); each input pin's internal-power group without a condition applies only in
        the states that its conditional groups leave. A transistor-level run of the routed netlist settled that
-       reading once (``make ctrl_energy``; doc/design-notes.md, Controller power). The datasheet's power table
-       gives each part with its corner and source.
-     - The bench ``flow`` (ctrl_power_uw, ctrl_power_annotated_pct); ``make ctrl_energy``.
-     - the figure is true: ctrl_power_uw at typical from a VCD with every pin annotated, with its parts and the IP's total at tt in the datasheet's section Power (``bash .ci/run`` on a clean clone of commit f3f24b3); ``make ctrl_energy`` put that reading 6.4 % above the transistors and the Liberty as read 54.7 % above (doc/design-notes.md). The IP's total exceeds the 4 uW of the specification's opening sentence: signoff/pending, ip_total_power.
+       reading (``make ctrl_energy``; doc/design-notes.md, Controller power). The controller clocks only what
+       changes: each register group behind its own kit clock gate and one inverter, no SAR register or phase
+       counter, no clock tree (doc/design-notes.md, Controller power). The datasheet's power table gives each
+       part with its corner and source, the controller's split before and after, and the standby current.
+     - The bench ``flow`` (ctrl_power_uw, ctrl_power_annotated_pct, the clock-gating checks); project rows
+       ctrl_power (at most 3.0 uW), ctrl_gating_setup, ctrl_gating_hold; ``make ctrl_energy``.
+     - met: row ctrl_power at typical from a VCD with every pin annotated, and the clock-gating rows at slow and fast (``bash .ci/run`` on a clean clone of commit 6be7de0); the IP's total at tt, within the 4 uW of the specification's opening sentence with its clock input too, stands in the datasheet's section Power, and ``make ctrl_energy`` on the gated controller in doc/design-notes.md. logic_bench, logic_reset, testmode, convert at every corner, ``make sweep`` and the planted fault fault_ctrl_trial_bit (re-made for the new register) hold as before.
    * - E3
      - The model and the agreement could not see the comparator's memory at the major code transitions
      - After a plate steps down the next evaluation moves by about 0.19 mV, so codes 511 and 512 (and those

@@ -35,7 +35,7 @@ sar_comp among the extracted cells. Corners: tt 1.2 V 27 C; ss_cold ss 1.08 V 0 
 
 <!-- results: written by model/datasheet.py (make datasheet) from the run that the datasheet names -->
 
-From the run of `signoff run signoff/sar_adc.toml` dated 2026-12-25 06:47 UTC, SIGNOFF PASS, and of `signoff run signoff/sar_comp.toml` dated 2026-12-25 06:43 UTC, SIGNOFF PASS. doc/datasheet.md gives each figure with its row's text, and the curves.
+From the run of `signoff run signoff/sar_adc.toml` dated 2026-12-25 10:43 UTC, SIGNOFF PASS, and of `signoff run signoff/sar_comp.toml` dated 2026-12-25 10:43 UTC, SIGNOFF PASS. doc/datasheet.md gives each figure with its row's text, and the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Verdict | Source |
 |---|---|---|---|---|---|---|
@@ -58,8 +58,8 @@ From the run of `signoff run signoff/sar_adc.toml` dated 2026-12-25 06:47 UTC, S
 | logic_coverage | at least 1024 | 1024 |  |  | met | RTL |
 | logic_reset | at most 0 | 0 |  |  | met | RTL |
 | flow_violations | at most 0 | 0 |  |  | met | controller through the OpenROAD flow |
-| flow_setup_slack | at least 0 ns | 19 ns |  |  | met | controller through the OpenROAD flow |
-| flow_hold_slack | at least 0 ns | 0.118 ns |  |  | met | controller through the OpenROAD flow |
+| flow_setup_slack | at least 0 ns | 19.18 ns |  |  | met | controller through the OpenROAD flow |
+| flow_hold_slack | at least 0 ns | 0.127 ns |  |  | met | controller through the OpenROAD flow |
 | sample_settle | at most 0.25 LSB | 0.0008243 (part=1); 0.000768 (part=2); 0.0008192 (part=3) LSB | 0.000809 (part=1); 0.1026 (part=2); 0.06804 (part=3) LSB | 0.0001331 (part=1); 0.0003584 (part=2); 0.000512 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
 | sample_memory | at most 0.1 LSB | 0.000343 (part=1); 0.0006144 (part=2); 0.001229 (part=3) LSB | 0.002355 (part=1); 0.00425 (part=2); 0.002048 (part=3) LSB | 0.003277 (part=1); 0.00384 (part=2); 0.004096 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
 | sample_droop | at most 0.25 LSB | 0.1219 (part=1); 0.1179 (part=2); 0.04429 (part=3) LSB | 0.161 (part=1); 0.139 (part=2); 0.03584 (part=3) LSB | 0.08429 (part=1); 0.02109 (part=2); 0.01075 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
@@ -71,6 +71,16 @@ From the run of `signoff run signoff/sar_adc.toml` dated 2026-12-25 06:47 UTC, S
 | comp_decision_half | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
 | comp_systematic_offset | at most 0.5 mV | 0.07324 mV | 0.02441 mV | 0.07324 mV | met | extracted sar_comp |
 | dac_unit_sigma | at least 0.667 and at most 1 % | 0.8683 (mean of 16 samples) % |  |  | met | schematic sar_cdac |
+| ctrl_power | at most 3 uW | 1.92 uW |  |  | met | controller through the OpenROAD flow |
+| ctrl_gating_setup | at least 0 ns | 206.6 ns |  |  | met | controller through the OpenROAD flow |
+| ctrl_gating_hold | at least 0 ns | 208.6 ns |  |  | met | controller through the OpenROAD flow |
+| ctrl_clk_input | reported (stretch) | 0.236 uW |  |  | reported, gates nothing | controller through the OpenROAD flow |
+| restart_code | at most 3 LSB | 0.2131 LSB | 0.01709 LSB | 0.4092 LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| standby_current | reported (stretch) | 3.05 nA |  | 114.7 nA | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
+| standby_power | reported (stretch) | 0.003601 uW |  | 0.149 uW | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
+| ctrl_standby_liberty | reported (stretch) | 37.76 nW |  |  | reported, gates nothing | controller through the OpenROAD flow |
+| ctrl_standby_tt | reported (stretch) | 37.4 nW |  |  | reported, gates nothing | controller through the OpenROAD flow |
+| ctrl_standby_ff_hot | reported (stretch) | 1263 nW |  |  | reported, gates nothing | controller through the OpenROAD flow |
 
 | Row | Limit | tt | ss_cold | ff_hot | Verdict | Source |
 |---|---|---|---|---|---|---|

@@ -3,7 +3,7 @@
 
 # sar_adc: 10-bit 200 kS/s SAR ADC with a time-domain comparator, IHP SG13G2
 
-*Note on this copy:* written from the run of `bash .ci/run` on a clean clone of commit f3f24b3 (empty HOME, 8 cores, nothing else running); the robustness sweep and the code transitions from `make sweep` and `make transitions` on commit b032b66, whose benches and circuits are the same.
+*Note on this copy:* Written from the clean-clone CI run of commit 6be7de0 (bash .ci/run, 8 cores, empty HOME: SIGNOFF PASS for both configurations, 17 min 20 s, 129.5 processor-minutes). The sweep is the run of make sweep on commit 4dc9e22, whose controller is the one of 6be7de0; the code transitions are the run of make transitions on commit b032b66, whose controller gave the same outputs period by period (doc/design-notes.md, Controller power).
 
 ## Description
 
@@ -70,7 +70,7 @@ In the run below, CMP was valid 12.55 to 19.64 ns after the clock edge (row comp
 
 ## Results
 
-Every figure in this section comes from one run of `signoff run signoff/sar_adc.toml`, whose report is dated 2026-12-25 06:47 UTC (the modification time of its report.json, which records no date) and whose verdict is SIGNOFF PASS. The verdict of each row is signoff's, for the row as a whole; a stretch row gates nothing. The source names the netlist of each cell as the run's records list it: extracted from the layout, or the hand-written schematic; model rows come from the model and the controller's rows from its RTL. The column What is the row's text in the configuration; where it speaks of a schematic comparator, the source gives the netlist that the run simulated.
+Every figure in this section comes from one run of `signoff run signoff/sar_adc.toml`, whose report is dated 2026-12-25 10:43 UTC (the modification time of its report.json, which records no date) and whose verdict is SIGNOFF PASS. The verdict of each row is signoff's, for the row as a whole; a stretch row gates nothing. The source names the netlist of each cell as the run's records list it: extracted from the layout, or the hand-written schematic; model rows come from the model and the controller's rows from its RTL. The column What is the row's text in the configuration; where it speaks of a schematic comparator, the source gives the netlist that the run simulated.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -99,8 +99,8 @@ Every figure in this section comes from one run of `signoff run signoff/sar_adc.
 | logic_coverage | Controller RTL, self-checking bench: distinct output codes checked | at least 1024 | 1024 |  |  | met | RTL |
 | logic_reset | Controller RTL in Icarus: outputs unknown after reset | at most 0 | 0 |  |  | met | RTL |
 | flow_violations | Controller through the stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  |  | met | controller through the OpenROAD flow |
-| flow_setup_slack | Controller after routing: worst setup slack at slow and fast, 5% derate | at least 0 ns | 19 ns |  |  | met | controller through the OpenROAD flow |
-| flow_hold_slack | Controller after routing: worst hold slack at slow and fast, 5% derate | at least 0 ns | 0.118 ns |  |  | met | controller through the OpenROAD flow |
+| flow_setup_slack | Controller after routing: worst setup slack at slow and fast, 5% derate | at least 0 ns | 19.18 ns |  |  | met | controller through the OpenROAD flow |
+| flow_hold_slack | Controller after routing: worst hold slack at slow and fast, 5% derate | at least 0 ns | 0.127 ns |  |  | met | controller through the OpenROAD flow |
 | sample_settle | Schematic switches, array and comparator load, every corner: worst differential error left at the end of S against a long S, over inputs that include the weak-gate region near 0.55 V | at most 0.25 LSB | 0.0008243 (part=1); 0.000768 (part=2); 0.0008192 (part=3) LSB | 0.000809 (part=1); 0.1026 (part=2); 0.06804 (part=3) LSB | 0.0001331 (part=1); 0.0003584 (part=2); 0.000512 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
 | sample_memory | Schematic switches, array and comparator load, every corner: worst differential change of a sample after a previous sample at either extreme, against one after a sample at VCM | at most 0.1 LSB | 0.000343 (part=1); 0.0006144 (part=2); 0.001229 (part=3) LSB | 0.002355 (part=1); 0.00425 (part=2); 0.002048 (part=3) LSB | 0.003277 (part=1); 0.00384 (part=2); 0.004096 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
 | sample_droop | Schematic switches, array and comparator load, every corner: worst differential change of the held top plate over B9..B0 with the comparator clocked, the array held at VCM | at most 0.25 LSB | 0.1219 (part=1); 0.1179 (part=2); 0.04429 (part=3) LSB | 0.161 (part=1); 0.139 (part=2); 0.03584 (part=3) LSB | 0.08429 (part=1); 0.02109 (part=2); 0.01075 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
@@ -112,10 +112,20 @@ Every figure in this section comes from one run of `signoff run signoff/sar_adc.
 | comp_decision_half | Comparator as simulated (schematic, or extracted once drawn), every corner: correct decisions at -0.5, +0.5, -0.5 mV, each after the opposite one, held from the capture edge to the next evaluation (1 = all correct) | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
 | comp_systematic_offset | Comparator as simulated (schematic, or extracted once drawn), every corner, no mismatch: the systematic offset's magnitude | at most 0.5 mV | 0.07324 mV | 0.02441 mV | 0.07324 mV | met | extracted sar_comp |
 | dac_unit_sigma | Schematic DAC, typical, 16 fixed-seed mismatch samples: mean of each sample's unit-capacitor sigma, estimated from its nine bit capacitors by weighted least squares (8 degrees of freedom, about 3% below sigma), against the kit's 1%/sqrt(W L) for the 1.2 x 1.2 um unit (0.833%) within 20% | at least 0.667 and at most 1 % | 0.8683 (mean of 16 samples) % |  |  | met | schematic sar_cdac |
+| ctrl_power | Routed controller, typical Liberty (1.2 V, 25 C), activity of 200 conversions from the gate-level VCD with every pin annotated: power at 200 kS/s, within the 3.0 uW that the IP's 4 uW leaves after 1.0 uW for analog and reference (architecture, Budgets) | at most 3 uW | 1.92 uW |  |  | met | controller through the OpenROAD flow |
+| ctrl_gating_setup | Routed controller, slow and fast, 5% derate: worst setup slack of the clock-gating checks, the enable of every clock-gate cell | at least 0 ns | 206.6 ns |  |  | met | controller through the OpenROAD flow |
+| ctrl_gating_hold | Routed controller, slow and fast, 5% derate: worst hold slack of the clock-gating checks, the enable of every clock-gate cell | at least 0 ns | 208.6 ns |  |  | met | controller through the OpenROAD flow |
+| ctrl_clk_input | Routed controller, typical Liberty: C V^2 f of the clock input's net (pins and wiring) at 1.2 V and 2.4 MHz, drawn from the clock's driver and so outside ctrl_power, reported | reported (stretch) | 0.236 uW |  |  | reported, gates nothing | controller through the OpenROAD flow |
+| restart_code | Transistors, every corner: the first conversion after CLK is held low for 100 us in R, the code's distance from the endpoint-fit line of the twelve DC codes, within the limit of dc_codes | at most 3 LSB | 0.2131 LSB | 0.01709 LSB | 0.4092 LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| standby_current | Transistors, tt and ff_hot: the analog core's current from VDDA, VREF and VCM (mean \|I\|) with CLK held low in R, over the last 60 us of a 100 us stop, reported | reported (stretch) | 3.05 nA |  | 114.7 nA | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
+| standby_power | Transistors, tt and ff_hot: the analog core's power from VDDA, VREF and VCM (VCM times its mean \|I\|) with CLK held low in R, over the last 60 us of a 100 us stop, reported | reported (stretch) | 0.003601 uW |  | 0.149 uW | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
+| ctrl_standby_liberty | Routed controller, clock stopped low in R after a conversion: leakage at the typical Liberty corner (1.2 V, 25 C) with the states of a 10 us gate-level VCD of that window, whose internal and switching power must be zero, reported | reported (stretch) | 37.76 nW |  |  | reported, gates nothing | controller through the OpenROAD flow |
+| ctrl_standby_tt | Routed controller on the kit's schematic cells at tt (1.2 V, 27 C), clock stopped low in R after a conversion: mean supply power over the second half of a 10 us hold, reported | reported (stretch) | 37.4 nW |  |  | reported, gates nothing | controller through the OpenROAD flow |
+| ctrl_standby_ff_hot | Routed controller on the kit's schematic cells at ff_hot (ff, 1.32 V, 70 C, bcs passives), clock stopped low in R after a conversion: mean supply power over the second half of a 10 us hold, reported | reported (stretch) | 1263 nW |  |  | reported, gates nothing | controller through the OpenROAD flow |
 
 ### The comparator's own sign-off
 
-From one run of `signoff run signoff/sar_comp.toml`, dated 2026-12-25 06:43 UTC, verdict SIGNOFF PASS. It checks the drawn comparator (DRC, LVS, extraction) and runs its row on the extracted netlist.
+From one run of `signoff run signoff/sar_comp.toml`, dated 2026-12-25 10:43 UTC, verdict SIGNOFF PASS. It checks the drawn comparator (DRC, LVS, extraction) and runs its row on the extracted netlist.
 
 | Check | Status | Result |
 |---|---|---|
@@ -124,7 +134,7 @@ From one run of `signoff run signoff/sar_comp.toml`, dated 2026-12-25 06:43 UTC,
 | lvs | pass | 73 devices and 6 ports match |
 | pex | pass | 62.78 fF and 0 resistors of wiring in build/signoff/sar_comp/netlists/sar_comp.spice |
 | spec | pass | 1 (at least 1) at tt; 3 values from 1 to 1; tt, ss_cold, ff_hot |
-| faults | pass | caught by spec:comp_decision: 3 of 3 runs gave no value: at tt, the measure tfp found nothing, and other figures rest on it; see /tmp/cirun/main/build/signoff/sar_comp/faults/fault_comp_layout_branch/run/spec/comp_decide/tt/run.log; caught by spec:comp_decision: 0 (at least 1) at tt; 3 values from 0 to 0, 3 outside |
+| faults | pass | caught by spec:comp_decision: 3 of 3 runs gave no value: at tt, the measure tfp found nothing, and other figures rest on it; see /work/ci/build/signoff/sar_comp/faults/fault_comp_layout_branch/run/spec/comp_decide/tt/run.log; caught by spec:comp_decision: 0 (at least 1) at tt; 3 values from 0 to 0, 3 outside |
 
 | Row | What | Limit | tt | ss_cold | ff_hot | Verdict | Source |
 |---|---|---|---|---|---|---|---|
@@ -171,7 +181,7 @@ No DC code clips at any corner.
 
 ### Robustness sweep
 
-`make sweep` converts 64 DC inputs drawn from a fixed seed, uniform over +-0.95 V, through the same whole-converter run as the convert bench (schematic switches and DAC, extracted comparator, the controller's RTL), in parts of eight at once, each from power-up; the model of the same corner converts the same inputs. Its last run, whose corners ended by 2026-12-25 06:27 UTC:
+`make sweep` converts 64 DC inputs drawn from a fixed seed, uniform over +-0.95 V, through the same whole-converter run as the convert bench (schematic switches and DAC, extracted comparator, the controller's RTL), in parts of eight at once, each from power-up; the model of the same corner converts the same inputs. Its last run, whose corners ended by 2026-12-25 10:06 UTC:
 
 | Corner | Conversions run through | Worst distance from the endpoint-fit line (LSB) | Worst model against transistors (LSB) | Gain error (%) |
 |---|---|---|---|---|
@@ -239,10 +249,40 @@ The IP at tt, 200 kS/s:
 |---|---|---|---|
 | Analog core (VDDA) | 0.6013 | tt | convert bench, transistors |
 | References (VREF and VCM) | 0.1281 | tt | convert bench, transistors |
-| Controller | 8.67 | typical Liberty (1.2 V, 25 C) | flow bench (tt): the routed netlist with its parasitics, activity from a gate-level simulation |
-| IP total | 9.399 | | the lines above |
+| Controller | 1.92 | typical Liberty (1.2 V, 25 C) | flow bench (tt): the routed netlist with its parasitics, activity from a gate-level simulation |
+| IP total | 2.649 | | the lines above |
+| Clock input, drawn from the clock's driver | 0.236 | typical Liberty | flow bench: C V^2 f of the clock net's pins and wiring at 1.2 V, 2.4 MHz |
+| IP total with its clock input | 2.885 | | |
 
-The specification opens with a draw of at most 4 uW from the 1.2 V supply; the IP's total exceeds it by 5.399 uW, and signoff/pending lists it. The controller's figure is OpenSTA's reading of the kit's typical Liberty, with each input pin's internal-power group that has no condition applied only in the states that its conditional groups leave; a transistor-level run of the routed netlist (`make ctrl_energy`, doc/design-notes.md) settled that reading.
+The specification opens with a draw of at most 4 uW from the 1.2 V supply; the IP's total is within it, with its clock input too. The project row ctrl_power holds the controller to 3 uW (architecture, Budgets). The controller's figure is OpenSTA's reading of the kit's typical Liberty, with each input pin's internal-power group that has no condition applied only in the states that its conditional groups leave; a transistor-level run of the routed netlist (`make ctrl_energy`, doc/design-notes.md) settled that reading.
+
+The controller's power by OpenSTA's groups (internal and switching power; leakage apart), now and before its registers were clocked by group:
+
+| Group | Now (uW, tt) | Before (uW, the flow bench of CI on commit f3f24b3, before the clock gating) |
+|---|---|---|
+| Clock (clock gates, their inverters, any clock buffer) | 0.646 | 3.393 |
+| Sequential (flops) | 0.808 | 3.719 |
+| Combinational | 0.43 | 1.495 |
+| Leakage | 0.039 | 0.061 |
+| Total | 1.92 | 8.67 |
+
+## Standby
+
+With CLK held low in R the IP draws leakage alone. The analog core's figures come from the restart part of the convert bench: a transient of the whole converter (schematic switches and DAC, extracted comparator) that holds CLK low for 100 us in R and averages each supply's current over the last 60 us of the stop (VCM as its mean |I|). The controller's come from the flow bench: the routed netlist on the kit's cells (transistors, schematic cells) with CLK stopped in R at the same corner, VDD's mean current; the kit has no Liberty at ff_hot's 70 C.
+
+| Corner | VDDA (nA) | VREF (nA) | VCM (nA) | Analog core (nA) | Analog core (uW) | Controller (nA) | IP (nA) | IP (uW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.966 | -0.0001852 | 0.08389 | 3.05 | 0.003601 | 31.17 | 34.22 | 0.041 |
+| ss_cold | 0.2261 | 3.75e-05 | 0.09894 | 0.325 | 0.0002937 | not measured | - | - |
+| ff_hot | 111.8 | -0.005638 | 2.918 | 114.7 | 0.149 | 957.1 | 1072 | 1.412 |
+
+OpenSTA's reading of the controller's leakage in the same state at the typical Liberty (1.2 V, 25 C) is 37.76 nW (tt). The rows standby_current, standby_power and the controller's standby rows report tt and ff_hot; at ss_cold the analog core's leakage depends on what it converted before the stop, since at 0 C its stacked nodes keep their charge far longer than 100 us (doc/design-notes.md).
+
+The first conversion after the restart lies 0.2131 LSB at tt, 0.01709 LSB at ss_cold, 0.4092 LSB at ff_hot from the endpoint-fit line of the DC codes (row restart_code, at most 3 LSB like row dc_codes).
+
+How to use it: hold CLK low from the falling edge that starts R, the edge at which EOC rises and DOUT takes the last code, for as long as the pause lasts; rst_n stays high and TEST low. R then simply lasts until CLK rises again: its next falling edge ends R, and S samples the input as in any conversion, so the first code after the pause is valid. In R the top and bottom plates are held at VCM, so nothing waits on a held charge. Do not stop CLK in S or in B9..B0: the sample then waits on the top plates, which leak.
+
+How long a held sample may wait: the sample bench (row sample_droop, schematic switches and array) finds 0.08429 LSB of droop over B9..B0 (4.167 us) at ff_hot, its worst corner, with the comparator clocked, and 0.189 LSB with it idle, as when CLK stops low. Taken as leakage at a steady rate, 0.04536 LSB/us, a clock stopped in a hold period for t adds about 0.04536 t LSB; to stay within the row's 0.25 LSB the stop should not exceed about 3.653 us at ff_hot near full scale. This is an estimate from those two figures, not a simulation of a stopped clock in a hold period.
 
 ## Run record
 
@@ -250,25 +290,25 @@ Wall times of the run of `signoff run signoff/sar_adc.toml`, read from the run f
 
 | Bench | Runs | Span | Longest run |
 |---|---|---|---|
-| comp_balance | 3 | 0 s | 0 s (ss_cold) |
-| comp_decide | 3 | 1 min 39 s | 58 s (ss_cold) |
-| comp_delay | 3 | 39 s | 28 s (ff_hot) |
-| comp_noise | 3 | 51 s | 31 s (tt) |
-| comp_offset | 33 | 13 min 38 s | 52 s (tt_sample_4) |
-| convert | 3 | 11 min 41 s | 11 min 41 s (ss_cold) |
-| dac_bitstep | 19 | 1 min 14 s | 4 s (tt_sample_15) |
-| dac_settle | 1 | 18 s | 18 s (ss_cold) |
-| flow | 1 | 2 min 15 s | 2 min 15 s (tt) |
-| logic_bench | 1 | 4 s | 4 s (tt) |
+| comp_balance | 3 | 0 s | 0 s (tt) |
+| comp_decide | 3 | 0 s | 0 s (tt) |
+| comp_delay | 3 | 0 s | 0 s (tt) |
+| comp_noise | 3 | 0 s | 0 s (ff_hot) |
+| comp_offset | 33 | 0 s | 0 s (tt_sample_17) |
+| convert | 3 | 0 s | 0 s (ff_hot) |
+| dac_bitstep | 19 | 0 s | 0 s (tt_sample_9) |
+| dac_settle | 1 | 0 s | 0 s (ss_cold) |
+| flow | 1 | 0 s | 0 s (tt) |
+| logic_bench | 1 | 0 s | 0 s (tt) |
 | logic_reset | 1 | 0 s | 0 s (tt) |
-| model | 3 | 2 min 50 s | 2 min 49 s (ss_cold) |
-| sample | 9 | 4 min 22 s | 2 min 23 s (tt_part_2) |
-| testmode | 3 | 8 min 59 s | 8 min 59 s (tt_sample_2) |
+| model | 3 | 0 s | 0 s (ff_hot) |
+| sample | 9 | 0 s | 0 s (ff_hot_part_1) |
+| testmode | 3 | 0 s | 0 s (tt_sample_1) |
 
-The first bench started at 2026-12-25 06:31:33 UTC and the last ended at 2026-12-25 06:46:30 UTC.
+The first bench started at 2026-12-25 10:43:01 UTC and the last ended at 2026-12-25 10:43:01 UTC.
 
-The runs' wall times add up to 117 min 59 s (118.0 minutes); a command bench that runs decks at once uses more than one core a run, so this is no processor time.
+The runs' wall times add up to 0 s (0.0 minutes); a command bench that runs decks at once uses more than one core a run, so this is no processor time.
 
-CI (`bash .ci/run`, the check of both configurations after pytest) printed a wall time of 16 min 18 s and 122.0 processor-minutes (user and system time of every process that the check started and waited for).
+CI (`bash .ci/run`, the check of both configurations after pytest) printed a wall time of 17 min 20 s and 129.5 processor-minutes (user and system time of every process that the check started and waited for).
 
-The report records 14 min 58 s for its specification check.
+The report records 15 min 47 s for its specification check.

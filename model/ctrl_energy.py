@@ -44,14 +44,21 @@ def run(command, log, cwd):
     return Path(log).read_text(errors="replace")
 
 
-def gate_level(folder):
-    """The routed netlist in Icarus over CONVERSIONS conversions: (VCD, stimulus file, figures of its log)."""
+def compile_activity(folder):
+    """benches/ctrl_activity.sv around the routed netlist on the kit's Verilog models, compiled by Icarus into folder;
+    the image's path."""
     kit = KIT / "verilog"
     image = folder / "ctrl_activity.vvp"
     run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-s", "ctrl_activity", "-o", str(image),
          str(ROOT / "benches/ctrl_activity.sv"),
          str(RESULTS / "6_final.v"), str(kit / "sg13g2_stdcell.v"), str(kit / "sg13g2_udp.v")],
         folder / "ctrl_activity.compile.log", folder)
+    return image
+
+
+def gate_level(folder):
+    """The routed netlist in Icarus over CONVERSIONS conversions: (VCD, stimulus file, figures of its log)."""
+    image = compile_activity(folder)
     vcd, stimulus = folder / "ctrl_activity.vcd", folder / "ctrl_activity.stimulus"
     log = run(["vvp", "-n", str(image), f"+conversions={CONVERSIONS}", f"+seed={SEED}", f"+vcd={vcd}",
                f"+stimulus={stimulus}", "+codes"], folder / "ctrl_activity.log", folder)

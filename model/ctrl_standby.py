@@ -16,7 +16,7 @@ import re
 import sys
 
 from . import ctrl_energy, routed
-from .ctrl_energy import INPUTS, KIT, RESULTS, ROOT, run
+from .ctrl_energy import INPUTS, RESULTS, run
 from .spice import BenchError, Deck, corner_parameter, figure, signoff_environment, values
 
 CONFIG = "flow/ctrl_standby.toml"
@@ -28,11 +28,7 @@ STOPPED = {"clk": "0", "rst_n": "1", "test": "0"}
 
 def gate_level(folder):
     """The routed netlist in Icarus into the stopped state: (stimulus text, figures of its log)."""
-    kit = KIT / "verilog"
-    image = folder / "ctrl_activity.vvp"
-    run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-s", "ctrl_activity", "-o", str(image),
-         str(ROOT / "benches/ctrl_activity.sv"), str(RESULTS / "6_final.v"), str(kit / "sg13g2_stdcell.v"),
-         str(kit / "sg13g2_udp.v")], folder / "ctrl_activity.compile.log", folder)
+    image = ctrl_energy.compile_activity(folder)
     stimulus = folder / "ctrl_standby.stimulus"
     log = run(["vvp", "-n", str(image), f"+conversions={CONVERSIONS}", f"+standby_ns={WINDOW_NS}",
                f"+vcd={folder / 'ctrl_standby.vcd'}", f"+stimulus={stimulus}"], folder / "ctrl_standby.log", folder)

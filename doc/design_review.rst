@@ -192,7 +192,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
        part with its corner and source, the controller's split before and after, and the standby current.
      - The bench ``flow`` (ctrl_power_uw, ctrl_power_annotated_pct, the clock-gating checks); project rows
        ctrl_power (at most 3.0 uW), ctrl_gating_setup, ctrl_gating_hold; ``make ctrl_energy``.
-     - met: row ctrl_power at typical from a VCD with every pin annotated, and the clock-gating rows at slow and fast (``bash .ci/run`` on a clean clone of commit 6be7de0); the IP's total at tt, within the 4 uW of the specification's opening sentence with its clock input too, stands in the datasheet's section Power, and ``make ctrl_energy`` on the gated controller in doc/design-notes.md. logic_bench, logic_reset, testmode, convert at every corner, ``make sweep`` and the planted fault fault_ctrl_trial_bit (re-made for the new register) hold as before.
+     - met: row ctrl_power at typical from a VCD with every pin annotated, and the clock-gating rows at slow and fast (``bash .ci/run`` on a clean clone of commit e105358); the IP's total at tt, within the 4 uW of the specification's opening sentence with its clock input too, stands in the datasheet's section Power, and ``make ctrl_energy`` on the gated controller in doc/design-notes.md. logic_bench, logic_reset, testmode, convert at every corner, ``make sweep`` and the planted fault fault_ctrl_trial_bit (re-made for the new register) hold as before.
    * - E3
      - The model and the agreement could not see the comparator's memory at the major code transitions
      - After a plate steps down the next evaluation moves by about 0.19 mV, so codes 511 and 512 (and those

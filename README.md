@@ -35,7 +35,7 @@ sar_comp among the extracted cells. Corners: tt 1.2 V 27 C; ss_cold ss 1.08 V 0 
 
 <!-- results: written by model/datasheet.py (make datasheet) from the run that the datasheet names -->
 
-From the run of `signoff run signoff/sar_adc.toml` dated 2026-12-25 10:43 UTC, SIGNOFF PASS, and of `signoff run signoff/sar_comp.toml` dated 2026-12-25 10:43 UTC, SIGNOFF PASS. doc/datasheet.md gives each figure with its row's text, and the curves.
+From the run of `signoff run signoff/sar_adc.toml` dated 2026-12-25 11:10 UTC, SIGNOFF PASS, and of `signoff run signoff/sar_comp.toml` dated 2026-12-25 11:10 UTC, SIGNOFF PASS. doc/datasheet.md gives each figure with its row's text, and the curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Verdict | Source |
 |---|---|---|---|---|---|---|

@@ -3,7 +3,7 @@
 
 # sar_adc: 10-bit 200 kS/s SAR ADC with a time-domain comparator, IHP SG13G2
 
-*Note on this copy:* Written from the clean-clone CI run of commit 6be7de0 (bash .ci/run, 8 cores, empty HOME: SIGNOFF PASS for both configurations, 17 min 20 s, 129.5 processor-minutes). The sweep is the run of make sweep on commit 4dc9e22, whose controller is the one of 6be7de0; the code transitions are the run of make transitions on commit b032b66, whose controller gave the same outputs period by period (doc/design-notes.md, Controller power).
+*Note on this copy:* Written from the clean-clone CI run of commit e105358 (bash .ci/run, 8 cores, empty HOME: SIGNOFF PASS for both configurations, 18 min 23 s, 133.9 processor-minutes). The sweep is the run of make sweep on commit 4dc9e22, whose controller is the one of e105358; the code transitions are the run of make transitions on commit b032b66, whose controller gave the same outputs period by period (doc/design-notes.md, Controller power).
 
 ## Description
 
@@ -70,7 +70,7 @@ In the run below, CMP was valid 12.55 to 19.64 ns after the clock edge (row comp
 
 ## Results
 
-Every figure in this section comes from one run of `signoff run signoff/sar_adc.toml`, whose report is dated 2026-12-25 10:43 UTC (the modification time of its report.json, which records no date) and whose verdict is SIGNOFF PASS. The verdict of each row is signoff's, for the row as a whole; a stretch row gates nothing. The source names the netlist of each cell as the run's records list it: extracted from the layout, or the hand-written schematic; model rows come from the model and the controller's rows from its RTL. The column What is the row's text in the configuration; where it speaks of a schematic comparator, the source gives the netlist that the run simulated.
+Every figure in this section comes from one run of `signoff run signoff/sar_adc.toml`, whose report is dated 2026-12-25 11:10 UTC (the modification time of its report.json, which records no date) and whose verdict is SIGNOFF PASS. The verdict of each row is signoff's, for the row as a whole; a stretch row gates nothing. The source names the netlist of each cell as the run's records list it: extracted from the layout, or the hand-written schematic; model rows come from the model and the controller's rows from its RTL. The column What is the row's text in the configuration; where it speaks of a schematic comparator, the source gives the netlist that the run simulated.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -125,7 +125,7 @@ Every figure in this section comes from one run of `signoff run signoff/sar_adc.
 
 ### The comparator's own sign-off
 
-From one run of `signoff run signoff/sar_comp.toml`, dated 2026-12-25 10:43 UTC, verdict SIGNOFF PASS. It checks the drawn comparator (DRC, LVS, extraction) and runs its row on the extracted netlist.
+From one run of `signoff run signoff/sar_comp.toml`, dated 2026-12-25 11:10 UTC, verdict SIGNOFF PASS. It checks the drawn comparator (DRC, LVS, extraction) and runs its row on the extracted netlist.
 
 | Check | Status | Result |
 |---|---|---|
@@ -291,24 +291,24 @@ Wall times of the run of `signoff run signoff/sar_adc.toml`, read from the run f
 | Bench | Runs | Span | Longest run |
 |---|---|---|---|
 | comp_balance | 3 | 0 s | 0 s (tt) |
-| comp_decide | 3 | 0 s | 0 s (tt) |
-| comp_delay | 3 | 0 s | 0 s (tt) |
-| comp_noise | 3 | 0 s | 0 s (ff_hot) |
-| comp_offset | 33 | 0 s | 0 s (tt_sample_17) |
+| comp_decide | 3 | 0 s | 0 s (ss_cold) |
+| comp_delay | 3 | 0 s | 0 s (ff_hot) |
+| comp_noise | 3 | 0 s | 0 s (ss_cold) |
+| comp_offset | 33 | 0 s | 0 s (tt_sample_9) |
 | convert | 3 | 0 s | 0 s (ff_hot) |
-| dac_bitstep | 19 | 0 s | 0 s (tt_sample_9) |
+| dac_bitstep | 19 | 0 s | 0 s (tt_sample_6) |
 | dac_settle | 1 | 0 s | 0 s (ss_cold) |
 | flow | 1 | 0 s | 0 s (tt) |
 | logic_bench | 1 | 0 s | 0 s (tt) |
 | logic_reset | 1 | 0 s | 0 s (tt) |
-| model | 3 | 0 s | 0 s (ff_hot) |
-| sample | 9 | 0 s | 0 s (ff_hot_part_1) |
-| testmode | 3 | 0 s | 0 s (tt_sample_1) |
+| model | 3 | 0 s | 0 s (tt) |
+| sample | 9 | 0 s | 0 s (ss_cold_part_3) |
+| testmode | 3 | 0 s | 0 s (tt_sample_3) |
 
-The first bench started at 2026-12-25 10:43:01 UTC and the last ended at 2026-12-25 10:43:01 UTC.
+The first bench started at 2026-12-25 11:10:02 UTC and the last ended at 2026-12-25 11:10:02 UTC.
 
 The runs' wall times add up to 0 s (0.0 minutes); a command bench that runs decks at once uses more than one core a run, so this is no processor time.
 
-CI (`bash .ci/run`, the check of both configurations after pytest) printed a wall time of 17 min 20 s and 129.5 processor-minutes (user and system time of every process that the check started and waited for).
+CI (`bash .ci/run`, the check of both configurations after pytest) printed a wall time of 18 min 23 s and 133.9 processor-minutes (user and system time of every process that the check started and waited for).
 
-The report records 15 min 47 s for its specification check.
+The report records 16 min 35 s for its specification check.

@@ -8,6 +8,8 @@ dac_bitstep: sar_cdac bit weights C_i/C_0 from the top plate's AC admittance, an
 * VREF's AC signal into their bottom plates (about 1e-5 of it each at ff, 70 C, 1.08 V, where their
 * gate sits only 0.08 V above VREF), which a converter's DC VREF never sees; so the current with no bit
 * selected is measured too and subtracted as a phasor from each bit's.
+* Last, with every bottom plate on VCM, the AC signal moves from VREF to the top plate's bias source: the
+* current is the top plate's whole capacitance to the AC grounds, c_top_ff (the array and its parasitics).
 * Prints c0_ff, ratio1 .. ratio8 (C_i/C_0) and ratio_err_pct = max over i = 1..8 of |C_i/C_0 - 2^i|/2^i
 * in percent, and unit_sigma_pct, the unit capacitor's sigma that one mismatch sample shows: with
 * u = sum(C_i)/511, s^2 = sum over i = 0..8 of (C_i - 2^i u)^2 / (2^i u^2) / 8, a weighted least-squares
@@ -114,5 +116,19 @@ while k < 9
 end
 let unit_sigma_pct = 100*sqrt(sumsq/8)
 print unit_sigma_pct
+
+* the top plate's whole capacitance
+alterparam sel = -1
+reset
+alter vref acmag = 0
+alter vtop acmag = 1
+ac lin 1 100k 100k
+let c_top = mag(i(vtop))/(2*3.14159265358979*1e5)
+if c_top <= units
+  echo dac_bitstep: the top plate's capacitance is no more than its bits'
+  quit 1
+end
+let c_top_ff = c_top*1e15
+print c_top_ff
 .endc
 .end

@@ -21,12 +21,13 @@ import time
 import numpy as np
 
 from . import sar
-from .netlist import NetlistError, number, read
+from .netlist import NetlistError, flatten, number, read
 from .spice import BenchError, Deck, figure, plain_deck, values
 
 HOLD_POINTS = 13
 MEMORY_BITS = (8, 7)
-UNIT_CELL = "sar_cdac_c1"
+ARRAY_CELL = "sar_cdac"
+ARRAY_UNITS = 2 ** sar.DAC_BITS
 # cap_cmim matching, sigma(C)/C = 1 % / sqrt(W L / um^2): the kit's MIM capacitor mismatch figure
 MIM_MATCHING_PCT_UM = 1.0
 
@@ -76,15 +77,16 @@ def sampling(hold, side, vstep, order=3):
 
 
 def unit_area_um2(netlist):
-    """W L of the unit capacitor (the cap_cmim of sar_cdac_c1) in the sign-off netlist."""
-    library = read(netlist)
-    cell = library.get(UNIT_CELL)
-    if cell is None:
-        raise NetlistError(f"the netlist has no {UNIT_CELL}")
-    caps = [e for e in cell.elements if e.model == "cap_cmim"]
-    if len(caps) != 1:
-        raise NetlistError(f"{UNIT_CELL} holds {len(caps)} cap_cmim, not one")
-    w, l = (number(caps[0].param(key, "")) for key in ("w", "l"))
+    """W L of the unit capacitor in the sign-off netlist: every cap_cmim of sar_cdac with its top plate on TOP, the
+    schematic's tree or a flat extraction, all of one size, 512 of them (bits 0..8 and the dummy)."""
+    leaves = flatten(read(netlist), ARRAY_CELL)
+    sizes = [(number(leaf.element.param("w", "")), number(leaf.element.param("l", ""))) for leaf in leaves
+             if leaf.model == "cap_cmim" and leaf.nodes[0].lower() == "top"]
+    if len(sizes) != ARRAY_UNITS:
+        raise NetlistError(f"{ARRAY_CELL} holds {len(sizes)} cap_cmim on its top plate, not {ARRAY_UNITS}")
+    if len(set(sizes)) != 1:
+        raise NetlistError(f"the units of {ARRAY_CELL} differ in size: {sorted(set(sizes))}")
+    w, l = sizes[0]
     return w * l * 1e12
 
 

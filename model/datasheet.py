@@ -284,6 +284,9 @@ def wall_times(run):
                                   longest[1] - longest[0], longest[2], sum(s[1] - s[0] for s in spans)))
     if not times:
         raise MissingInput(f"{spec} holds no bench run")
+    if all(t.total == 0 for t in times):
+        raise DatasheetError(f"every run in {spec} ends when it starts: the run folders were copied without their "
+                             "file times (cp -a keeps them)")
     return times
 
 

@@ -100,9 +100,17 @@ def test_hold_fails_without_a_top_plate(tmp_path):
 
 # dac_bitstep: a stand-in array whose bit i is one capacitor C_i that its HI input switches to VREF
 
-def cdac_stub(caps):
+TOP_PARASITIC_F = 40e-15
+
+
+def cdac_stub(caps, top_extra=None):
+    """Bit capacitors C_i on TOP, and top_extra from TOP to VSS (default: a dummy unit of C_0 and 40 fF)."""
     lines = [".subckt sar_cdac TOP " + " ".join(f"HI{j}" for j in range(8, -1, -1)) + " "
              + " ".join(f"LO{j}" for j in range(8, -1, -1)) + " VREF VCM VDD VSS"]
+    if top_extra is None:
+        top_extra = caps[0] + TOP_PARASITIC_F
+    if top_extra:
+        lines.append(f"cx TOP VSS {top_extra:.6e}")
     for j, cap in enumerate(caps):
         if cap:
             lines.append(f"c{j} TOP B{j} {cap:.6e}")
@@ -152,6 +160,20 @@ def test_ratio_error_takes_the_worst_bit_in_either_order(tmp_path, errors, worst
     code, output = run_deck(tmp_path, "dac_bitstep.sp", {}, cdac_stub(bit_caps(errors)))
     assert code == 0, output[-2000:]
     assert figures(output)["ratio_err_pct"] == pytest.approx(worst, rel=1e-3)
+
+
+@pytest.mark.parametrize("extra", [10e-15, 80e-15])
+def test_top_plate_capacitance_known_answer(tmp_path, extra):
+    caps = bit_caps(DRAW)
+    code, output = run_deck(tmp_path, "dac_bitstep.sp", {}, cdac_stub(caps, caps[0] + extra))
+    assert code == 0, output[-2000:]
+    assert figures(output)["c_top_ff"] == pytest.approx((caps.sum() + caps[0] + extra) * 1e15, rel=1e-4)
+
+
+def test_a_top_plate_of_its_bits_alone_fails(tmp_path):
+    code, output = run_deck(tmp_path, "dac_bitstep.sp", {}, cdac_stub(bit_caps(np.zeros(9)), 0))
+    assert code != 0
+    assert not re.search(r"(?m)^\s*c_top_ff = ", output)
 
 
 def test_a_missing_bit_fails(tmp_path):

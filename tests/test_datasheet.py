@@ -193,6 +193,13 @@ def test_wall_times_pick_the_longest_run_in_either_order(case):
         datasheet.wall_times(case / "runs/sar_adc")
 
 
+def test_wall_times_fail_on_runs_copied_without_their_times(case):
+    for path in (case / "runs/sar_adc/spec").rglob("*"):
+        os.utime(path, (T0, T0))
+    with pytest.raises(datasheet.DatasheetError, match="without their file times"):
+        datasheet.wall_times(case / "runs/sar_adc")
+
+
 def test_values_and_places(case):
     values = datasheet.read_values_csv(case / "runs/sar_adc")
     assert [(v.row, v.where, v.value) for v in values[:3]] == [("dc_codes", "tt", 1.0), ("dc_codes", "ss_cold", 1.0),

@@ -239,13 +239,36 @@ def test_hold_and_bitstep_logs_must_be_whole():
         blocks.read_bitstep(bitstep.replace("c0_ff = 2.35", "c0_ff = 0"))
 
 
+def flat_array(units=512, size="1.2u", odd=None):
+    """A flat sar_cdac as an extraction writes it: units on TOP, a ring dummy on VSS, one unit of size `odd`."""
+    lines = [".subckt sar_cdac TOP B0 VSS"]
+    lines += [f"X{k} TOP B0 cap_cmim l={odd if odd and k == 7 else size} w={size}" for k in range(units)]
+    lines += ["X9999 VSS VSS cap_cmim l=1.2u w=1.2u", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
 def test_unit_area_comes_from_the_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt sar_cdac_c1 T B\nxu T B cap_cmim w=1.2u l=1.2u\n.ends\n")
+    tree = [".subckt sar_cdac_c1 T B\nxu T B cap_cmim w=1.2u l=1.2u\n.ends"]
+    for k in range(1, 10):
+        tree.append(f".subckt sar_cdac_c{2 ** k} T B\nxa T B sar_cdac_c{2 ** (k - 1)}\nxb T B sar_cdac_c{2 ** (k - 1)}\n.ends")
+    tree.append(".subckt sar_cdac TOP B VSS\nxall TOP B sar_cdac_c512\nxr VSS VSS sar_cdac_c1\n.ends")
+    netlist.write_text("\n".join(tree) + "\n")
     assert blocks.unit_area_um2(netlist) == pytest.approx(1.44)
     assert blocks.unit_sigma(netlist) == pytest.approx(0.01 / 1.2)
-    netlist.write_text(".subckt sar_cdac_c2 T B\n.ends\n")
-    with pytest.raises(Exception, match="sar_cdac_c1"):
+    netlist.write_text(flat_array(size="2u"))
+    assert blocks.unit_area_um2(netlist) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (flat_array(units=511), "511 cap_cmim"),
+    (flat_array(odd="1.3u"), "differ in size"),
+    (".subckt sar_cdac_c2 T B\n.ends\n", "sar_cdac"),
+])
+def test_unit_area_fails_on_a_wrong_array(tmp_path, text, message):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(Exception, match=message):
         blocks.unit_area_um2(netlist)
 
 
@@ -259,7 +282,7 @@ def test_frequency_reads_suffixes_and_rejects_garbage():
 
 def fake_decks(monkeypatch, tmp_path, broken=None):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt sar_cdac_c1 T B\nxu T B cap_cmim w=1.2u l=1.2u\n.ends\n")
+    netlist.write_text(flat_array())
     logs = {
         "dac_bitstep": "c0_ff = 2.35\n" + "".join(f"ratio{k} = {2 ** k}\n" for k in range(1, 9)),
         "hold": hold_log(0.96, np.polynomial.Polynomial([0, 1])),

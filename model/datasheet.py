@@ -1,14 +1,15 @@
-"""Datasheet of the sar_adc IP, written from the last sign-off runs of its two configurations.
+"""Datasheet of the sar_adc IP, written from the last sign-off runs of its configurations.
 
-Inputs are the folders that `signoff run signoff/sar_adc.toml` and `signoff run signoff/sar_comp.toml` leave in
-build/signoff/: report.json, spec/values.csv and each bench's run folder. The output is doc/datasheet.md and its
-plots in doc/. A required input that is missing or garbled stops the generator. A section whose input is absent
-(the model's files, the controller's power, a bench that did not run) is stated as missing in the datasheet, and
-the generator then exits non-zero unless it is allowed to (--allow-missing), so no section is dropped unseen.
+Inputs are the folders that `signoff run` leaves in build/signoff/ for signoff/sar_adc.toml and for the configuration
+of each drawn block (sar_comp, sar_cdac, sar_sw): report.json, spec/values.csv and each bench's run folder. The
+output is doc/datasheet.md and its plots in doc/. A required input that is missing or garbled stops the generator.
+A section whose input is absent (the model's files, the controller's power, a bench or a block's run that did not
+run) is stated as missing in the datasheet, and the generator then exits non-zero unless it is allowed to
+(--allow-missing), so no section is dropped unseen.
 
 Where a figure comes from is read from the run: a bench's cells.spice names each cell it simulated and marks
-those extracted from the layout. The figures of the bench model come from the model, and code_diff_lsb of the bench
-convert compares the model with the transistors.
+those extracted from the layout, and every sentence that names a netlist is written from it. The figures of the bench
+model come from the model, and code_diff_lsb of the bench convert compares the model with the transistors.
 Wall times are read from the run folders' file times: a run starts when signoff writes its command file
 (run.log.cmd or command.log.cmd) and ends with the last file written in its folder.
 """
@@ -43,6 +44,11 @@ MODEL_BENCHES = {"model": "model"}
 # rows of a transistor bench whose figure compares the model with the transistors
 MODEL_FIGURES = {"convert.code_diff_lsb": "model against the transistors"}
 LOGIC_BENCHES = {"logic_bench": "RTL", "logic_reset": "RTL", "flow": "controller through the OpenROAD flow"}
+DEFAULT_BLOCKS = (("signoff/sar_comp.toml", "build/signoff/sar_comp"),
+                  ("signoff/sar_cdac.toml", "build/signoff/sar_cdac"),
+                  ("signoff/sar_sw.toml", "build/signoff/sar_sw"))
+BLOCK_CHECKS = ("drc", "lvs", "pex", "spec")
+TOP_PLATE_BUDGET_PCT = 6.0
 PLOTS = {
     "dc": "datasheet_dc_error.png",
     "delay": "datasheet_delay.png",
@@ -153,6 +159,7 @@ class Report:
     items: dict
     checks: dict
     figures: dict
+    not_run: list = dataclasses.field(default_factory=list)
 
 
 def read_report(run):
@@ -166,10 +173,61 @@ def read_report(run):
     try:
         data = json.loads(text)
         checks = data["checks"]
+        if any(not isinstance(check, dict) or not isinstance(check["status"], str) for check in checks.values()):
+            raise TypeError("a check without its status")
         items = {item["name"]: item for item in checks.get("spec", {}).get("items", [])}
-        return Report(str(data["verdict"]), date, items, checks, dict(data.get("figures", {})))
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        not_run = data.get("not_run", [])
+        if not isinstance(not_run, list):
+            raise TypeError("not_run is no list")
+        return Report(str(data["verdict"]), date, items, checks, dict(data.get("figures", {})), not_run)
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
         raise DatasheetError(f"{path} is garbled: {error!r}") from None
+
+
+@dataclasses.dataclass
+class Block:
+    config: Config
+    cell: str
+    run: Path
+    report: Report
+    values: list
+    area_um2: float
+    wiring_ff: float
+
+
+def block_cell(config):
+    """The one cell that a drawn block's configuration lists."""
+    if len(config.cells) != 1:
+        raise DatasheetError(f"{config.path} lists {len(config.cells)} cells, not one drawn block")
+    return config.cells[0]
+
+
+def read_block(config, run):
+    """The run of a drawn block's configuration: its report, which must hold the checks of a drawn block and its
+    area and wiring, and its values."""
+    cell = block_cell(config)
+    report = read_report(run)
+    path = Path(run) / "report.json"
+    absent = [name for name in BLOCK_CHECKS if name not in report.checks]
+    unsaid = [name for name in absent if name not in report.not_run]
+    if unsaid:
+        raise DatasheetError(f"{path} is garbled: it holds no check {', '.join(unsaid)} and does not list it as "
+                             "not run")
+    if absent:
+        raise MissingInput(f"the run left out {', '.join(absent)}")
+
+    def figure(name):
+        if name not in report.figures:
+            raise MissingInput(f"{path} gives no figure {name}")
+        value = report.figures[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise DatasheetError(f"{path} is garbled: {name} is {value!r}")
+        return float(value)
+
+    area, wiring = figure(f"{cell}.area_um2"), figure(f"{cell}.wiring_fF")
+    if area == 0:
+        raise DatasheetError(f"{path} is garbled: {cell}.area_um2 is 0")
+    return Block(config, cell, Path(run), report, read_values_csv(run), area, wiring)
 
 
 @dataclasses.dataclass
@@ -231,17 +289,22 @@ def cells_simulated(cells_spice, project_cells):
     return found
 
 
+def bench_cells(run, bench, project_cells):
+    """The project cells that a bench simulated, each True when extracted, alike in each of its run folders."""
+    folders = run_folders(run, bench)
+    if not folders:
+        raise MissingInput(f"the run {run} holds no folder of bench {bench}")
+    kinds = {tuple(sorted(cells_simulated(folder / "cells.spice", project_cells).items())) for folder in folders}
+    if len(kinds) != 1:
+        raise DatasheetError(f"the runs of bench {bench} simulated different netlists")
+    return dict(kinds.pop())
+
+
 def bench_source(run, bench, project_cells):
     """Where a bench's figures come from, read from its run folders' cells.spice."""
     if bench in MODEL_BENCHES:
         return MODEL_BENCHES[bench]
-    folders = run_folders(run, bench)
-    if not folders:
-        raise MissingInput(f"the run holds no folder of bench {bench}")
-    kinds = {tuple(sorted(cells_simulated(folder / "cells.spice", project_cells).items())) for folder in folders}
-    if len(kinds) != 1:
-        raise DatasheetError(f"the runs of bench {bench} simulated different netlists")
-    cells = dict(kinds.pop())
+    cells = bench_cells(run, bench, project_cells)
     if not cells:
         return LOGIC_BENCHES.get(bench, "no cell of the IP")
     extracted = [name for name in project_cells if cells.get(name) is True]
@@ -251,6 +314,36 @@ def bench_source(run, bench, project_cells):
     if not extracted:
         return "schematic " + ", ".join(schematic)
     return f"extracted {', '.join(extracted)}; schematic {', '.join(schematic)}"
+
+
+def series(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def netlists(run, bench, project_cells):
+    """The netlists of a transistor bench for a sentence, from its run folders' cells.spice: 'extracted sar_comp
+    with schematic sar_sw and sar_cdac'."""
+    cells = bench_cells(run, bench, project_cells)
+    if not cells:
+        raise DatasheetError(f"bench {bench} of the run {run} simulated no cell of the IP")
+    extracted = [name for name in project_cells if cells.get(name) is True]
+    schematic = [name for name in project_cells if cells.get(name) is False]
+    return " with ".join(f"{kind} {series(names)}" for kind, names in (("extracted", extracted),
+                                                                       ("schematic", schematic)) if names)
+
+
+def cell_uses(run, cell, project_cells):
+    """The benches of a run that simulated a cell: those that took it extracted, and those that took its
+    schematic."""
+    spec = Path(run) / "spec"
+    if not spec.is_dir():
+        raise MissingInput(f"{spec} is missing")
+    extracted, schematic = [], []
+    for bench in sorted(p.name for p in spec.iterdir() if p.is_dir()):
+        cells = bench_cells(run, bench, list(dict.fromkeys([*project_cells, cell])))
+        if cell in cells:
+            (extracted if cells[cell] else schematic).append(bench)
+    return extracted, schematic
 
 
 @dataclasses.dataclass
@@ -284,9 +377,10 @@ def wall_times(run):
                                   longest[1] - longest[0], longest[2], sum(s[1] - s[0] for s in spans)))
     if not times:
         raise MissingInput(f"{spec} holds no bench run")
-    if all(t.total == 0 for t in times):
-        raise DatasheetError(f"every run in {spec} ends when it starts: the run folders were copied without their "
-                             "file times (cp -a keeps them)")
+    # A copy that drops the file times leaves each run a few microseconds long, not exactly none.
+    if max(t.longest for t in times) < 1.0:
+        raise DatasheetError(f"every run in {spec} ends within a second of its start: the run folders were copied "
+                             "without their file times (cp -a keeps them)")
     return times
 
 
@@ -678,34 +772,103 @@ class Writer:
             write_readme(*self.readme)
 
 
-def input_range(writer, converts):
-    """The nominal full scale beside the usable range and the effective LSB of each corner, and the codes of the
-    end inputs."""
+def input_range(writer, converts, run, config):
+    """The nominal full scale beside the usable range and the effective LSB of each corner, the codes of the end
+    inputs, and the top-plate parasitic against its budget."""
     add = writer.add
     add("### Input range", "")
     if converts is None:
         writer.absent("the input range", "there is no convert run")
-        return
-    ranges = {name: c.usable_range() for name, c in converts.items()}
-    worst = min(ranges, key=lambda name: min(-ranges[name][0], ranges[name][1]))
-    half = min(-ranges[worst][0], ranges[worst][1])
-    effective = LSB_V / (1 + converts[worst].gain_err_pct / 100)
-    add(f"The nominal full scale is 2.0 Vpp differential (1 LSB = {LSB_V * 1e3:.3f} mV). The top plates' "
-        "parasitic capacitance gives the converter a gain above one (row gain_error), so its 1024 codes span a "
-        f"smaller input: the usable range, where the endpoint-fit line stays within the codes, is +-{half:.3f} V at "
-        f"the worst corner, {worst}, where one code is {effective * 1e3:.3f} mV of input (the effective LSB). From "
-        "the convert bench at each corner (schematic switches and DAC, extracted comparator):", "")
-    add("| Corner | Gain error (%) | Offset (LSB) | Usable range (V) | Effective LSB (mV) | Lowest and highest DC "
-        "input: codes |", "|---|---|---|---|---|---|")
-    for name, convert in converts.items():
-        low, high = ranges[name]
-        ends = [int(np.argmin(convert.dc_vin)), int(np.argmax(convert.dc_vin))]
-        codes = ", ".join(f"{convert.dc_vin[k]:+.4f} V: {convert.dc_code[k]}" for k in ends)
-        add(f"| {name} | {convert.gain_err_pct:+.2f} | {convert.offset_lsb:+.3f} | {low:+.4f} to {high:+.4f} | "
-            f"{LSB_V / (1 + convert.gain_err_pct / 100) * 1e3:.4f} | {codes} |")
-    clipped = [name for name, c in converts.items() if np.any((c.dc_code <= 0) | (c.dc_code >= CODES - 1))]
-    add("", ("No DC code clips at any corner." if not clipped else
-             f"A DC code clips at {', '.join(clipped)}."), "")
+    else:
+        ranges = {name: c.usable_range() for name, c in converts.items()}
+        worst = min(ranges, key=lambda name: min(-ranges[name][0], ranges[name][1]))
+        half = min(-ranges[worst][0], ranges[worst][1])
+        effective = LSB_V / (1 + converts[worst].gain_err_pct / 100)
+        add(f"The nominal full scale is 2.0 Vpp differential (1 LSB = {LSB_V * 1e3:.3f} mV). The top plates' "
+            "parasitic capacitance gives the converter a gain above one (row gain_error), so its 1024 codes span a "
+            f"smaller input: the usable range, where the endpoint-fit line stays within the codes, is +-{half:.3f} V "
+            f"at the worst corner, {worst}, where one code is {effective * 1e3:.3f} mV of input (the effective LSB). "
+            f"From the convert bench at each corner ({netlists(run, 'convert', config.cells)}):", "")
+        add("| Corner | Gain error (%) | Offset (LSB) | Usable range (V) | Effective LSB (mV) | Lowest and highest DC "
+            "input: codes |", "|---|---|---|---|---|---|")
+        for name, convert in converts.items():
+            low, high = ranges[name]
+            ends = [int(np.argmin(convert.dc_vin)), int(np.argmax(convert.dc_vin))]
+            codes = ", ".join(f"{convert.dc_vin[k]:+.4f} V: {convert.dc_code[k]}" for k in ends)
+            add(f"| {name} | {convert.gain_err_pct:+.2f} | {convert.offset_lsb:+.3f} | {low:+.4f} to {high:+.4f} | "
+                f"{LSB_V / (1 + convert.gain_err_pct / 100) * 1e3:.4f} | {codes} |")
+        clipped = [name for name, c in converts.items() if np.any((c.dc_code <= 0) | (c.dc_code >= CODES - 1))]
+        add("", ("No DC code clips at any corner." if not clipped else
+                 f"A DC code clips at {', '.join(clipped)}."), "")
+    top_plate(writer, run, config)
+
+
+def read_gain(run, corner):
+    """gain_err_pct that the convert bench printed at one corner."""
+    return command_figures(Path(run) / "spec" / "convert" / corner, ("gain_err_pct",))[0]["gain_err_pct"]
+
+
+def read_top_parasitic(run, corner):
+    """c_top_par_pct that the dac_bitstep bench's post script printed at one corner: the array's own top-plate
+    capacitance beside its units, in % of the array."""
+    log = Path(run) / "spec" / "dac_bitstep" / corner / "post.log"
+    printed = re.findall(r"(?m)^\s*c_top_par_pct\s*=(.*)$", read_text(log))
+    try:
+        value = float(printed[-1])
+    except (IndexError, ValueError):
+        raise DatasheetError(f"{log} gives no c_top_par_pct as a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{log} gives no c_top_par_pct as a number")
+    return value
+
+
+def top_plate(writer, run, config):
+    """The whole top plate (the convert bench's gain error) and the array's own share (the dac_bitstep bench) at
+    each corner, against the budget."""
+    add = writer.add
+    sources = {}
+    for bench in ("convert", "dac_bitstep"):
+        try:
+            sources[bench] = f"bench {bench}, {netlists(run, bench, config.cells)}"
+        except MissingInput:
+            sources[bench] = f"bench {bench}, which has no run"
+    add(f"The top plates' parasitic capacitance has a budget of {TOP_PLATE_BUDGET_PCT:g} % of the array "
+        "(architecture, Budgets). The converter's gain error, (C_array + C_top) / C_array - 1, is the whole top "
+        "plate's parasitic in % of the array: the array's own, the switches', the comparator's and the core's wiring "
+        f"({sources['convert']}). The array's own part, its top plate's capacitance to the AC grounds beside its "
+        f"units, is c_top_par_pct ({sources['dac_bitstep']}), in % of the same array.", "")
+    add(f"| Corner | Whole top plate: gain error (% of the array) | The array's own (% of the array) | Whole against "
+        f"{TOP_PLATE_BUDGET_PCT:g} % |", "|---|---|---|---|")
+    over, judged_at, missing = [], [], []
+    for corner in (c.name for c in config.corners):
+        shown, errors = [], []
+        for read in (read_gain, read_top_parasitic):
+            try:
+                shown.append(read(run, corner))
+            except MissingInput as error:
+                shown.append(None)
+                errors.append(str(error))
+        whole = shown[0]
+        if errors:
+            missing.append((corner, "; ".join(errors)))
+        if whole is None:
+            judged = "missing"
+        elif whole <= TOP_PLATE_BUDGET_PCT:
+            judged = f"within, {TOP_PLATE_BUDGET_PCT - whole:.2f} % to spare"
+        else:
+            judged = f"over by {whole - TOP_PLATE_BUDGET_PCT:.2f} %"
+            over.append(corner)
+        if whole is not None:
+            judged_at.append(corner)
+        add(f"| {corner} | " + " | ".join("missing" if v is None else f"{v:.2f}" for v in shown) + f" | {judged} |")
+    add("")
+    for corner, error in missing:
+        writer.absent(f"the top-plate parasitic at {corner}", error)
+    if over:
+        add(f"The whole top plate exceeds the budget at {', '.join(over)}.", "")
+    elif judged_at:
+        add("The whole top plate is within the budget at "
+            + ("every corner." if len(judged_at) == len(config.corners) else f"{series(judged_at)}."), "")
 
 
 def command_figures(folder, names):
@@ -721,7 +884,7 @@ def command_figures(folder, names):
 SWEEP_FIGURES = ("conversions", "conversions_run", "dc_err_lsb", "code_diff_lsb", "gain_err_pct")
 
 
-def sweep_section(writer, sweep_run, corners):
+def sweep_section(writer, sweep_run, corners, project_cells):
     add = writer.add
     add("### Robustness sweep", "")
     if sweep_run is None:
@@ -730,14 +893,15 @@ def sweep_section(writer, sweep_run, corners):
     try:
         found = {name: command_figures(Path(sweep_run) / "spec" / "sweep" / name, SWEEP_FIGURES)
                  for name in corners}
+        source = netlists(sweep_run, "sweep", project_cells)
     except MissingInput as error:
         writer.absent("the robustness sweep", error, "Run `make sweep`.")
         return
     dates = sorted(date for _, date in found.values())
     add(f"`make sweep` converts 64 DC inputs drawn from a fixed seed, uniform over +-{SWEEP_SPAN_V} V, through the "
-        "same whole-converter run as the convert bench (schematic switches and DAC, extracted comparator, the "
-        "controller's RTL), in parts of eight at once, each from power-up; the model of the same corner converts "
-        f"the same inputs. Its last run, whose corners ended by {dates[-1].strftime('%Y-%m-%d %H:%M UTC')}:", "")
+        f"same whole-converter run as the convert bench ({source}, the controller's RTL), in parts of eight at once, "
+        "each from power-up; the model of the same corner converts the same inputs. Its last run, whose corners "
+        f"ended by {dates[-1].strftime('%Y-%m-%d %H:%M UTC')}:", "")
     add("| Corner | Conversions run through | Worst distance from the endpoint-fit line (LSB) | Worst model against "
         "transistors (LSB) | Gain error (%) |", "|---|---|---|---|---|")
     for name, (values, _) in found.items():
@@ -751,7 +915,7 @@ def sweep_section(writer, sweep_run, corners):
 TRANSITION_NAMES = ("511_512", "767_768", "255_256")
 
 
-def transitions_section(writer, transitions_run, corners):
+def transitions_section(writer, transitions_run, corners, project_cells):
     add = writer.add
     add("### Code transitions at 0 V and +-0.5 V", "")
     if transitions_run is None:
@@ -760,15 +924,15 @@ def transitions_section(writer, transitions_run, corners):
     names = [f"transition_{t}_{kind}" for t in TRANSITION_NAMES for kind in ("transistors_v", "model_v", "diff_lsb")]
     try:
         found = {c: command_figures(Path(transitions_run) / "spec" / "transitions" / c, names) for c in corners}
+        source = netlists(transitions_run, "transitions", project_cells)
     except MissingInput as error:
         writer.absent("the code transitions", error, "Run `make transitions`.")
         return
     dates = sorted(date for _, date in found.values())
     add("`make transitions` finds the input of each code transition at 0 V and +-0.5 V on the transistors "
-        "(schematic switches and DAC, extracted comparator, the controller's RTL) to 0.05 LSB by whole-converter "
-        "conversions, and the model's input for the same transition (its block decks at the corner, no noise, no "
-        f"mismatch, the comparator's offset and memory included). Its last run, whose corners ended by "
-        f"{dates[-1].strftime('%Y-%m-%d %H:%M UTC')}:", "")
+        f"({source}, the controller's RTL) to 0.05 LSB by whole-converter conversions, and the model's input for the "
+        "same transition (its block decks at the corner, no noise, no mismatch, the comparator's offset and memory "
+        f"included). Its last run, whose corners ended by {dates[-1].strftime('%Y-%m-%d %H:%M UTC')}:", "")
     add("| Corner | Transition | Transistors (V) | Model (V) | Model less transistors (LSB) |", "|---|---|---|---|---|")
     missed = []
     for corner, (values, _) in found.items():
@@ -799,13 +963,14 @@ CTRL_SPLIT = (("ctrl_power_clock_uw", "Clock (clock gates, their inverters, any 
 CTRL_ROW_UW = 3.0
 
 
-def power_section(writer, converts, run, corner):
+def power_section(writer, converts, run, corner, project_cells):
     add = writer.add
     add("## Power", "")
     if converts is None:
         writer.absent("the power split", "there is no convert run", "No power is given.")
         return
-    add("From the convert bench at each corner (schematic switches and DAC, extracted comparator), averaged over "
+    source = netlists(run, "convert", project_cells)
+    add(f"From the convert bench at each corner ({source}), averaged over "
         "the conversions at 200 kS/s after each part's first; VCM counts as VCM times its mean current. The row "
         f"power holds the analog and reference power to 4 uW at {corner}.", "")
     add("| Corner | VDDA (uW) | VREF (uW) | VCM (uW) | Analog and reference (uW) |", "|---|---|---|---|---|")
@@ -828,9 +993,9 @@ def power_section(writer, converts, run, corner):
     total = p["power_uw"] + ctrl
     add(f"The IP at {corner}, 200 kS/s:", "")
     add("| Part | Power (uW) | Corner | Source |", "|---|---|---|---|")
-    add(f"| Analog core (VDDA) | {fmt(p['power_vdda_uw'])} | {corner} | convert bench, transistors |",
+    add(f"| Analog core (VDDA) | {fmt(p['power_vdda_uw'])} | {corner} | convert bench, {source} |",
         f"| References (VREF and VCM) | {fmt(p['power_vref_uw'] + p['power_vcm_uw'])} | {corner} | convert bench, "
-        "transistors |",
+        f"{source} |",
         f"| Controller | {fmt(ctrl)} | typical Liberty (1.2 V, 25 C) | flow bench ({where}): the routed netlist "
         "with its parasitics, activity from a gate-level simulation |",
         f"| IP total | {fmt(total)} | | the lines above |",
@@ -879,7 +1044,7 @@ def read_droop(run, corners):
     return (corner, *found[corner])
 
 
-def standby_section(writer, run, corners, rows):
+def standby_section(writer, run, corners, rows, project_cells):
     """The standby current at each corner, the first code after a restart, and how to use the standby."""
     add = writer.add
     add("## Standby", "")
@@ -888,6 +1053,7 @@ def standby_section(writer, run, corners, rows):
     try:
         analog = {name: command_figures(Path(run) / "spec" / "convert" / name,
                                         STANDBY_FIGURES + ("restart_err_lsb",))[0] for name in names}
+        source = netlists(run, "convert", project_cells)
     except MissingInput as error:
         writer.absent("the standby figures of the convert bench", error, "No standby current is given.")
         return
@@ -897,11 +1063,10 @@ def standby_section(writer, run, corners, rows):
         writer.absent("the controller's standby leakage (flow bench)", error)
         flow, where = {}, None
     add("With CLK held low in R the IP draws leakage alone. The analog core's figures come from the restart part of "
-        "the convert bench: a transient of the whole converter (schematic switches and DAC, extracted comparator) "
-        "that holds CLK low for 100 us in R and averages each supply's current over the last 60 us of the stop "
-        "(VCM as its mean |I|). The controller's come from the flow bench: the routed netlist on the kit's cells "
-        "(transistors, schematic cells) with CLK stopped in R at the same corner, VDD's mean current; the kit has no "
-        "Liberty at ff_hot's 70 C.", "")
+        f"the convert bench: a transient of the whole converter ({source}) that holds CLK low for 100 us in R and "
+        "averages each supply's current over the last 60 us of the stop (VCM as its mean |I|). The controller's come "
+        "from the flow bench: the routed netlist on the kit's cells (transistors, schematic cells) with CLK stopped "
+        "in R at the same corner, VDD's mean current; the kit has no Liberty at ff_hot's 70 C.", "")
     add("| Corner | VDDA (nA) | VREF (nA) | VCM (nA) | Analog core (nA) | Analog core (uW) | Controller (nA) "
         "| IP (nA) | IP (uW) |", "|---|---|---|---|---|---|---|---|---|")
     for name in names:
@@ -939,12 +1104,13 @@ def standby_section(writer, run, corners, rows):
         if droop_row is None or droop_row.max is None:
             raise MissingInput("the configuration has no row sample_droop with a limit")
         worst, droop, idle = read_droop(run, names)
+        source = netlists(run, "sample", project_cells)
     except MissingInput as error:
         writer.absent("the sample bench's droop", error, "No hold time is given.")
         return
     hold_us = HOLD_PERIODS * T_CLK_US
     rate = idle / hold_us
-    add(f"How long a held sample may wait: the sample bench (row sample_droop, schematic switches and array) finds "
+    add(f"How long a held sample may wait: the sample bench (row sample_droop, {source}) finds "
         f"{fmt(droop)} LSB of droop over B9..B0 ({fmt(hold_us)} us) at {worst}, its worst corner, with the "
         "comparator clocked, and "
         f"{fmt(idle)} LSB with it idle, as when CLK stops low. Taken as leakage at a steady rate, {fmt(rate)} LSB/us, "
@@ -968,17 +1134,25 @@ README_BEGIN = "<!-- results: written by model/datasheet.py (make datasheet) fro
 README_END = "<!-- end of results -->"
 
 
-def readme_results(config, report, values, run, comp_config, comp_report, comp_values, comp_run):
-    lines = [README_BEGIN, "",
-             f"From the run of `signoff run {config.path.as_posix()}` dated {report.date.strftime('%Y-%m-%d %H:%M UTC')}, "
-             f"SIGNOFF {report.verdict}" + (f", and of `signoff run {comp_config.path.as_posix()}` dated "
-                                            f"{comp_report.date.strftime('%Y-%m-%d %H:%M UTC')}, SIGNOFF "
-                                            f"{comp_report.verdict}" if comp_report else "")
-             + ". doc/datasheet.md gives each figure with its row's text, and the curves.", ""]
+def dated(report):
+    return report.date.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def readme_results(config, report, values, run, blocks):
+    """The README's results: a table for the configuration of the IP, then one for each drawn block's."""
+    lines = [README_BEGIN, "", "doc/datasheet.md gives each figure with its row's text, and the curves.", "",
+             f"From the run of `signoff run {config.path.as_posix()}` dated {dated(report)}, SIGNOFF {report.verdict}:",
+             ""]
     table, _ = results_table(config, report, values, run, config.corners, brief=True)
     lines += table + [""]
-    if comp_report:
-        table, _ = results_table(comp_config, comp_report, comp_values, comp_run, comp_config.corners, brief=True)
+    for config_path, block, error in blocks:
+        if block is None:
+            lines += [f"The run of `signoff run {config_path}` is missing from the datasheet ({error}).", ""]
+            continue
+        lines += [f"From the run of `signoff run {config_path}` dated {dated(block.report)}, SIGNOFF "
+                  f"{block.report.verdict}, on the drawn {block.cell}:", ""]
+        table, _ = results_table(block.config, block.report, block.values, block.run, block.config.corners,
+                                 brief=True)
         lines += table + [""]
     return lines + [README_END]
 
@@ -991,20 +1165,89 @@ def write_readme(path, lines):
     Path(path).write_text(text[:begin] + "\n".join(lines) + text[end + len(README_END):])
 
 
-def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_missing=False, note=None, root=".",
-             sweep_run=None, transitions_run=None, ci_record=None, readme=None):
-    """Write the datasheet and its plots; returns what was missing. Raises DatasheetError when it can't."""
+def open_rows(writer, report):
+    rows = [item for item in report.items.values() if "pending" in item]
+    if rows:
+        writer.add("Open rows, with the reason that the project's list of open items gives:", "")
+        writer.add(*[f"- {item['name']}: {item['pending']}" for item in rows], "")
+
+
+def block_section(writer, config_path, block_run, root, run, config):
+    """The sign-off of one drawn block: its run's verdict and date, its checks, its rows, its area and wiring, its
+    layout picture and the benches of the IP's run that simulate it. Returns the Block, or None where its run is
+    missing, and the reason."""
+    add = writer.add
+    name, block, reason = Path(config_path).stem, None, None
+    block_config = None
+    if (Path(root) / config_path).is_file():
+        block_config = read_config(config_path, root)
+        name = block_cell(block_config)
+    add(f"### Sign-off of the drawn {name}", "")
+    if block_config is None:
+        reason = f"{Path(root) / config_path} is missing"
+        writer.absent(f"the configuration of the drawn {name}", reason)
+    else:
+        try:
+            block = read_block(block_config, block_run)
+        except MissingInput as error:
+            reason = str(error)
+            writer.absent(f"the run of `signoff run {config_path}`", error)
+
+    if block is not None:
+        add(f"From one run of `signoff run {config_path}`, dated {dated(block.report)}, verdict SIGNOFF "
+            f"{block.report.verdict}. It checks the drawn {name} (DRC, LVS and the extraction of its layout) and runs "
+            "its rows on the netlists that the column Source names.", "")
+        add("| Check | Status | Result |", "|---|---|---|")
+        for check_name, check in block.report.checks.items():
+            if check["status"] == "n/a":
+                continue
+            text = "; ".join(item.get("text", "") for item in check.get("items", []))
+            add(f"| {check_name} | {check['status']} | {cell(text)} |")
+        add("")
+        table, missing = results_table(block.config, block.report, block.values, block.run, block.config.corners)
+        add(*table, "")
+        for error in missing:
+            writer.absent(f"a bench's run folder of {config_path}", error)
+        open_rows(writer, block.report)
+        add(f"Its drawn area is {fmt(block.area_um2)} um^2, and the extraction gives {fmt(block.wiring_ff)} fF of "
+            f"wiring capacitance (figures {name}.area_um2 and {name}.wiring_fF of the report).", "")
+
+    picture, script = Path(writer.plots) / f"{name}_layout.png", Path(root) / "layout" / f"{name}.py"
+    if not script.is_file():
+        writer.absent(f"the layout script of {name}", f"{script} is missing")
+    elif not picture.is_file():
+        writer.absent(f"the layout picture of {name}", f"{picture} is missing", "Run `make gds` to draw it.")
+    else:
+        add(f"![{name} layout, drawn by layout/{name}.py]({os.path.relpath(picture, writer.out.parent)})", "",
+            f"{name} as drawn by layout/{name}.py (`make gds`).", "")
+    try:
+        extracted, schematic = cell_uses(run, name, config.cells)
+    except MissingInput as error:
+        writer.absent(f"the netlists of {name} in the run of `signoff run {config.path.as_posix()}`", error)
+    else:
+        uses = ([f"extracted in {series(extracted)}"] if extracted else []) + \
+               ([f"as its schematic in {series(schematic)}"] if schematic else [])
+        add(f"The run of `signoff run {config.path.as_posix()}` simulates {name} "
+            + (" and ".join(uses) if uses else "in no bench") + ".", "")
+    return block, reason
+
+
+def generate(run, config_path, blocks, out, plots, allow_missing=False, note=None, root=".", sweep_run=None,
+             transitions_run=None, ci_record=None, readme=None):
+    """Write the datasheet and its plots from the run of the IP's configuration and of each drawn block's, blocks
+    being (configuration, run folder) pairs; returns what was missing. Raises DatasheetError when it can't."""
     config = read_config(config_path, root)
-    comp_config = read_config(comp_config_path, root)
     report = read_report(run)
     values = read_values_csv(run)
     corners = config.corners
     names = [c.name for c in corners]
+    rows = {row.name: row for row in config.rows}
     writer = Writer(out, plots)
     add = writer.add
 
     command = COMMAND + (" ALLOW_MISSING=1" if allow_missing else "") + (" NOTE=(the note below)" if note else "")
-    add(f"<!-- Generated by {GENERATOR} (`{command}`) from the run folders {run} and {comp_run}. -->",
+    folders = [str(run)] + [str(block_run) for _, block_run in blocks]
+    add(f"<!-- Generated by {GENERATOR} (`{command}`) from the run folders {series(folders)}. -->",
         "<!-- Regenerate it after each sign-off run; edits here are lost. -->",
         "", "# sar_adc: 10-bit 200 kS/s SAR ADC with a time-domain comparator, IHP SG13G2", "")
     if note:
@@ -1012,21 +1255,28 @@ def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_mis
     add("## Description", "", DESCRIPTION, "## Pins", "", PINS, "## Timing of one conversion", "", TIMING)
 
     t_valid = [v for v in values if v.row == "comp_delay"]
+    if t_valid and "comp_delay" not in rows:
+        raise DatasheetError(f"values.csv of {run} holds row comp_delay, which {config.path} lacks")
     if t_valid:
         worst = max(t_valid, key=lambda v: v.value)
-        add(f"In the run below, CMP was valid {fmt(min(v.value for v in t_valid))} to {fmt(worst.value)} ns after "
-            f"the clock edge (row comp_delay, extracted comparator), the longest at {worst.where}.", "")
+        try:
+            source = netlists(run, rows["comp_delay"].bench, config.cells)
+        except MissingInput as error:
+            writer.absent("the netlist of row comp_delay", error)
+        else:
+            add(f"In the run below, CMP was valid {fmt(min(v.value for v in t_valid))} to {fmt(worst.value)} ns "
+                f"after the clock edge (row comp_delay, {source}), the longest at {worst.where}.", "")
     else:
         writer.absent("the comparator's output-valid time (row comp_delay)", "values.csv holds no value of it")
 
     add("## Results", "",
-        f"Every figure in this section comes from one run of `signoff run {config.path.as_posix()}`, whose report "
-        f"is dated {report.date.strftime('%Y-%m-%d %H:%M UTC')} (the modification time of its report.json, which "
-        f"records no date) and whose verdict is SIGNOFF {report.verdict}. The verdict of each row is signoff's, for "
-        "the row as a whole; a stretch row gates nothing. The source names the netlist of each cell as the run's "
-        "records list it: extracted from the layout, or the hand-written schematic; model rows come from the "
-        "model and the controller's rows from its RTL. The column What is the row's text in the configuration; where "
-        "it speaks of a schematic comparator, the source gives the netlist that the run simulated.", "")
+        f"Every figure in this section's first table comes from one run of `signoff run {config.path.as_posix()}`, "
+        f"whose report is dated {dated(report)} (the modification time of its report.json, which records no date) "
+        f"and whose verdict is SIGNOFF {report.verdict}; each drawn block's own sign-off follows it. The verdict of "
+        "each row is signoff's, for the row as a whole; a stretch row gates nothing. The source names the netlist of "
+        "each cell as the run's records list it: extracted from the layout, or the hand-written schematic; model "
+        "rows come from the model and the controller's rows from its RTL. The column What is the row's text in the "
+        "configuration; where it names a netlist, the source gives the one that the run simulated.", "")
     add("| Corner | Process | Supply | Temperature | Passives |", "|---|---|---|---|---|")
     for c in corners:
         add(f"| {c.name} | {c.process} | {c.vdd:g} V | {c.temp:g} C | {c.passives} |")
@@ -1035,51 +1285,24 @@ def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_mis
     add(*table, "")
     for error in missing:
         writer.absent("a bench's run folder", error)
-    open_rows = [item for item in report.items.values() if "pending" in item]
-    if open_rows:
-        add("Open rows, with the reason that the project's list of open items gives:", "")
-        add(*[f"- {item['name']}: {item['pending']}" for item in open_rows], "")
+    open_rows(writer, report)
 
-    add("### The comparator's own sign-off", "")
-    comp_report = comp_values = None
-    try:
-        comp_report = read_report(comp_run)
-        comp_values = read_values_csv(comp_run)
-    except MissingInput as error:
-        comp_report = None
-        writer.absent(f"the run of `signoff run {comp_config.path.as_posix()}`", error)
-    else:
-        add(f"From one run of `signoff run {comp_config.path.as_posix()}`, dated "
-            f"{comp_report.date.strftime('%Y-%m-%d %H:%M UTC')}, verdict SIGNOFF {comp_report.verdict}. It checks "
-            "the drawn comparator (DRC, LVS, extraction) and runs its row on the extracted netlist.", "")
-        add("| Check | Status | Result |", "|---|---|---|")
-        for name, check in comp_report.checks.items():
-            if check.get("status") == "n/a":
-                continue
-            text = "; ".join(item.get("text", "") for item in check.get("items", []))
-            add(f"| {name} | {check.get('status')} | {cell(text)} |")
-        add("")
-        table, missing = results_table(comp_config, comp_report, comp_values, comp_run, comp_config.corners)
-        add(*table, "")
-        for error in missing:
-            writer.absent("a bench's run folder of the comparator's configuration", error)
-        area = comp_report.figures.get("sar_comp.area_um2")
-        if area is not None:
-            add(f"The comparator's drawn area is {fmt(area)} um^2.", "")
+    drawn = [(block_config, *block_section(writer, block_config, block_run, root, run, config))
+             for block_config, block_run in blocks]
 
     add("## Curves", "", "### DC codes against input", "")
     try:
         converts = {name: read_convert(run, name) for name in names}
+        source = netlists(run, "convert", config.cells)
     except MissingInput as error:
         writer.absent("the convert runs", error, "No plot, codes or power split is given.")
         writer.drop_plot("dc")
         converts = None
     else:
         writer.plot("dc", lambda path: plot_dc(converts, path),
-                    "DC code error against the endpoint-fit line, schematic core with the extracted comparator")
+                    f"DC code error against the endpoint-fit line, {source}")
         add("Each DC code's distance from the line through the end codes (row dc_codes, limit +-3 LSB), from the "
-            "convert bench at each corner: schematic switches and DAC, extracted comparator, the controller's RTL. "
-            f"The codes at {names[0]}:", "")
+            f"convert bench at each corner: {source}, the controller's RTL. The codes at {names[0]}:", "")
         add("| Input (V) | Code | Ideal | Error against the fit (LSB) | Model's code |", "|---|---|---|---|---|")
         tt = converts[names[0]]
         for vin, code, err, model in sorted(zip(tt.dc_vin, tt.dc_code, tt.dc_err_lsb, tt.model_code)):
@@ -1087,21 +1310,22 @@ def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_mis
         add("", "The model's code is that of the model of the same corner (from its block decks, no noise, no "
             "mismatch) for the input that the transistors sampled (row model_agreement).", "")
 
-    input_range(writer, converts)
-    sweep_section(writer, sweep_run, names)
-    transitions_section(writer, transitions_run, names)
+    input_range(writer, converts, run, config)
+    sweep_section(writer, sweep_run, names, config.cells)
+    transitions_section(writer, transitions_run, names, config.cells)
 
     add("### Comparator delay difference against input", "")
     try:
         delays = {name: read_delay(run, name) for name in names}
+        source = netlists(run, "comp_delay", config.cells)
     except MissingInput as error:
         writer.absent("the comp_delay runs", error, "No plot and no delay gain is given.")
         writer.drop_plot("delay")
     else:
         writer.plot("delay", lambda path: plot_delay(delays, path),
-                    "VCDC output delay difference against the differential input, extracted comparator")
+                    f"VCDC output delay difference against the differential input, {source}")
         add("The time from AP's rise to AN's rise in one evaluation, against the differential input at CM 0.5 V "
-            "(bench comp_delay, extracted comparator, stretch row comp_delay_gain). The slope is a least-squares "
+            f"(bench comp_delay, {source}, stretch row comp_delay_gain). The slope is a least-squares "
             "fit over +-2 mV: " + ", ".join(f"{fmt(d.gain_ps_per_mv)} ps/mV at {n}" for n, d in delays.items())
             + ". The background paper, \"A 1 V 200-kS/s 10-bit Successive Approximation ADC\" (in Korean, title in "
             "translation), reports 69.3 ps/mV at its typical corner.", "")
@@ -1133,17 +1357,8 @@ def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_mis
         add(f"The model's DNL and INL at {names[0]}: largest magnitudes {fmt(np.max(np.abs(dnl)))} LSB and "
             f"{fmt(np.max(np.abs(inl)))} LSB over codes {code[0]} to {code[-1]}.", "")
 
-    add("### Comparator layout", "")
-    layout = Path(plots) / "sar_comp_layout.png"
-    if layout.is_file():
-        add(f"![sar_comp layout, drawn by layout/sar_comp.py]({os.path.relpath(layout, Path(out).parent)})", "",
-            "The comparator as drawn by its layout script (`make gds`), the cell that every bench simulates "
-            "extracted.", "")
-    else:
-        writer.absent("the layout picture", f"{layout} is missing", "Run `make gds` to draw it.")
-
-    power_section(writer, converts, run, names[0])
-    standby_section(writer, run, corners, {row.name: row for row in config.rows})
+    power_section(writer, converts, run, names[0], config.cells)
+    standby_section(writer, run, corners, rows, config.cells)
 
     add("## Run record", "")
     try:
@@ -1169,16 +1384,15 @@ def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_mis
             writer.absent("CI's record of its wall and processor time", error)
             ci = None
         if ci is not None:
-            add(f"CI (`bash .ci/run`, the check of both configurations after pytest) printed a wall time of "
-                f"{duration(ci['wall_s'])} and {ci['cpu_min']:.1f} processor-minutes (user and system time of every "
+            add(f"CI (`bash .ci/run`, the check of every configuration in signoff/ after pytest) printed a wall time "
+                f"of {duration(ci['wall_s'])} and {ci['cpu_min']:.1f} processor-minutes (user and system time of every "
                 "process that the check started and waited for).", "")
         spec_seconds = report.checks.get("spec", {}).get("seconds")
         if spec_seconds is not None:
             add(f"The report records {duration(float(spec_seconds))} for its specification check.", "")
 
     if readme is not None:
-        writer.readme = (readme, readme_results(config, report, values, run, comp_config, comp_report, comp_values,
-                                                comp_run))
+        writer.readme = (readme, readme_results(config, report, values, run, drawn))
     if writer.missing:
         add("## Missing from this datasheet", "", *[f"- {entry}" for entry in writer.missing], "")
     if not writer.missing or allow_missing:
@@ -1189,11 +1403,12 @@ def generate(run, comp_run, config_path, comp_config_path, out, plots, allow_mis
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md from the last sign-off runs.")
     parser.add_argument("--run", default="build/signoff/sar_adc", help="run folder of signoff/sar_adc.toml")
-    parser.add_argument("--comp-run", default="build/signoff/sar_comp", help="run folder of signoff/sar_comp.toml")
     parser.add_argument("--config", default="signoff/sar_adc.toml")
-    parser.add_argument("--comp-config", default="signoff/sar_comp.toml")
+    parser.add_argument("--block", nargs=2, action="append", metavar=("CONFIG", "RUN"),
+                        help="a drawn block's configuration and its run folder, once for each block in the order of "
+                        "their sections (default: " + "; ".join(" ".join(pair) for pair in DEFAULT_BLOCKS) + ")")
     parser.add_argument("--out", default="doc/datasheet.md")
-    parser.add_argument("--plots", default="doc", help="folder of the plots and of sar_comp_layout.png")
+    parser.add_argument("--plots", default="doc", help="folder of the plots and of each block's CELL_layout.png")
     parser.add_argument("--allow-missing", action="store_true",
                         help="write the datasheet even where a section's input is absent, and say so in it")
     parser.add_argument("--note", help="a sentence on where this copy's runs came from, printed under the title")
@@ -1204,7 +1419,7 @@ def main(argv=None):
     parser.add_argument("--readme", default="README.md", help="the README whose marked results it rewrites")
     args = parser.parse_args(argv)
     try:
-        missing = generate(args.run, args.comp_run, args.config, args.comp_config, args.out, args.plots,
+        missing = generate(args.run, args.config, args.block or DEFAULT_BLOCKS, args.out, args.plots,
                            args.allow_missing, args.note, sweep_run=args.sweep_run,
                            transitions_run=args.transitions_run, ci_record=args.ci_record, readme=args.readme)
     except DatasheetError as error:

@@ -1,7 +1,7 @@
 include = "signoff/limits.toml"
 
 [library]
-cells = ["sar_sw", "sar_comp"]
+cells = ["sar_sw", "sar_cdac", "sar_comp"]
 
 [[spec]]
 name = "comp_delay_gain"

@@ -45,27 +45,35 @@ xb T B sar_cdac_c128
 * one bit's bottom-plate switches and drivers
 * wr: PMOS to VREF, wn: NMOS to VSS, wc: each device of the VCM gate, ngc: its fingers,
 * wdn/wdp: driver inverter and NOR widths (the MSB's VCM gate is about 10 fF of gate a device).
+* Junctions as drawn (layout/sar_cdac.py, each device its own diffusion): 0.34 um of source or drain
+* beside a gate, or under 0.3 um of width the PCell's 0.3 um square contact pad and 0.07 um of neck;
+* perimeters count the gate edge, as the extraction does. Two fingers share their drain.
+.func cdac_sd_area(w) {w < 0.3u ? 0.09p + 0.07u*w : 0.34u*w}
+.func cdac_sd_perim(w) {w < 0.3u ? 1.34u : 0.68u + 2*w}
 .subckt sar_cdac_bsw B HI LO VREF VCM VDD VSS wr=0.15u wn=0.15u wc=0.15u ngc=1 wdn=0.15u wdp=0.3u
+.param an={cdac_sd_area(wdn)} pn={cdac_sd_perim(wdn)} ap={cdac_sd_area(wdp)} pp={cdac_sd_perim(wdp)}
+.param ap2={cdac_sd_area(2*wdp)} pp2={cdac_sd_perim(2*wdp)}
+.param ar={cdac_sd_area(wr)} pr={cdac_sd_perim(wr)} aw={cdac_sd_area(wn)} pw={cdac_sd_perim(wn)}
+.param acd={ngc > 1 ? 0.38u*wc/ngc : cdac_sd_area(wc)} pcd={ngc > 1 ? 0.76u + 2*wc/ngc : cdac_sd_perim(wc)}
+.param acs={ngc > 1 ? 0.34u*wc : cdac_sd_area(wc)} pcs={ngc > 1 ? 1.36u + 2*wc : cdac_sd_perim(wc)}
 * drivers: HIB = !HI, LOB = !LO, LOD = LO, MID = !(HI | LO) (the VCM state), MIDB = HI | LO
-xhin  HIB HI  VSS VSS sg13_lv_nmos w={wdn} l=0.13u ng=1     $ HI inverter, drives the VREF PMOS gate
-xhip  HIB HI  VDD VDD sg13_lv_pmos w={wdp} l=0.13u ng=1
-xlin  LOB LO  VSS VSS sg13_lv_nmos w={wdn} l=0.13u ng=1     $ LO inverter
-xlip  LOB LO  VDD VDD sg13_lv_pmos w={wdp} l=0.13u ng=1
-xldn  LOD LOB VSS VSS sg13_lv_nmos w={wdn} l=0.13u ng=1     $ second LO inverter, drives the VSS NMOS gate
-xldp  LOD LOB VDD VDD sg13_lv_pmos w={wdp} l=0.13u ng=1
-xmn1  MID HI  VSS VSS sg13_lv_nmos w={wdn} l=0.13u ng=1     $ NOR pull-downs, one a input
-xmn2  MID LO  VSS VSS sg13_lv_nmos w={wdn} l=0.13u ng=1
-xmp1  MX  HI  VDD VDD sg13_lv_pmos w={2*wdp} l=0.13u ng=1   $ NOR series pull-ups, 2x for the stack
-xmp2  MID LO  MX  VDD sg13_lv_pmos w={2*wdp} l=0.13u ng=1
-xmbn  MIDB MID VSS VSS sg13_lv_nmos w={wdn} l=0.13u ng=1    $ drives the VCM gate's PMOS
-xmbp  MIDB MID VDD VDD sg13_lv_pmos w={wdp} l=0.13u ng=1
+xhin  HIB HI  VSS VSS sg13_lv_nmos w={wdn} l=0.13u ng=1 ad={an} as={an} pd={pn} ps={pn}       $ HI inverter, drives the VREF PMOS gate
+xhip  HIB HI  VDD VDD sg13_lv_pmos w={wdp} l=0.13u ng=1 ad={ap} as={ap} pd={pp} ps={pp}
+xlin  LOB LO  VSS VSS sg13_lv_nmos w={wdn} l=0.13u ng=1 ad={an} as={an} pd={pn} ps={pn}       $ LO inverter
+xlip  LOB LO  VDD VDD sg13_lv_pmos w={wdp} l=0.13u ng=1 ad={ap} as={ap} pd={pp} ps={pp}
+xldn  LOD LOB VSS VSS sg13_lv_nmos w={wdn} l=0.13u ng=1 ad={an} as={an} pd={pn} ps={pn}       $ second LO inverter, drives the VSS NMOS gate
+xldp  LOD LOB VDD VDD sg13_lv_pmos w={wdp} l=0.13u ng=1 ad={ap} as={ap} pd={pp} ps={pp}
+xmn1  MID HI  VSS VSS sg13_lv_nmos w={wdn} l=0.13u ng=1 ad={an} as={an} pd={pn} ps={pn}       $ NOR pull-downs, one a input
+xmn2  MID LO  VSS VSS sg13_lv_nmos w={wdn} l=0.13u ng=1 ad={an} as={an} pd={pn} ps={pn}
+xmp1  MX  HI  VDD VDD sg13_lv_pmos w={2*wdp} l=0.13u ng=1 ad={ap2} as={ap2} pd={pp2} ps={pp2} $ NOR series pull-ups, 2x for the stack
+xmp2  MID LO  MX  VDD sg13_lv_pmos w={2*wdp} l=0.13u ng=1 ad={ap2} as={ap2} pd={pp2} ps={pp2}
+xmbn  MIDB MID VSS VSS sg13_lv_nmos w={wdn} l=0.13u ng=1 ad={an} as={an} pd={pn} ps={pn}      $ drives the VCM gate's PMOS
+xmbp  MIDB MID VDD VDD sg13_lv_pmos w={wdp} l=0.13u ng=1 ad={ap} as={ap} pd={pp} ps={pp}
 * switches, sized by bit weight in sar_cdac
-xsr   B HIB  VREF VDD sg13_lv_pmos w={wr} l=0.13u ng=1      $ to VREF: Vsg = VREF, strong
-xsn   B LOD  VSS  VSS sg13_lv_nmos w={wn} l=0.13u ng=1      $ to VSS: Vgs = VDD, strongest
-xscn  B MID  VCM  VSS sg13_lv_nmos w={wc} l=0.13u ng={ngc}  $ to VCM: only 0.58 V of drive at 1.08 V
-xscp  B MIDB VCM  VDD sg13_lv_pmos w={wc} l=0.13u ng={ngc}  $ to VCM: 0.5 V of drive, helps at tt and ff
-cw_g  MID VSS 1f     $ driver-to-switch gate lines, about 10 um each
-cw_gb MIDB VSS 1f
+xsr   B HIB  VREF VDD sg13_lv_pmos w={wr} l=0.13u ng=1 ad={ar} as={ar} pd={pr} ps={pr}        $ to VREF: Vsg = VREF, strong
+xsn   B LOD  VSS  VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={aw} as={aw} pd={pw} ps={pw}        $ to VSS: Vgs = VDD, strongest
+xscn  B MID  VCM  VSS sg13_lv_nmos w={wc} l=0.13u ng={ngc} ad={acd} as={acs} pd={pcd} ps={pcs} $ to VCM: only 0.58 V of drive at 1.08 V
+xscp  B MIDB VCM  VDD sg13_lv_pmos w={wc} l=0.13u ng={ngc} ad={acd} as={acs} pd={pcd} ps={pcs} $ to VCM: 0.5 V of drive, helps at tt and ff
 .ends sar_cdac_bsw
 
 .subckt sar_cdac TOP HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 LO8 LO7 LO6 LO5 LO4 LO3 LO2 LO1 LO0 VREF VCM VDD VSS
@@ -93,20 +101,10 @@ xs3 B3 HI3 LO3 VREF VCM VDD VSS sar_cdac_bsw
 xs2 B2 HI2 LO2 VREF VCM VDD VSS sar_cdac_bsw
 xs1 B1 HI1 LO1 VREF VCM VDD VSS sar_cdac_bsw
 xs0 B0 HI0 LO0 VREF VCM VDD VSS sar_cdac_bsw
-* estimated wire loads
-* Top plate: TopMetal1 strips over a grid of about 23 x 23 units at 3 um pitch; over the units they lie
-* on the MIM top plates themselves, and only the 0.6 um gaps between the Metal5 bottom plates see the
-* substrate (5.6 aF/um^2, 37 aF/um of fringe at the kit's figures): about 18 fF, 1.5% of the array.
-cw_top TOP VSS 18f
-* Bottom plates: each unit's Metal5 plate (2.4 x 2.4 um) to the substrate is about 0.3 fF, and its
-* share of the Metal4/Metal5 bus from the switch about 0.1 fF; 1 fF for the line to the switch.
-cw_b8 B8 VSS 103.4f
-cw_b7 B7 VSS 52.2f
-cw_b6 B6 VSS 26.6f
-cw_b5 B5 VSS 13.8f
-cw_b4 B4 VSS 7.4f
-cw_b3 B3 VSS 4.2f
-cw_b2 B2 VSS 2.6f
-cw_b1 B1 VSS 1.8f
-cw_b0 B0 VSS 1.4f
+* ring of dummy units around the array, plates on VSS: 34 x 18 less the array and the unit whose
+* place the top-plate trunk takes
+xr64 VSS VSS sar_cdac_c64
+xr32 VSS VSS sar_cdac_c32
+xr2  VSS VSS sar_cdac_c2
+xr1  VSS VSS sar_cdac_c1
 .ends sar_cdac

@@ -847,3 +847,59 @@ ctrl_standby_tt_nw = 59.14 and ctrl_standby_ff_hot_nw = 2109.74. The kit's fast 
 0.2 to 0.5 us, 60.2 nW over 1 to 2 us, 59.1 nW over 5 to 10 us and 59.0 to 59.1 nW over each 10 us after that.
 The nodes that hold it were not traced.
 *Fix:* the hold is 10 us, and its mean is taken over the second half.
+
+## DAC layout: no way out of the array for the top-plate trunk
+
+*Failed:* the drawn array's top plate could not reach the right edge as planned. On the ring's 3.28 um pitch
+the TopMetal1 pads of two neighbouring ring units leave 2.02 um between them, and a TopMetal1 trunk needs
+1.64 um of width and 1.64 um of space on each side. A TopMetal2 bridge over the ring needs a 1.9 um TopMetal1
+landing for its TopVia2, and the outer column's strip has exactly the 1.64 um minimum space to the ring's strip.
+*Cause:* a ring on the array's pitch all round has no gap for a TopMetal1 line.
+*Fix:* the ring unit at the trunk's place, beside the top row's last column, is left out (99 ring units, and
+circuits/sar_cdac.sp has the same). The trunk continues the bar over the top row through that place to the TOP
+port on TopMetal1; the ring's plates and strips stay joined round the other way.
+
+## DAC layout: Metal1 islands at the narrow devices
+
+*Failed:* the first DRC of sar_cdac (`signoff run signoff/sar_cdac.toml --only drc`) found 130 M1.d (minimum
+area) and 130 M1.b (space or notch) errors in the switch row, and three M2.d and one M3.d at the supply links'
+via stacks.
+*Cause:* for a finger under 0.3 um the kit's PCell draws a source or drain's Metal1 0.02 um inside its 0.3 um
+contact pad, and the layout script's wires began at the pad's edge, leaving 0.02 um gaps. The via stacks' own
+Metal2 and Metal3 pads (0.29 x 0.2 um) are under the minimum area where nothing else joins them.
+*Fix:* every source and drain wire starts at its device's middle, and lone via pads are 0.4 x 0.4 um.
+
+## DAC layout: the MSB's VCM gate drawn with 1 um fingers
+
+*Failed:* `signoff extract signoff/sar_cdac.toml sar_cdac` reported 73 NMOS in the layout against 72 in the
+schematic (parallel ones as one), with an NMOS of bit 8 between B8 and VCM whose gate matched no net.
+*Cause:* the kit's PCell takes w as the total width of all fingers. The script gave it the finger width (2 um)
+with ng = 2, so both VCM devices of bit 8 came out as two 1 um fingers, and the poly bridge between the fingers,
+placed for 2 um, missed them.
+*Fix:* the script gives the PCell the total width and places rows and bridges by the finger width.
+
+## DAC extraction: the small bits' units heavier than the others
+
+*Failed:* the first extracted array matched, but `signoff sim signoff/sar_cdac.toml dac_bitstep --corner tt
+--out build/bitstep_tt` (extracted) read ratio1 = 1.9869, ratio2 = 4.0037, ratio3 = 8.0061, ratio4 = 15.769 and
+ratio8 = 252.12: the units of the small-bit column were 1.5 % heavier than the bit columns' (0.02 to 0.04 fF
+more top-plate coupling each). The DNL that these weights give is -0.43 LSB at the 255 to 256 transition.
+*Cause:* the extraction couples the top-plate strips to a bottom-plate bus wherever the bus crosses a gap
+between two plates. A bit column's bus crosses one gap a unit, but the small bits' Metal4 tracks crossed up to
+eight (b0, from row 7 to the channel), and b2 and b3 were tapped on Metal5 tabs beside the strips. Trials on a
+copy of the script showed the coupling following the track's row and position, and not the net's name.
+*Fix:* every bus runs on Metal2, tapped by a via stack in its plate's margin, without tabs. b0 and b1, whose
+tracks cross the most gaps a unit, lie in the margins outside the strip; b2, b3 and VCM under it, tapped in the
+margin below the MIM. The extracted coupling a unit is now 0.2504 fF in the bit columns and 0.2585, 0.2620,
+0.2585 and 0.2552 fF for b0 to b3.
+
+## DAC extraction: bit 8 light from the ring beside it
+
+*Failed:* with the buses on Metal2, the same bench read ratio8 = 255.02 against 255.21 that the other bit
+columns' units give: a DNL of -0.22 LSB at the 255 to 256 transition.
+*Cause:* a unit's plate takes fringe from its neighbouring columns' strips as well as its own, and the ring's
+strips are on VSS. The two outer columns, both bit 8, lost 0.014 fF a unit; a trial with the outer bit-8 and
+bit-7 columns swapped moved the loss to bit 7.
+*Fix:* the outer columns' strips are widened outwards by 0.19 um, as far as the ring's column strips, moved out
+by 0.19 um over their pads, allow, and their plates by 0.06 um. Bit 8's units now carry 0.2505 fF each against
+0.2504 fF, and the weights give a DNL of -0.040 LSB at the 191 to 192 transition, INL -0.038 LSB (tt).

@@ -335,9 +335,9 @@ tier2 = Tier(0.0, True, TRACKS[1], *tier_heights(1), supplies=True)
 tier2.y0 = T1 - 0.6 + tier2.top
 Y_SW_TOP = tier2.y(0.0)
 
-risers = {}
-x = 0.3
-for bit in range(8, -1, -1):
+def bit_cell(bit, x):
+    """Draws one bit's switches and drivers from x in both tiers; returns the cell's right end and the x of
+    its output's riser."""
     tier1_cols, tier2_cols = columns(bit)
     vias1, vias2 = {}, {}
     x1 = draw_tier(tier1, x, tier1_cols, vias1)
@@ -355,10 +355,9 @@ for bit in range(8, -1, -1):
         xr, yr = min(vias1[net]) if net == "HI" else max(vias1[net])
         via(xr, yr, "Metal2", "Metal3")
         vwire("Metal3", xr, -1.0, yr)
-        name = "%s%d" % (net, bit)
-        label("Metal3", name, xr, -0.9, xr - 0.1, -1.1, xr + 0.1, -0.7)
+        label("Metal3", "%s%d" % (net, bit), xr, -0.9, xr - 0.1, -1.1, xr + 0.1, -0.7)
     # tracks: one Metal2 line a net, at least 1 um long
-    for vias, tier in ((vias1, tier1), (vias2, tier2)):
+    for vias in (vias1, vias2):
         for net, points in vias.items():
             xs = [p[0] for p in points]
             xa, xb = min(xs), max(xs)
@@ -370,8 +369,13 @@ for bit in range(8, -1, -1):
     via(xb_out, yb_out, "Metal2", "Metal3")
     vwire("Metal3", xb_out, yb_out, Y_SW_TOP + 0.5)
     via(xb_out, Y_SW_TOP + 0.5, "Metal3", "Metal4")
-    risers["B%d" % bit] = xb_out
-    x = max(x1, x2)
+    return max(x1, x2), xb_out
+
+
+risers = {}
+x = 0.3
+for bit in range(8, -1, -1):
+    x, risers["B%d" % bit] = bit_cell(bit, x)
 X_CELLS = x
 
 # rails and supply tracks along the row, with substrate and well ties

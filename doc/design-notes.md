@@ -892,6 +892,9 @@ copy of the script showed the coupling following the track's row and position, a
 tracks cross the most gaps a unit, lie in the margins outside the strip; b2, b3 and VCM under it, tapped in the
 margin below the MIM. The extracted coupling a unit is now 0.2504 fF in the bit columns and 0.2585, 0.2620,
 0.2585 and 0.2552 fF for b0 to b3.
+*Also failed:* tracks beside the plates, in the gap between two columns, couple more than tracks under the
+strip, since nothing covers them along the column: a trial with b2 and b3 jogged on Metal4 to tracks there read
+0.2756 and 0.2721 fF a unit, and Metal5 tabs reaching into that gap did the same for the units that carried them.
 
 ## DAC extraction: bit 8 light from the ring beside it
 

@@ -45,7 +45,7 @@ xb T B sar_cdac_c128
 * one bit's bottom-plate switches and drivers
 * wr: PMOS to VREF, wn: NMOS to VSS, wc: each device of the VCM gate, ngc: its fingers,
 * wdn/wdp: driver inverter and NOR widths (the MSB's VCM gate is about 10 fF of gate a device).
-* Junctions as drawn (layout/sar_cdac.py, each device its own diffusion): 0.34 um of source or drain
+* Junctions as drawn, each device on its own diffusion: 0.34 um of source or drain
 * beside a gate, or under 0.3 um of width the PCell's 0.3 um square contact pad and 0.07 um of neck;
 * perimeters count the gate edge, as the extraction does. Two fingers share their drain.
 .func cdac_sd_area(w) {w < 0.3u ? 0.09p + 0.07u*w : 0.34u*w}

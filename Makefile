@@ -12,8 +12,10 @@
 #                   each noise term, the record's length and input bin; spectrum.csv and linearity.csv in its run folder
 #   make gds        the comparator's and one DAC side's layouts (build/gds/sar_comp.gds, build/gds/sar_cdac.gds) and
 #                   their pictures (doc/sar_comp_layout.png, doc/sar_cdac_layout.png)
-#   make core       gds, the comparator's sign-off (DRC, LVS, extraction, comp_decision at every corner), then
-#                   comp_decide, comp_offset and comp_noise of the whole IP on the extracted comparator
+#   make core       gds, the sign-off of every drawn block (DRC, LVS, extraction and its row at every corner:
+#                   signoff/sar_comp.toml, sar_cdac.toml, sar_sw.toml; make -j3 core runs them at once), then the
+#                   IP's block benches on the extracted blocks: comp_decide, comp_offset, comp_noise, dac_bitstep,
+#                   dac_settle and sample
 #   make crossings  the blocks' shortest benches at the crossings (slow cold, fast hot at low supply, swapped passives)
 #   make test       the Python tests (model and measurements)
 #   make datasheet  doc/datasheet.md and its plots from the last sign-off runs in build/signoff/; fails where a
@@ -137,6 +139,9 @@ CROSSINGS := crossings/sar_adc_crossings.toml
 crossings: gds
 	signoff sim $(CROSSINGS) comp_decide comp_noise sample dac_bitstep dac_settle
 
-core: gds
-	signoff run signoff/sar_comp.toml
-	signoff sim $(CONFIG) comp_decide comp_offset comp_noise
+DRAWN := sar_comp sar_cdac sar_sw
+core: $(addprefix core_,$(DRAWN))
+	signoff sim $(CONFIG) comp_decide comp_offset comp_noise dac_bitstep dac_settle sample
+
+core_%: gds
+	signoff run signoff/$*.toml

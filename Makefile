@@ -10,7 +10,8 @@
 #                   fixed-seed mismatch samples (signoff draws 2 or more; 0 is the circuit without mismatch)
 #   make model      FIN=1.1k: the behavioural model at typical from its block decks there: SNDR (an estimate), DNL, INL,
 #                   each noise term, the record's length and input bin; spectrum.csv and linearity.csv in its run folder
-#   make gds        the comparator's layout (build/gds/sar_comp.gds) and its picture (doc/sar_comp_layout.png)
+#   make gds        the layouts of the comparator and the switch network (build/gds/sar_comp.gds, sar_sw.gds) and
+#                   their pictures (doc/sar_comp_layout.png, doc/sar_sw_layout.png)
 #   make core       gds, the comparator's sign-off (DRC, LVS, extraction, comp_decision at every corner), then
 #                   comp_decide, comp_offset and comp_noise of the whole IP on the extracted comparator
 #   make crossings  the blocks' shortest benches at the crossings (slow cold, fast hot at low supply, swapped passives)
@@ -128,6 +129,7 @@ check: rtl gds
 # (signoff builds its faults in parallel) each get a folder of their own.
 gds:
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/sar_comp.py && rm -rf $$scratch
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/sar_sw.py && rm -rf $$scratch
 
 # Once, outside CI: each block's shortest bench at the crossings of the specification's ranges that no locked
 # corner holds (doc/crossings.md records the result).

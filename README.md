@@ -166,6 +166,42 @@ every N+ area within 20 um of a tie (LU.b), and the spacing beside wide Metal1 t
 rules. signoff's DRC runs the kit's full deck, whose latch-up and metal tables hold both rules, so they are
 judged there; the project has no measurement of its own for them, since it writes no check that signoff makes.
 
+## Switch layout
+
+layout/sar_sw.py draws sar_sw, the sampling and reset switch network of one side, on the kit's PCells (`make
+gds`) and writes build/gds/sar_sw.gds and the picture doc/sar_sw_layout.png, which the same script generates.
+The core uses this one cell for both sides, so the two sides match by construction. `signoff run
+signoff/sar_sw.toml` runs its DRC, LVS and extraction and the row sw_settling on the extracted switch at every
+corner (benches/sw_settle.sp: a P and an N switch, each into a 1.2 pF MIM, inputs behind 10 kOhm, R, S and the hold
+as in a conversion). Its last run read settle_err_lsb = 0.00054 at tt, 0.128 at ss_cold (0.07 V differential
+after a sample at -1.0 V, where one side sits near 0.535 V and the other near 0.465 V) and 0.00001 at ff_hot,
+against 0.25 LSB. The converter's configuration still simulates the schematic of sar_sw, which carries the drawn
+junctions and no estimated wire loads.
+
+![sar_sw layout, drawn by layout/sar_sw.py](doc/sar_sw_layout.png)
+
+The block is 16.53 um x 9.83 um (162 um^2). From the bottom: the VSS rail with substrate ties, the NMOS row, a
+channel with the gate contacts and four Metal2 tracks (ID, SD2, HB2, IB), the PMOS row and the VDD rail with well
+ties. The gate drive (the NOR, the inner NMOS's inverter and the delay chain to SD2 and HB2) lies on the left, the
+switches on the right: in the NMOS row the clamp and the outer NMOS share a diffusion (VCM, MID, VIN, MID), in the
+PMOS row the outer PMOS's four fingers and the inner PMOS's two share theirs (MID, VIN, MID, VIN, MID, TOP, MID).
+TOP is the inner PMOS's shared drain and the inner NMOS's drain straight below it, joined by one Metal1 riser and
+labelled at the right edge; MID joins its diffusions on Metal2 in each row and by one Metal3 riser. The extraction
+gives 0.95 fF of wiring on TOP (0.38 fF of it to MID, which the clamp holds at VCM through the hold) and 0.90 um^2
+of junction (`signoff extract signoff/sar_sw.toml sar_sw`); MID carries 3.45 fF. After SMP falls, the outer NMOS
+opens 0.93 to 1.03 ns after the inner NMOS at the three corners on the extracted switch, 0.79 to 0.82 ns on the
+schematic (a transient of sar_sw alone, 50 % crossings of ID and SD2). Substrate ties lie every 2.5 um along the
+VSS rail and well ties every 3 um along the VDD rail, so every N+ area is within a few um of a tie (LU.b, judged by
+signoff's DRC).
+
+| Port | Label | Where |
+|---|---|---|
+| VIN | Metal3 | top edge, over the outer gate |
+| TOP | Metal1 | right edge, between the rows |
+| VCM | Metal3 | bottom edge, under the clamp |
+| SMP, RST | Metal2 | left edge, between the rows |
+| VDD, VSS | Metal1 | the rails, top and bottom |
+
 ## Controller
 
 rtl/sar_ctrl.sv clocks only what changes. Each register group sits behind its own kit clock gate (sg13g2_lgcp_1 on
@@ -255,7 +291,7 @@ it fails where a section's input is absent, unless `ALLOW_MISSING=1`, which writ
 | Folder | What |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: sar_sw, sar_cdac, sar_vcdc, sar_arbiter, sar_comp, sar_core |
-| layout/ | the comparator's layout script (klayout.db) |
+| layout/ | the layout scripts of the comparator and the switch network (klayout.db) |
 | rtl/ | sar_ctrl (SystemVerilog), its d_cosim wrapper, the build rules |
 | flow/ | the controller's OpenROAD flow: the script, its configuration, constraints, tracks and slack report |
 | benches/ | ngspice decks, the logic bench and the reset test |

@@ -847,3 +847,39 @@ ctrl_standby_tt_nw = 59.14 and ctrl_standby_ff_hot_nw = 2109.74. The kit's fast 
 0.2 to 0.5 us, 60.2 nW over 1 to 2 us, 59.1 nW over 5 to 10 us and 59.0 to 59.1 nW over each 10 us after that.
 The nodes that hold it were not traced.
 *Fix:* the hold is 10 us, and its mean is taken over the second half.
+
+## Switch layout: a buried-layer notch at the well's end
+
+*Failed:* the first drawn sar_sw failed the kit's DRC with two NBL.a errors (nBuLay narrower than 1.0 um) at the
+left end of the PMOS row's well (`signoff run signoff/sar_sw.toml --only drc`).
+*Cause:* the deck derives a buried layer from NWell, 1 um inside its edges, and merges it with the nBuLay that the
+kit's ntap1 PCell draws around its own well. The first well tie sat 0.3 um from the well's end, so the merged shape
+had a step of 0.54 um between the tie's nBuLay and the derived one.
+*Fix:* the well ties sit at least 1.3 um inside the well's ends (layout/sar_sw.py), so each tie's nBuLay lies
+within the derived one's width.
+
+## Switch layout: minimum Metal1 and Metal2 areas at two vias
+
+*Failed:* the same DRC run reported M1.d at the NOR's IB drain (a 0.3 um NMOS whose contact column and via pad
+together held 0.06 um^2 of Metal1) and M2.d at the Metal1-to-Metal3 via stack on the NOR's PMOS drain.
+*Cause:* a via on a narrow device's contact column, or a stacked via, leaves an island below the minimum area
+(0.09 um^2 on Metal1, 0.144 um^2 on Metal2).
+*Fix:* a 0.3 um x 0.32 um Metal1 patch on the NMOS drain and a 0.38 um square Metal2 pad in the via stack. DRC is
+then clean and LVS matches (`signoff run signoff/sar_sw.toml`).
+
+## sw_settle: the settling error read at a third of its value
+
+*Failed:* the first sw_settle deck, at the configuration's reltol of 1e-4, read settle_err_lsb = 0.046 at ss_cold
+on the extracted switch; the same deck at reltol 1e-6 read 0.120.
+*Cause:* the error is a few hundred microvolts on a plate at 0.5 V, the size of the error that the solver's
+tolerance allows at each time point. At d = 0.08 V after the opposite extreme the deck read 0.043 LSB at 1e-4,
+0.103 at 1e-5, 0.120 at 1e-6, 0.1243 at 1e-7 and 0.1244 at 1e-8 (`signoff sim` on scratch copies, ss_cold).
+*Fix:* the deck sets reltol 1e-7 after each reset; each corner takes about 35 s.
+
+## sw_settle: the first set of inputs missed the peak
+
+*Failed:* the first committed inputs (0.04, 0.08, 0.1, 0.5 and +-1.0 V differential) gave 0.1243 LSB at ss_cold;
+a run on other inputs (0.03, 0.05, 0.07, 0.09, -0.06, 0.3, 0.7, -0.9 V, a scratch copy of the deck) gave 0.1279 at
+0.07 V.
+*Cause:* the error peaks where one side sits near 0.535 V and the other near 0.465 V, between two of the inputs.
+*Fix:* 0.06 and 0.07 V are in the set; 0.065 and 0.075 V read 0.1275 and 0.1269, within 0.4 % of the peak.

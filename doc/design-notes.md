@@ -870,16 +870,20 @@ then clean and LVS matches (`signoff run signoff/sar_sw.toml`).
 ## sw_settle: the settling error read at a third of its value
 
 *Failed:* the first sw_settle deck, at the configuration's reltol of 1e-4, read settle_err_lsb = 0.046 at ss_cold
-on the extracted switch; the same deck at reltol 1e-6 read 0.120.
+on the extracted switch (`signoff sim signoff/sar_sw.toml sw_settle --corner ss_cold`); the same deck at reltol
+1e-6 read 0.120.
 *Cause:* the error is a few hundred microvolts on a plate at 0.5 V, the size of the error that the solver's
-tolerance allows at each time point. At d = 0.08 V after the opposite extreme the deck read 0.043 LSB at 1e-4,
-0.103 at 1e-5, 0.120 at 1e-6, 0.1243 at 1e-7 and 0.1244 at 1e-8 (`signoff sim` on scratch copies, ss_cold).
+tolerance allows at each time point. At 0.08 V differential after the opposite extreme the deck read 0.0433 LSB
+at 1e-4, 0.1014 at 1e-5, 0.1205 at 1e-6, 0.1243 at 1e-7 and 0.1244 at 1e-8 (scratch copies of the deck, ss_cold,
+extracted switch).
 *Fix:* the deck sets reltol 1e-7 after each reset; each corner takes about 35 s.
 
 ## sw_settle: the first set of inputs missed the peak
 
-*Failed:* the first committed inputs (0.04, 0.08, 0.1, 0.5 and +-1.0 V differential) gave 0.1243 LSB at ss_cold;
-a run on other inputs (0.03, 0.05, 0.07, 0.09, -0.06, 0.3, 0.7, -0.9 V, a scratch copy of the deck) gave 0.1279 at
-0.07 V.
+*Failed:* the first committed inputs (0.04, 0.08, 0.1, 0.5 and +-1.0 V differential) gave 0.1243 LSB at ss_cold
+on the extracted switch (`signoff sim signoff/sar_sw.toml sw_settle --corner ss_cold`); the deck run on other
+inputs (a scratch copy at 0.02, 0.06, 0.12, 0.2, -0.04, -0.08, 0.9 and -0.5 V) gave 0.1253 at 0.06 V, and a second
+copy (0.03, 0.05, 0.07, 0.09, -0.06, 0.3, 0.7 and -0.9 V) 0.1279 at 0.07 V.
 *Cause:* the error peaks where one side sits near 0.535 V and the other near 0.465 V, between two of the inputs.
-*Fix:* 0.06 and 0.07 V are in the set; 0.065 and 0.075 V read 0.1275 and 0.1269, within 0.4 % of the peak.
+*Fix:* 0.06 and 0.07 V are in the set; 0.065 and 0.075 V read 0.1275 and 0.1269, within 0.4 % of the peak, and
+`signoff run signoff/sar_sw.toml` reads 0.1279 at ss_cold.

@@ -10,8 +10,8 @@
 #                   fixed-seed mismatch samples (signoff draws 2 or more; 0 is the circuit without mismatch)
 #   make model      FIN=1.1k: the behavioural model at typical from its block decks there: SNDR (an estimate), DNL, INL,
 #                   each noise term, the record's length and input bin; spectrum.csv and linearity.csv in its run folder
-#   make gds        the comparator's and one DAC side's layouts (build/gds/sar_comp.gds, build/gds/sar_cdac.gds) and
-#                   their pictures (doc/sar_comp_layout.png, doc/sar_cdac_layout.png)
+#   make gds        the layouts of the drawn blocks (build/gds/sar_comp.gds, sar_cdac.gds, sar_sw.gds) and their
+#                   pictures (doc/sar_comp_layout.png, sar_cdac_layout.png, sar_sw_layout.png)
 #   make core       gds, the sign-off of every drawn block (DRC, LVS, extraction and its row at every corner:
 #                   signoff/sar_comp.toml, sar_cdac.toml, sar_sw.toml; make -j3 core runs them at once), then the
 #                   IP's block benches on the extracted blocks: comp_decide, comp_offset, comp_noise, dac_bitstep,
@@ -132,6 +132,7 @@ check: rtl gds
 gds:
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/sar_comp.py && rm -rf $$scratch
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/sar_cdac.py && rm -rf $$scratch
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/sar_sw.py && rm -rf $$scratch
 
 # Once, outside CI: each block's shortest bench at the crossings of the specification's ranges that no locked
 # corner holds (doc/crossings.md records the result).

@@ -16,6 +16,7 @@
 #                   signoff/sar_comp.toml, sar_cdac.toml, sar_sw.toml; make -j3 core runs them at once), then the
 #                   IP's block benches on the extracted blocks: comp_decide, comp_offset, comp_noise, dac_bitstep,
 #                   dac_settle and sample
+#   make sample_fine  the sampling bench at ss_cold at a relative tolerance of 1e-7, for its settling error
 #   make crossings  the blocks' shortest benches at the crossings (slow cold, fast hot at low supply, swapped passives)
 #   make test       the Python tests (model and measurements)
 #   make datasheet  doc/datasheet.md and its plots from the last sign-off runs in build/signoff/; fails where a
@@ -39,7 +40,8 @@ PYTHON_EXE ?= python3
 
 include rtl/rtl.mk
 
-.PHONY: typ corners sweep transitions testmode model test check gds core crossings datasheet flow ctrl_energy
+.PHONY: typ corners sweep transitions testmode model test check gds core crossings datasheet flow ctrl_energy \
+	sample_fine
 typ: rtl gds
 	signoff sim $(CONFIG) convert --corner tt
 	@grep -E '^(#|[a-z_]+ = )' build/signoff/sar_adc.sim.convert/spec/convert/tt/command.log
@@ -133,6 +135,11 @@ gds:
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/sar_comp.py && rm -rf $$scratch
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/sar_cdac.py && rm -rf $$scratch
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/sar_sw.py && rm -rf $$scratch
+
+# Outside CI: the sampling bench at ss_cold with a relative tolerance of 1e-7 (CI's rows run it at 5e-5, which
+# bounds the droop but reads the settling error low); about 17 minutes a part, the three parts at once.
+sample_fine: rtl gds
+	signoff sim $(CONFIG) sample --corner ss_cold --at rtol=1e-7 --out build/sample_fine
 
 # Once, outside CI: each block's shortest bench at the crossings of the specification's ranges that no locked
 # corner holds (doc/crossings.md records the result).

@@ -26,6 +26,7 @@ sample: one side's sampling network on its array with the comparator as load; se
 .param tper = {1/2.4e6}
 .param u = 0
 .param part = 0                     $ which levels: 0 all; 1, 2, 3 a third each (the rows run the three at once)
+.param rtol = 5e-5                  $ relative tolerance of each transient (make sample_fine: 1e-7)
 .param vlev = {vcm+u}
 .param vhi = {vcm+0.45}
 .param vlo = {vcm-0.45}
@@ -40,6 +41,7 @@ sample: one side's sampling network on its array with the comparator as load; se
 .param tend = {ts5 + 10*tper + 20n}
 .csparam lsbv = {2.0/1024}
 .csparam partc = {part}
+.csparam rtolc = {rtol}
 .csparam vcmc = {vcm}
 .csparam tperc = {tper}
 .csparam tendc = {tend}
@@ -134,13 +136,16 @@ set failed = 0
 foreach level $levels
   alterparam u = $level
   reset
-  * a tighter truncation-error bound than the default 7 and a relative tolerance of 5e-5 (the
+  * a tighter truncation-error bound than the default 7 and a relative tolerance of rtol, 5e-5 (the
   * configuration's is 1e-4), set after each reset, which restores the deck's options: with the
   * extracted comparator the level at 0.05 V stopped on 'timestep too small' in the clocked hold at
   * ss_cold, and with the self-timed precharge levels stopped at tt on a NaN from the solver at a
   * clock edge. The tolerance also bounds the charge the integration loses on the floating top plate
-  * in each evaluation to well below the droop being measured.
-  option trtol=1 reltol=5e-5
+  * in each evaluation to well below the droop being measured. It does not bound the settling error:
+  * at ss_cold the settle figure reads up to 0.06 LSB low at 5e-5 against 1e-7 (make sample_fine).
+  let rtolv = rtolc
+  set rtols = "$&rtolv"
+  option trtol=1 reltol=$rtols
   tran 1n $&tstopc 0 50n
   let vexp = vcmc + $level
   let h0 = -99

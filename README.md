@@ -23,14 +23,16 @@ CLK, RST_N, TEST --->  12-cycle sequencer, register groups on gated clocks, test
 
 ## Results
 
-The table below is written by the datasheet generator (`make datasheet`, model/datasheet.py) from the last CI run
-of both sign-off configurations; doc/datasheet.md holds every figure with its row's text, the curves, the input
-range, the power of each part of the IP, the robustness sweep, the code transitions and the run record. The
-comparator is **extracted** from its layout (layout/sar_comp.py) in every bench of both configurations; the
-switches, the DAC and the rest of the core are **schematic** (hand-written SPICE with estimated wire loads), with the
-controller's RTL acting through d_cosim where the whole core runs; **model** marks the behavioural model's figures.
-signoff prints "met on the schematic" for every row of the configuration of kind models; its run records list
-sar_comp among the extracted cells. Corners: tt 1.2 V 27 C; ss_cold ss 1.08 V 0 C, wcs passives; ff_hot ff 1.32 V
+The tables below are written by the datasheet generator (`make datasheet`, model/datasheet.py) from the last CI run
+of the sign-off configurations (the converter's, then each drawn block's); doc/datasheet.md holds every figure with
+its row's text, the curves, the input range, the top plate's parasitic, the power of each part of the IP, the
+robustness sweep, the code transitions, the layouts and the run record. The comparator, the DAC array with its bit
+switches and the sampling switches are **extracted** from their layouts (layout/sar_comp.py, layout/sar_cdac.py,
+layout/sar_sw.py) in every bench that simulates them; the wiring between the blocks inside sar_core is still
+estimated (cw_* in circuits/sar_core.sp), and the controller's RTL acts through d_cosim where the whole core runs;
+**model** marks the behavioural model's figures. The Source column names each cell's netlist as the run's records
+list it. signoff prints "met on the schematic" for every row of the configuration of kind models, whose kind does
+not record its cells; its run records list the extracted ones. Corners: tt 1.2 V 27 C; ss_cold ss 1.08 V 0 C, wcs passives; ff_hot ff 1.32 V
 70 C, bcs passives.
 
 <!-- results: written by model/datasheet.py (make datasheet) from the run that the datasheet names -->
@@ -142,8 +144,8 @@ worst difference between model and transistors; the datasheet gives its last res
 layout/sar_comp.py draws sar_comp with klayout.db on the kit's PCells (`make gds`) and writes
 build/gds/sar_comp.gds and the picture doc/sar_comp_layout.png, which the same script generates; `make core` then
 runs its sign-off, `signoff run signoff/sar_comp.toml` (DRC, LVS, extraction and comp_decision on the extracted
-comparator at every corner, with two planted faults), and re-runs comp_decide, comp_offset and comp_noise of the IP
-on the extracted comparator. The results above and the datasheet's section "The comparator's own sign-off" give
+comparator at every corner, with two planted faults) beside the other drawn blocks' sign-offs, and re-runs the
+IP's block benches (comp_decide, comp_offset and comp_noise among them) on the extracted blocks. The results above and the datasheet's section "The comparator's own sign-off" give
 its last run.
 
 ![sar_comp layout, drawn by layout/sar_comp.py](doc/sar_comp_layout.png)
@@ -166,6 +168,32 @@ every N+ area within 20 um of a tie (LU.b), and the spacing beside wide Metal1 t
 rules. signoff's DRC runs the kit's full deck, whose latch-up and metal tables hold both rules, so they are
 judged there; the project has no measurement of its own for them, since it writes no check that signoff makes.
 
+## DAC layout
+
+layout/sar_cdac.py draws one side of the capacitor DAC, sar_cdac, on the kit's PCells (`make gds`) and writes
+build/gds/sar_cdac.gds and the picture doc/sar_cdac_layout.png, which the same script generates; the core uses the
+cell twice, the N side with HI and LO swapped. `signoff run signoff/sar_cdac.toml` runs its DRC, LVS and
+extraction and the bit-step bench on the extracted array at every corner: row cdac_dnl judges the DNL of the
+converter that the extracted bit weights make (at most 0.1 LSB; bit ratios within 0.1 % cannot hold on a drawn
+array, where a few aF of wiring on bit 0 is 0.1 %), and the INL and the top plate's parasitic beside the units are
+reported. The planted fault fault_cdac_layout_bit8_unit joins one bit-8 unit to bit 7's line, in the layout and the
+schematic alike, so that only that row can see it.
+
+![sar_cdac layout, drawn by layout/sar_cdac.py](doc/sar_cdac_layout.png)
+
+The 512 units (1.2 um cap_cmim) stand in 32 columns of 16 on a 3.28 um pitch, TopMetal1's minimum width and space
+across the top-plate strips, inside a ring of dummy units on the same pitch whose plates are on VSS, so every unit
+sees the same neighbours. Every column holds one bit, except the two at the centre: from the centre line outwards
+each half holds, column by column, bits 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8, the other half its mirror image, so bits 8 to
+5 are each centred on the array in both directions; of the two central columns one is bit 4 and the other holds
+bits 3 to 0 and the VCM dummy, symmetric in height, with bit 0 and the dummy at the centre. The top plate is on
+TopMetal1 only: a strip along each column, a bar over the top row, and one trunk to the TOP port at the right edge
+through the place of one left-out ring unit. Each unit's Metal5 plate reaches its bit's bus by a via stack in the
+plate's margin; the buses run on Metal2 under the plates, down to a channel of one Metal3 line a bit (and VCM) below
+the ring, and the bit switches and their drivers stand in a row below it, bit 8 nearest the centre line. The
+design notes give the trims that the extraction asked for (the buses on Metal2, the outer columns' strips widened
+against the ring's fringe). The datasheet's section for sar_cdac gives the area, the wiring and the row's figures.
+
 ## Switch layout
 
 layout/sar_sw.py draws sar_sw, the sampling and reset switch network of one side, on the kit's PCells (`make
@@ -173,10 +201,8 @@ gds`) and writes build/gds/sar_sw.gds and the picture doc/sar_sw_layout.png, whi
 The core uses this one cell for both sides, so the two sides match by construction. `signoff run
 signoff/sar_sw.toml` runs its DRC, LVS and extraction and the row sw_settling on the extracted switch at every
 corner (benches/sw_settle.sp: a P and an N switch, each into a 1.2 pF MIM, inputs behind 10 kOhm, R, S and the hold
-as in a conversion). Its last run read settle_err_lsb = 0.00054 at tt, 0.128 at ss_cold (0.07 V differential
-after a sample at -1.0 V, where one side sits near 0.535 V and the other near 0.465 V) and 0.00001 at ff_hot,
-against 0.25 LSB. The converter's configuration still simulates the schematic of sar_sw, which carries the drawn
-junctions and no estimated wire loads.
+as in a conversion, over inputs that include the weak-gate region), and the converter's configuration simulates
+the extracted switch on both sides. The datasheet's section for sar_sw gives its last figures.
 
 ![sar_sw layout, drawn by layout/sar_sw.py](doc/sar_sw_layout.png)
 
@@ -268,7 +294,8 @@ decks at once at each corner, and `make sweep`, `make transitions` and `make cro
 
     bash .ci/run          # installs what the checks use, builds the controller and the layout, runs the check below
     make check            # python3 -m pytest -q tests, then signoff run on each configuration in signoff/
-                          # (sar_adc's in front; sar_comp's beside it at nice 10, its output printed after)
+                          # (sar_adc's in front; sar_comp's, sar_cdac's and sar_sw's beside it at nice 10,
+                          # their output printed after)
 
 `signoff` (the project's sign-off tool) is required, as are ngspice with its XSPICE code models, Icarus Verilog
 KLayout's Python module (klayout.db, with the kit's PCells), Magic and Netgen for signoff's extraction and LVS,
@@ -279,11 +306,13 @@ signoff/pending, which CI prints; the IP is not signed off while that list holds
 (NAME:CHECK). A row with no colon there, such as ci_wall_time, is an open item of the project outside the sign-off.
 
 Other targets: `make typ` (the whole converter at typical, codes against ideal), `make corners` (convert and the
-comparator's 30-sample mismatch run at every corner), `make gds`, `make core`, `make crossings`,
+comparator's 30-sample mismatch run at every corner), `make gds`, `make core` (every drawn block's sign-off, then
+the IP's block benches on them), `make sample_fine` (the sampling bench at ss_cold at a tight tolerance), `make
+crossings`,
 `make testmode VIN=-20m:20m:1m` (test-mode sweep of two fixed-seed mismatch samples, the offset at TOUT's transition for each),
 `make test` (the Python tests), `make logic_bench` (the controller's self-checking bench), `make logic_reset` (the
 controller's reset test in Icarus), `make flow` (the controller through the OpenROAD flow, and its layout's picture),
-`make datasheet` (doc/datasheet.md and its plots from the last `signoff run` of both configurations in build/signoff/;
+`make datasheet` (doc/datasheet.md and its plots from the last `signoff run` of every configuration in build/signoff/;
 it fails where a section's input is absent, unless `ALLOW_MISSING=1`, which writes the datasheet and says so in it).
 
 ## Layout of the project
@@ -291,7 +320,7 @@ it fails where a section's input is absent, unless `ALLOW_MISSING=1`, which writ
 | Folder | What |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: sar_sw, sar_cdac, sar_vcdc, sar_arbiter, sar_comp, sar_core |
-| layout/ | the layout scripts of the comparator and the switch network (klayout.db) |
+| layout/ | the layout scripts of the comparator, one side's DAC array with its bit switches, and the switch network (klayout.db) |
 | rtl/ | sar_ctrl (SystemVerilog), its d_cosim wrapper, the build rules |
 | flow/ | the controller's OpenROAD flow: the script, its configuration, constraints, tracks and slack report |
 | benches/ | ngspice decks, the logic bench and the reset test |

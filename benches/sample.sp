@@ -1,4 +1,4 @@
-sample: one side's sampling network on its array with the comparator as load; settling, memory, droop
+sample: one side's sampling network on its array with the comparator as load; memory and droop
 * One side: sar_sw, sar_cdac with every bottom plate on VCM (all HI and LO low, so the array stays put
 * through the hold) and sar_comp on TOP. The comparator's other input is a top plate of equal capacitance
 * that a second sar_sw resets and samples at VCM. The input comes through 10 kOhm with 5 ns edges; RST, SMP
@@ -12,13 +12,14 @@ sample: one side's sampling network on its array with the comparator as load; se
 *       conversion, and the run stops 20 ns after its B0 with RST low and the comparator in precharge
 * The input steps to the next level five periods into each hold. Held values are read 10 ns after the
 * sampling instant (SMP's 50% fall), so the channel charge of the opening gates is in every one alike.
-* Per level (volts): settle = held(k0) - held(k5); memory_hi = held(k2) - held(k0), memory_lo = held(k4)
+* Per level (volts): memory_hi = held(k2) - held(k0), memory_lo = held(k4)
 * - held(k0); droop = TOP at the end of k5's B0 + 20 ns - held(k5). droop_idle, printed beside the
 * figures, is the same change over k4's hold with the comparator idle: the switches' leakage and the
 * slow recharge of the comparator's tail node, without its evaluations.
 * Differential, for d = 2u: the P side sits at VCM + d/2 and the N side at VCM - d/2, so an error is
 * e(+u) - e(-u), over the differential LSB 2.0 V / 1024 (one side alone moves half that per LSB).
-* settle_err_lsb and droop_lsb are the worst |e(+u) - e(-u)|. For memory, the previous differential
+* droop_lsb is the worst |e(+u) - e(-u)|. The settling error, held(k0) - held(k5), is benches/sample_settle.sp's:
+* at this deck's tolerance it reads low. For memory, the previous differential
 * sample is at either extreme, P at 0.95 V with N at 0.05 V or the reverse: memory_lsb is the worst of
 * |memory_hi(+u) - memory_lo(-u)| and |memory_lo(+u) - memory_hi(-u)|. Any failed measure or held value
 * more than 20 mV from v voids the run.
@@ -111,7 +112,7 @@ xswr vinr topr vcm smp rst vdd 0 sar_sw
 
 .control
 save v(top)
-echo "one side, each level's errors (mV): settle, memory after 0.95 V and after 0.05 V, droop, idle droop"
+echo "one side, each level's errors (mV): memory after 0.95 V and after 0.05 V, droop, idle droop"
 * the levels, each +u beside its -u; VCM (0) first where it is run
 set levels = ( 0 0.025 -0.025 0.05 -0.05 0.08 -0.08 0.3 -0.3 0.45 -0.45 )
 if partc = 1
@@ -127,7 +128,6 @@ if partc < 0 or partc > 3 or partc <> floor(partc)
   echo sample: part must be 0, 1, 2 or 3, no figure
   quit 1
 end
-set settle = ( )
 set memory_hi = ( )
 set memory_lo = ( )
 set droop = ( )
@@ -141,8 +141,8 @@ foreach level $levels
   * extracted comparator the level at 0.05 V stopped on 'timestep too small' in the clocked hold at
   * ss_cold, and with the self-timed precharge levels stopped at tt on a NaN from the solver at a
   * clock edge. The tolerance also bounds the charge the integration loses on the floating top plate
-  * in each evaluation to well below the droop being measured. It does not bound the settling error:
-  * at ss_cold the settle figure reads up to 0.06 LSB low at 5e-5 against 1e-7 (make sample_fine).
+  * in each evaluation to well below the droop being measured. It does not bound the settling error,
+  * which benches/sample_settle.sp measures at 1e-7.
   let rtolv = rtolc
   set rtols = "$&rtolv"
   option trtol=1 reltol=$rtols
@@ -170,18 +170,15 @@ foreach level $levels
     echo sample: a held value is missing or more than 20 mV from $level V about VCM
     set failed = 1
   end
-  let e_settle = h0 - h5
   let e_hi = h2 - h0
   let e_lo = h4 - h0
   let e_droop = he - h5
   let e_idle = hi4 - h4
-  let mv_settle = e_settle*1e3
   let mv_hi = e_hi*1e3
   let mv_lo = e_lo*1e3
   let mv_droop = e_droop*1e3
   let mv_idle = e_idle*1e3
-  echo "  $level V from VCM: $&mv_settle  $&mv_hi  $&mv_lo  $&mv_droop  $&mv_idle"
-  set settle = ( $settle "$&e_settle" )
+  echo "  $level V from VCM: $&mv_hi  $&mv_lo  $&mv_droop  $&mv_idle"
   set memory_hi = ( $memory_hi "$&e_hi" )
   set memory_lo = ( $memory_lo "$&e_lo" )
   set droop = ( $droop "$&e_droop" )
@@ -194,8 +191,7 @@ if $failed = 1
 end
 
 * differential pairs: +u at index k and -u at k + 1, after VCM at index 1 where it was run
-echo "differential error (LSB of 2.0 V / 1024) for d = 2u:  settle  memory  droop  idle droop"
-let worst_settle = 0
+echo "differential error (LSB of 2.0 V / 1024) for d = 2u:  memory  droop  idle droop"
 let worst_memory = 0
 let worst_droop = 0
 let worst_idle = 0
@@ -204,13 +200,12 @@ let k = 1
 if $levels[1] = 0
   let m0 = abs($memory_hi[1] - $memory_lo[1])/lsbv
   let worst_memory = m0
-  echo "  0 V:  0  $&m0  0  0"
+  echo "  0 V:  $&m0  0  0"
   let k = 2
 end
 while k < nlev
   let kn = k + 1
   let d = 2*$levels[$&k]
-  let s = ($settle[$&k] - $settle[$&kn])/lsbv
   let m1 = abs($memory_hi[$&k] - $memory_lo[$&kn])/lsbv
   let m2 = abs($memory_lo[$&k] - $memory_hi[$&kn])/lsbv
   let m = m1
@@ -219,10 +214,7 @@ while k < nlev
   end
   let r = ($droop[$&k] - $droop[$&kn])/lsbv
   let q = ($droop_idle[$&k] - $droop_idle[$&kn])/lsbv
-  echo "  +-$&d V:  $&s  $&m  $&r  $&q"
-  if abs(s) > worst_settle
-    let worst_settle = abs(s)
-  end
+  echo "  +-$&d V:  $&m  $&r  $&q"
   if m > worst_memory
     let worst_memory = m
   end
@@ -234,10 +226,9 @@ while k < nlev
   end
   let k = k + 2
 end
-let settle_err_lsb = worst_settle
 let memory_lsb = worst_memory
 let droop_lsb = worst_droop
 let droop_idle_lsb = worst_idle
-print settle_err_lsb memory_lsb droop_lsb droop_idle_lsb
+print memory_lsb droop_lsb droop_idle_lsb
 .endc
 .end

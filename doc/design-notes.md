@@ -946,3 +946,22 @@ copy (0.03, 0.05, 0.07, 0.09, -0.06, 0.3, 0.7 and -0.9 V) 0.1279 at 0.07 V.
 *Cause:* the error peaks where one side sits near 0.535 V and the other near 0.465 V, between two of the inputs.
 *Fix:* 0.06 and 0.07 V are in the set; 0.065 and 0.075 V read 0.1275 and 0.1269, within 0.4 % of the peak, and
 `signoff run signoff/sar_sw.toml` reads 0.1279 at ss_cold.
+
+## Sampling settle: read low at the sample bench's tolerance, and over the limit on the drawn blocks
+
+*Failed:* with the DAC array, the switches and the comparator all extracted (commit e9ce8d2), the sample bench at
+ss_cold read settle_err_lsb 0.0022 / 0.209 / 0.217 LSB in parts 1 / 2 / 3 at its relative tolerance of 5e-5
+(`signoff sim signoff/sar_adc.toml sample --corner ss_cold`), and 0.0004 / 0.267 / 0.277 LSB at 1e-7 (`make
+sample_fine`, the same deck with `--at rtol=1e-7`), against the row's 0.25 LSB. The block bench of the switch
+alone had shown the same: 0.046 LSB at 1e-4 against 0.124 at 1e-7.
+*Cause:* the figure is a difference of two held values, each the end of an exponential approach; at 5e-5 the
+integration's error in that approach is a quarter of the figure. The row was judged at a tolerance that read it
+low, on the schematic array as well (its last CI figures, 0.10 at ss_cold, are of that kind). On the drawn array
+the figure itself is over the limit: near VCM at ss, 1.08 V, 0 C both devices of the inner gate are weak, and the
+array presents about 1.37 pF a side, 10 % more than the schematic's units (its extracted bit weights carry
+0.25 fF of bottom-plate wiring a unit, and its top plate 38 fF to ground).
+*Fix of the bench:* benches/sample_settle.sp measures the settling alone, the same network and held values
+without the clocked holds, at 1e-7: 0.277 LSB at ss_cold (d = 0.1 V), about 4.5 minutes a corner
+(`signoff sim signoff/sar_adc.toml sample_settle --corner ss_cold`). Row sample_settle reads it; the sample bench
+keeps memory and droop, which its tolerance bounds (memory 0.011 to 0.016 LSB at 5e-5 against 0.012 to 0.019 at
+1e-7, droop 0.131 to 0.161 against 0.131 to 0.151, ss_cold, the runs above).

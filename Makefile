@@ -142,10 +142,12 @@ sample_fine: rtl gds
 	signoff sim $(CONFIG) sample --corner ss_cold --at rtol=1e-7 --out build/sample_fine
 
 # Once, outside CI: each block's shortest bench at the crossings of the specification's ranges that no locked
-# corner holds (doc/crossings.md records the result).
+# corner holds; signoff sim exits 1 where a row is missed, and model/crossings.py then writes every value, missed
+# or met, into doc/crossings.md (it fails where a row or crossing has none).
 CROSSINGS := crossings/sar_adc_crossings.toml
 crossings: gds
-	signoff sim $(CROSSINGS) comp_decide comp_noise sample dac_bitstep dac_settle
+	-signoff sim $(CROSSINGS) comp_decide comp_noise sample sample_settle dac_bitstep dac_settle
+	python3 -m model.crossings
 
 DRAWN := sar_comp sar_cdac sar_sw
 core: $(addprefix core_,$(DRAWN))

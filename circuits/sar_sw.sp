@@ -41,13 +41,14 @@ xop  MID HB2 VIN VDD sg13_lv_pmos w=8u l=0.25u ng=4 ad=1.82p pd=11.82u as=1.52p 
 
 * inner gate, MID to TOP, on in R and S
 * Every device on TOP leaks into it through the hold when TOP sits near 0 V: at ff, 1.32 V, 70 C the NMOS
-* (gate 0 V, source TOP) and the PMOS (gate-induced drain leakage, 8 pA/um) together draw about 0.1 nA,
-* 0.35 mV over B9..B0. So the NMOS is narrow and held to the droop budget, and the PMOS carries the
-* gate above VCM, where the NMOS fades. A narrow NMOS leaks at its edges as much as one twice as wide,
-* and a longer one leaks more, so 0.4/0.13 um is the best conductance for its leakage. The gate is weakest at
-* 0.48 V, 54 kOhm at ss, 1.08 V, 0 C, where the step from VCM is only 20 mV. There is no
-* separate reset gate on TOP: in R this gate and the clamp reset TOP to VCM through MID.
-xnn  TOP ID  MID VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p pd=1.48u as=0.136p ps=1.48u  $ 58 kOhm at 0.46 V (ss, 1.08 V, 0 C), 52 pA off (ff, 70 C)
+* (gate 0 V, source TOP) and the PMOS (gate-induced drain leakage, 8 pA/um) together draw about 0.11 nA,
+* 0.3 mV over B9..B0. So the NMOS is held to the droop budget, and the PMOS carries the gate above VCM,
+* where the NMOS fades. A longer NMOS leaks more for its conductance, and a narrow one conducts less for
+* its leakage (its threshold at ss, 0 C is higher), so the NMOS is one 0.13 um finger, as wide as the
+* sampling's settling on the drawn array needs. The gate is weakest at 0.49 V, 39 kOhm at ss, 1.08 V,
+* 0 C, where the step from VCM is only 10 mV. There is no separate reset gate on TOP: in R this gate and
+* the clamp reset TOP to VCM through MID.
+xnn  TOP ID  MID VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u  $ 34 kOhm at 0.46 V (ss, 1.08 V, 0 C), 77 pA off (ff, 70 C)
 xnp  TOP IB  MID VDD sg13_lv_pmos w=4u l=0.25u ng=2 ad=0.76p pd=4.76u as=1.06p ps=7.06u      $ 32 kOhm at 0.53 V (ss, 1.08 V, 0 C); TOP on the shared drain
 
 * clamp and reset path, MID to VCM, on in R and in the hold

@@ -212,7 +212,7 @@ X = inv_hb2["right"] + SPACE + 3.36
 # NMOS: VCM [HB2] MID [SD2] VIN [SD2] MID, then the inner NMOS MID [ID] TOP
 n_cols, n_gates = strip("nmos", 2.0, 0.35, X - 3.21, Y_NT - 2.0, 3)
 n_vcm, n_mid1, n_vin, n_mid2 = n_cols
-n_mid3, _ = device("nmos", 0.4, 0.13, X - 0.255, Y_NT - 0.4)
+n_mid3, _ = device("nmos", 0.6, 0.13, X - 0.255, Y_NT - 0.6)
 # PMOS: MID [HB2] VIN [HB2] MID [HB2] VIN [HB2] MID [IB] TOP [IB] MID
 p_cols, p_gates = strip("pmos", 2.0, 0.25, X - 3.15, Y_PB, 6)
 

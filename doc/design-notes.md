@@ -946,3 +946,42 @@ copy (0.03, 0.05, 0.07, 0.09, -0.06, 0.3, 0.7 and -0.9 V) 0.1279 at 0.07 V.
 *Cause:* the error peaks where one side sits near 0.535 V and the other near 0.465 V, between two of the inputs.
 *Fix:* 0.06 and 0.07 V are in the set; 0.065 and 0.075 V read 0.1275 and 0.1269, within 0.4 % of the peak, and
 `signoff run signoff/sar_sw.toml` reads 0.1279 at ss_cold.
+
+## sample: the settling error over 0.25 LSB at ss_cold on the drawn array
+
+*Failed:* with the DAC array, the switches and the comparator all extracted, `signoff sim signoff/sar_adc.toml sample
+--corner ss_cold --at rtol=1e-7 --out build/sample_fine` (`make sample_fine`) read settle_err_lsb 0.0004, 0.267 and
+0.277 in parts 1, 2 and 3 against row sample_settle's 0.25 LSB. The error sat below VCM: one side's plate was left
+0.42 mV short at 0.475 V, 0.51 mV at 0.45 V and 0.23 mV at 0.42 V, against 0.10, 0.03 and 0.004 mV at 0.525, 0.55 and
+0.58 V.
+*Cause:* below VCM the inner gate's NMOS carries the gate alone, and at 0.4/0.13 um it was too weak there: the gate
+was weakest at 0.48 V, 53.5 kOhm at ss, 1.08 V, 0 C (NMOS 87 kOhm, PMOS 140 kOhm; operating points of the schematic's
+two devices). With the drawn array's 1.37 pF a side and its VCM gates in the loop the plate settled with about 90 ns
+at 0.45 V, 4.6 time constants in the 417 ns of S.
+*Fix:* the inner NMOS is one 0.6/0.13 um finger (circuits/sar_sw.sp, layout/sar_sw.py). The gate is now weakest at
+0.49 V, 38.7 kOhm; at ff, 1.32 V, 70 C the NMOS leaks 77 pA into a plate at 0.05 V, against 52 pA. Width buys more
+conductance for its leakage than length: at 0.47 V and ss, 1.08 V, 0 C an NMOS conducts 0.28 uS per pA of its leakage
+at ff, 70 C at 0.4/0.13 um, 0.32 at 0.6/0.13 um and 0.35 at 0.8/0.13 um, but 0.28 as two 0.4/0.13 um fingers and 0.29
+and 0.27 at 0.4/0.15 and 0.4/0.18 um (the kit's models, one device at a time). Runs on the extracted switch, array and
+comparator, at rtol 1e-7:
+
+| Run | settle_err_lsb | memory_lsb | droop_lsb | droop_idle_lsb |
+|---|---|---|---|---|
+| `signoff sim signoff/sar_adc.toml sample --corner ss_cold --at rtol=1e-7 --out build/sample_fine` | 0.0008, 0.090, 0.055 | 0.0024, 0.0018, 0.0011 | 0.157, 0.120, 0.036 | 0.126, 0.080, 0.025 |
+| `signoff sim signoff/sar_adc.toml sample --corner ff_hot --at rtol=1e-7 --out build/sample_fine_ff` | 0.0003, 0.0002, 0.0007 | 0.0029, 0.0036, 0.0036 | 0.110, 0.018, 0.008 | 0.195, 0.043, 0.007 |
+
+The figures are parts 1, 2 and 3. Before the change the same ff_hot command (`--out build/base_fine_ff`) read
+droop_lsb 0.067, 0.025 and 0.010 and droop_idle_lsb 0.161 in part 1, and the ss_cold one droop_lsb 0.151, 0.131 and
+0.030. `signoff run -j 2 signoff/sar_sw.toml` ends SIGNOFF PASS, with sw_settling 0.0006, 0.026 and 0.0001 LSB at tt,
+ss_cold and ff_hot (0.128 at ss_cold before). TOP carries 0.98 fF of extracted wiring (0.40 fF of it to MID) and 0.96
+um^2 of junction, against 0.95 fF and 0.90 um^2 (`signoff extract signoff/sar_sw.toml sar_sw`). The outer NMOS opens
+0.94, 1.02 and 0.94 ns after the inner NMOS at tt, ss_cold and ff_hot (a transient of the extracted sar_sw alone with
+1.4 pF on TOP, 50 % crossings of ID and SD2), as before. The architecture's 50 ns for the sampling settling is still
+not met where the gate is weakest: (10 kOhm + 38.7 kOhm) x 1.44 pF is 70 ns before the VCM paths.
+*First fix, withdrawn:* a 0.8/0.13 um NMOS (31.0 kOhm at 0.50 V, 104 pA off) read settle_err_lsb 0.020 on part 3's
+levels at ss_cold, but its leakage left a plate held at 0.05 V 0.476 mV higher after B9..B0 at ff_hot (0.493 mV with
+the comparator idle), against 0.314 mV (0.333 mV) at 0.4 um and 0.390 mV (0.408 mV) at 0.6 um. With the 0.95 V
+plate's droop of the run before the change (0.184 mV, idle 0.018 mV; the NMOS leaks 2.5 pA/um there) that is
+droop_lsb 0.149 and an idle droop of 0.243 LSB, at the architecture's hold-droop budget for the switches' leakage
+(0.25 LSB at ff_hot). These runs are scratch copies of the decks of the runs before the change (ss_cold part 3,
+ff_hot part 1), with that switch's extraction in place of sar_sw and only the levels named.

@@ -967,17 +967,20 @@ comparator, at rtol 1e-7:
 
 | Run | settle_err_lsb | memory_lsb | droop_lsb | droop_idle_lsb |
 |---|---|---|---|---|
+| `signoff sim signoff/sar_adc.toml sample --corner tt --at rtol=1e-7 --out build/sample_fine_tt` | 0.0004, 0.0010, 0.0006 | 0.0003, 0.0006, 0.0006 | 0.105, 0.106, 0.037 | 0.155, 0.096, 0.020 |
 | `signoff sim signoff/sar_adc.toml sample --corner ss_cold --at rtol=1e-7 --out build/sample_fine` | 0.0008, 0.090, 0.055 | 0.0024, 0.0018, 0.0011 | 0.157, 0.120, 0.036 | 0.126, 0.080, 0.025 |
 | `signoff sim signoff/sar_adc.toml sample --corner ff_hot --at rtol=1e-7 --out build/sample_fine_ff` | 0.0003, 0.0002, 0.0007 | 0.0029, 0.0036, 0.0036 | 0.110, 0.018, 0.008 | 0.195, 0.043, 0.007 |
 
 The figures are parts 1, 2 and 3. Before the change the same ff_hot command (`--out build/base_fine_ff`) read
 droop_lsb 0.067, 0.025 and 0.010 and droop_idle_lsb 0.161 in part 1, and the ss_cold one droop_lsb 0.151, 0.131 and
-0.030. `signoff run -j 2 signoff/sar_sw.toml` ends SIGNOFF PASS, with sw_settling 0.0006, 0.026 and 0.0001 LSB at tt,
-ss_cold and ff_hot (0.128 at ss_cold before). TOP carries 0.98 fF of extracted wiring (0.40 fF of it to MID) and 0.96
-um^2 of junction, against 0.95 fF and 0.90 um^2 (`signoff extract signoff/sar_sw.toml sar_sw`). The outer NMOS opens
-0.94, 1.02 and 0.94 ns after the inner NMOS at tt, ss_cold and ff_hot (a transient of the extracted sar_sw alone with
-1.4 pF on TOP, 50 % crossings of ID and SD2), as before. The architecture's 50 ns for the sampling settling is still
-not met where the gate is weakest: (10 kOhm + 38.7 kOhm) x 1.44 pF is 70 ns before the VCM paths.
+0.030. At the bench's own tolerance, as CI runs it, `signoff sim signoff/sar_adc.toml sample --corner ff_hot --at
+part=1 --out build/sample_ci_ff` reads droop_lsb 0.095 (droop_idle_lsb 0.194). `signoff run -j 2 signoff/sar_sw.toml`
+ends SIGNOFF PASS, with sw_settling 0.0006, 0.026 and 0.0001 LSB at tt, ss_cold and ff_hot (0.128 at ss_cold before).
+TOP carries 0.98 fF of extracted wiring (0.40 fF of it to MID) and 0.96 um^2 of junction, against 0.95 fF and 0.90
+um^2 (`signoff extract signoff/sar_sw.toml sar_sw`). The outer NMOS opens 0.94, 1.02 and 0.94 ns after the inner NMOS
+at tt, ss_cold and ff_hot (a transient of the extracted sar_sw alone with 1.4 pF on TOP, 50 % crossings of ID and
+SD2), as before. The architecture's 50 ns for the sampling settling is still not met where the gate is weakest: (10
+kOhm + 38.7 kOhm) x 1.44 pF is 70 ns before the VCM paths.
 *First fix, withdrawn:* a 0.8/0.13 um NMOS (31.0 kOhm at 0.50 V, 104 pA off) read settle_err_lsb 0.020 on part 3's
 levels at ss_cold, but its leakage left a plate held at 0.05 V 0.476 mV higher after B9..B0 at ff_hot (0.493 mV with
 the comparator idle), against 0.314 mV (0.333 mV) at 0.4 um and 0.390 mV (0.408 mV) at 0.6 um. With the 0.95 V

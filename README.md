@@ -213,10 +213,10 @@ switches on the right: in the NMOS row the clamp and the outer NMOS share a diff
 PMOS row the outer PMOS's four fingers and the inner PMOS's two share theirs (MID, VIN, MID, VIN, MID, TOP, MID).
 TOP is the inner PMOS's shared drain and the inner NMOS's drain straight below it, joined by one Metal1 riser and
 labelled at the right edge; MID joins its diffusions on Metal2 in each row and by one Metal3 riser. The extraction
-gives 0.95 fF of wiring on TOP (0.38 fF of it to MID, which the clamp holds at VCM through the hold) and 0.90 um^2
+gives 0.98 fF of wiring on TOP (0.40 fF of it to MID, which the clamp holds at VCM through the hold) and 0.96 um^2
 of junction (`signoff extract signoff/sar_sw.toml sar_sw`); MID carries 3.45 fF. After SMP falls, the outer NMOS
-opens 0.93 to 1.03 ns after the inner NMOS at the three corners on the extracted switch, 0.79 to 0.82 ns on the
-schematic (a transient of sar_sw alone, 50 % crossings of ID and SD2). Substrate ties lie every 2.5 um along the
+opens 0.94 to 1.02 ns after the inner NMOS at the three corners on the extracted switch (a transient of sar_sw
+alone with 1.4 pF on TOP, 50 % crossings of ID and SD2; doc/design-notes.md). Substrate ties lie every 2.5 um along the
 VSS rail and well ties every 3 um along the VDD rail, so every N+ area is within a few um of a tie (LU.b, judged by
 signoff's DRC).
 

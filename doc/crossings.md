@@ -1,9 +1,10 @@
 # Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges
-that no locked corner holds. The comparator is the extraction of its layout (layout/sar_comp.py); the
-switches and the DAC are schematic. The rows repeat the limits of the locked comparator rows and of the
-project's rows; crossings/sar_adc_crossings.toml holds the corners, the benches and the rows.
+that no locked corner holds. The comparator, the DAC array and the sampling switches are the extractions of
+their layouts (layout/sar_comp.py, layout/sar_cdac.py, layout/sar_sw.py); the wiring between them in sar_core's
+benches is estimated. The rows repeat the limits of the locked comparator rows and of the project's rows;
+crossings/sar_adc_crossings.toml holds the corners, the benches and the rows.
 
 | Crossing | Process | Supply | Temperature | Passives (res, cap) |
 |---|---|---|---|---|
@@ -14,28 +15,11 @@ project's rows; crossings/sar_adc_crossings.toml holds the corners, the benches 
 
 ## Results
 
-Run after the comparator's self-timed precharge: the benches of `make crossings` (comp_decide, comp_noise, sample,
-dac_bitstep and dac_settle), one bench and one crossing at a time
-(`signoff sim crossings/sar_adc_crossings.toml BENCH --corner CROSSING`), with the comparator extracted from the
-drawn layout. sample took 1000 to 1235 s a crossing.
+<!-- crossings: written by model/crossings.py (make crossings) from the runs that it names -->
 
-| Row | Limit | ss_cold_typ | ff_hot_low | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|
-| comp_decision, +-1 mV held (extracted) | 1 | 1 | 1 | 1 | 1 |
-| comp_decision_half, +-0.5 mV held (extracted) | 1 | 1 | 1 | 1 | 1 |
-| comp_hold_skew (extracted) | 1 | 1 | 1 | 1 | 1 |
-| comp_delay, ns (extracted) | 150 | 18.77 | 15.06 | 17.89 | 13.92 |
-| comp_noise, mV rms, a .noise estimate (extracted) | 0.4 | 0.134 | 0.160 | 0.134 | 0.155 |
-| dac_ratio, % (schematic) | 0.1 | 0.00003 | 0.0017 | 0.00003 | 0.00024 |
-| dac_settling, LSB of one side (schematic, extracted comparator clocked as load) | 0.25 | 0.213 | 0.123 | 0.231 | 0.127 |
-| sample_settle, LSB (schematic, extracted comparator load) | 0.25 | 0.057 | 0.0011 | 0.022 | 0.0008 |
-| sample_memory, LSB | 0.1 | 0.0026 | 0.0050 | 0.0024 | 0.0047 |
-| sample_droop, LSB, comparator clocked | 0.25 | 0.180 | 0.087 | 0.193 | 0.079 |
-| droop with the comparator idle, LSB (reported) | | 0.058 | 0.190 | 0.016 | 0.179 |
+(not yet written)
 
-The first run, with the earlier comparator, read 2.11 and 1.95 LSB of sample_droop at ff_hot_low and ff_wcs.
-dac_settle was run again (`signoff sim crossings/sar_adc_crossings.toml dac_settle`) once its load was the
-clocked comparator; with the earlier stand-in gate it read 0.021, 0.374, 0.050 and 0.319 LSB.
+<!-- end of crossings -->
 
 ## What the crossings found
 

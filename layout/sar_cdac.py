@@ -5,82 +5,16 @@ run from the project's root by make gds."""
 import os
 import sys
 
-PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api/source/python")]
-
-import klayout.db as db  # noqa: E402
-import klayout.lay as lay  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import (begin, box, fmt, gate_gap, hwire, label, pcell, picture, place, via, vwire, write)  # noqa: E402
 
 GDS = "build/gds/sar_cdac.gds"
 PNG = "doc/sar_cdac_layout.png"
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("sar_cdac")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-}
-
-
-def layer(name, datatype=None):
-    number, kind = LAYERS[name]
-    return layout.layer(number, kind if datatype is None else datatype)
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-
-
-def vwire(name, x, y1, y2, width=0.2):
-    box(name, x - width / 2, min(y1, y2) - 0.1, x + width / 2, max(y1, y2) + 0.1)
-
-
-def hwire(name, x1, x2, y, width=0.2):
-    box(name, min(x1, x2) - 0.145, y - width / 2, max(x1, x2) + 0.145, y + width / 2)
-
-
-PCELLS = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in PCELLS:
-        PCELLS[key] = layout.create_cell(name, "SG13_dev", params)
-    return PCELLS[key]
-
-
-def place(cell, x, y, mirror=False):
-    trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, um(x), um(y))
-    top.insert(db.CellInstArray(cell.cell_index(), trans))
-
-
-def fmt(value):
-    return ("%.3f" % value).rstrip("0").rstrip(".") + "u"
+begin("sar_cdac")
 
 
 SQUARE = (0.4, 0.4)
-
-
-def via(x, y, low, high, pad=None):
-    """Via stack from low to high metal; pad maps a layer that needs a minimum-area island to its size."""
-    place(pcell("via_stack", b_layer=low, t_layer=high, vn_columns=1, vn_rows=1), x, y)
-    for name, (w, h) in (pad or {}).items():
-        box(name, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-
-
-def label(name, text, x, y, x1, y1, x2, y2):
-    number, _ = LAYERS[name]
-    top.shapes(layout.layer(number, 2)).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
-    top.shapes(layout.layer(number, 25)).insert(db.Text(text, db.Trans(um(x), um(y))))
 
 
 # ---- array: 32 x 16 units of 1.2 um MIM on a 3.28 um pitch, a ring of dummies around it ----
@@ -187,10 +121,6 @@ SIZES = {8: (1.6, 0.6, 4.0, 2, 0.3, 0.6), 7: (0.8, 0.3, 2.0, 1, 0.3, 0.6), 6: (0
 for bit in range(4):
     SIZES[bit] = (0.15, 0.15, 0.15, 1, 0.15, 0.3)
 
-
-def gate_gap(w):
-    """Space from a contact to the gate; the kit's PCell widens it for fingers under 0.3 um."""
-    return 0.11 if w >= 0.3 - 1e-9 else 0.14
 
 
 def device(w, ng):
@@ -437,20 +367,5 @@ via(X_STRAP, Y_SW_TOP - 0.3, "Metal1", "Metal4", {"Metal2": SQUARE, "Metal3": SQ
 assert max(Y_LINE.values()) + 0.15 + 0.5 < mim_y(-1) - 0.6, "channel overlaps the ring"
 assert X_CELLS < X_ROW_END, "switch row longer than the array"
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-print("wrote %s: %.2f x %.2f um" % (GDS, top.dbbox().width(), top.dbbox().height()))
-
-# ---- picture: drawing layers only, the kit's colours ----
-view = lay.LayoutView()
-view.load_layout(GDS, True)
-view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-shown = {number for number, _ in LAYERS.values()} | {36, 129}
-for props in view.each_layer():
-    props.visible = props.source_layer in shown and props.source_datatype == 0
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.zoom_fit()
-view.save_image(PNG, 800, 700)
-print("wrote %s" % PNG)
+write(GDS)
+picture(GDS, PNG, 800, 700)

@@ -4,71 +4,13 @@
 import os
 import sys
 
-PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api/source/python")]
-
-import klayout.db as db  # noqa: E402
-import klayout.lay as lay  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import (begin, box, fmt, gate_gap, hwire, label, pcell, picture, place, via, vwire, write)  # noqa: E402
 
 GDS = "build/gds/sar_sw.gds"
 PNG = "doc/sar_sw_layout.png"
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("sar_sw")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-}
-
-
-def layer(name, datatype=None):
-    number, kind = LAYERS[name]
-    return layout.layer(number, kind if datatype is None else datatype)
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-
-
-def hwire(name, x1, x2, y, width=0.2):
-    """Horizontal wire whose ends cover a via pad at each end."""
-    box(name, min(x1, x2) - 0.145, y - width / 2, max(x1, x2) + 0.145, y + width / 2)
-
-
-def vwire(name, x, y1, y2, width=0.2):
-    box(name, x - width / 2, min(y1, y2) - 0.1, x + width / 2, max(y1, y2) + 0.1)
-
-
-PCELLS = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in PCELLS:
-        PCELLS[key] = layout.create_cell(name, "SG13_dev", params)
-    return PCELLS[key]
-
-
-def place(cell, x, y):
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
-
-
-def fmt(value):
-    return ("%.3f" % value).rstrip("0").rstrip(".") + "u"
-
-
-def via(x, y, low, high, pad=None):
-    """Via stack from low to high metal; pad maps a layer that needs a minimum-area island to its size."""
-    place(pcell("via_stack", b_layer=low, t_layer=high, vn_columns=1, vn_rows=1), x, y)
-    for name, (w, h) in (pad or {}).items():
-        box(name, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+begin("sar_sw")
 
 
 def polycon(x, y, size=(0.36, 0.26)):
@@ -77,21 +19,10 @@ def polycon(x, y, size=(0.36, 0.26)):
     box("Metal1", x - size[0] / 2, y - size[1] / 2, x + size[0] / 2, y + size[1] / 2)
 
 
-def label(name, text, x, y, x1, y1, x2, y2):
-    number, _ = LAYERS[name]
-    top.shapes(layout.layer(number, 2)).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
-    top.shapes(layout.layer(number, 25)).insert(db.Text(text, db.Trans(um(x), um(y))))
-
-
 SQUARE = (0.38, 0.38)
 
 
 # ---- devices ----
-def gate_gap(w):
-    """Space from a contact to the gate; the kit's PCell widens it for fingers under 0.3 um."""
-    return 0.11 if w >= 0.3 - 1e-9 else 0.14
-
-
 def reach(w, l):
     """Gate centre to the centre of either contact column."""
     return l / 2 + gate_gap(w) + 0.08
@@ -306,20 +237,5 @@ box("NWell", X_LEFT, Y_PB - 0.31, X_RIGHT, Y_VDD[1] + 0.33)
 label("Metal1", "VSS", X_LEFT + 0.3, 0.39, X_LEFT, Y_VSS[0], X_LEFT + 0.6, Y_VSS[1])
 label("Metal1", "VDD", X_LEFT + 0.3, 9.1, X_LEFT, Y_VDD[0], X_LEFT + 0.6, Y_VDD[1])
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-print("wrote %s: %.2f x %.2f um" % (GDS, top.dbbox().width(), top.dbbox().height()))
-
-# ---- picture doc/sar_sw_layout.png, made by this script alone: drawing layers, the kit's colours ----
-view = lay.LayoutView()
-view.load_layout(GDS, True)
-view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-shown = {number for number, _ in LAYERS.values()}
-for props in view.each_layer():
-    props.visible = props.source_layer in shown and props.source_datatype == 0
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.zoom_fit()
-view.save_image(PNG, 640, 384)
-print("wrote %s" % PNG)
+write(GDS)
+picture(GDS, PNG, 640, 384)

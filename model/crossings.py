@@ -2,40 +2,18 @@
 
 Each row of crossings/sar_adc_crossings.toml gets one line: its limit and, at each crossing, the value that the
 runs' spec/values.csv give for it (the worst where a row has several places at one crossing, by the row's limit),
-with the netlist that signoff names for it. A row or crossing that no run gives fails, and so does a garbled value.
+and whether it is within the row's limit. A row or crossing that no run gives fails, and so does a garbled value.
 """
 
 import argparse
-import csv
 import datetime
 import sys
 from pathlib import Path
 
-from .datasheet import DatasheetError, MissingInput, VALUES_HEADER, fmt, read_config
+from .datasheet import DatasheetError, MissingInput, corner_of, fmt, read_config, read_values_csv
 
 BEGIN = "<!-- crossings: written by model/crossings.py (make crossings) from the runs that it names -->"
 END = "<!-- end of crossings -->"
-
-
-def read_values(run):
-    """{(row, where): (value, unit, netlist)} of a run's spec/values.csv."""
-    path = Path(run) / "spec" / "values.csv"
-    try:
-        records = list(csv.reader(path.read_text().splitlines()))
-    except FileNotFoundError:
-        raise MissingInput(f"{path} is missing") from None
-    if not records or records[0] != VALUES_HEADER:
-        raise DatasheetError(f"{path} does not begin with {','.join(VALUES_HEADER)}")
-    found = {}
-    for number, record in enumerate(records[1:], start=2):
-        if len(record) != len(VALUES_HEADER):
-            raise DatasheetError(f"{path} line {number} has {len(record)} fields")
-        try:
-            value = float(record[2])
-        except ValueError:
-            raise DatasheetError(f"{path} line {number}: {record[2]!r} is no number") from None
-        found[(record[0], record[1])] = (value, record[3], record[4])
-    return found
 
 
 def worst(row, values):
@@ -63,23 +41,22 @@ def met(row, value):
 
 def table(config, runs):
     """The lines of the results table; every row must have a value at every crossing."""
+    names = [c.name for c in config.corners]
     found = {}
     for run in runs:
-        found.update(read_values(run))
-    names = [c.name for c in config.corners]
-    lines = ["| Row | Limit | " + " | ".join(names) + " | Netlist |", "|---|---|" + "---|" * len(names) + "---|"]
+        for value in read_values_csv(run):
+            corner, _ = corner_of(value.where, names)
+            found.setdefault((value.row, corner), []).append(value.value)
+    lines = ["| Row | Limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
     for row in config.rows:
-        cells, netlists = [], set()
+        cells = []
         for name in names:
-            here = [(v, n) for (r, where), (v, _, n) in found.items()
-                    if r == row.name and (where == name or where.startswith((name + " ", name + ",")))]
-            if not here:
+            if (row.name, name) not in found:
                 raise MissingInput(f"no run gives row {row.name} at {name}")
-            value = worst(row, [v for v, _ in here])
-            netlists.update(n for _, n in here)
+            value = worst(row, found[(row.name, name)])
             cells.append(fmt(value) + ("" if met(row, value) else " (missed)"))
         unit = f" {row.unit}" if row.unit else ""
-        lines.append(f"| {row.name} | {limit(row)}{unit} | " + " | ".join(cells) + f" | {'; '.join(sorted(netlists))} |")
+        lines.append(f"| {row.name} | {limit(row)}{unit} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -94,9 +71,7 @@ def write(doc, config, runs, commands):
         dates.append(datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc))
     lines = [BEGIN, "", "From " + "; ".join(f"`{c}`" for c in commands) + f", the last ended "
              f"{max(dates).strftime('%Y-%m-%d %H:%M UTC')}. A value is the worst of the row's places at that "
-             "crossing; (missed) marks one outside the row's limit. The netlist is signoff's word for it: configured "
-             "where every cell of the deck is simulated as configured (a drawn block extracted), schematic where one "
-             "is a schematic (the controller's kit buffer on CMP, for one).", ""]
+             "crossing; (missed) marks one outside the row's limit.", ""]
     lines += table(config, runs) + ["", END]
     Path(doc).write_text(text[:begin] + "\n".join(lines) + text[end + len(END):])
 

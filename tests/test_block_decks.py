@@ -2,19 +2,15 @@
 
 Each deck runs in ngspice as it is, with its cells replaced by stand-ins of known behaviour."""
 
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
+import decks
 import numpy as np
 import pytest
+from decks import figures
 
 from model.codes import ideal_code
 
-ROOT = Path(__file__).resolve().parent.parent
-SUPPLIES = ".param vdd=1.2 vref=1.0 vcm=0.5\n"
 HOLD_INPUTS = [-0.9, -0.6, -0.3, -0.16, -0.1, -0.05, 0, 0.05, 0.1, 0.16, 0.3, 0.6, 0.9]
 HOLD_GAIN = 1.01           # stand-in: held / applied, after SMP falls
 TRACK_GAIN = 1.0           # stand-in: while SMP is high
@@ -23,23 +19,7 @@ UNIT_F = 2.35e-15
 
 
 def run_deck(tmp_path, deck, replace, cells):
-    """ngspice on a product deck with its supplies, stand-in cells and the replacements given; (exit code, output)."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    text = (ROOT / "benches" / deck).read_text()
-    for old, new in replace.items():
-        assert old in text, f"{deck} no longer holds {old!r}"
-        text = text.replace(old, new)
-    title, _, body = text.partition("\n")
-    (tmp_path / deck).write_text(f"{title}\n{SUPPLIES}{cells}\n{body}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=120)
-    return done.returncode, done.stdout + done.stderr
-
-
-def figures(output):
-    return {name: float(value) for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output)}
+    return decks.run_deck(tmp_path, deck, cells, replace, timeout=120)
 
 
 # hold: a stand-in core whose top plates follow the input and the DAC inputs without delay

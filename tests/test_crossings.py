@@ -52,8 +52,8 @@ def test_the_table_takes_each_rows_worst_by_its_limit(tmp_path):
     assert crossings.main(["--config", str(base / "c.toml"), "--doc", str(base / "doc.md"),
                            "--run", str(base / "run"), "signoff sim c.toml"]) == 0
     text = (base / "doc.md").read_text()
-    assert "| settle | at most 0.25 LSB | 0.3 (missed) | 0.02 | configured |" in text
-    assert "| correct | at least 1 | 1 | 0 (missed) | configured; schematic |" in text
+    assert "| settle | at most 0.25 LSB | 0.3 (missed) | 0.02 |" in text
+    assert "| correct | at least 1 | 1 | 0 (missed) |" in text
     assert "old table" not in text and "Text before." in text and "Text after." in text
     assert "`signoff sim c.toml`" in text
 

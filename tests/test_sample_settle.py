@@ -4,16 +4,11 @@ The deck runs in ngspice as it is, with its cells replaced by the stand-ins of t
 an RC network whose settling follows from its resistances, one of them slow near a chosen input."""
 
 import math
-import os
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
+import decks
 import pytest
+from decks import figures
 
-ROOT = Path(__file__).resolve().parent.parent
-SUPPLIES = ".param vdd=1.2 vref=1.0 vcm=0.5\n"
 PERIOD = 1 / 2.4e6
 CDAC = 1.2e-12
 LOAD = CDAC + 4e-15                 # the array and the deck's wire estimate on TOP
@@ -23,25 +18,9 @@ LEVELS = (0.025, 0.05, 0.065, 0.08, 0.3, 0.45)
 
 
 def run_settle(tmp_path, rsample=20e3, weak=0.0, vweak=0.0, rreset=100.0, replace=None):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    text = (ROOT / "benches" / "sample_settle.sp").read_text()
-    for old, new in (replace or {}).items():
-        assert old in text, f"sample_settle.sp no longer holds {old!r}"
-        text = text.replace(old, new)
-    cells = (ROOT / "tests" / "cases" / "sample_settle_standin.sp").read_text()
-    title, _, body = text.partition("\n")
     params = f".param rsample={rsample} weak={weak} vweak={vweak} rreset={rreset} cdac={CDAC}\n"
-    (tmp_path / "sample_settle.sp").write_text(f"{title}\n{SUPPLIES}{params}{cells}\n{body}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", "sample_settle.sp"], cwd=tmp_path, env=env, capture_output=True,
-                          text=True, timeout=300)
-    return done.returncode, done.stdout + done.stderr
-
-
-def figures(output):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output)}
+    cells = (decks.ROOT / "tests" / "cases" / "sample_settle_standin.sp").read_text()
+    return decks.run_deck(tmp_path, "sample_settle.sp", params + cells, replace)
 
 
 def error(u, rsample, weak=0.0, vweak=0.0):

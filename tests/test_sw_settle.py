@@ -4,16 +4,11 @@ The deck runs in ngspice as it is, with sar_sw and cap_cmim replaced by the idea
 tests/cases/sw_settle_standin.sp, whose settling follows from their resistances alone."""
 
 import math
-import os
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
+import decks
 import pytest
+from decks import figures
 
-ROOT = Path(__file__).resolve().parent.parent
-SUPPLIES = ".param vdd=1.2 vcm=0.5\n"
 PERIOD = 1 / 2.4e6
 LOAD = 1.5e-3 * 28.3e-6 ** 2
 LSB = 2.0 / 1024
@@ -22,25 +17,8 @@ SOURCE = 10e3
 
 def run_settle(tmp_path, rsample, rreset, replace=None):
     """ngspice on benches/sw_settle.sp with the stand-ins; (exit code, output)."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    text = (ROOT / "benches" / "sw_settle.sp").read_text()
-    for old, new in (replace or {}).items():
-        assert old in text, f"sw_settle.sp no longer holds {old!r}"
-        text = text.replace(old, new)
-    cells = (ROOT / "tests" / "cases" / "sw_settle_standin.sp").read_text()
-    title, _, body = text.partition("\n")
-    params = f".param rsample={rsample} rreset={rreset}\n"
-    (tmp_path / "sw_settle.sp").write_text(f"{title}\n{SUPPLIES}{params}{cells}\n{body}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", "sw_settle.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
-                          timeout=300)
-    return done.returncode, done.stdout + done.stderr
-
-
-def figures(output):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output)}
+    cells = (decks.ROOT / "tests" / "cases" / "sw_settle_standin.sp").read_text()
+    return decks.run_deck(tmp_path, "sw_settle.sp", f".param rsample={rsample} rreset={rreset}\n" + cells, replace)
 
 
 def errors(d, previous, rsample, rreset):

@@ -50,12 +50,12 @@ CSV_HEADER = ["kind", "vin_v", "code", "ideal", "fit_err_lsb", "model_code"]
 DC_INPUT = re.compile(r"(?im)^(?:\.param|\+)\s+vd(\d+)\s*=\s*([-+0-9.eE]+)")
 STAIRCASE = re.compile(r"(?ims)^(vdc([pn])\s+\S+\s+\S+\s+)pwl\(.*?\)[ \t]*$")
 
-# The restart part's inputs lie off the deck's DC set and at least 0.27 LSB from the model's nearest code transition
-# at every corner (the model of the last sign-off run), so that the code after the restart has one right answer.
-# The input before the stop is near the lower end and the one after it in the upper half, 1.48 V apart: whatever the
-# long R leaves of the previous sample or DAC state then shows as a large error.
+# The restart part's inputs lie off the deck's DC set and at least 0.3 LSB from the model's nearest code transition
+# at every corner (the model of the block decks of `make sweep` on the drawn blocks), so that the code after the
+# restart has one right answer. The input before the stop is near the lower end and the one after it in the upper
+# half, 1.44 V apart: whatever the long R leaves of the previous sample or DAC state then shows as a large error.
 # One conversion before the stop keeps the part to about two thirds of a four-conversion part's processor time.
-RESTART_DC = (-0.918, 0.5624)
+RESTART_DC = (-0.9281, 0.5142)
 RESTART_BEFORE = 1                  # conversions before the stop
 STOP_PERIODS = 240                  # 100 us at 2.4 MHz, a whole number of periods
 # The window leaves out the stop's first 40 us. After the last edge the comparator's tail node and the arbiter's

@@ -65,8 +65,8 @@ def test_the_inputs_and_the_end_move_with_the_stop(deck):
     assert re.search(r"(?m)^\.tran 5n \{ts0 \+ \(nconv-1\)\*tconv \+ 11\*tclk \+ tstop\} 0 50n$", deck)
     p = source(deck, "vdcp")
     n = source(deck, "vdcn")
-    assert [float(v) for _, v in p] == [-0.459, -0.459, 0.2812, 0.2812, 0]
-    assert [float(v) for _, v in n] == [0.459, 0.459, -0.2812, -0.2812, 0]
+    assert [float(v) for _, v in p] == [-0.46405, -0.46405, 0.2571, 0.2571, 0]
+    assert [float(v) for _, v in n] == [0.46405, 0.46405, -0.2571, -0.2571, 0]
     # each step 6 periods after a sampling instant: 5, then 17 + 240 periods
     assert [t / TCLK for t, _ in p[1::2]] == pytest.approx([11, 23 + 240])
     assert [t for t, _ in n] == pytest.approx([t for t, _ in p])
@@ -114,17 +114,17 @@ def test_restart_deck_needs_the_sources_it_moves(monkeypatch, old, new, complain
 
 def test_the_figures_of_a_known_log():
     restart = convert.read_restart(LOG)
-    assert (restart.vin_before, restart.code_before, restart.vin, restart.code) == (-0.918, 24, 0.5624, 810)
+    assert (restart.vin_before, restart.code_before, restart.vin, restart.code) == (-0.9281, 24, 0.5142, 788)
     assert restart.window_s == pytest.approx((111 * TCLK, 255 * TCLK + 31e-9))
     assert restart.current_na == pytest.approx({"vdda": 2.0, "vref": 0.5, "vcm": 0.25})
     assert restart.power_uw == pytest.approx((1.2 * 2.0 + 1.0 * 0.5 + 0.5 * 0.25) * 1e-3)
     assert restart.halves_na["vdda"] == pytest.approx((2.1, 1.9))
     assert restart.halves_na["vcm"] == pytest.approx((0.24, 0.26))
-    text = convert.restart_report(restart, 0.25, 809)
-    assert "restart_code_before = 24\nrestart_code_after = 810\nrestart_err_lsb = 0.25\n" in text
+    text = convert.restart_report(restart, 0.25, 787)
+    assert "restart_code_before = 24\nrestart_code_after = 788\nrestart_err_lsb = 0.25\n" in text
     assert "standby_vdda_na = 2\nstandby_vref_na = 0.5\nstandby_vcm_na = 0.25\n" in text
     assert "standby_current_na = 2.75\nstandby_uw = 0.003025" in text
-    assert "code 810, model 809" in text and "from 39.99 to 100.02 us into the stop" in text
+    assert "code 788, model 787" in text and "from 39.99 to 100.02 us into the stop" in text
     assert "VDDA 2.1 and 1.9 nA, VCM 0.24 and 0.26 nA" in text
     assert all("=" not in line for line in text.splitlines() if line.startswith("#"))
 
@@ -147,7 +147,7 @@ def test_a_supply_that_takes_current_counts_negative():
      "standby_icm_early   =  2.400000e-10 from=  4.625000e-05 to=  1.062810e-04", "standby_icm_early from"),
     ("standby_start       =  6.258000e-06", "standby_start       =  1.125800e-05", "did not start"),
     ("tsmp_1 = 1.070953e-04", "tsmp_1 = 7.095333e-06", "periods after"),
-    ("dc_vin_1 = 0.5624", "dc_vin_1 = 0.2812", "not its inputs"),
+    ("dc_vin_1 = 0.5142", "dc_vin_1 = 0.2571", "not its inputs"),
 ])
 def test_a_wrong_window_stop_or_input_fails(old, new, complaint):
     assert old in LOG
@@ -162,7 +162,7 @@ def test_a_wrong_window_stop_or_input_fails(old, new, complaint):
     ("standby_vcm_v = 0.5\n", "", BenchError, "standby_vcm_v"),
     ("standby_vref_v = 1\n", "standby_vref_v = one\n", BenchError, "standby_vref_v"),
     ("tclk_s = 4.166666667e-07\n", "", BenchError, "tclk_s"),
-    ("code_1 = 810\n", "", AnalysisError, "code_1"),
+    ("code_1 = 788\n", "", AnalysisError, "code_1"),
     ("n_dc = 2", "n_dc = 1", BenchError, "printed 1 DC inputs"),
     ("standby_icm         =  2.5", "standby_icm         =  -2.5", BenchError, "VCM below zero"),
     ("standby_icm_early   =  2.4", "standby_icm_early   =  -2.4", BenchError, "VCM below zero"),
@@ -231,11 +231,11 @@ def test_the_bench_prints_the_restart_figures_beside_the_old_ones(monkeypatch, t
     assert code == 0, out.err
     found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", out.out))
     assert float(found["dc_err_lsb"]) == pytest.approx(0.5, abs=0.5) and found["power_uw"] == "0.1"
-    assert found["restart_code_after"] == "810" and found["standby_current_na"] == "2.75"
+    assert found["restart_code_after"] == "788" and found["standby_current_na"] == "2.75"
     line = convert.endpoint_line([-0.940429688, 0.940429688], [int(ideal_code(-0.940429688)),
                                                                 int(ideal_code(0.940429688))])
-    assert float(found["restart_err_lsb"]) == pytest.approx(abs(810.5 - float(line(0.5624))), abs=1e-5)
-    assert f"model {int(ideal_code(0.5624))}" in out.out
+    assert float(found["restart_err_lsb"]) == pytest.approx(abs(788.5 - float(line(0.5142))), abs=1e-5)
+    assert f"model {int(ideal_code(0.5142))}" in out.out
 
 
 def test_a_failed_restart_part_fails_the_bench(monkeypatch, tmp_path, capsys):

@@ -19,13 +19,13 @@
 + vd1 = 0.940429688                $ code 993, near the upper end
 + vd2 = -0.733398438               $ code 136
 + vd3 = 0.750976562                $ code 896
-+ vd4 = -0.4822                    $ 255|256: +0.21, +1.0, -0.9 LSB
-+ vd5 = 0.4824                     $ 767|768: -0.13, -0.9, +0.9 LSB
++ vd4 = -0.4786                    $ 255|256: -0.29, +0.59, -1.43 LSB
++ vd5 = 0.4787                     $ 767|768: +0.27, -0.56, +1.41 LSB
 + vd6 = -0.397460938               $ code 308
 + vd7 = 0.415039062                $ code 724
 + vd8 = -0.231445312               $ code 393
 + vd9 = 0.249023438                $ code 639
-+ vd10 = 0.0003                    $ 511|512: +0.14, +0.12, +0.14 LSB
++ vd10 = -0.0005                   $ 511|512: -0.27, -0.30, -0.32 LSB
 + vd11 = 0.081054688               $ code 553
 .param samp = 0.891251             $ -1 dBFS of the 1.0 V differential peak
 .param fsin = 25k                  $ fs / 8

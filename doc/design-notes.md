@@ -1007,3 +1007,17 @@ plate's droop of the run before the change (0.184 mV, idle 0.018 mV; the NMOS le
 droop_lsb 0.149 and an idle droop of 0.243 LSB, at the architecture's hold-droop budget for the switches' leakage
 (0.25 LSB at ff_hot). These runs are scratch copies of the decks of the runs before the change (ss_cold part 3,
 ff_hot part 1), with that switch's extraction in place of sar_sw and only the levels named.
+
+## convert: the inputs beside the transitions and the restart inputs moved with the drawn array's gain
+
+*Failed:* with the array, the switches and the comparator extracted, the gain error grew from 3.3 to 4.2 % to 4.3 to
+5.2 % (`make sweep` on commit 7124e3d), and the code transitions at +-0.5 V moved inwards by about 4 mV (`make
+transitions` on the same commit: 255|256 at -0.478040, -0.479746 and -0.475799 V at tt, ss_cold and ff_hot). The
+DC inputs set beside them, -0.4822 and +0.4824 V, then lay about 2 LSB from them, no longer within the 0.3 LSB that
+the model's agreement at the transitions asks for; and the restart part's first input, -0.918 V, lay on a
+transition of the model at tt (0.00 LSB from it; scratch reading of the sweep's block decks at each corner).
+*Cause:* both sets were chosen against the transitions and the model of the schematic array.
+*Fix:* the inputs beside the transitions are -0.4786, +0.4787 and -0.0005 V, 0.27 to 0.29 LSB from the
+transistors' transitions at tt and at least 0.26 LSB from the model's nearest transition at every corner; the
+restart inputs are -0.9281 and +0.5142 V, at least 0.32 LSB from the model's transitions at every corner. Both
+follow the gain: a change of the top plate's capacitance moves them again.

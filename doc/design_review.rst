@@ -3,11 +3,11 @@ Design review
 
 Every finding of the reviews of the sar_adc IP, in one table: the reviews of the plan (R1 to R9), the
 second reading of the plan (C1, C2), the review of the first circuit (D1 to D5) with one case that the crossings
-found (D6), and the review of the release (E1 to E5). The result of each names the rows and the run that show it;
+found (D6), the review of the release (E1 to E5), and the drawing of the DAC array and the switches (F1, F2). The result of each names the rows and the run that show it;
 the figures stand in the datasheet, doc/datasheet.md, written from that run. Severity is
 *critical* where a locked row fails without the fix, *major* where a budget or a project row fails,
 and *minor* where only the record is wrong. Each result names its run and whether it comes from the
-model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 C), ss_cold (ss,
+model, the schematic or an extracted layout. The corners are tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 70 C, bcs passives).
 
 .. list-table::
@@ -27,9 +27,9 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
        255, 511 and 767 go missing, INL 2.1 LSB, ideal-comparator SNDR 54.5 dB.
      - critical
      - Every bit is 2^i separate unit instances, a binary tree of subcircuits.
-     - ``dac_bitstep`` at every corner, project row dac_ratio (0.1 %); the model at tt without
-       noise or mismatch (60.5 dB, DNL below 0.1 LSB).
-     - met on the schematic: row dac_ratio at every corner (``bash .ci/run`` on a clean clone of commit f3f24b3), and the model bench's nominal line (no noise or mismatch) at each corner in the same run; doc/crossings.md for the crossings.
+     - ``dac_bitstep`` at every corner, project row dac_ratio (0.1 %) on the schematic, now dac_dnl (0.1 LSB)
+       on the extracted array (F1); the model at tt without noise or mismatch (60.5 dB, DNL below 0.1 LSB).
+     - met on the extracted array: rows dac_dnl and cdac_dnl at every corner (``bash .ci/run`` on a clean clone of commit 6227784), and the model bench's nominal line (no noise or mismatch) at each corner in the same run; doc/crossings.md for the crossings.
    * - R2
      - The comparator could not hold its decision
      - Both VCDC outputs rise in every evaluation; a NOR latch or a bare mutex loses the decision at
@@ -55,7 +55,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - VCM gates sized by bit weight.
      - ``dac_settle`` at ss_cold, project row dac_settling (0.25 LSB); the same bench at the
        crossings.
-     - met on the schematic with the extracted comparator clocked as load: row dac_settling at ss_cold (``bash .ci/run`` on a clean clone of commit f3f24b3); the crossings in doc/crossings.md. The largest part of the figure is the comparator's memory after a step down, not settling (doc/design-notes.md).
+     - met on the extracted array, switches and comparator (clocked as load): row dac_settling at ss_cold (``bash .ci/run`` on a clean clone of commit 6227784); the crossings in doc/crossings.md. The largest part of the figure is the comparator's memory after a step down, not settling (doc/design-notes.md).
    * - R5
      - The model missed the sampling switch's gain
      - Signal-dependent channel charge of the TG gives 1 to 2 LSB at +-0.9 V, hidden by the
@@ -136,9 +136,10 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - major
      - The outer gate long and wide, the inner gate a 4 um x 0.25 um PMOS with a 0.4 um x 0.13 um NMOS held to the leakage budget; the reset gate is gone and R resets TOP through the inner gate and the clamp.
      - ``sample`` (one side, real array and comparator load, 10 kOhm source, inputs through the
-       weak-gate region) at every corner and at the crossings: project rows sample_settle
-       (0.25 LSB), sample_memory (0.1 LSB), sample_droop (0.25 LSB); ``convert`` again.
-     - met: rows sample_settle, sample_memory and sample_droop at every corner, the worst of the three parts of the levels (``bash .ci/run`` on a clean clone of commit f3f24b3); the crossings in doc/crossings.md.
+       weak-gate region) at every corner and at the crossings: project rows sample_memory (0.1 LSB) and
+       sample_droop (0.25 LSB); ``sample_settle``, the same network at a tight tolerance, for row sample_settle
+       (0.25 LSB, F2); ``convert`` again.
+     - met on the extracted switches, array and comparator: rows sample_settle, sample_memory and sample_droop at every corner (``bash .ci/run`` on a clean clone of commit 6227784); the crossings in doc/crossings.md. The row sample_settle read the figure low before F2.
    * - D4
      - dac_settle reported half the error
      - One side's error was divided by the differential LSB.
@@ -152,7 +153,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - minor
      - One table, this one.
      - Reading this file.
-     - fixed: this table holds R1 to R9, C1, C2, D1 to D6 and E1 to E5.
+     - fixed: this table holds R1 to R9, C1, C2, D1 to D6, E1 to E5, F1 and F2.
    * - D6
      - The comparator's input pair draws gate current at ff, 70 C
      - Once the tail had discharged, the input pair sat at full gate drive for the rest of each
@@ -175,7 +176,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
      - The datasheet states the nominal full scale beside the usable range and the effective LSB from the
        measured gain at each corner, the worst named; the convert deck's DC set ends at +-0.9404 V.
      - ``convert`` at every corner: the end inputs' codes; the datasheet's section Input range.
-     - met: no DC code clips at any corner, and the datasheet (section Input range) gives the usable range and the effective LSB at each corner, the narrowest at ff_hot (``bash .ci/run`` on a clean clone of commit f3f24b3).
+     - met on the drawn blocks: no DC code clips at any corner, and the datasheet (section Input range) gives the usable range, the effective LSB and the top plate's parasitic against its 6 % budget at each corner, the narrowest range at ff_hot (``bash .ci/run`` on a clean clone of commit 6227784). The drawn array moved the gain error from 3.3 to 4.2 % to 4.3 to 5.2 % (``make sweep`` on commit 7124e3d).
    * - E2
      - The controller's power was mislabelled and never simulated
      - The datasheet's 12.8 uW was OpenROAD's figure at the fast Liberty corner with default activity, added to
@@ -207,7 +208,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
        +-0.5 V. The transitions bench also found the model's comparator offset applied with the wrong sign, now
        mended (doc/design-notes.md).
      - ``make transitions`` at every corner (transistors against the model, to 0.05 LSB); row model_agreement.
-     - met: the model lies within 0.1 LSB of the transistors at all nine transitions (``make transitions`` on commit b032b66; the datasheet's section Code transitions), and row model_agreement holds at every corner (``bash .ci/run`` on a clean clone of commit f3f24b3).
+     - met on the drawn blocks: the model lies within 0.1 LSB of the transistors at all nine transitions, the worst 0.075 LSB at ff_hot (``make transitions`` on commit 7124e3d; the datasheet's section Code transitions); the DC set's inputs beside the transitions moved with the drawn array's gain (doc/design-notes.md), and row model_agreement holds at every corner (``bash .ci/run`` on a clean clone of commit 6227784).
    * - E4
      - The whole-converter transient stopped on other inputs
      - Parts of four DC inputs that no bench used stopped with 'timestep too small' at tt and ss_cold; after the
@@ -218,7 +219,7 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
        step-control source in the convert deck and the test-mode decks keeps every step within 1 ns through the
        first 40 ns after each rise of CLK (doc/design-notes.md), at about 23 % more processor time in those decks.
      - ``make sweep`` (64 DC inputs from a fixed seed over +-0.95 V at every corner); ``convert`` at every corner.
-     - met: all 64 conversions of ``make sweep`` ran through at each corner (on commit b032b66; the datasheet's section Robustness sweep), and convert ran through at every corner (``bash .ci/run`` on a clean clone of commit f3f24b3).
+     - met on the drawn blocks: all 64 conversions of ``make sweep`` ran through at each corner (on commit 7124e3d; the datasheet's section Robustness sweep), and convert ran through at every corner (``bash .ci/run`` on a clean clone of commit 6227784).
    * - E5
      - The whole-core conversions ran twice at every corner, one of them serially
      - convert ran twenty conversions in one deck of about 22 minutes a corner, and agreement converted twelve
@@ -228,4 +229,31 @@ model, the schematic or the extracted comparator. The corners are tt (1.2 V, 27 
        power-up, with the model's block decks beside them, and prints code_diff_lsb (the locked row
        model_agreement); the agreement bench is gone. The parts run at full priority, the block decks niced.
      - CI's wall time and processor time, printed at its end and kept in the datasheet's run record.
-     - met: CI ended within its 30 minutes and 150 processor-minutes (``bash .ci/run`` on a clean clone of commit f3f24b3; the datasheet's run record).
+     - partly met: CI ended within its 30 minutes, in 23 min 52 s, but over its 150 processor-minutes, at 173.4 (``bash .ci/run`` on a clean clone of commit 6227784; the datasheet's run record): the drawn blocks' own sign-offs, the sampling settle at a tight tolerance and the extracted array in every whole-core deck added about 40 processor-minutes to the 134 of commit e105358. signoff/pending lists it.
+   * - F1
+     - Bit ratios cannot hold on a drawn array, and the drawn array adds top-plate capacitance
+     - The review of the release, ahead of drawing the arrays: 2.4 aF of extra coupling on bit 0 is 0.1 % of
+       its ratio yet 0.002 LSB of DNL, and the array's wiring adds 10 to 25 fF to each top plate. The first
+       extracted array read its small-bit units 1.5 % heavy (DNL 0.43 LSB) and bit 8 light beside the VSS
+       ring (0.22 LSB).
+     - major
+     - The array is judged by the DNL of the converter that its extracted bit weights make (model/dac_linearity.py
+       on the bit-step bench, rows cdac_dnl and dac_dnl at most 0.1 LSB, in place of dac_ratio), with the INL and
+       the top plate's parasitic reported. The bottom-plate buses run on Metal2 and the outer columns' strips are
+       widened against the ring's fringe (doc/design-notes.md). The top-plate budget is read from the gain error.
+     - ``dac_bitstep`` on the extracted array at every corner in signoff/sar_cdac.toml and signoff/sar_adc.toml;
+       the planted fault fault_cdac_layout_bit8_unit (one bit-8 unit on bit 7's line); ``convert``'s gain error
+       against the 6 % budget.
+     - met on the extracted array: rows cdac_dnl (signoff/sar_cdac.toml) and dac_dnl at every corner, with the planted fault fault_cdac_layout_bit8_unit caught, and the whole top plate within its 6 % budget at every corner (``bash .ci/run`` on a clean clone of commit 6227784; the datasheet's sections on sar_cdac and Input range); doc/crossings.md for the crossings.
+   * - F2
+     - The sampling settle was judged at a tolerance that read it low, and the drawn array took it over its limit
+     - The sample bench ran at a relative tolerance of 5e-5, at which its settling error read about a quarter
+       low. On the extracted switches, array and comparator it read 0.217 LSB at ss_cold at 5e-5 and 0.277 LSB at
+       1e-7, against 0.25 LSB: the inner gate's NMOS was too weak below VCM for the drawn array's 1.37 pF a side.
+     - major
+     - benches/sample_settle.sp measures the settling alone at 1e-7 (row sample_settle); the sample bench keeps
+       memory and droop. The inner NMOS of sar_sw is 0.6/0.13 um in place of 0.4/0.13 um, drawn and extracted
+       (doc/design-notes.md). The switch alone has its own row, sw_settling, at 1e-7.
+     - ``sample_settle`` and ``sample`` at every corner and at the crossings; ``signoff run signoff/sar_sw.toml``;
+       ``make sample_fine`` (the sample bench at 1e-7).
+     - met on the extracted switches, array and comparator: row sample_settle at every corner and row sw_settling of signoff/sar_sw.toml (``bash .ci/run`` on a clean clone of commit 6227784); the crossings in doc/crossings.md. The architecture's estimate of 50 ns for the sampling's time constant is still not met where the gate is weakest (about 70 ns, doc/design-notes.md); the row that it serves is.

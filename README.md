@@ -37,56 +37,74 @@ not record its cells; its run records list the extracted ones. Corners: tt 1.2 V
 
 <!-- results: written by model/datasheet.py (make datasheet) from the run that the datasheet names -->
 
-From the run of `signoff run signoff/sar_adc.toml` dated 2026-12-25 11:10 UTC, SIGNOFF PASS, and of `signoff run signoff/sar_comp.toml` dated 2026-12-25 11:10 UTC, SIGNOFF PASS. doc/datasheet.md gives each figure with its row's text, and the curves.
+doc/datasheet.md gives each figure with its row's text, and the curves.
+
+From the run of `signoff run signoff/sar_adc.toml` dated 2026-12-25 15:14 UTC, SIGNOFF PASS:
 
 | Row | Limit | tt | ss_cold | ff_hot | Verdict | Source |
 |---|---|---|---|---|---|---|
-| dc_codes | at most 3 LSB | 0.7219 LSB | 0.5902 LSB | 0.7479 LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| typ_codes | at most 3 LSB | 0.7219 LSB |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| power | at most 4 uW | 0.7295 uW |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| gain_error | reported (stretch) | 3.738 % | 3.323 % | 4.154 % | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
-| offset | reported (stretch) | 0 LSB | 0 LSB | 0 LSB | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
-| testmode_offset | at most 1 mV | 0.0488 (sample 1); 0.0488 (sample 2); 0.0488 (sample 3) mV |  |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| dc_codes | at most 3 LSB | 0.4319 LSB | 0.7696 LSB | 0.6197 LSB | met | extracted sar_sw, sar_cdac, sar_comp |
+| typ_codes | at most 3 LSB | 0.4319 LSB |  |  | met | extracted sar_sw, sar_cdac, sar_comp |
+| power | at most 4 uW | 0.7934 uW |  |  | met | extracted sar_sw, sar_cdac, sar_comp |
+| gain_error | reported (stretch) | 4.569 % | 4.361 % | 5.192 % | reported, gates nothing | extracted sar_sw, sar_cdac, sar_comp |
+| offset | reported (stretch) | 0 LSB | 0 LSB | 0 LSB | reported, gates nothing | extracted sar_sw, sar_cdac, sar_comp |
+| testmode_offset | at most 1 mV | 0 (sample 1); 0.0488 (sample 2); 0.0488 (sample 3) mV |  |  | met | extracted sar_sw, sar_cdac, sar_comp |
 | comp_decision | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
 | comp_delay | at most 150 ns | 14.98 ns | 19.64 ns | 12.55 ns | met | extracted sar_comp |
 | comp_offset_sigma | at most 5 mV | 2.406 (sigma of 30 samples) mV |  |  | met | extracted sar_comp |
 | comp_noise | at most 0.4 mV | 0.1431 mV | 0.1268 mV | 0.1641 mV | met | extracted sar_comp |
-| model_sndr | at least 56 dB | 59.78 dB | 59.63 dB | 60.06 dB | met | model |
-| model_agreement | at most 1 LSB | 0 LSB | 1 LSB | 1 LSB | met | model against the transistors (extracted sar_comp; schematic sar_sw, sar_cdac) |
+| model_sndr | at least 56 dB | 59.78 dB | 59.85 dB | 60.07 dB | met | model |
+| model_agreement | at most 1 LSB | 1 LSB | 0 LSB | 0 LSB | met | model against the transistors (extracted sar_sw, sar_cdac, sar_comp) |
 | model_sndr_typ | at least 58 dB (stretch) | 59.78 dB |  |  | reported, gates nothing | model |
-| model_dnl | at most 0.5 LSB (stretch) | 0.2587 LSB |  |  | reported, gates nothing | model |
-| model_inl | reported (stretch) | 0.494 LSB |  |  | reported, gates nothing | model |
+| model_dnl | at most 0.5 LSB (stretch) | 0.2845 LSB |  |  | reported, gates nothing | model |
+| model_inl | reported (stretch) | 0.4685 LSB |  |  | reported, gates nothing | model |
 | logic_failures | at most 0 | 0 |  |  | met | RTL |
 | logic_coverage | at least 1024 | 1024 |  |  | met | RTL |
 | logic_reset | at most 0 | 0 |  |  | met | RTL |
 | flow_violations | at most 0 | 0 |  |  | met | controller through the OpenROAD flow |
 | flow_setup_slack | at least 0 ns | 19.18 ns |  |  | met | controller through the OpenROAD flow |
 | flow_hold_slack | at least 0 ns | 0.127 ns |  |  | met | controller through the OpenROAD flow |
-| sample_settle | at most 0.25 LSB | 0.0008243 (part=1); 0.000768 (part=2); 0.0008192 (part=3) LSB | 0.000809 (part=1); 0.1026 (part=2); 0.06804 (part=3) LSB | 0.0001331 (part=1); 0.0003584 (part=2); 0.000512 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| sample_memory | at most 0.1 LSB | 0.000343 (part=1); 0.0006144 (part=2); 0.001229 (part=3) LSB | 0.002355 (part=1); 0.00425 (part=2); 0.002048 (part=3) LSB | 0.003277 (part=1); 0.00384 (part=2); 0.004096 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| sample_droop | at most 0.25 LSB | 0.1219 (part=1); 0.1179 (part=2); 0.04429 (part=3) LSB | 0.161 (part=1); 0.139 (part=2); 0.03584 (part=3) LSB | 0.08429 (part=1); 0.02109 (part=2); 0.01075 (part=3) LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| dac_ratio | at most 0.1 % | 3.449e-05 % | 3.732e-05 % | 0.0002359 % | met | schematic sar_cdac |
-| dac_settling | at most 0.25 LSB |  | 0.1859 LSB |  | met | extracted sar_comp; schematic sar_sw, sar_cdac |
+| sample_settle | at most 0.25 LSB | 0.0008192 LSB | 0.09108 LSB | 0.000256 LSB | met | extracted sar_sw, sar_cdac, sar_comp |
+| sample_memory | at most 0.1 LSB | 0.002248 (part=1); 0.000512 (part=2); 0.001229 (part=3) LSB | 0.002417 (part=1); 0.001843 (part=2); 0.002253 (part=3) LSB | 0.002816 (part=1); 0.003277 (part=2); 0.004608 (part=3) LSB | met | extracted sar_sw, sar_cdac, sar_comp |
+| sample_droop | at most 0.25 LSB | 0.1157 (part=1); 0.1095 (part=2); 0.03681 (part=3) LSB | 0.1569 (part=1); 0.1283 (part=2); 0.03133 (part=3) LSB | 0.09507 (part=1); 0.02033 (part=2); 0.01178 (part=3) LSB | met | extracted sar_sw, sar_cdac, sar_comp |
+| dac_dnl | at most 0.1 LSB | 0.04296 LSB | 0.03906 LSB | 0.04687 LSB | met | extracted sar_cdac |
+| dac_settling | at most 0.25 LSB |  | 0.1686 LSB |  | met | extracted sar_sw, sar_cdac, sar_comp |
 | comp_hold_skew | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
 | comp_branch_balance | reported (stretch) | 0.0625 fF | 0.0625 fF | 0.0625 fF | reported, gates nothing | extracted sar_comp |
 | comp_delay_gain | reported (stretch) | 1131 ps/mV | 1687 ps/mV | 561.5 ps/mV | reported, gates nothing | extracted sar_comp |
 | comp_decision_half | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
 | comp_systematic_offset | at most 0.5 mV | 0.07324 mV | 0.02441 mV | 0.07324 mV | met | extracted sar_comp |
-| dac_unit_sigma | at least 0.667 and at most 1 % | 0.8683 (mean of 16 samples) % |  |  | met | schematic sar_cdac |
+| dac_unit_sigma | at least 0.667 and at most 1 % | 0.8047 (mean of 16 samples) % |  |  | met | extracted sar_cdac |
 | ctrl_power | at most 3 uW | 1.92 uW |  |  | met | controller through the OpenROAD flow |
 | ctrl_gating_setup | at least 0 ns | 206.6 ns |  |  | met | controller through the OpenROAD flow |
 | ctrl_gating_hold | at least 0 ns | 208.6 ns |  |  | met | controller through the OpenROAD flow |
 | ctrl_clk_input | reported (stretch) | 0.236 uW |  |  | reported, gates nothing | controller through the OpenROAD flow |
-| restart_code | at most 3 LSB | 0.2131 LSB | 0.01709 LSB | 0.4092 LSB | met | extracted sar_comp; schematic sar_sw, sar_cdac |
-| standby_current | reported (stretch) | 3.05 nA |  | 114.7 nA | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
-| standby_power | reported (stretch) | 0.003601 uW |  | 0.149 uW | reported, gates nothing | extracted sar_comp; schematic sar_sw, sar_cdac |
+| restart_code | at most 3 LSB | 0.2007 LSB | 0.2525 LSB | 0.4396 LSB | met | extracted sar_sw, sar_cdac, sar_comp |
+| standby_current | reported (stretch) | 2.93 nA |  | 113.9 nA | reported, gates nothing | extracted sar_sw, sar_cdac, sar_comp |
+| standby_power | reported (stretch) | 0.003455 uW |  | 0.1479 uW | reported, gates nothing | extracted sar_sw, sar_cdac, sar_comp |
 | ctrl_standby_liberty | reported (stretch) | 37.76 nW |  |  | reported, gates nothing | controller through the OpenROAD flow |
 | ctrl_standby_tt | reported (stretch) | 37.4 nW |  |  | reported, gates nothing | controller through the OpenROAD flow |
 | ctrl_standby_ff_hot | reported (stretch) | 1263 nW |  |  | reported, gates nothing | controller through the OpenROAD flow |
 
+From the run of `signoff run signoff/sar_comp.toml` dated 2026-12-25 15:07 UTC, SIGNOFF PASS, on the drawn sar_comp:
+
 | Row | Limit | tt | ss_cold | ff_hot | Verdict | Source |
 |---|---|---|---|---|---|---|
 | comp_decision | at least 1 | 1 | 1 | 1 | met | extracted sar_comp |
+
+From the run of `signoff run signoff/sar_cdac.toml` dated 2026-12-25 15:03 UTC, SIGNOFF PASS, on the drawn sar_cdac:
+
+| Row | Limit | tt | ss_cold | ff_hot | Verdict | Source |
+|---|---|---|---|---|---|---|
+| cdac_dnl | at most 0.1 LSB | 0.04296 LSB | 0.03906 LSB | 0.04687 LSB | met | extracted sar_cdac |
+| cdac_inl | reported (stretch) | 0.07835 LSB | 0.07079 LSB | 0.08251 LSB | reported, gates nothing | extracted sar_cdac |
+| cdac_top_parasitic | reported (stretch) | 2.853 % | 2.634 % | 3.111 % | reported, gates nothing | extracted sar_cdac |
+
+From the run of `signoff run signoff/sar_sw.toml` dated 2026-12-25 15:07 UTC, SIGNOFF PASS, on the drawn sar_sw:
+
+| Row | Limit | tt | ss_cold | ff_hot | Verdict | Source |
+|---|---|---|---|---|---|---|
+| sw_settling | at most 0.25 LSB | 0.0005816 LSB | 0.02627 LSB | 5.12e-05 LSB | met | extracted sar_sw |
 
 <!-- end of results -->
 

@@ -964,7 +964,9 @@ array presents about 1.37 pF a side, 10 % more than the schematic's units (its e
 without the clocked holds, at 1e-7: 0.277 LSB at ss_cold (d = 0.1 V), about 4.5 minutes a corner
 (`signoff sim signoff/sar_adc.toml sample_settle --corner ss_cold`). Row sample_settle reads it; the sample bench
 keeps memory and droop, which its tolerance bounds (memory 0.011 to 0.016 LSB at 5e-5 against 0.012 to 0.019 at
-1e-7, droop 0.131 to 0.161 against 0.131 to 0.151, ss_cold, the runs above).
+1e-7, droop 0.131 to 0.161 against 0.131 to 0.151, ss_cold, the runs above). On other inputs than its own (a
+scratch copy of the deck with d = 0.07, 0.09, 0.11, 0.2 and 0.4 V, ss_cold, commit acfc0b6, after the inner
+NMOS's widening below) it read 0.084 LSB at d = 0.07 V, against 0.091 at d = 0.05 V on its own set in CI.
 
 ## sample: the settling error over 0.25 LSB at ss_cold on the drawn array
 

@@ -79,8 +79,8 @@ foreach level $levels
   alterparam dprev = $&dp
   reset
   * A relative tolerance of 1e-7, set after each reset, which restores the deck's options. The error is a few
-  * hundred uV on a 0.5 V plate: at the configuration's 1e-4 it read 0.043 LSB at ss_cold, at 1e-5 0.103, at
-  * 1e-6 0.120, and at 1e-7 and 1e-8 0.124.
+  * hundred uV on a 0.5 V plate: with the switch's first inner NMOS (0.4/0.13 um) it read 0.043 LSB at ss_cold
+  * at the configuration's 1e-4, 0.103 at 1e-5, 0.120 at 1e-6, and 0.124 at 1e-7 and 1e-8.
   option reltol=1e-7
   tran 1n $&tstopc 0 50n
   let hp0 = -99
